@@ -1,0 +1,48 @@
+# helpers.tcl --
+#	Shared set-up for the CLASH tests: loads the package and names the
+#	kit's files.  A kit file that is missing makes the test that needs it
+#	fail (it is never skipped).
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set ::clashTop [file dirname [file dirname [file normalize [info script]]]]
+if {[lsearch -exact $::auto_path [file join $::clashTop lib]] < 0} {
+    lappend ::auto_path [file join $::clashTop lib]
+}
+package require clash
+
+namespace eval ::clashtest {}
+
+# ::clashtest::kit --
+#	Path of a kit file; an error (so a failing test) where it is missing.
+#	what: netlist-R-extracted, netlist-R-plain, model-TT, osdi, seqlib-R-TT
+proc ::clashtest::kit {what} {
+    foreach v {PDK_ROOT FLOW_HOME} {
+	if {![info exists ::env($v)]} {error "$v is not set"}
+    }
+    set p [switch -glob -- $what {
+	netlist-*-extracted {file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_[lindex [split $what -] 1].sp}
+	netlist-*-plain {file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_[lindex [split $what -] 1].cdl}
+	model-* {file join $::env(PDK_ROOT) asap7 models ngspice 7nm_[lindex [split $what -] 1].pm}
+	osdi {file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi}
+	seqlib-*-* {file join $::env(FLOW_HOME) platforms asap7 lib NLDM \
+	    asap7sc7p5t_SEQ_[dict get {R RVT L LVT SL SLVT} [lindex [split $what -] 1]]_[lindex [split $what -] 2]_nldm_220123.lib}
+	default {error "unknown kit file \"$what\""}
+    }]
+    if {![file readable $p]} {error "kit file missing: $p"}
+    return $p
+}
+
+# ::clashtest::case --
+#	Path of a file in tests/cases.
+proc ::clashtest::case {name} {
+    return [file join $::clashTop tests cases $name]
+}
+
+# ::clashtest::tmpdir --
+#	A fresh scratch folder under build/test.
+proc ::clashtest::tmpdir {name} {
+    set d [file join $::clashTop build test $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}

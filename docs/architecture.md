@@ -1,0 +1,46 @@
+# CLASH architecture and module interfaces
+
+The data flows one way:
+netlist -> channel-connected components -> function and state -> arcs -> decks -> ngspice -> measurements -> Liberty -> checks.
+
+| file | namespace | what it does |
+|---|---|---|
+| bin/clash | | launcher: `auto_path`, `package require clash`, `exit [clash::main $argv]` |
+| lib/clash/clash.tcl | ::clash | loads the modules, `::clash::error`, `::clash::root` |
+| lib/clash/netlist.tcl | ::clash::netlist | SPICE/CDL -> dicts; flatten; collapse R networks; write for ngspice |
+| lib/clash/ccc.tcl | ::clash::ccc | channel-connected components, inverters, TGs, clocked inverters, storage loops, clocks |
+| lib/clash/func.tcl | ::clash::func | ff/latch recognition by switch-level simulation; function strings; ngspice proof |
+| lib/clash/arcs.tcl | ::clash::arcs | timing and power arcs with `when` -> list of arc dicts |
+| lib/clash/deck.tcl | ::clash::deck | fill templates/deck/*.sp (`@NAME@` placeholders) |
+| lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker), cache by deck hash, process pool |
+| lib/clash/measure.tcl | ::clash::measure | delay/transition tables, constraint search |
+| lib/clash/power.tcl | ::clash::power | Pa, Ps, leakage term, hidden power, the second Ps check |
+| lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
+| lib/clash/char.tcl | ::clash::char | plan -> run -> assemble for one cell; the command line's main job |
+
+## Errors
+`::clash::error {MODULE KIND ...} message` raises `-errorcode {CLASH MODULE KIND ...}`.
+`clash::main` traps `CLASH` errors and exits 1 with the message; anything else shows errorInfo.
+
+## Data shapes
+Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS and vss).
+
+- `netlist::read file` -> dict `subckt(lower) -> {name ports elements file line}`.
+- `netlist::flatten lib cell` -> dict `{name ports devices res caps file line}` (devices = M element dicts).
+- `netlist::collapse flat` -> dict `{name ports devices netOf file}`; each device
+  `{name type(n|p) model d g s b l nfin line}` with nets after merging resistor networks.
+- `netlist::writeNgspice flat ?name?` -> subckt text: devices renamed `N<name>`, no `w=`,
+  resistors below 1e-3 ohm raised to 1e-3 ohm. Port order is the kit's (`VSS VDD CLK D QN` in the .sp).
+- `ccc::partition cell` (cell = collapse result) -> list of component dicts
+  `{id devices {names} inputs {nets} outputs {nets} kind inverter|tg|clocked_inverter|nand|nor|complex}`.
+- `ccc::stages cell` -> list of `{name out pu {device names to vdd} pd {device names to vss}}`: the switching
+  stages whose pull-up and pull-down currents the power module probes.
+- `ccc::classify cell` -> dict `{components loops clocks tgs inverters clocked_inverters}`.
+- `func::discover cell` -> dict
+  `{kind ff|latch clock CLK edge rising|falling (ff) / enable ... (latch) next_state "D" state {IQ IQN} inputs {D} outputs {QN {function IQN}} clear {} preset {}}` (pin names as in the netlist ports, original case).
+- `arcs::discover cell func` -> list of arc dicts `{pin related_pin timing_type timing_sense when kind table}`.
+- `deck::fill template map` -> text; an unfilled `@NAME@` or an unused key is an error.
+- `sim::run deck ?options?` -> dict of `.meas` results (SI units). Failed run -> `CLASH SIM FAIL` error with deck and log paths; not cached.
+- `sim::runMany decks` -> list of result dicts, in parallel (`sim::configure -jobs N`).
+- `liberty::` tree node = `{name args attrs children}`; `attrs` is a list of `{key value}` pairs
+  (simple attributes) and complex attributes (`index_1`, `values`, `voltage_map`) as `{key {v1 v2 ...} complex}`.
