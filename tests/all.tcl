@@ -1,10 +1,25 @@
 # all.tcl --
 #	Runs the CLASH test files: tclsh tests/all.tcl ?tcltest options?
 #	e.g. tclsh tests/all.tcl -file netlist.test -match netlist-2.*
+#	Ends with the line "N passed, N failed"; a skipped test counts as a
+#	failure (nothing is skipped silently).
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
-configure {*}$argv -testdir [file dirname [file normalize [info script]]]
-set ::tcltest::testSingleFile false
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-exit [runAllTests]
+set top [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $top build test]
+set outFile [file join $top build test all.out]
+file delete $outFile
+configure {*}$argv -testdir [file dirname [file normalize [info script]]] -outfile $outFile
+set failed [runAllTests]
+set f [open $outFile r]
+set text [read $f]
+close $f
+puts -nonewline $text
+if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped nfailed]} {
+    puts "tests: no summary line from tcltest"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+puts "[expr {$passed}] passed, [expr {$nfailed + $skipped}] failed"
+exit [expr {$failed || $nfailed || $skipped || $total == 0}]

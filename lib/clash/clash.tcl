@@ -25,10 +25,116 @@ proc ::clash::error {code msg} {
     return -code error -level 2 -errorcode [list CLASH {*}$code] $msg
 }
 
-foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty char} {
+foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check unmet char} {
     set ::clash::file [file join [file dirname [info script]] $::clash::module.tcl]
     if {[file exists $::clash::file]} {
 	source $::clash::file
     }
 }
 unset ::clash::module ::clash::file
+
+namespace eval ::clash {
+    # The command line: command -> {summary {option default help} ...}.
+    # One table drives both the parsing and the help text.
+    variable commands {
+	characterise {
+	    "characterise one cell at one corner into a Liberty file"
+	    {-cell DFFHQNx1_ASAP7_75t_R "cell name as in the kit's netlist"}
+	    {-flavour R "threshold flavour: R, L or SL"}
+	    {-corner TT "corner (TT only in this release)"}
+	    {-netlist extracted "extracted (the kit's .sp), plain (.cdl) or a netlist path"}
+	    {-out build "output folder: lib/, reports/ and sim/ go below it"}
+	    {-jobs 2 "ngspice runs at once (one thread each)"}
+	    {-slews {10 40 160} "input transitions in ps (10-90%)"}
+	    {-loads {1.44 5.76 23.04} "output loads in fF"}
+	}
+	arcs {
+	    "discover a cell's function and arcs and compare them with the kit's Liberty"
+	    {-cell DFFHQNx1_ASAP7_75t_R "cell name as in the kit's netlist"}
+	    {-flavour R "threshold flavour: R, L or SL"}
+	    {-netlist extracted "extracted, plain or a netlist path"}
+	}
+	merge {
+	    "merge per-cell Liberty files into one library"
+	    {-o {} "output Liberty file"}
+	    {-name clash "library name"}
+	}
+	help {
+	    "print this help"
+	}
+    }
+}
+
+# ::clash::Usage --
+#	The help text, made from the command table.
+proc ::clash::Usage {} {
+    variable commands
+    set out "usage: clash command ?options? ?files?\n"
+    dict for {cmd spec} $commands {
+	append out "\n  $cmd: [lindex $spec 0]\n"
+	foreach opt [lrange $spec 1 end] {
+	    lassign $opt name def help
+	    append out [format "    %-10s %s (default: %s)\n" $name $help [expr {$def eq "" ? "none" : $def}]]
+	}
+    }
+    return $out
+}
+
+# ::clash::Options --
+#	Parse a command's arguments against the table.
+# Returns a dict: option (without -) -> value, and files -> the rest.
+#	An unknown flag is an error.
+proc ::clash::Options {cmd argv} {
+    variable commands
+    set opts {}
+    foreach opt [lrange [dict get $commands $cmd] 1 end] {
+	dict set opts [string range [lindex $opt 0] 1 end] [lindex $opt 1]
+    }
+    set files {}
+    while {[llength $argv]} {
+	set argv [lassign $argv a]
+	if {[string match -* $a]} {
+	    set k [string range $a 1 end]
+	    if {![dict exists $opts $k]} {
+		::clash::error [list CLI OPTION $a] "clash $cmd: unknown option \"$a\"\n[Usage]"
+	    }
+	    if {![llength $argv]} {
+		::clash::error [list CLI VALUE $a] "clash $cmd: option $a needs a value"
+	    }
+	    set argv [lassign $argv v]
+	    dict set opts $k $v
+	} else {
+	    lappend files $a
+	}
+    }
+    dict set opts files $files
+    return $opts
+}
+
+# ::clash::main --
+#	The command line.  CLASH errors end with their message and exit 1;
+#	any other error is a bug and shows its errorInfo.
+# Returns the exit code.
+proc ::clash::main {argv} {
+    variable commands
+    set cmd [lindex $argv 0]
+    if {$cmd eq "" || $cmd in {help -h -help --help}} {
+	puts [Usage]
+	return [expr {$cmd eq "" ? 1 : 0}]
+    }
+    try {
+	if {![dict exists $commands $cmd]} {
+	    ::clash::error [list CLI COMMAND $cmd] "clash: unknown command \"$cmd\"\n[Usage]"
+	}
+	set opts [Options $cmd [lrange $argv 1 end]]
+	switch -- $cmd {
+	    characterise {::clash::char::characterise $opts}
+	    arcs {::clash::char::arcsReport $opts}
+	    merge {::clash::char::merge $opts}
+	}
+    } trap {CLASH} {msg} {
+	puts stderr "clash: $msg"
+	return 1
+    }
+    return 0
+}

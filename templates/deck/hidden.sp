@@ -1,0 +1,18 @@
+* CLASH power deck: @TITLE@
+* Hidden-power stimulus (an input toggles, the output holds) for
+* ::clash::power.  The cell is instance x1 of the probed subckt below;
+* the supplies are vvdd (node vdd to 0) and vvss (node vss to 0), each input
+* is driven by a PWL source v<pin> (pin to 0), the output carries @LOAD@.
+* Windows and quiet windows of each measured edge are in the .meas lines.
+.include "@MODEL@"
+.temp @TEMP@
+.option reltol=1e-4
+@SUBCKT@
+vvdd vdd 0 @VDD@
+vvss vss 0 0
+@STIMULUS@
+x1 @PINS@ @CELL@
+@LOAD@
+.tran @STEP@ @STOP@
+@POWER@
+.end

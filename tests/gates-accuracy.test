@@ -1,0 +1,390 @@
+# gates-accuracy.test --
+#	Tests of the two accuracy gates of ::clash::check: unseen points (gate
+#	d) and the timed flop -> flop path (gate e).  Groups:
+#	  1  the verdict on made-up numbers, the unseen bound (5% or 2 ps)
+#	  2  the verdict on made-up numbers, the path bound (10%)
+#	  3  the limits, points and SDC against the specification's values
+#	  4  the strict parsers of OpenSTA's output, on a real run, garbled
+#	  5  the gates run on the kit's Liberty; missing and garbled inputs
+#	Group 5 runs OpenSTA and ngspice (5 ngspice decks, cached by deck hash
+#	under build/test/check-sim).
+source [file join [file dirname [info script]] helpers.tcl]
+::clash::sim::configure -jobs 2 -dir [file join $::clashTop build test check-sim]
+
+namespace eval ::clashtest::acc {}
+
+# ::clashtest::acc::rows --
+#	Rows {name value ref} with value = ref * (1 + f) for each ref.
+proc ::clashtest::acc::rows {refs f} {
+    set out {}
+    set i 0
+    foreach r $refs {
+	lappend out [list p[incr i] [expr {$r * (1 + $f)}] $r]
+    }
+    return $out
+}
+
+# ::clashtest::acc::verdictOf --
+#	pass and worst of a verdict, as a two-element list.
+proc ::clashtest::acc::verdictOf {rows rel abs} {
+    set v [::clash::check::verdict $rows $rel $abs]
+    return [list [dict get $v pass] [dict get $v worst]]
+}
+
+set U_REL $::clash::check::unseenRel
+set U_ABS $::clash::check::unseenAbs
+set P_REL $::clash::check::pathRel
+set P_ABS $::clash::check::pathAbs
+# Sixteen made-up reference values (ps): four points x four quantities,
+# all above 40 ps so the 5% term is the larger one.
+set REFS {68.8 69.1 45.1 47.2 124.5 121.6 115.1 95.5 153.7 147.4 166.8 135.0 73.3 73.7 52.3 51.8}
+set EPS 1e-6
+
+# --- 1: unseen bound, made-up numbers ---------------------------------
+
+test gates-accuracy-1.1 {rows 1% off and one 3% off pass; the worst is the 3% one} -body {
+    set rows [::clashtest::acc::rows $REFS 0.01]
+    lset rows 6 1 [expr {115.1 * 0.97}]
+    ::clashtest::acc::verdictOf $rows $U_REL $U_ABS
+} -result {1 p7}
+
+test gates-accuracy-1.2 {one value 5% + eps too high fails, the rest pass} -body {
+    set rows [::clashtest::acc::rows $REFS 0.0]
+    lset rows 5 1 [expr {121.6 * (1 + $U_REL) + $EPS}]
+    ::clashtest::acc::verdictOf $rows $U_REL $U_ABS
+} -result {0 p6}
+
+test gates-accuracy-1.3 {one value 5% + eps too low fails, the rest pass} -body {
+    set rows [::clashtest::acc::rows $REFS 0.0]
+    lset rows 9 1 [expr {147.4 * (1 - $U_REL) - $EPS}]
+    ::clashtest::acc::verdictOf $rows $U_REL $U_ABS
+} -result {0 p10}
+
+test gates-accuracy-1.4 {5% - eps on either side passes} -body {
+    set hi [::clashtest::acc::rows $REFS 0.0]
+    lset hi 9 1 [expr {147.4 * (1 + $U_REL) - $EPS}]
+    set lo [::clashtest::acc::rows $REFS 0.0]
+    lset lo 9 1 [expr {147.4 * (1 - $U_REL) + $EPS}]
+    list [::clashtest::acc::verdictOf $hi $U_REL $U_ABS] [::clashtest::acc::verdictOf $lo $U_REL $U_ABS]
+} -result {{1 p10} {1 p10}}
+
+test gates-accuracy-1.5 {a 20 ps value: 2 ps + eps fails on both sides, 2 ps - eps passes} -body {
+    set out {}
+    foreach d [list [expr {2.0 + $EPS}] [expr {-2.0 - $EPS}] [expr {2.0 - $EPS}] [expr {-2.0 + $EPS}]] {
+	set rows [::clashtest::acc::rows $REFS 0.0]
+	lappend rows [list small [expr {20.0 + $d}] 20.0]
+	lappend out [::clashtest::acc::verdictOf $rows $U_REL $U_ABS]
+    }
+    set out
+} -result {{0 small} {0 small} {1 small} {1 small}}
+
+test gates-accuracy-1.6 {the bound is the larger term: 5% of 100 ps is 5 ps, not 2 ps} -body {
+    list [dict get [::clash::check::pointError 104.9 100.0 $U_REL $U_ABS] ok] \
+	[dict get [::clash::check::pointError 30.0 28.5 $U_REL $U_ABS] bound]
+} -result {1 2.0}
+
+test gates-accuracy-1.7 {worst of unequal rows, both orders (min and max swapped would differ)} -body {
+    set a {a 103.0 100.0}
+    set b {b 101.0 100.0}
+    set c {c 98.0 100.0}
+    list [::clashtest::acc::verdictOf [list $a $b $c] $U_REL $U_ABS] \
+	[::clashtest::acc::verdictOf [list $c $b $a] $U_REL $U_ABS] \
+	[::clashtest::acc::verdictOf [list $b $c] $U_REL $U_ABS] \
+	[::clashtest::acc::verdictOf [list $c $b] $U_REL $U_ABS]
+} -result {{1 a} {1 a} {1 c} {1 c}}
+
+test gates-accuracy-1.8 {worst of unequal failing rows, both orders} -body {
+    set a {a 110.0 100.0}
+    set b {b 80.0 100.0}
+    list [::clashtest::acc::verdictOf [list $a $b] $U_REL $U_ABS] \
+	[::clashtest::acc::verdictOf [list $b $a] $U_REL $U_ABS]
+} -result {{0 b} {0 b}}
+
+test gates-accuracy-1.9 {nothing to judge is an error} -body {
+    ::clash::check::verdict {} $U_REL $U_ABS
+} -returnCodes error -errorCode {CLASH CHECK EMPTY} -match glob -result *
+
+test gates-accuracy-1.10 {a value that is not a number is an error} -body {
+    ::clash::check::verdict {{a NaN 1.0}} $U_REL $U_ABS
+} -returnCodes error -errorCode {CLASH CHECK VALUE NaN} -match glob -result *
+
+test gates-accuracy-1.11 {a reference that is not positive is an error} -body {
+    ::clash::check::pointError 1.0 0.0 $U_REL $U_ABS
+} -returnCodes error -errorCode {CLASH CHECK VALUE 0.0} -match glob -result *
+
+# --- 2: path bound, made-up numbers -----------------------------------
+
+test gates-accuracy-2.1 {path: 10% + eps too high or too low fails, one edge of two} -body {
+    list [::clashtest::acc::verdictOf [list {rise 50.0 50.0} [list fall [expr {48.0 * (1 + $P_REL) + $EPS}] 48.0]] $P_REL $P_ABS] \
+	[::clashtest::acc::verdictOf [list [list rise [expr {50.0 * (1 - $P_REL) - $EPS}] 50.0] {fall 48.0 48.0}] $P_REL $P_ABS]
+} -result {{0 fall} {0 rise}}
+
+test gates-accuracy-2.2 {path: 10% - eps on either side passes} -body {
+    list [::clashtest::acc::verdictOf [list [list rise [expr {50.0 * (1 + $P_REL) - $EPS}] 50.0] {fall 48.0 48.0}] $P_REL $P_ABS] \
+	[::clashtest::acc::verdictOf [list {rise 50.0 50.0} [list fall [expr {48.0 * (1 - $P_REL) + $EPS}] 48.0]] $P_REL $P_ABS]
+} -result {{1 rise} {1 fall}}
+
+test gates-accuracy-2.3 {path: no absolute floor, 1 ps off a 5 ps path fails} -body {
+    ::clashtest::acc::verdictOf {{rise 6.0 5.0}} $P_REL $P_ABS
+} -result {0 rise}
+
+test gates-accuracy-2.4 {path: worst of unequal edges, both orders} -body {
+    list [::clashtest::acc::verdictOf {{rise 52.0 50.0} {fall 49.0 50.0}} $P_REL $P_ABS] \
+	[::clashtest::acc::verdictOf {{fall 49.0 50.0} {rise 52.0 50.0}} $P_REL $P_ABS]
+} -result {{1 rise} {1 rise}}
+
+# --- 3: limits, points and SDC against the specification --------------
+
+test gates-accuracy-3.1 {limits are the specification's: 5% or 2 ps (unseen), 10% (paths)} -body {
+    list $::clash::check::unseenRel $::clash::check::unseenAbs $::clash::check::pathRel $::clash::check::pathAbs
+} -result {0.05 2.0 0.10 0.0}
+
+test gates-accuracy-3.2 {the path's SDC: zero input and output delays, no derates, a propagated clock} -body {
+    set s [::clash::check::readSdc [::clashtest::case path.sdc]]
+    list [dict get $s clock] [dict get $s propagated] [dict get $s transition] \
+	[dict get $s inputDelay] [dict get $s outputDelay] [dict get $s derates] [dict get $s load]
+} -result {{name clk period 1000 port CLK} 1 {CLK 20} {D 0} {QN 0} {} {QN 1.0}}
+
+test gates-accuracy-3.3 {an SDC with a derate, a non-zero delay or an unknown command is refused} -body {
+    set d [::clashtest::tmpdir check-sdc]
+    set base [::clash::check::readSdc [::clashtest::case path.sdc]]
+    set out {}
+    foreach {name extra} {
+	derate {set_timing_derate -late 1.05}
+	delay {set_input_delay 5 -clock clk [get_ports D]}
+	unknown {set_max_delay 100 -to [get_ports QN]}
+    } {
+	set f [open [file join $d $name.sdc] w]
+	puts $f "create_clock -name clk -period 1000 \[get_ports CLK\]"
+	puts $f "set_propagated_clock \[get_clocks clk\]\nset_input_transition 20 \[get_ports CLK\]"
+	puts $f "set_load 1.0 \[get_ports QN\]\n$extra"
+	close $f
+	try {
+	    ::clash::check::SdcSpec [::clash::check::readSdc [file join $d $name.sdc]] $name.sdc
+	    lappend out $name-accepted
+	} trap {CLASH CHECK} {msg opts} {
+	    lappend out [lrange [dict get $opts -errorcode] 0 2]
+	}
+    }
+    set out
+} -result {{CLASH CHECK SDC} {CLASH CHECK SDC} {CLASH CHECK PARSE}}
+
+test gates-accuracy-3.4 {the unseen points are off the grid in both axes, two in the last interval of both} -body {
+    set g $::clash::check::grid
+    ::clash::check::offGrid $::clash::check::points $g
+    set last 0
+    foreach p $::clash::check::points {
+	if {[lindex $p 0] > [lindex [dict get $g slews] end-1] && [lindex $p 1] > [lindex [dict get $g loads] end-1]} {
+	    incr last
+	}
+    }
+    list [llength $::clash::check::points] $last
+} -result {4 2}
+
+test gates-accuracy-3.5 {a point on a grid line or outside the grid is refused} -body {
+    set out {}
+    foreach p {{40 3.0} {25 5.76} {200 3.0} {25 0.5}} {
+	try {
+	    ::clash::check::offGrid [list $p] $::clash::check::grid
+	    lappend out ok
+	} trap {CLASH CHECK POINT} {} {
+	    lappend out refused
+	}
+    }
+    set out
+} -result {refused refused refused refused}
+
+test gates-accuracy-3.6 {a Liberty whose slew thresholds are not 10-90% is refused} -body {
+    set d [::clashtest::tmpdir check-thr]
+    set f [open [file join $d thr.lib] w]
+    puts $f "library (thr) \{"
+    foreach a {input_threshold_pct output_threshold_pct} {
+	foreach e {rise fall} {puts $f "  ${a}_$e : 50;"}
+    }
+    foreach e {rise fall} {puts $f "  slew_lower_threshold_pct_$e : 20;\n  slew_upper_threshold_pct_$e : 80;"}
+    puts $f "  slew_derate_from_library : 1;\n\}"
+    close $f
+    ::clash::check::libThresholds [file join $d thr.lib]
+} -returnCodes error -errorCode {CLASH CHECK THRESHOLD *} -match glob -result *
+
+# --- 4: parsers of OpenSTA's output --------------------------------------
+
+set CORNER [::clash::deck::corner TT]
+set KITLIB [::clashtest::kit seqlib-R-TT]
+set CELL DFFHQNx1_ASAP7_75t_R
+set PTS $::clash::check::points
+set DCALC [::clash::check::staUnseen $KITLIB $CELL $PTS \
+    [dict merge [::clash::check::CellOptions] [dict create dir [::clashtest::tmpdir check-sta-unseen]]]]
+set CHECKS [::clash::check::staPath $KITLIB [dict create \
+    verilog [::clashtest::case path.v] sdc [::clashtest::case path.sdc] top path end ff2/D \
+    dir [::clashtest::tmpdir check-sta-path]]]
+
+# ::clashtest::acc::garble --
+#	Apply a regsub to text (line mode); an error if nothing changed (the
+#	garbling must hit).
+proc ::clashtest::acc::garble {text re sub} {
+    set n [regsub -line -all -- $re $text $sub out]
+    if {!$n} {error "garble pattern $re matched nothing"}
+    return $out
+}
+
+# ::clashtest::acc::dcalc --
+#	parseDcalc on text with the default points and the kit's corner;
+#	returns "ok" or the errorcode's first four words.
+proc ::clashtest::acc::dcalc {text} {
+    try {
+	::clash::check::parseDcalc $text $::PTS CLK QN ^ $::CORNER
+	return ok
+    } trap {CLASH} {msg opts} {
+	return [lrange [dict get $opts -errorcode] 0 3]
+    }
+}
+
+# ::clashtest::acc::checks --
+#	parseChecks on text for ff1 -> ff2/D; "ok" or the errorcode's first
+#	four words.
+proc ::clashtest::acc::checks {text} {
+    try {
+	::clash::check::parseChecks $text ff1 ff2/D
+	return ok
+    } trap {CLASH} {msg opts} {
+	return [lrange [dict get $opts -errorcode] 0 3]
+    }
+}
+
+test gates-accuracy-4.1 {report_dcalc output of the kit's Liberty parses: four values at each point} -body {
+    set r [::clash::check::parseDcalc $DCALC $PTS CLK QN ^ $CORNER]
+    list [llength $r] [lsort [dict keys [lindex $r 0]]]
+} -result {4 {cell_fall cell_rise fall_transition rise_transition}}
+
+test gates-accuracy-4.2 {report_dcalc: an unknown line, a lost value, a lost end, another unit, a wrong slew, a wrong corner fail} -body {
+    list [::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^Delay = } "Warning: something odd\nDelay = "]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^Slew = .*$} ""]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^CLASH-END$} ""]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^ time 1ps$} " time 1ns"]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {input_net_transition = 25\.0+$} "input_net_transition = 26.000000"]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC { V = 0\.70+ } " V = 0.800000 "]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^CLK \^ -> QN v$} "CLK v -> QN v"]]
+} -result {{CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA}}
+
+test gates-accuracy-4.3 {report_checks output of the kit's Liberty parses: both edges end at ff2/D} -body {
+    set r [::clash::check::parseChecks $CHECKS ff1 ff2/D]
+    list [lindex [dict get $r rise pins ff2/D] 0] [lindex [dict get $r fall pins ff2/D] 0] \
+	[dict get $r rise met] [lindex [dict get $r rise pins ff1/CLK] 1]
+} -result {^ v 1 20.0000}
+
+test gates-accuracy-4.4 {report_checks: an unknown line, a lost slack, a lost section, a slack that does not add up fail} -body {
+    list [::clashtest::acc::checks [::clashtest::acc::garble $CHECKS {^Startpoint: } "No paths found.\nStartpoint: "]] \
+	[::clashtest::acc::checks [::clashtest::acc::garble $CHECKS {^.*slack \(MET\)$} ""]] \
+	[::clashtest::acc::checks [::clashtest::acc::garble $CHECKS {^CLASH-SECTION fall$} ""]] \
+	[::clashtest::acc::checks [::clashtest::acc::garble $CHECKS {^(\s+)9(\d\d\.\d+)(\s+slack)} {\11\2\3}]]
+} -result {{CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA}}
+
+# --- 5: the gates on the kit's Liberty; missing and garbled inputs -------
+
+# ::clashtest::acc::garbledLib --
+#	A Liberty with the right thresholds and a syntax error after them
+#	(written here, not taken from the kit).
+proc ::clashtest::acc::garbledLib {} {
+    set d [::clashtest::tmpdir check-garbled]
+    set f [open [file join $d garbled.lib] w]
+    puts $f "library (garbled) \{\n  time_unit : \"1ps\";"
+    foreach a {input_threshold_pct output_threshold_pct} {
+	foreach e {rise fall} {puts $f "  ${a}_$e : 50;"}
+    }
+    foreach e {rise fall} {puts $f "  slew_lower_threshold_pct_$e : 10;\n  slew_upper_threshold_pct_$e : 90;"}
+    puts $f "  slew_derate_from_library : 1;\n  cell (DFFHQNx1_ASAP7_75t_R) \{\n    area : ;\n    pin (CLK \{\n"
+    close $f
+    return [file join $d garbled.lib]
+}
+
+test gates-accuracy-5.1 {unseen points on the kit's Liberty: every value within 10% of the check's own runs} -body {
+    set r [::clash::check::unseen $KITLIB $CELL -dir [::clashtest::tmpdir check-unseen]]
+    set bad {}
+    dict for {name e} [dict get $r items] {
+	puts [format "  unseen %-24s kit %9.3f ps  ngspice %9.3f ps  error %+6.2f%%" $name \
+	    [dict get $e value] [dict get $e ref] [expr {100 * [dict get $e relErr]}]]
+	if {abs([dict get $e relErr]) > 0.10} {lappend bad $name}
+    }
+    puts "  unseen verdict on the kit's Liberty: pass [dict get $r pass], worst [dict get $r worst] ([format %.3f [dict get $r worstRatio]] of the bound)"
+    list [dict size [dict get $r items]] $bad
+} -result {16 {}}
+
+test gates-accuracy-5.2 {unseen verdict agrees with its rows (worst = greatest ratio, pass = all ok)} -body {
+    set worst {}
+    set max -1
+    set all 1
+    dict for {name e} [dict get $r items] {
+	if {[dict get $e ratio] > $max} {set max [dict get $e ratio]; set worst $name}
+	set all [expr {$all && [dict get $e ok]}]
+    }
+    expr {$worst eq [dict get $r worst] && $all == [dict get $r pass]}
+} -result 1
+
+test gates-accuracy-5.3 {one measured point just past 5% high, another just past 5% low, fail (rest at the runs' values)} -body {
+    set rows {}
+    foreach p [dict get $r points] {
+	foreach q $::clash::check::quantities {
+	    lappend rows [list "[dict get $p slew]/[dict get $p load] $q" [dict get $p spice $q] [dict get $p spice $q]]
+	}
+    }
+    set hi $rows
+    lset hi 5 1 [expr {[lindex $rows 5 2] * (1 + $U_REL) + $EPS}]
+    set lo $rows
+    lset lo 9 1 [expr {[lindex $rows 9 2] * (1 - $U_REL) - $EPS}]
+    list [::clashtest::acc::verdictOf $rows $U_REL $U_ABS] [::clashtest::acc::verdictOf $hi $U_REL $U_ABS] \
+	[::clashtest::acc::verdictOf $lo $U_REL $U_ABS]
+} -result {{1 {25/3.0 cell_rise}} {0 {100/12.0 cell_fall}} {0 {130/18.0 cell_fall}}}
+
+test gates-accuracy-5.4 {the 25 ps / 3 fF rise transition (under 40 ps): 2 ps + eps fails, 2 ps - eps passes} -body {
+    set ref [dict get [lindex [dict get $r points] 0] spice rise_transition]
+    set out [list [expr {$ref * $U_REL < $U_ABS}]]
+    foreach d [list [expr {$U_ABS + $EPS}] [expr {-$U_ABS - $EPS}] [expr {$U_ABS - $EPS}]] {
+	set rows [list [list tr [expr {$ref + $d}] $ref] {other 100.0 100.0}]
+	lappend out [::clashtest::acc::verdictOf $rows $U_REL $U_ABS]
+    }
+    set out
+} -result {1 {0 tr} {0 tr} {1 tr}}
+
+test gates-accuracy-5.5 {timed path on the kit's Liberty: arrival within 10%, the second flop captures} -body {
+    set p [::clash::check::path $KITLIB -dir [::clashtest::tmpdir check-path]]
+    foreach e {rise fall} {
+	set s [dict get $p edges $e]
+	puts [format "  path %s: arrival kit %.3f ps ngspice %.3f ps error %+.2f%%, slack %.3f ps, slew at ff2/D kit %.3f ps ngspice %.3f ps" \
+	    $e [dict get $s sta arrival] [dict get $s spice arrival] \
+	    [expr {100 * [dict get $p items arrival_$e relErr]}] [dict get $s sta slack] \
+	    [dict get $s sta slew] [dict get $s spice slew]]
+    }
+    list [dict get $p pass] [dict size [dict get $p items]] [expr {[dict get $p capture] > 0}]
+} -result {1 2 1}
+
+test gates-accuracy-5.6 {unseen: the Liberty removed fails} -body {
+    ::clash::check::unseen [file join [::clashtest::tmpdir check-missing] none.lib] $CELL
+} -returnCodes error -errorCode {CLASH CHECK INPUT *} -match glob -result *
+
+test gates-accuracy-5.7 {path: the Liberty removed fails} -body {
+    ::clash::check::path [file join [::clashtest::tmpdir check-missing] none.lib]
+} -returnCodes error -errorCode {CLASH CHECK INPUT *} -match glob -result *
+
+test gates-accuracy-5.8 {unseen: a Liberty OpenSTA can't read fails (OpenSTA exits with an error)} -body {
+    ::clash::check::unseen [::clashtest::acc::garbledLib] $CELL -dir [::clashtest::tmpdir check-garbled-u]
+} -returnCodes error -errorCode {CLASH CHECK STA *} -match glob -result *
+
+test gates-accuracy-5.9 {path: a Liberty OpenSTA can't read fails (OpenSTA exits with an error)} -body {
+    ::clash::check::path [::clashtest::acc::garbledLib] -dir [::clashtest::tmpdir check-garbled-p]
+} -returnCodes error -errorCode {CLASH CHECK STA *} -match glob -result *
+
+test gates-accuracy-5.10 {path: the SDC removed fails} -body {
+    ::clash::check::path $KITLIB -sdc [file join [::clashtest::tmpdir check-missing] none.sdc]
+} -returnCodes error -errorCode {CLASH CHECK INPUT *} -match glob -result *
+
+test gates-accuracy-5.11 {OpenSTA missing fails} -setup {
+    set saved $::clash::check::staExe
+    set ::clash::check::staExe clash-no-such-sta
+} -body {
+    ::clash::check::unseen $KITLIB $CELL -dir [::clashtest::tmpdir check-nosta]
+} -cleanup {
+    set ::clash::check::staExe $saved
+} -returnCodes error -errorCode {CLASH CHECK TOOL clash-no-such-sta} -match glob -result *
+
+cleanupTests

@@ -1,0 +1,349 @@
+# measure.test --
+#	Tests of ::clash::measure: the bisection on made-up functions, the
+#	deck texts, and on the kit's extracted DFFHQNx1_ASAP7_75t_R at TT the
+#	edge tables (slews 10 40 160 ps x loads 1.44 5.76 23.04 fF) and the
+#	setup/hold tables (data slews x clock slews 10 40 160 ps) compared
+#	with the kit's shipped Liberty at the same grid points.  The kit's
+#	Liberty is read for the comparison only.
+#
+#	Bounds: the specification's median error of at most 10% against the
+#	kit's timing tables (extracted netlists) for each delay and transition
+#	table.  Setup and hold: the median of the absolute differences from
+#	the kit over each table's points must be at most 5 ps (a bound this
+#	test sets; the specification states none for constraints in ps).
+#	Every point's error is printed.
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+namespace eval ::clashtest::measure {}
+
+# ::clashtest::measure::Block --
+#	The text of the brace group that opens at or after index i.
+proc ::clashtest::measure::Block {text i} {
+    set open [string first "\{" $text $i]
+    set depth 0
+    set n [string length $text]
+    for {set j $open} {$j < $n} {incr j} {
+	switch -- [string index $text $j] {
+	    "\{" {incr depth}
+	    "\}" {
+		incr depth -1
+		if {$depth == 0} {return [string range $text $open $j]}
+	    }
+	}
+    }
+    error "unbalanced braces after $i"
+}
+
+# ::clashtest::measure::KitTable --
+#	One table of the kit's Liberty: cell, pin, timing_type, table name.
+# Returns {index_1 {..} index_2 {..} values {rows}}; missing is an error.
+proc ::clashtest::measure::KitTable {file cell pin ttype table} {
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set at [string first "cell ($cell)" $text]
+    if {$at < 0} {error "no cell $cell in $file"}
+    set cellText [Block $text $at]
+    set at [string first "pin ($pin)" $cellText]
+    if {$at < 0} {error "no pin $pin in $cell"}
+    set pinText [Block $cellText $at]
+    set i 0
+    while {[set at [string first "timing ()" $pinText $i]] >= 0} {
+	set t [Block $pinText $at]
+	set i [expr {$at + [string length $t]}]
+	if {![regexp "timing_type : $ttype;" $t]} continue
+	set at [string first "$table (" $t]
+	if {$at < 0} continue
+	set tab [Block $t $at]
+	regexp {index_1 \("([^"]*)"\)} $tab - i1
+	regexp {index_2 \("([^"]*)"\)} $tab - i2
+	regexp {values \(([^)]*)\)} $tab - vals
+	set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {
+	    split [string map {"\"" "" " " ""} $r] ,
+	}]
+	return [dict create index_1 [split [string map {" " ""} $i1] ,] \
+	    index_2 [split [string map {" " ""} $i2] ,] values $rows]
+    }
+    error "no $ttype $table on $cell/$pin"
+}
+
+# ::clashtest::measure::At --
+#	A kit table's value at grid point (a, b); off the grid is an error.
+proc ::clashtest::measure::At {tab a b} {
+    set i [lsearch -real [dict get $tab index_1] $a]
+    set j [lsearch -real [dict get $tab index_2] $b]
+    if {$i < 0 || $j < 0} {error "($a, $b) is not a grid point of the kit's table"}
+    return [lindex [dict get $tab values] $i $j]
+}
+
+# ::clashtest::measure::Median --
+proc ::clashtest::measure::Median {xs} {
+    set s [lsort -real $xs]
+    set n [llength $s]
+    if {$n == 0} {error "median of nothing"}
+    if {$n % 2} {return [lindex $s [expr {$n / 2}]]}
+    return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
+}
+
+# ::clashtest::measure::Compare --
+#	Point-by-point comparison of our table with the kit's; prints each
+#	point.  mode rel: relative error; abs: difference in ps.
+# Returns the median of the absolute errors.
+proc ::clashtest::measure::Compare {name ours kit mode} {
+    set errs {}
+    foreach a [dict get $ours index_1] row [dict get $ours values] {
+	foreach b [dict get $ours index_2] v $row {
+	    set k [At $kit $a $b]
+	    if {$mode eq "rel"} {
+		set e [expr {($v - $k) / $k}]
+		puts [format "  %-34s (%6s, %6s): ours %9.3f kit %9.3f error %+6.2f%%" \
+		    $name $a $b $v $k [expr {100 * $e}]]
+	    } else {
+		set e [expr {$v - $k}]
+		puts [format "  %-34s (%6s, %6s): ours %8.3f kit %8.3f diff %+7.3f ps" \
+		    $name $a $b $v $k $e]
+	    }
+	    lappend errs [expr {abs($e)}]
+	}
+    }
+    set m [Median $errs]
+    puts [format "  %-34s median |error| %s" $name \
+	[expr {$mode eq "rel" ? [format %.2f%% [expr {100 * $m}]] : [format "%.3f ps" $m]}]]
+    return $m
+}
+
+# ::clashtest::measure::Spec --
+#	The spec of the kit's extracted DFFHQNx1_ASAP7_75t_R at TT (read once).
+proc ::clashtest::measure::Spec {} {
+    variable spec
+    if {![info exists spec]} {
+	set lib [::clash::netlist::read [::clashtest::kit netlist-R-extracted]]
+	set flat [::clash::netlist::flatten $lib DFFHQNx1_ASAP7_75t_R]
+	set spec [dict create cell [::clash::netlist::writeNgspice $flat] \
+	    cellName DFFHQNx1_ASAP7_75t_R ports {VSS VDD CLK D QN} clock CLK \
+	    edge rising data D output QN invert 1 corner [::clash::deck::corner TT] \
+	    slews {10 40 160} loads {1.44 5.76 23.04} \
+	    dataSlews {10 40 160} clockSlews {10 40 160} load 1.44]
+    }
+    return $spec
+}
+
+# A made-up spec for the deck-text tests (no ngspice run).
+set ::clashtest::measure::fake [dict create \
+    cell ".subckt FAKE vss vdd clk d qn\n.ends FAKE" cellName FAKE \
+    ports {VSS VDD CLK D QN} clock CLK edge rising data D output QN invert 1 \
+    corner {vdd 0.7 temp 25 model /nonexistent/model.pm} \
+    slews {10 40} loads {1 2} dataSlews {10} clockSlews {10} load 1.44 outputRise 1]
+
+# ---------------------------------------------------------------- bisection
+
+# Made-up monotone test: a point passes from its crossing up.
+proc ::clashtest::measure::Step {crossings callsVar jobs} {
+    upvar #0 $callsVar calls
+    incr calls
+    return [lmap j $jobs {
+	lassign $j i t
+	expr {$t >= [lindex $crossings $i] ? 1 : 0}
+    }]
+}
+
+test measure-1.1 {bisect finds each crossing within the resolution} -body {
+    set ::calls 0
+    set xs {-37.3 0.0 12.71 149.9}
+    set found [::clash::measure::bisect \
+	[list ::clashtest::measure::Step $xs ::calls] \
+	[lrepeat 4 {-200 300}] -iterations 12 -resolution 0.5]
+    set ok {}
+    foreach x $xs f $found {
+	lappend ok [expr {$f >= $x && $f - $x <= 0.5}]
+    }
+    list $ok $::calls
+} -result {{1 1 1 1} 11}
+
+test measure-1.2 {bisect: a crossing below the window fails to bracket} -body {
+    ::clash::measure::bisect [list ::clashtest::measure::Step {5 -250} ::calls] \
+	[lrepeat 2 {-200 300}]
+} -returnCodes error -errorCode {CLASH MEASURE BRACKET 1 -200 300} -match glob -result {point 1: no crossing bracketed by {-200 300} (lo passes, hi passes)}
+
+test measure-1.3 {bisect: a crossing above the window fails to bracket} -body {
+    ::clash::measure::bisect [list ::clashtest::measure::Step {301} ::calls] {{-200 300}}
+} -returnCodes error -errorCode {CLASH MEASURE BRACKET 0 -200 300} -match glob -result {point 0: no crossing bracketed by {-200 300} (lo fails, hi fails)}
+
+test measure-1.4 {bisect: too few iterations for the resolution is an error} -body {
+    ::clash::measure::bisect [list ::clashtest::measure::Step {3.3} ::calls] \
+	{{-200 300}} -iterations 5 -resolution 0.5
+} -returnCodes error -errorCode {CLASH MEASURE CONVERGE *} -match glob -result {*still wider than 0.5 after 5 steps}
+
+test measure-1.5 {bisect: a test that answers other than 0/1 is an error} -body {
+    ::clash::measure::bisect [list apply {{jobs} {lmap j $jobs {expr {"maybe"}}}}] {{0 1}}
+} -returnCodes error -errorCode {CLASH MEASURE EVAL} -match glob -result {bisection test gave "maybe maybe" for 2 jobs}
+
+test measure-1.6 {bisect: a crossing at a non-grid value, found from above} -body {
+    set f [::clash::measure::bisect [list ::clashtest::measure::Step {-0.26} ::calls] \
+	{{-1 1}} -iterations 12 -resolution 0.01]
+    expr {$f >= -0.26 && $f - (-0.26) <= 0.01}
+} -result 1
+
+# ---------------------------------------------------------------- deck texts
+
+test measure-2.1 {a template with an unfilled placeholder is an error} -body {
+    # The shared values alone leave the edge deck's times unfilled.
+    ::clash::deck::fill edge [::clash::measure::Common $::clashtest::measure::fake 1]
+} -returnCodes error -errorCode {CLASH DECK UNFILLED edge *} -match glob -result {deck template edge: @*@ is not filled}
+
+test measure-2.2 {power text with an unknown placeholder is left unfilled: error} -body {
+    ::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
+	power "Bp p 0 V = 0\n.meas tran e INTEG i(VVDD) FROM=@T_EDGE@ TO=@T_NOPE@"] 10 1
+} -returnCodes error -errorCode {CLASH DECK UNFILLED edge @T_NOPE@} -match glob -result {deck template edge: @T_NOPE@ is not filled}
+
+test measure-2.3 {edge deck for QN rising: data 1 then 0, RISE, load, power times} -body {
+    set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
+	power ".meas tran e INTEG i(VVDD) FROM=@T_EDGE@ TO=@T_STOP@"] 40 5.76]
+    list [regexp -line {^VD d 0 PWL\(0 0.7 \S+ 0.7 \S+ 0\)$} $d] \
+	[regexp -line {^Cload out 0 5.760000e-15$} $d] \
+	[regexp -line {^Xdut vss vdd clk d out FAKE$} $d] \
+	[regexp -line {VAL=0.07 TD=1.100000000e-09 RISE=1 TARG v\(out\) VAL=0.63} $d] \
+	[regexp -line {^VCLK .* 1.100000000e-09 0 1.150000000e-09 0.7\)$} $d] \
+	[regexp -line {^.meas tran e INTEG i\(VVDD\) FROM=1.100000000e-09 TO=\S+$} $d] \
+	[regexp {@} $d]
+} -result {1 1 1 1 1 1 0}
+
+test measure-2.4 {edge deck for QN falling: data 0 then 1, 90%-10% transition} -body {
+    set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake outputRise 0] 10 1]
+    list [regexp -line {^VD d 0 PWL\(0 0 \S+ 0 \S+ 0.7\)$} $d] \
+	[regexp -line {TRIG v\(out\) VAL=0.63 \S+ FALL=1 TARG v\(out\) VAL=0.07} $d] \
+	[regexp {no power measurement} $d]
+} -result {1 1 1}
+
+test measure-2.5 {edgeDecks: slews outer, loads inner} -body {
+    lmap d [::clash::measure::edgeDecks $::clashtest::measure::fake] {
+	regexp -line {^Cload out 0 (\S+)$} $d - c
+	regexp -line {^VCLK .* (\S+) 0.7\)$} $d - e
+	list [format %.4g [expr {($e - 1.1e-9) * 0.8e12}]] [format %.3g [expr {$c * 1e15}]]
+    }
+} -result {{10 1} {10 2} {40 1} {40 2}}
+
+test measure-2.6 {constraint decks: data levels per kind and data edge} -body {
+    lmap k {{setup 1} {setup 0} {hold 1} {hold 0}} {
+	set d [::clash::measure::constraintDeck $::clashtest::measure::fake {*}$k 10 10 5]
+	regexp -line {^VD d 0 PWL\(0 (\S+) \S+ \S+ \S+ (\S+) \S+ \S+ \S+ (\S+)\)$} $d - a b c
+	regexp -line {TARG v\(qx\) \S+ \S+ (\w+)=1} $d - dir
+	list $a $b $c $dir
+    }
+} -result {{0 0 0.7 FALL} {0.7 0.7 0 RISE} {0.7 0 0.7 RISE} {0 0.7 0 FALL}}
+
+test measure-2.7 {constraint deck: data 50% at the offset before / after the clock 50%} -body {
+    set out {}
+    foreach kind {setup hold} {
+	set d [::clash::measure::constraintDeck $::clashtest::measure::fake $kind 1 40 80 12]
+	regexp -line {^VD d 0 PWL\(.* (\S+) \S+ (\S+) \S+\)$} $d - d0 d1
+	regexp -line {^VCLK .* (\S+) 0 (\S+) 0.7\)$} $d - c0 c1
+	lappend out [format %.3f [expr {(($c0 + $c1) - ($d0 + $d1)) / 2 * 1e12}]]
+    }
+    set out
+} -result {12.000 -12.000}
+
+test measure-2.8 {a port with no role, tie or open entry is an error} -body {
+    ::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
+	ports {VSS VDD CLK D QN SE}] 10 1
+} -returnCodes error -errorCode {CLASH MEASURE PORT SE} -match glob -result {port SE is neither a role, a tie nor open}
+
+test measure-2.9 {tied and open ports} -body {
+    set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
+	ports {VSS VDD SE CLK D QN Q} ties {SE 1} open {Q}] 10 1]
+    list [regexp -line {^Vtie_se tie_se 0 0.7$} $d] \
+	[regexp -line {^Xdut vss vdd tie_se clk d out open_q FAKE$} $d]
+} -result {1 1}
+
+test measure-2.10 {a spec without a needed key is an error} -body {
+    ::clash::measure::edgeDeck [dict remove $::clashtest::measure::fake outputRise] 10 1
+} -returnCodes error -errorCode {CLASH MEASURE SPEC outputRise} -match glob -result {measure spec lacks "outputRise"}
+
+test measure-2.11 {edge result: an output that did not change state is an error} -body {
+    ::clash::measure::EdgeResult {delay 5e-11 transition 2e-11 out_before 0.7 out_after 0.7} \
+	1 0.7 here
+} -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
+
+test measure-2.12 {edge result: both rails checked for a fall; ps out} -body {
+    list [::clash::measure::EdgeResult \
+	{delay 5e-11 transition 2e-11 out_before 0.69 out_after 0.01} 0 0.7 here] \
+	[catch {::clash::measure::EdgeResult \
+	    {delay 5e-11 transition 2e-11 out_before 0.69 out_after 0.2} 0 0.7 here}]
+} -result {{delay 50 transition 20} 1}
+
+test measure-2.13 {pushout criterion: 10% passes, just past it fails, either order} -body {
+    set s $::clashtest::measure::fake
+    lmap r {
+	{delay 55.0e-12 out_before 0 out_after 0.7}
+	{delay 55.06e-12 out_before 0 out_after 0.7}
+	{delay 45.0e-12 out_before 0 out_after 0.7}
+	{delay 50.0e-12 out_before 0 out_after 0.62}
+    } {dict get [::clash::measure::Trial $s $r 1 50.0 t] pass}
+} -result {1 0 1 0}
+
+test measure-2.14 {pushout criterion for a falling output; reference run has no limit} -body {
+    set s $::clashtest::measure::fake
+    list [dict get [::clash::measure::Trial $s \
+	    {delay 70e-12 out_before 0.7 out_after 0.0} 0 {} t] pass] \
+	[dict get [::clash::measure::Trial $s \
+	    {delay 70e-12 out_before 0.7 out_after 0.0} 0 60.0 t] pass] \
+	[dict get [::clash::measure::Trial $s \
+	    {delay 70e-12 out_before 0.7 out_after 0.06} 0 {} t] pass]
+} -result {1 0 1}
+
+test measure-2.15 {a trial whose output is not at the other rail before the edge is an error} -body {
+    ::clash::measure::Trial $::clashtest::measure::fake \
+	{delay 50e-12 out_before 0.4 out_after 0.7} 1 50.0 here
+} -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
+
+# ---------------------------------------------------------------- ngspice runs
+
+::clash::sim::configure -jobs 2 -dir [::clashtest::tmpdir measure-sim]
+
+test measure-3.1 {edge tables of DFFHQNx1 (extracted, TT) against the kit: median <= 10%} -body {
+    set spec [::clashtest::measure::Spec]
+    set before [dict get [::clash::sim::stats] runs]
+    set t0 [clock milliseconds]
+    set tabs [::clash::measure::edgeTables $spec]
+    puts [format "measure-3.1: edge tables, 3x3 x 2 output edges: %d ngspice runs, %.1f s (-jobs 2)" \
+	[expr {[dict get [::clash::sim::stats] runs] - $before}] \
+	[expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set lib [::clashtest::kit seqlib-R-TT]
+    set bad {}
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+	set kit [::clashtest::measure::KitTable $lib DFFHQNx1_ASAP7_75t_R QN rising_edge $name]
+	set m [::clashtest::measure::Compare $name [dict get $tabs $name] $kit rel]
+	if {$m > 0.10} {lappend bad $name}
+    }
+    set bad
+} -result {}
+
+test measure-3.2 {setup and hold of DFFHQNx1 (extracted, TT) against the kit: median |diff| <= 5 ps} -body {
+    set spec [::clashtest::measure::Spec]
+    set before [dict get [::clash::sim::stats] runs]
+    set t0 [clock milliseconds]
+    set tabs [::clash::measure::constraint $spec]
+    puts [format "measure-3.2: setup/hold, 4 arcs x 3x3: %d ngspice runs, %.1f s (-jobs 2)" \
+	[expr {[dict get [::clash::sim::stats] runs] - $before}] \
+	[expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set lib [::clashtest::kit seqlib-R-TT]
+    set bad {}
+    foreach ttype {setup_rising hold_rising} {
+	foreach name {rise_constraint fall_constraint} {
+	    set kit [::clashtest::measure::KitTable $lib DFFHQNx1_ASAP7_75t_R D $ttype $name]
+	    set m [::clashtest::measure::Compare "$ttype $name" \
+		[dict get $tabs $ttype $name] $kit abs]
+	    if {$m > 5.0} {lappend bad "$ttype $name"}
+	}
+    }
+    set bad
+} -result {}
+
+test measure-3.3 {an output that makes the other edge fails the run, no value} -body {
+    # invert 0 on QN: the deck expects QN to rise where it falls.
+    set spec [dict replace [::clashtest::measure::Spec] invert 0 slews {40} loads {1.44}]
+    ::clash::measure::edgeRun $spec 1
+} -returnCodes error -errorCode {CLASH SIM FAIL *} -match glob -result {ngspice run failed*}
+
+cleanupTests

@@ -1,0 +1,54 @@
+# Unmet figures
+
+The one list of what the specification asks for and CLASH does not build or
+does not meet yet. CI prints it at the end of every run (`make unmet`),
+together with the misses that the run itself measured (build/reports/misses.tsv,
+written by `bin/clash characterise`). No release is cut while it holds a row.
+An accuracy gate (kit median, unseen points, timed paths) is never on this
+list: it fails CI when missed.
+
+Each row: id, what is not built or not met, why, and its measured error
+where one was measured.
+
+| id | item | reason | measured error |
+|---|---|---|---|
+| cell-DFFHQNx1-L | cell DFFHQNx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFHQNx1-SL | cell DFFHQNx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFHQNx3-R | cell DFFHQNx3_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFHQNx3-L | cell DFFHQNx3_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFHQNx3-SL | cell DFFHQNx3_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFLQNx1-R | cell DFFLQNx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFLQNx1-L | cell DFFLQNx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFLQNx1-SL | cell DFFLQNx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DHLx1-R | cell DHLx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DHLx1-L | cell DHLx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DHLx1-SL | cell DHLx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DLLx1-R | cell DLLx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DLLx1-L | cell DLLx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DLLx1-SL | cell DLLx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-ICGx2-R | cell ICGx2_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-ICGx2-L | cell ICGx2_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-ICGx2-SL | cell ICGx2_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-SDFHx1-R | cell SDFHx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-SDFHx1-L | cell SDFHx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-SDFHx1-SL | cell SDFHx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFASRHQNx1-R | cell DFFASRHQNx1_ASAP7_75t_R, TT | requested as ASYNC_DFFHx1, a name in none of the kit's netlists; the kit's asynchronous set/reset flop is DFFASRHQNx1 (README); not characterised yet | not measured |
+| cell-DFFASRHQNx1-L | cell DFFASRHQNx1_ASAP7_75t_L, TT | requested as ASYNC_DFFHx1, a name in none of the kit's netlists; the kit's asynchronous set/reset flop is DFFASRHQNx1 (README); not characterised yet | not measured |
+| cell-DFFASRHQNx1-SL | cell DFFASRHQNx1_ASAP7_75t_SL, TT | requested as ASYNC_DFFHx1, a name in none of the kit's netlists; the kit's asynchronous set/reset flop is DFFASRHQNx1 (README); not characterised yet | not measured |
+| corner-FF | FF corner (7nm_FF.pm) decks and library | corner not built: this release is TT only (deck::corner refuses other names) | not measured |
+| corner-SS | SS corner (7nm_SS.pm) decks and library | corner not built: this release is TT only | not measured |
+| arc-recovery-removal | recovery_rising / removal_rising on asynchronous set and reset pins | no cell with asynchronous pins is characterised yet; arc discovery for them is not built | not measured |
+| arc-min-pulse-width | min_pulse_width on clock pins (the kit writes it for DFFHQNx1 with when D / !D) | pulse-width search is not built; the arc comparison prints it as a kit-only arc | not measured |
+| func-clear-preset | clear and preset in the ff group | discovery of asynchronous set/reset is not built | not measured |
+| arc-latch | latch arcs: enable-to-Q, D-to-Q (transparent), setup/hold to the closing edge | latch function is discovered by func.tcl but latch arcs and decks are not built | not measured |
+| arc-scan | scan arcs of SDFHx1 (SE, SI setup/hold, scan path) | not built | not measured |
+| arc-icg | ICG gated-clock arc (CLK->GCLK, ENA/SE setup and hold to the clock) | not built | not measured |
+| power-leakage | leakage_power per state (cell_leakage_power and when-groups) | not built: the leakage current is measured inside each power run for the Vcc*Ileak*tau term, but no leakage table is written | not measured |
+| proof-charlib | arc-set comparison with CharLib run on the same cells | not run: CharLib is not installed here and no run of it is part of CI yet | not measured |
+| report-histograms | internal-power error histograms per flavour | not built: one flavour (R) is characterised | not measured |
+| report-misses-flavour | misses report by cell, arc and flavour | built for one cell and one flavour only (build/reports/misses.tsv); the other flavours are not characterised | not measured |
+| fault-latch-polarity | planted fault: latch enable polarity inverted in discovery | not planted: no latch is characterised in this release | not measured |
+| next-ps-pa-curves | Ps/Pa versus input slew per flavour, with the input-slew bound where Ps/Pa crosses 10% | next release | not measured |
+| next-excess-cv2f | the paper's excess-over-a*CV^2*f check with a = 1.1 | next release | not measured |
+| next-gate-rc-bench | inverter-chain bench: the paper's gate-RC short-circuit model (alpha = 1/6) against a distributed gate-resistance ladder | next release | not measured |
+| next-ff-ss-decks | FF and SS decks (next release item) | next release; see corner-FF and corner-SS | not measured |
