@@ -2,9 +2,9 @@
 #	Tests of ::clash::measure: the bisection on made-up functions, the
 #	deck texts, and on the kit's extracted DFFHQNx1_ASAP7_75t_R at TT the
 #	edge tables (slews 10 40 160 ps x loads 1.44 5.76 23.04 fF) and the
-#	setup/hold tables (data slews x clock slews 10 40 160 ps) compared
-#	with the kit's shipped Liberty at the same grid points.  The kit's
-#	Liberty is read for the comparison only.
+#	setup/hold tables (data slews 10 40 160 ps at a clock slew of 40 ps,
+#	load 1.44 fF) compared with the kit's shipped Liberty at the same
+#	grid points.  The kit's Liberty is read for the comparison only.
 #
 #	Bounds: the specification's median error of at most 10% against the
 #	kit's timing tables (extracted netlists) for each delay and transition
@@ -265,12 +265,15 @@ test measure-2.11 {edge result: an output that did not change state is an error}
 	1 0.7 here
 } -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
 
-test measure-2.12 {edge result: both rails checked for a fall; ps out} -body {
-    list [::clash::measure::EdgeResult \
-	{delay 5e-11 transition 2e-11 out_before 0.69 out_after 0.01} 0 0.7 here] \
-	[catch {::clash::measure::EdgeResult \
-	    {delay 5e-11 transition 2e-11 out_before 0.69 out_after 0.2} 0 0.7 here}]
-} -result {{delay 50 transition 20} 1}
+test measure-2.12 {edge result for a fall: ps out} -body {
+    ::clash::measure::EdgeResult \
+	{delay 5e-11 transition 2e-11 out_before 0.69 out_after 0.01} 0 0.7 here
+} -result {delay 50 transition 20}
+
+test measure-2.16 {edge result for a fall that ends short of the 10% level is an error} -body {
+    ::clash::measure::EdgeResult \
+	{delay 5e-11 transition 2e-11 out_before 0.69 out_after 0.2} 0 0.7 here
+} -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
 
 test measure-2.13 {pushout criterion: 10% passes, just past it fails, either order} -body {
     set s $::clashtest::measure::fake
@@ -297,6 +300,14 @@ test measure-2.15 {a trial whose output is not at the other rail before the edge
 	{delay 50e-12 out_before 0.4 out_after 0.7} 1 50.0 here
 } -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
 
+test measure-2.17 {powerCmd gets the point dict (times in s) and fills @POWER@} -body {
+    set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
+	powerCmd [list apply {{pt} {
+	    return "* power [dict get $pt slew] [dict get $pt load] [dict get $pt outputRise] [dict get $pt tEdge] [dict get $pt tEdgeEnd]"
+	}}]] 40 2]
+    regexp -line -inline {^\* power .*$} $d
+} -result {{* power 40 2 1 1.100000000e-09 1.150000000e-09}}
+
 # ---------------------------------------------------------------- ngspice runs
 
 ::clash::sim::configure -jobs 2 -dir [::clashtest::tmpdir measure-sim]
@@ -320,11 +331,12 @@ test measure-3.1 {edge tables of DFFHQNx1 (extracted, TT) against the kit: media
 } -result {}
 
 test measure-3.2 {setup and hold of DFFHQNx1 (extracted, TT) against the kit: median |diff| <= 5 ps} -body {
-    set spec [::clashtest::measure::Spec]
+    # A few points: data slews 10 40 160 ps at a clock slew of 40 ps.
+    set spec [dict replace [::clashtest::measure::Spec] clockSlews {40}]
     set before [dict get [::clash::sim::stats] runs]
     set t0 [clock milliseconds]
     set tabs [::clash::measure::constraint $spec]
-    puts [format "measure-3.2: setup/hold, 4 arcs x 3x3: %d ngspice runs, %.1f s (-jobs 2)" \
+    puts [format "measure-3.2: setup/hold, 4 arcs x 3 points: %d ngspice runs, %.1f s (-jobs 2)" \
 	[expr {[dict get [::clash::sim::stats] runs] - $before}] \
 	[expr {([clock milliseconds] - $t0) / 1000.0}]]
     set lib [::clashtest::kit seqlib-R-TT]

@@ -9,15 +9,16 @@ fail() { echo "setup: $*" >&2; exit 1; }
 need_pkgs=()
 command -v tclsh >/dev/null 2>&1 || need_pkgs+=(tcl8.6)
 [ -e /usr/include/tcl8.6/tcl.h ] || [ -e /usr/include/tcl/tcl.h ] || need_pkgs+=(tcl-dev)
-echo 'package require sha256; package require tcltest 2.5' | tclsh >/dev/null 2>&1 || need_pkgs+=(tcllib)
+echo 'package require cmdline; package require tcltest 2.5' | tclsh >/dev/null 2>&1 || need_pkgs+=(tcllib)
+command -v sha256sum >/dev/null 2>&1 || need_pkgs+=(coreutils)
 command -v make >/dev/null 2>&1 || need_pkgs+=(make)
 if [ ${#need_pkgs[@]} -gt 0 ]; then
     [ "$(id -u)" = 0 ] || fail "missing packages ${need_pkgs[*]}: install them as root (apt-get install ${need_pkgs[*]})"
     apt-get update >/dev/null && apt-get install -y "${need_pkgs[@]}" >/dev/null \
         || fail "apt-get install ${need_pkgs[*]} failed"
 fi
-echo 'package require sha256; package require tcltest 2.5' | tclsh >/dev/null 2>&1 \
-    || fail "tcllib (sha256) or tcltest 2.5 not found by tclsh"
+echo 'package require tcltest 2.5' | tclsh >/dev/null 2>&1 \
+    || fail "tcltest 2.5 not found by tclsh"
 
 # Tools, at the versions CLASH was built and tested with.
 command -v ngspice >/dev/null 2>&1 || fail "ngspice not found on PATH (ngspice 45 needed)"

@@ -490,7 +490,7 @@ proc ::clash::ccc::Clocks {a} {
 	foreach net [lsort [dict keys $phase]] {
 	    lassign [dict get $phase $net] r p
 	    if {$r eq $root} {
-		dict set nets $net [expr {$p ? "!$root" : $root}]
+		dict set nets $net [string repeat ! $p]$root
 	    }
 	}
 	dict set res $root $nets

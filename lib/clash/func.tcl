@@ -169,7 +169,10 @@ proc ::clash::func::ChargeGroups {g any src charge} {
 	if {[dict exists $src $n] || [dict exists $res $n]} continue
 	set group [concat [list $n] [Reach $any $src [list $n]]]
 	set group [lsort -unique $group]
-	set store [lmap m $group {expr {[dict exists $g gates $m] ? $m : [continue]}}]
+	set store {}
+	foreach m $group {
+	    if {[dict exists $g gates $m]} {lappend store $m}
+	}
 	if {![llength $store]} {set store $group}
 	set vs [lsort -unique [lmap m $store {
 	    expr {[dict exists $charge $m] ? [dict get $charge $m] : "X"}
@@ -345,8 +348,10 @@ proc ::clash::func::discover {cell} {
     set cname [dict get $cell name]
     set dirs [::clash::ccc::ports $cell]
     if {[llength [dict get $dirs floating]]} {
-	::clash::error [list FUNC FLOAT $cname [dict get $dirs floating]] \
-	    "cell $cname: port [join [dict get $dirs floating] {, }] is connected to no transistor (floating)"
+	set pin [PinNames $cell]
+	set names [lmap p [dict get $dirs floating] {dict get $pin $p}]
+	::clash::error [list FUNC FLOAT $cname $names] \
+	    "cell $cname: port [join $names {, }] is connected to no transistor (floating)"
     }
     set inputs [dict get $dirs inputs]
     set outputs [dict get $dirs outputs]
@@ -354,7 +359,10 @@ proc ::clash::func::discover {cell} {
 	::clash::error [list FUNC NOOUTPUT $cname] "cell $cname: no port is driven"
     }
     set clocks [dict keys [dict get [::clash::ccc::classify $cell] clocks]]
-    set cands [concat $clocks [lmap i $inputs {expr {$i in $clocks ? [continue] : $i}}]]
+    set cands $clocks
+    foreach i $inputs {
+	if {$i ni $clocks} {lappend cands $i}
+    }
     foreach c $cands {
 	set data [lsearch -all -inline -exact -not $inputs $c]
 	set r [TryClock $cell $c $data $outputs]
@@ -465,19 +473,37 @@ proc ::clash::func::Merge {a b} {
 }
 
 # ::clash::func::Cover --
-#	A small set of primes covering every minterm (greedy, widest first).
+#	A small set of primes covering every minterm: the essential primes,
+#	then greedily the prime covering most of the rest.
 proc ::clash::func::Cover {primes minterms} {
-    set left $minterms
     set res {}
+    foreach m $minterms {
+	set by {}
+	foreach p $primes {
+	    if {[Covers $p $m]} {lappend by $p}
+	}
+	if {[llength $by] == 1 && [lindex $by 0] ni $res} {lappend res [lindex $by 0]}
+    }
+    set left {}
+    foreach m $minterms {
+	set hit 0
+	foreach p $res {incr hit [Covers $p $m]}
+	if {!$hit} {lappend left $m}
+    }
     while {[llength $left]} {
 	set best {}
 	set bestN 0
 	foreach p $primes {
-	    set k [llength [lmap m $left {expr {[Covers $p $m] ? $m : [continue]}}]]
+	    set k 0
+	    foreach m $left {incr k [Covers $p $m]}
 	    if {$k > $bestN} {set best $p; set bestN $k}
 	}
 	lappend res $best
-	set left [lmap m $left {expr {[Covers $best $m] ? [continue] : $m}}]
+	set rest {}
+	foreach m $left {
+	    if {![Covers $best $m]} {lappend rest $m}
+	}
+	set left $rest
     }
     return $res
 }
@@ -499,4 +525,246 @@ proc ::clash::func::Product {names cube} {
 	}
     }
     return [join $lits &]
+}
+
+# ::clash::func::Eval --
+#	Value (0 or 1) of a Liberty expression of & | ! and parentheses for a
+#	dict pin -> 0|1.
+proc ::clash::func::Eval {expression vals} {
+    set e $expression
+    foreach pin [lsort -decreasing -command ::clash::func::ByLength [dict keys $vals]] {
+	set e [regsub -all "\\m$pin\\M" $e [dict get $vals $pin]]
+    }
+    if {![regexp {^[01!&|() \t]*$} $e]} {
+	::clash::error [list FUNC EXPR $expression] "can't evaluate \"$expression\""
+    }
+    return [expr "([string map {& && | ||} $e]) ? 1 : 0"]
+}
+
+# ::clash::func::ByLength --
+#	lsort helper: compare by string length.
+proc ::clash::func::ByLength {a b} {
+    return [expr {[string length $a] - [string length $b]}]
+}
+
+# ::clash::func::ProofSteps --
+#	The input sequence of the proof.  For each stored state s and each data
+#	vector v (w its complement, u a vector that stores s):
+#	  ff:    load u, active edge (stores s), inactive edge, data to v with
+#	         the clock inactive, active edge (stores v), data to w with the
+#	         clock active, inactive edge
+#	  latch: open with u, close, data to v while closed, open (takes v),
+#	         data to w (follows), back to v, close, data to w while closed
+# Returns a list of {label inputs iq}: inputs a dict net -> 0|1, iq the
+#	stored bit the function claims after the step (X before the first
+#	store).
+proc ::clash::func::ProofSteps {func} {
+    set c [string tolower [dict get $func clock]]
+    set data [lmap p [dict get $func inputs] {string tolower $p}]
+    set vecs [Vectors $data]
+    set store {}
+    set nextOf {}
+    foreach v $vecs {
+	set named {}
+	foreach p [dict get $func inputs] {dict set named $p [dict get $v [string tolower $p]]}
+	set n [Eval [dict get $func next_state] $named]
+	dict set nextOf $v $n
+	if {![dict exists $store $n]} {dict set store $n $v}
+    }
+    if {[dict size $store] < 2} {
+	::clash::error [list FUNC PROOF CONSTANT] "next state [dict get $func next_state] never changes"
+    }
+    if {[dict get $func kind] eq "ff"} {
+	set on [expr {[dict get $func edge] eq "rising"}]
+	set plan {
+	    {u off "load"} {u on "active edge stores STATE"} {u off "inactive edge"}
+	    {v off "data to DATA, clock inactive"} {v on "active edge with DATA"}
+	    {w on "data toggles, clock active"} {w off "inactive edge"}
+	}
+    } else {
+	set on [expr {[dict get $func enable_level] eq "high"}]
+	set plan {
+	    {u on "open"} {u off "close holding STATE"} {v off "data to DATA while closed"}
+	    {v on "open with DATA"} {w on "data toggles while open"} {v on "data back"}
+	    {v off "close"} {w off "data toggles while closed"}
+	}
+    }
+    set steps {}
+    set iq X
+    set was off
+    foreach s {0 1} {
+	set u [dict get $store $s]
+	foreach v $vecs {
+	    set vec [dict create u $u v $v w [Flip $v]]
+	    set vtext [join [lmap p [dict get $func inputs] {
+		format %s=%s $p [dict get $v [string tolower $p]]}] ,]
+	    foreach item $plan {
+		lassign $item which level label
+		set in [dict merge [dict get $vec $which] \
+		    [dict create $c [expr {$level eq "on" ? $on : !$on}]]]
+		if {$level eq "on" && ($was eq "off" || [dict get $func kind] eq "latch")} {
+		    set iq [dict get $nextOf [dict get $vec $which]]
+		}
+		set was $level
+		lappend steps [list "state $s, $vtext: [string map [list STATE $s DATA $vtext] $label]" \
+		    $in $iq]
+	    }
+	}
+    }
+    return $steps
+}
+
+# ::clash::func::Pwl --
+#	A PWL source text for one input over the steps.
+proc ::clash::func::Pwl {net steps period ramp vdd} {
+    set pts [list 0 [expr {[dict get [lindex $steps 0 1] $net] * $vdd}]]
+    set prev [dict get [lindex $steps 0 1] $net]
+    set i 0
+    foreach st $steps {
+	set v [dict get [lindex $st 1] $net]
+	if {$v != $prev} {
+	    set t [expr {$i * $period}]
+	    lappend pts [Num $t] [expr {$prev * $vdd}] [Num [expr {$t + $ramp}]] [expr {$v * $vdd}]
+	    set prev $v
+	}
+	incr i
+    }
+    return "V[Safe $net] [Safe $net] 0 PWL([join $pts])"
+}
+
+# ::clash::func::Num --
+#	A time for a deck, in seconds, without float noise.
+proc ::clash::func::Num {t} {
+    return [format %.6g $t]
+}
+
+# ::clash::func::Safe --
+#	A net name as ngspice writes it (see ::clash::netlist::writeNgspice).
+proc ::clash::func::Safe {name} {
+    return [regsub -all {[^A-Za-z0-9_]} $name _]
+}
+
+# ::clash::func::prove --
+#	Prove a discovered function in ngspice: one deck runs the whole
+#	sequence of ProofSteps on the flat cell (netlist::flatten result) and
+#	reads every output at the end of every step; each reading must match
+#	the switch-level prediction of the collapsed cell (above 0.9 VDD is 1,
+#	below 0.1 VDD is 0, in between fails).  Options: -corner name (TT),
+#	-vdd volts, -temp celsius, -model file (default: the corner's, see
+#	::clash::deck::corner), -period s (500e-12), -ramp s (20e-12),
+#	-load farad (1e-15 on each output), -label name.
+# Returns a dict {checks N samples {{step label pin expected volts} ...}};
+#	a mismatch raises CLASH FUNC PROOF naming the step.
+proc ::clash::func::prove {cell func flatcell args} {
+    set o [ProveOptions $args]
+    set cname [dict get $cell name]
+    set steps [ProofSteps $func]
+    set outs [lmap p [dict keys [dict get $func outputs]] {string tolower $p}]
+    set pred [Run $cell [lmap st $steps {lindex $st 1}]]
+    CheckClaim $cname $func $steps $pred
+    set deck [ProofDeck $cell $func $flatcell $steps $outs $o]
+    set label [expr {[dict get $o -label] eq "" ? "prove_$cname" : [dict get $o -label]}]
+    set res [::clash::sim::run $deck -label $label]
+    set vdd [dict get $o -vdd]
+    set samples {}
+    set i 0
+    foreach st $steps vals $pred {
+	foreach net $outs pin [dict keys [dict get $func outputs]] {
+	    set want [dict get $vals $net]
+	    set volts [dict get $res [string tolower "s${i}_[Safe $net]"]]
+	    if {$want eq "X"} {
+		if {$i < 2} continue
+		::clash::error [list FUNC PROOF $cname $i $pin] \
+		    "cell $cname: proof step $i ([lindex $st 0]): the switch-level model leaves $pin unknown"
+	    }
+	    set got [expr {$volts > 0.9 * $vdd ? 1 : ($volts < 0.1 * $vdd ? 0 : "mid")}]
+	    if {$got ne $want} {
+		::clash::error [list FUNC PROOF $cname $i $pin] \
+		    "cell $cname: proof step $i ([lindex $st 0]): $pin is [format %.3f $volts] V in ngspice, the switch-level model says $want"
+	    }
+	    lappend samples [list $i [lindex $st 0] $pin $want $volts]
+	}
+	incr i
+    }
+    return [dict create checks [llength $samples] samples $samples]
+}
+
+# ::clash::func::CheckClaim --
+#	The switch-level outputs at every proof step must be what the function
+#	claims (the output's function of the stored bit); steps before the
+#	first store are not checked.
+proc ::clash::func::CheckClaim {cname func steps pred} {
+    set i 0
+    foreach st $steps vals $pred {
+	set iq [lindex $st 2]
+	if {$iq ne "X"} {
+	    dict for {pin spec} [dict get $func outputs] {
+		set want [expr {[dict get $spec function] eq "IQN" ? !$iq : $iq}]
+		set got [dict get $vals [string tolower $pin]]
+		if {$got ne $want} {
+		    ::clash::error [list FUNC PROOF $cname $i $pin] \
+			"cell $cname: proof step $i ([lindex $st 0]): the function says $pin=$want, the switch-level model gives $got"
+		}
+	    }
+	}
+	incr i
+    }
+}
+
+# ::clash::func::ProveOptions --
+#	prove's options with their defaults.
+proc ::clash::func::ProveOptions {argv} {
+    set o [dict create -corner TT -vdd {} -temp {} -model {} -period 500e-12 \
+	-ramp 20e-12 -load 1e-15 -label {}]
+    foreach {k v} $argv {
+	if {![dict exists $o $k]} {
+	    ::clash::error [list FUNC OPTION $k] \
+		"unknown prove option \"$k\" (one of [join [dict keys $o] {, }])"
+	}
+	dict set o $k $v
+    }
+    if {[llength $argv] % 2} {
+	::clash::error [list FUNC OPTION [lindex $argv end]] "prove option [lindex $argv end] has no value"
+    }
+    set need {}
+    foreach k {-vdd -temp -model} {
+	if {[dict get $o $k] eq ""} {lappend need $k}
+    }
+    if {[llength $need]} {
+	set corner [::clash::deck::corner [dict get $o -corner]]
+	foreach k $need {dict set o $k [dict get $corner [string range $k 1 end]]}
+    }
+    return $o
+}
+
+# ::clash::func::ProofDeck --
+#	The filled prove.sp deck.
+proc ::clash::func::ProofDeck {cell func flatcell steps outs o} {
+    set period [dict get $o -period]
+    set ramp [dict get $o -ramp]
+    set vdd [dict get $o -vdd]
+    set inputs [concat [list [string tolower [dict get $func clock]]] \
+	[lmap p [dict get $func inputs] {string tolower $p}]]
+    set sources [lmap net $inputs {Pwl $net $steps $period $ramp $vdd}]
+    set loads [lmap net $outs {format "C%s %s 0 %s" [Safe $net] [Safe $net] [dict get $o -load]}]
+    set meas {}
+    for {set i 0} {$i < [llength $steps]} {incr i} {
+	foreach net $outs {
+	    lappend meas ".meas tran s${i}_[Safe $net] FIND v([Safe $net]) AT=[Num [expr {($i + 0.9) * $period}]]"
+	}
+    }
+    set ports [dict get $flatcell ports]
+    foreach p [concat $inputs $outs vdd vss] {
+	if {$p ni $ports} {
+	    ::clash::error [list FUNC PROOF [dict get $cell name] PORT $p] \
+		"cell [dict get $cell name]: the flat cell has no port $p"
+	}
+    }
+    return [::clash::deck::fill prove [dict create \
+	MODEL [dict get $o -model] TEMP [dict get $o -temp] VDD $vdd \
+	CELL [::clash::netlist::writeNgspice $flatcell] \
+	CELL_NAME [dict get $flatcell name] PINS [join [lmap p $ports {Safe $p}]] \
+	SOURCES [join $sources \n] LOADS [join $loads \n] MEAS [join $meas \n] \
+	T_PERIOD [Num $period] T_RAMP [Num $ramp] T_STEP 1e-12 \
+	T_STOP [Num [expr {[llength $steps] * $period}]]]]
 }

@@ -15,9 +15,13 @@
 #	for hold), the point passes when the flop takes the intended value and
 #	its clock-to-output delay is at most 1.10 times the delay with the data
 #	change far from the edge (at the window's far end).  The setup (hold)
-#	time is the smallest offset that passes, found by bisection to the
-#	stated resolution within an iteration count; a window whose far end
-#	does not pass or whose near end passes is an error, never a default.
+#	time is the smallest offset that passes, found by bisection over the
+#	window -200..300 ps to a resolution of 0.5 ps within at most 12
+#	steps (config; a spec may set window, resolution, iterations); the
+#	result is the upper end of the final bracket, so it passes.  A window
+#	whose far end does not pass or whose near end passes is an error, as
+#	is a bracket still wider than the resolution after the steps; no
+#	value is defaulted.  All points of one arc run in one runMany a step.
 #
 #	Spec dict keys (edge and constraint):
 #	  cell       subckt text (::clash::netlist::writeNgspice)

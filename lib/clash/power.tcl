@@ -26,39 +26,42 @@
 #	should be off; a side that conducts backwards carries none).  Ps is the
 #	sum over nets, integrated over tau, times Vdd.
 #
-#	Second check of Ps (check2).  Ps2 = E(VDD) - Ecap over the same window
-#	of the same run, where Ecap is the capacitive switching energy:
-#	    Ecap = Vdd * sum over output nets that rise by more than Vdd/2 in
-#	           the window of Q(net), Q(net) = integral over tau of
-#	           sum over the net's stages of (Ipu - Ipd)
-#	i.e. the charge the net's drivers leave on the net (its own
+#	Second check of Ps (check2).  Ps2 = E(VDD) + Vdd*Qin - Ecap over the
+#	same window of the same run, where
+#	    Ecap = Vdd * sum over output nets with Q(net) > 0 of Q(net),
+#	    Q(net) = integral over tau of sum over the net's stages of
+#	             (Ipu - Ipd)
+#	is the charge the net's drivers leave on the wiring (the net's own
 #	capacitance, its coupling capacitance, the load, and what a
-#	transmission gate passes on to the next net) while it rises, drawn
-#	from VDD at Vdd.  Nets that fall return their charge to VSS and draw
-#	nothing from VDD.  No min or max of currents enters Ps2; it counts as
-#	waste everything VDD gives that does not end up as charge on a rising
-#	net: the crowbar current, contention between stages joined through a
-#	transmission gate, glitch charge and the leakage, so it is not smaller
-#	than Ps by more than the non-stage currents.
+#	transmission gate passes on to the next net), drawn from VDD at Vdd;
+#	nets whose drivers take charge away return it to VSS and draw nothing.
+#	Qin is the charge the rising inputs' sources put into the cell: a
+#	rising input pushes its gate charge through the pull-up devices' gate
+#	capacitance into VDD, which lowers E(VDD) though no VDD charge was
+#	spent; the input's source is counted as a supply for it.  No min or
+#	max of currents enters Ps2.  It differs from Ps by what it counts as
+#	waste and Ps does not: charge that a switching gate moves through the
+#	rail terminal of the device turning off, the part of Qin that goes to
+#	VSS, contention through transmission gates and glitches; tests/
+#	power.test states the measured bound per table class.
 #
 #	Liberty internal energy (convention of the kit, found by runs of the
-#	kit's DFFHQNx1 R TT netlists; see liberty-convention in
-#	tests/power.test and internalEnergy below).  For a pg pin the energy
+#	kit's DFFHQNx1 R TT extracted netlist; tests/power.test power-3.1 and
+#	power-4.1, numbers in internalEnergy's header).  For a pg pin the energy
 #	is Vdd * (charge through the pin over the event), for VSS as well as
 #	VDD; the output load energy C*Vdd^2 is taken off the VDD figure of a
 #	rising output; the kit's table value for each of the VDD and VSS groups
 #	is half of that pin's net energy:
-#	    VDD group = (Vdd*Q(VDD) - [rise] C*Vdd^2) / 2
-#	    VSS group =  Vdd*Q(VSS) / 2   (less C*Vdd^2 / 2 on a falling
-#	                                   output when the load returns to VSS)
+#	    VDD group = (Vdd*Q(VDD) - [output rises] C*Vdd^2) / 2
+#	    VSS group = (Vdd*Q(VSS) - [output falls] C*Vdd^2) / 2
+#	(a falling output's load charge leaves through VSS)
 #	so that the two groups add up to the mean of the VDD and VSS net
 #	energies.  The numbers of that run are in internalEnergy's header.
 #
-#	Energies go to Liberty in fJ (the kit's power tables hold fJ: a 2.88 fF
-#	load at 0.7 V is 1.41 fJ, and its clock-to-QN rise_power values are
-#	of that order, with leakage_power_unit 1pW and time_unit 1ps giving
-#	1pW*1ps = 1e-24 J, too small by nine orders, so the tables are not in
-#	leakage units).
+#	Energies go to Liberty in fJ: with energies in fJ the kit's values
+#	match the half net energies above within about 1% at 5 and 20 ps
+#	(power-3.1, power-4.1); the header's leakage_power_unit (1pW) is not
+#	the unit of these tables.
 
 namespace eval ::clash::power {
     namespace export probedCell measLines results check2 internalEnergy \
@@ -319,9 +322,12 @@ proc ::clash::power::check2 {meas vdd args} {
 #	Liberty internal energy of one event by the kit's convention (file
 #	header).  out: rise, fall or none (the output's edge); cload: farads
 #	on the output.  Runs of DFFHQNx1 R TT extracted, clock slew 20 ps,
-#	2.88 fF (tests/power.test power-4.*) gave VDD 0.499 and VSS 0.609 fJ for
-#	a rising QN (kit rise_power 0.505 and 0.616), VDD 0.479 and VSS 0.584
-#	fJ for a falling QN (kit 0.481 and 0.586).
+#	2.88 fF (tests/power.test power-3.1): rising QN, E(VDD) 2.409 fJ less
+#	1.411 fJ load = 0.998, half 0.499 (kit VDD rise_power 0.505); E(VSS)
+#	1.219, half 0.609 (kit VSS 0.616).  Falling QN: E(VDD) 0.959, half
+#	0.480 (kit 0.481); E(VSS) 2.579 less 1.411 = 1.168, half 0.584 (kit
+#	0.586).  Hidden clock edges (no load term) agree with the kit the same
+#	way within 1.1% at 5 and 20 ps (power-4.1).
 # Returns a dict {VDD e VSS e total e} in joules; total = VDD + VSS.
 proc ::clash::power::internalEnergy {meas vdd out cload args} {
     set p [string tolower [dict get [dict merge {-prefix pw} $args] -prefix]]

@@ -5,8 +5,6 @@
 #	a deck) are cached by a hash of the deck text and of every file the
 #	deck includes; a failed run is never cached and never defaulted.
 
-package require sha256
-
 namespace eval ::clash::sim {
     namespace export configure run runMany stats
     variable cfg [dict create jobs 2 dir {} ngspice ngspice cache 1]
@@ -56,11 +54,24 @@ proc ::clash::sim::Key {deck} {
 	# The text's hash is kept while the file's time and size stay.
 	set stamp [list $path [file mtime $path] [file size $path]]
 	if {![dict exists $fileHash $stamp]} {
-	    dict set fileHash $stamp [::sha2::sha256 -hex -filename $path]
+	    dict set fileHash $stamp [Sha256 [list -- $path] {}]
 	}
 	lappend parts [dict get $fileHash $stamp]
     }
-    return [::sha2::sha256 -hex [encoding convertto utf-8 [join $parts \n]]]
+    return [Sha256 {} [join $parts \n]]
+}
+
+# ::clash::sim::Sha256 --
+#	SHA-256 (hex) of files or of a text, by coreutils' sha256sum (the
+#	pure-Tcl digest took about 0.15 s a deck, which made a fully cached
+#	characterisation take over a minute).
+proc ::clash::sim::Sha256 {files text} {
+    if {[llength $files]} {
+	set out [exec sha256sum {*}$files]
+    } else {
+	set out [exec sha256sum << [encoding convertto utf-8 $text]]
+    }
+    return [lindex $out 0]
 }
 
 # ::clash::sim::Expected --

@@ -1,0 +1,28 @@
+* pincap.sp -- CLASH deck: input pin capacitance of one pin in one state.
+* Filled by ::clash::char::PinCaps; every placeholder is filled.
+*
+* The pin is driven by an ideal ramp source VPIN (no series resistance):
+* it rises at T_RISE and falls at T_FALL, each ramp T_RAMP long (0-100%).
+* The other inputs are held by the sources below (which may give
+* the clock a settling pulse before T_RISE so that the stored state is
+* the one named).  The charge the source delivers into the pin from the
+* start of a ramp to WINDOW after it, over the supply swing, is the pin's
+* capacitance for that edge (C = Q / VDD).  The output is left unloaded.
+
+.include "@MODEL@"
+.temp @TEMP@
+.option temp=@TEMP@
+
+@CELL@
+
+VVDD vdd 0 @VDD@
+VVSS vss 0 0
+@SOURCES@
+Xdut @PINS@ @CELL_NAME@
+
+.meas tran q_rise INTEG i(VPIN) FROM=@T_RISE@ TO=@T_RISE_END@
+.meas tran q_fall INTEG i(VPIN) FROM=@T_FALL@ TO=@T_FALL_END@
+.meas tran v_out FIND v(@OUT@) AT=@T_RISE@
+
+.tran @T_STEP@ @T_STOP@
+.end
