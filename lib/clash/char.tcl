@@ -84,13 +84,14 @@ proc ::clash::char::Spec {loaded disc cornerDict opts} {
 proc ::clash::char::characterise {opts} {
     set corner [::clash::deck::corner [dict get $opts corner]]
     set out [dict get $opts out]
-    ::clash::sim::configure -jobs [dict get $opts jobs] -dir [file join $out sim]
+    set simDir [expr {[dict get $opts sim] ne "" ? [dict get $opts sim] : [file join $out sim]}]
+    ::clash::sim::configure -jobs [dict get $opts jobs] -dir $simDir
     set name [dict get $opts cell]
     set loaded [load $name [dict get $opts flavour] [dict get $opts netlist]]
     set disc [Discover $loaded [dict get $opts corner]]
     set spec [Spec $loaded $disc $corner $opts]
     set kitFile [kitLibrary [dict get $opts flavour] [dict get $opts corner]]
-    set res [Run $spec]
+    set res [Run $spec [dict get $opts tables]]
     set lib [Assemble $spec $disc $res $kitFile]
     set kit [::clash::liberty::read $kitFile]
     set cmp [Compare $lib $kit $name]
@@ -102,16 +103,23 @@ proc ::clash::char::characterise {opts} {
 # ::clash::char::Run --
 #	All the ngspice work of a flop: edge tables with their power, the
 #	constraint search, hidden power and pin capacitance.
-# Returns a dict {edge constraint hidden caps}.
-proc ::clash::char::Run {spec} {
+#	tables: which of edge, constraint, hidden to run (pin capacitance and
+#	the edge tables are always run: every library needs them).
+# Returns a dict {edge constraint hidden caps vdd slews}.
+proc ::clash::char::Run {spec tables} {
+    foreach t $tables {
+	if {$t ni {edge constraint hidden}} {
+	    ::clash::error [list CLI VALUE -tables] "-tables takes edge, constraint and hidden, not \"$t\""
+	}
+    }
     set hspec [dict create cell [dict get $spec flat] cellName [dict get $spec cellName] \
 	ports [string tolower [dict get $spec ports]] clock [dict get $spec clock] \
 	data [dict get $spec data] output [dict get $spec output] \
 	corner [dict get $spec cornerName] slews [dict get $spec slews] \
 	stages [dict get $spec stages] invert [dict get $spec invert]]
     return [dict create edge [::clash::measure::edgeRun $spec] \
-	constraint [::clash::measure::constraint $spec] \
-	hidden [::clash::power::hiddenTables $hspec] \
+	constraint [expr {"constraint" in $tables ? [::clash::measure::constraint $spec] : {}}] \
+	hidden [expr {"hidden" in $tables ? [::clash::power::hiddenTables $hspec] : {}}] \
 	caps [PinCaps $spec] vdd [dict get $spec corner vdd] slews [dict get $spec slews]]
 }
 
@@ -260,6 +268,8 @@ proc ::clash::char::InputPin {pin spec arcs res tn} {
 	switch -- [dict get $arc measure] {
 	    constraint {
 		set type [dict get $arc timing_type]
+		# Left out where -tables did not ask for constraints.
+		if {![dict exists $res constraint $type]} continue
 		set c [dict get $res constraint $type]
 		lappend children [${L}::group timing {} [list \
 		    [${L}::attr related_pin [dict get $arc related_pin]] \
@@ -269,6 +279,7 @@ proc ::clash::char::InputPin {pin spec arcs res tn} {
 		    }]]
 	    }
 	    hidden_clock - hidden_data {
+		if {![dict size [dict get $res hidden]]} continue
 		lappend children {*}[HiddenGroups $arc [dict get $res hidden] $tn]
 	    }
 	}

@@ -47,6 +47,8 @@ namespace eval ::clash {
 	    {-jobs 2 "ngspice runs at once (one thread each)"}
 	    {-slews {10 40 160} "input transitions in ps (10-90%)"}
 	    {-loads {1.44 5.76 23.04} "output loads in fF"}
+	    {-tables {edge constraint hidden} "what to characterise: edge (clock-to-output timing and power), constraint, hidden"}
+	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)"}
 	}
 	arcs {
 	    "discover a cell's function and arcs and compare them with the kit's Liberty"
