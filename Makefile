@@ -28,7 +28,14 @@ $(OUT)/lib/%_$(CORNER).lib: $(SRC) | setup
 $(MERGED): $(LIBS)
 	bin/clash merge -o $@ -name clash_$(FLAVOUR)_$(CORNER) $(LIBS)
 
-test: $(MERGED)
+# The plain netlist (no parasitics) is a second input whose misses are
+# reported: its clock-to-output tables, compared with the kit's.
+PLAIN := $(foreach c,$(CELLS),$(OUT)/plain/lib/$(c)_$(CORNER).lib)
+$(OUT)/plain/lib/%_$(CORNER).lib: $(SRC) | setup
+	bin/clash characterise -cell $* -flavour $(FLAVOUR) -corner $(CORNER) \
+	    -netlist plain -tables edge -out $(OUT)/plain -sim $(OUT)/sim -jobs $(JOBS)
+
+test: $(MERGED) $(PLAIN)
 	CLASH_LIB=$(MERGED) CLASH_OUT=$(OUT) CLASH_JOBS=$(JOBS) $(TCLSH) tests/all.tcl
 
 unmet:

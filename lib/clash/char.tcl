@@ -92,11 +92,13 @@ proc ::clash::char::characterise {opts} {
     set spec [Spec $loaded $disc $corner $opts]
     set kitFile [kitLibrary [dict get $opts flavour] [dict get $opts corner]]
     set res [Run $spec [dict get $opts tables]]
+    dict set res netlistFile [dict get $loaded file]
     set lib [Assemble $spec $disc $res $kitFile]
     set kit [::clash::liberty::read $kitFile]
     set cmp [Compare $lib $kit $name]
-    set lib [LeaveOut $lib $cmp]
-    Write $out $name [dict get $opts corner] $lib $disc $res $cmp $kit [dict get $opts netlist]
+    set misses [Misses $cmp $name [dict get $opts flavour] [dict get $opts netlist]]
+    set lib [LeaveOut $lib $misses]
+    Write $out $name [dict get $opts corner] $lib $disc $res $cmp $kit $misses
     return $lib
 }
 
@@ -424,10 +426,45 @@ proc ::clash::char::LeaveOut {lib cmp} {
 }
 
 namespace eval ::clash::char {
-    # Class bounds against the kit's shipped tables.  delay/transition: the
-    # specification's median bound for extracted netlists (10%).  The other
-    # classes' bounds and their measured reasons are in tests/gates-kit.test.
-    variable bounds [dict create delay 0.10 transition 0.10]
+    # Class bounds against the kit's shipped tables, by netlist kind.  An
+    # entry's normalised error is |error| / bound; a table (and the class,
+    # in the kit gate) passes when the median normalised error is at most 1.
+    #   delay, transition: the specification's median bound against the
+    #     kit's timing tables, 10% (extracted) or 25% (plain).
+    #   power, hidden: the specification names the plain-netlist figure
+    #     (25%) for internal power against the shipped tables, wider for
+    #     power; the plain netlist is given twice that (50%), the most the
+    #     specification allows, because it carries no parasitics.
+    #   constraint: in ps (a percentage means nothing near zero): 10% of
+    #     the kit's value or 2 ps, whichever is larger, the specification's
+    #     terms for timing points.
+    variable bounds {
+	extracted {delay {rel 0.10} transition {rel 0.10} power {rel 0.25}
+	           hidden {rel 0.25} constraint {rel 0.10 abs 2.0}}
+	plain     {delay {rel 0.25} transition {rel 0.25} power {rel 0.50}
+	           hidden {rel 0.50} constraint {rel 0.10 abs 2.0}}
+    }
+}
+
+# ::clash::char::Bounds --
+#	The class bounds for a netlist kind (extracted, plain, or a path,
+#	which is judged as extracted).
+proc ::clash::char::Bounds {netlist} {
+    variable bounds
+    return [dict get $bounds [expr {$netlist eq "plain" ? "plain" : "extracted"}]]
+}
+
+# ::clash::char::Normalised --
+#	An entry's error over its bound: class and the comparison's error
+#	(relative, or ps for constraints), kit the kit's value.
+proc ::clash::char::Normalised {bounds class err kit} {
+    set b [dict get $bounds $class]
+    if {$class eq "constraint"} {
+	set lim [expr {max([dict get $b rel] * abs($kit), [dict get $b abs])}]
+	return [expr {abs($err) / $lim}]
+    }
+    if {$err eq "inf"} {return inf}
+    return [expr {abs($err) / [dict get $b rel]}]
 }
 
 # ::clash::char::Median --
@@ -443,51 +480,108 @@ proc ::clash::char::Median {xs} {
     return [expr {$n % 2 ? [lindex $s $m] : ([lindex $s $m-1] + [lindex $s $m]) / 2.0}]
 }
 
-# ::clash::char::Misses --
-#	Measured misses of a comparison: every table CLASH writes that the kit
-#	lacks, and every table whose median |error| is past its class bound.
-# Returns a list of unmet row dicts.
-proc ::clash::char::Misses {cmp cellName flavour netlist} {
-    variable bounds
+# ::clash::char::TableVerdicts --
+#	Per table of a comparison: its class, the median normalised error and
+#	the median error as measured.
+# Returns a dict key -> {class med medErr compared 0|1}.
+proc ::clash::char::TableVerdicts {cmp netlist} {
+    set bounds [Bounds $netlist]
     set byTable {}
     foreach r $cmp {
 	dict lappend byTable [lindex $r 0] $r
     }
     set out {}
     dict for {key rows} $byTable {
-	lassign $key pin group rel type when pg table
-	set what "$cellName ($flavour, $netlist netlist) pin $pin $group [string trim "$rel $type $when $pg"] $table"
 	set class [lindex $rows 0 1]
-	if {[lindex $rows 0 6] eq ""} {
-	    lappend out [dict create id miss-nokit item $what \
-		reason "the kit's Liberty has no such table to compare with" error "not compared"]
+	if {[lindex $rows 0 6] eq "" || ![dict exists $bounds $class]} {
+	    dict set out $key [dict create class $class compared 0]
 	    continue
 	}
-	if {![dict exists $bounds $class]} continue
-	set med [Median [lmap r $rows {expr {abs([lindex $r 6])}}]]
-	if {$med > [dict get $bounds $class]} {
-	    lappend out [dict create id miss-kit-$class item $what \
-		reason "median error against the kit's table past the $class bound [dict get $bounds $class]" \
-		error [format "median %.1f%%" [expr {100 * $med}]]]
+	set norm [lmap r $rows {Normalised $bounds $class [lindex $r 6] [lindex $r 5]}]
+	dict set out $key [dict create class $class compared 1 med [Median $norm] \
+	    medErr [Median [lmap r $rows {expr {abs([lindex $r 6])}}]]]
+    }
+    return $out
+}
+
+# ::clash::char::Misses --
+#	Measured misses of a comparison: every table CLASH writes that the kit
+#	lacks, and every table whose median error is past its class bound.
+# Returns a list of unmet row dicts, each with the table's key.
+proc ::clash::char::Misses {cmp cellName flavour netlist} {
+    set out {}
+    dict for {key v} [TableVerdicts $cmp $netlist] {
+	lassign $key pin group rel type when pg table
+	set what "$cellName ($flavour, $netlist netlist) pin $pin $group [string trim "$rel $type $when $pg"] $table"
+	set class [dict get $v class]
+	if {![dict get $v compared]} {
+	    lappend out [dict create id miss-nokit item $what key $key \
+		reason "the kit's Liberty has no such table to compare with" error "not compared"]
+	} elseif {[dict get $v med] > 1} {
+	    set unit [expr {$class eq "constraint" ? "ps" : "%"}]
+	    set e [dict get $v medErr]
+	    lappend out [dict create id miss-kit-$class item $what key $key \
+		reason "median error against the kit's table past the $class bound ([dict get [Bounds $netlist] $class]); left out of the written library" \
+		error [expr {$unit eq "ps" ? [format "median %.2f ps" $e] : [format "median %.1f%%" [expr {100 * $e}]]}]]
 	}
     }
     return $out
 }
 
+# ::clash::char::LeaveOut --
+#	The library without the groups (arcs) of the tables that miss: a
+#	timing or internal_power group goes as a whole when any of its
+#	tables misses its class bound against the kit.
+proc ::clash::char::LeaveOut {lib misses} {
+    set drop {}
+    foreach m $misses {
+	if {[dict get $m id] eq "miss-nokit"} continue
+	dict set drop [lrange [dict get $m key] 0 5] 1
+    }
+    if {![dict size $drop]} {return $lib}
+    lassign $lib name a attrs children
+    set out {}
+    foreach c $children {
+	if {[lindex $c 0] eq "cell"} {set c [DropGroups $c $drop]}
+	lappend out $c
+    }
+    return [list $name $a $attrs $out]
+}
+
+# ::clash::char::DropGroups --
+#	A cell group without the pin subgroups whose place is in drop.
+proc ::clash::char::DropGroups {cellNode drop} {
+    set L ::clash::liberty
+    lassign $cellNode name a attrs children
+    set pins {}
+    foreach pin $children {
+	if {[lindex $pin 0] ne "pin"} {lappend pins $pin; continue}
+	lassign $pin pn pa pattrs pchildren
+	set keep {}
+	foreach grp $pchildren {
+	    set key [list [lindex $pa 0] [lindex $grp 0]]
+	    foreach k {related_pin timing_type when related_pg_pin} {
+		lappend key [::clash::arcs::Canon [${L}::get $grp $k {}]]
+	    }
+	    if {![dict exists $drop $key]} {lappend keep $grp}
+	}
+	lappend pins [list $pn $pa $pattrs $keep]
+    }
+    return [list $name $a $attrs $pins]
+}
+
 # ::clash::char::Write --
 #	Write the cell's Liberty and its reports under out.
-proc ::clash::char::Write {out name corner lib disc res cmp kit netlist} {
+proc ::clash::char::Write {out name corner lib disc res cmp kit misses} {
     file mkdir [file join $out lib] [file join $out reports]
     set libFile [file join $out lib ${name}_$corner.lib]
     WriteFile $libFile [::clash::liberty::write $lib \
-	"$name at $corner, characterised by CLASH [package present clash] from the kit's $netlist netlist with ngspice; every table from CLASH's own runs"]
+	"$name at $corner, characterised by CLASH [package present clash] with ngspice 45 from [file tail [dict get $res netlistFile]]; every table from CLASH's own runs"]
     set kitArcs [::clash::arcs::fromLiberty [::clash::liberty::cell $kit $name]]
     WriteFile [file join $out reports $name.arcs.txt] \
 	"function: [dict get $disc func]\nproof: [dict get $disc proof checks] ngspice checks passed\n\n[::clash::arcs::report [::clash::arcs::compare [dict get $disc arcs] $kitArcs] CLASH kit]"
     WriteFile [file join $out reports $name.kit.tsv] [KitTsv $cmp]
     WriteFile [file join $out reports $name.power.tsv] [PowerTsv $res]
-    set flavour [lindex [split $name _] end]
-    set misses [Misses $cmp $name $flavour $netlist]
     foreach u [::clash::arcs::unbuilt [dict get $disc func]] {
 	lassign $u what why
 	lappend misses [dict create id unbuilt-arc item "$name $what" reason $why error "not measured"]

@@ -25,7 +25,7 @@ proc ::clash::error {code msg} {
     return -code error -level 2 -errorcode [list CLASH {*}$code] $msg
 }
 
-foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check unmet char} {
+foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check playback unmet char} {
     set ::clash::file [file join [file dirname [info script]] $::clash::module.tcl]
     if {[file exists $::clash::file]} {
 	source $::clash::file

@@ -52,3 +52,5 @@ where one was measured.
 | next-excess-cv2f | the paper's excess-over-a*CV^2*f check with a = 1.1 | next release | not measured |
 | next-gate-rc-bench | inverter-chain bench: the paper's gate-RC short-circuit model (alpha = 1/6) against a distributed gate-resistance ladder | next release | not measured |
 | next-ff-ss-decks | FF and SS decks (next release item) | next release; see corner-FF and corner-SS | not measured |
+| plain-netlist-partial | plain-netlist (.cdl) figures for setup/hold and hidden power | CI characterises the plain netlist's clock-to-output timing and power only (-tables edge); its constraints and hidden power are not run | not measured |
+| outputs-spef-sdf | OpenSTA reads every SPEF and SDF file written | CLASH writes no SPEF or SDF yet; the OpenSTA gate reads every Liberty written and its SPEF/SDF reading is tested on files the tests write | not measured |
