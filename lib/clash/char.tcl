@@ -613,16 +613,17 @@ proc ::clash::char::KitTsv {cmp} {
 #	Pa, Ps (leakage term included and removed), Ps/Pa and the second Ps
 #	figure per point of the clock -> output arc and per hidden edge (fJ).
 proc ::clash::char::PowerTsv {res} {
-    set out "arc\tedge\tslew_ps\tload_fF\tPa_fJ\tPs_fJ\tPa_noleak_fJ\tPs_noleak_fJ\tPs_over_Pa\tPs2_fJ\n"
+    set out "arc\tedge\tslew_ps\tload_fF\ttau_ps\tPa_fJ\tPs_fJ\tPs_over_Pa\tPa_noleak_fJ\tPs_noleak_fJ\tPs_over_Pa_noleak\tPs2_fJ\n"
+    set vdd [dict get $res vdd]
     foreach p [dict get $res edge] {
 	set m [dict get $p meas]
-	set vdd [dict get $res vdd]
 	set r [::clash::power::results $m $vdd {} -prefix pw]
 	set c [::clash::power::check2 $m $vdd -prefix pw]
 	append out [join [list clock_to_output [expr {[dict get $p outputRise] ? "rise" : "fall"}] \
-	    [dict get $p slew] [dict get $p load] \
-	    {*}[lmap k {Pa Ps Pa_noleak Ps_noleak} {F [expr {[dict get $r $k] * 1e15}]}] \
-	    [F [dict get $r ratio]] [F [expr {[dict get $c Ps2] * 1e15}]]] \t]\n
+	    [dict get $p slew] [dict get $p load] [F [expr {[dict get $r tau] * 1e12}]] \
+	    [F [expr {[dict get $r Pa] * 1e15}]] [F [expr {[dict get $r Ps] * 1e15}]] [F [dict get $r ratio]] \
+	    [F [expr {[dict get $r Pa_noleak] * 1e15}]] [F [expr {[dict get $r Ps_noleak] * 1e15}]] \
+	    [F [dict get $r ratio_noleak]] [F [expr {[dict get $c Ps2] * 1e15}]]] \t]\n
     }
     dict for {pin byWhen} [dict get $res hidden] {
 	dict for {when e} $byWhen {
@@ -630,7 +631,7 @@ proc ::clash::char::PowerTsv {res} {
 		if {![dict exists $e Pa $edge]} continue
 		foreach s [dict get $res slews] pa [dict get $e Pa $edge] ps [dict get $e Ps $edge] \
 			ratio [dict get $e ratio $edge] ps2 [dict get $e Ps2 $edge] {
-		    append out [join [list "hidden $pin $when" $edge $s 0 [F $pa] [F $ps] - - [F $ratio] [F $ps2]] \t]\n
+		    append out [join [list "hidden $pin $when" $edge $s 0 - [F $pa] [F $ps] [F $ratio] - - - [F $ps2]] \t]\n
 		}
 	    }
 	}
