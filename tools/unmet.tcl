@@ -1,7 +1,9 @@
 # unmet.tcl --
 #	Prints the one list of unmet figures: the rows of UNMET.md and the
 #	misses measured by the last runs (OUT/reports/misses.tsv for the
-#	extracted netlist, OUT/plain/reports/misses.tsv for the plain one).
+#	extracted netlist, OUT/plain/reports/misses.tsv for the plain one)
+#	and by the gates (OUT/reports/gates-misses.tsv, from tests/
+#	gates-lib.test).
 #	tclsh tools/unmet.tcl ?OUT?   (exit 1 if either can't be read)
 set top [file dirname [file dirname [file normalize [info script]]]]
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $top build]}]
@@ -10,8 +12,10 @@ package require clash
 try {
     set rows [::clash::unmet::read [file join $top UNMET.md]]
     set measured {}
-    foreach run [list $out [file join $out plain]] {
-	lappend measured {*}[::clash::unmet::readMisses [file join $run reports misses.tsv]]
+    foreach f [list [file join $out reports misses.tsv] \
+	    [file join $out plain reports misses.tsv] \
+	    [file join $out reports gates-misses.tsv]] {
+	lappend measured {*}[::clash::unmet::readMisses $f]
     }
 } trap {CLASH} {msg} {
     puts stderr "unmet: $msg"

@@ -212,7 +212,7 @@ proc ::clash::char::OutputPin {spec func res tn} {
     return [${L}::group pin [list $out] [list [${L}::attr direction output] \
 	[${L}::attr function [dict get $ofunc function]] \
 	[${L}::attr related_power_pin VDD] [${L}::attr related_ground_pin VSS] \
-	[${L}::attr max_capacitance [${L}::num [lindex [dict get $spec loads] end]]]] $children]
+	[${L}::attr max_capacitance [${L}::num [Greatest [dict get $spec loads]]]]] $children]
 }
 
 # ::clash::char::HiddenGroups --
@@ -254,14 +254,14 @@ proc ::clash::char::HiddenGroups {arc hidden tn} {
 #	power.
 proc ::clash::char::InputPin {pin spec arcs res tn} {
     set L ::clash::liberty
-    set cap [dict get $res caps $pin]
+    set cap [CapSummary [dict get $res caps $pin]]
     set attrs [list [${L}::attr direction input]]
     if {$pin eq [dict get $spec clock]} {
 	lappend attrs [${L}::attr clock true]
     }
     lappend attrs [${L}::attr related_power_pin VDD] [${L}::attr related_ground_pin VSS] \
-	[${L}::attr max_transition [${L}::num [lindex [dict get $spec slews] end]]] \
-	[${L}::attr capacitance [${L}::num [::tcl::mathfunc::max [dict get $cap rise] [dict get $cap fall]]]] \
+	[${L}::attr max_transition [${L}::num [Greatest [dict get $spec slews]]]] \
+	[${L}::attr capacitance [${L}::num [dict get $cap capacitance]]] \
 	[${L}::attr rise_capacitance [${L}::num [dict get $cap rise]]] \
 	[${L}::attr fall_capacitance [${L}::num [dict get $cap fall]]]
     set children {}
@@ -695,9 +695,9 @@ proc ::clash::char::PinCapDeck {spec pin held} {
 
 # ::clash::char::PinCaps --
 #	Input pin capacitances (fF): for each input pin, each value of each
-#	other input; a pin's rise (fall) capacitance is the greatest over
-#	those states, as a library engineer reads the worst case.
-# Returns dict pin -> {rise fF fall fF}.
+#	other input (CapSummary takes the greatest over those states, as a
+#	library engineer reads the worst case).
+# Returns dict pin -> list of {rise fall} pairs, one per state.
 proc ::clash::char::PinCaps {spec} {
     set inputs [list [dict get $spec clock] {*}[dict get $spec data]]
     set decks {}
@@ -715,13 +715,50 @@ proc ::clash::char::PinCaps {spec} {
     set vdd [dict get $spec corner vdd]
     set out {}
     foreach pin $keys r $res {
-	set cr [expr {-[dict get $r q_rise] / $vdd * 1e15}]
-	set cf [expr {[dict get $r q_fall] / $vdd * 1e15}]
-	foreach {k c} [list rise $cr fall $cf] {
-	    if {![dict exists $out $pin $k] || $c > [dict get $out $pin $k]} {
-		dict set out $pin $k $c
-	    }
-	}
+	dict lappend out $pin [list [expr {-[dict get $r q_rise] / $vdd * 1e15}] \
+	    [expr {[dict get $r q_fall] / $vdd * 1e15}]]
+    }
+    return $out
+}
+
+# ::clash::char::CapSummary --
+#	A pin's capacitances from its states' {rise fall} pairs (fF): rise
+#	and fall are each the greatest over the states, capacitance the
+#	greater of the two.
+# Returns dict {rise fall capacitance}.
+proc ::clash::char::CapSummary {pairs} {
+    set r [Greatest [lmap p $pairs {lindex $p 0}]]
+    set f [Greatest [lmap p $pairs {lindex $p 1}]]
+    return [dict create rise $r fall $f capacitance [Greatest [list $r $f]]]
+}
+
+# ::clash::char::Greatest --
+#	The greatest of a list of numbers; an empty list is an error.
+proc ::clash::char::Greatest {xs} {
+    if {![llength $xs]} {
+	::clash::error {CHAR GREATEST EMPTY} "greatest of no values"
+    }
+    return [::tcl::mathfunc::max {*}$xs]
+}
+
+# ::clash::char::ClassVerdicts --
+#	The kit gate's verdict per class: the median normalised error over
+#	every compared entry of the class (all its tables together).
+# Returns dict class -> {median n pass medErr}; medErr is the median
+#	|error| as measured (relative, or ps for constraints).
+proc ::clash::char::ClassVerdicts {cmp netlist} {
+    set bounds [Bounds $netlist]
+    set by {}
+    foreach r $cmp {
+	lassign $r key class i1 i2 v kv err
+	if {$err eq "" || ![dict exists $bounds $class]} continue
+	dict lappend by $class [list [Normalised $bounds $class $err $kv] [expr {abs($err)}]]
+    }
+    set out {}
+    dict for {class xs} $by {
+	set med [Median [lmap x $xs {lindex $x 0}]]
+	dict set out $class [dict create median $med n [llength $xs] \
+	    pass [expr {$med <= 1}] medErr [Median [lmap x $xs {lindex $x 1}]]]
     }
     return $out
 }

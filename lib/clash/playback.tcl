@@ -1434,3 +1434,45 @@ proc ::clash::playback::clashFigures {points args} {
     }
     return $out
 }
+
+# ::clash::playback::readFigures --
+#	The clock -> output figures of CLASH's power report
+#	(reports/<cell>.power.tsv, written by characterise) as the figures
+#	dict of the figures check.  A missing file, a changed header or a row
+#	that does not parse is an error.
+# Returns dict name -> {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak
+#	ratio_noleak}, names "<edge> <slew>/<load>".
+proc ::clash::playback::readFigures {file} {
+    if {![file readable $file]} {
+	::clash::error [list PLAYBACK INPUT $file] "power report missing: $file"
+    }
+    set f [open $file r]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    set head {arc edge slew_ps load_fF tau_ps Pa_fJ Ps_fJ Ps_over_Pa Pa_noleak_fJ Ps_noleak_fJ Ps_over_Pa_noleak Ps2_fJ}
+    if {[split [lindex $lines 0] \t] ne $head} {
+	::clash::error [list PLAYBACK INPUT $file 1] "$file:1: not CLASH's power report header"
+    }
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+	incr n
+	set c [split $line \t]
+	if {[llength $c] != [llength $head]} {
+	    ::clash::error [list PLAYBACK INPUT $file $n] "$file:$n: [llength $c] cells, [llength $head] wanted"
+	}
+	if {[lindex $c 0] ne "clock_to_output"} continue
+	set fig [dict create]
+	foreach k {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak} v [lrange $c 1 10] {
+	    if {$k ne "edge" && ![string is double -strict $v]} {
+		::clash::error [list PLAYBACK INPUT $file $n] "$file:$n: $k is not a number: \"$v\""
+	    }
+	    dict set fig $k $v
+	}
+	dict set out "[dict get $fig edge] [dict get $fig slew]/[dict get $fig load]" $fig
+    }
+    if {![dict size $out]} {
+	::clash::error [list PLAYBACK INPUT $file] "$file: no clock_to_output rows"
+    }
+    return $out
+}

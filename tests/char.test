@@ -1,0 +1,85 @@
+# char.test --
+#	The main job's own logic on made-up inputs: the greatest and least
+#	values it writes, the kit comparison's verdicts, and leaving out an
+#	arc that misses (one table missing its bound while the rest pass).
+source [file join [file dirname [info script]] helpers.tcl]
+
+test char-1.1 {Greatest on unequal inputs, both orders} -body {
+    list [::clash::char::Greatest {1.5 0.2 0.9}] [::clash::char::Greatest {0.9 0.2 1.5}] \
+	[::clash::char::Greatest {-3 -1 -2}]
+} -result {1.5 1.5 -1}
+
+test char-1.2 {Greatest of nothing is an error} -body {
+    ::clash::char::Greatest {}
+} -returnCodes error -errorCode {CLASH CHAR GREATEST EMPTY} -result {greatest of no values}
+
+test char-1.3 {pin capacitance: rise and fall each the greatest state, capacitance the greater} -body {
+    list [::clash::char::CapSummary {{0.40 0.47} {0.45 0.35}}] [::clash::char::CapSummary {{0.45 0.35} {0.40 0.47}}]
+} -result {{rise 0.45 fall 0.47 capacitance 0.47} {rise 0.45 fall 0.47 capacitance 0.47}}
+
+test char-1.4 {the written max_capacitance and max_transition are the greatest index, not the last} -body {
+    set t [::clash::char::Templates {40 10 160} {5.76 23.04 1.44}]
+    list [::clash::char::Greatest {40 10 160}] [::clash::char::Greatest {5.76 23.04 1.44}] [llength $t]
+} -result {160 23.04 4}
+
+# A two-table library of one cell for the leave-out test.
+proc minilib {} {
+    set L ::clash::liberty
+    set tab [${L}::tableGroup cell_rise delay_template_2x2 {10 40} {1 2} {{1 2} {3 4}}]
+    set tabf [${L}::tableGroup cell_fall delay_template_2x2 {10 40} {1 2} {{1 2} {3 4}}]
+    set t1 [${L}::group timing {} [list [${L}::attr related_pin CLK] [${L}::attr timing_type rising_edge]] [list $tab $tabf]]
+    set p1 [${L}::group internal_power {} [list [${L}::attr related_pin CLK] [${L}::attr related_pg_pin VDD]] \
+	[list [${L}::tableGroup rise_power power_template_2x2 {10 40} {1 2} {{1 2} {3 4}}]]]
+    set pin [${L}::group pin QN {{direction output}} [list $t1 $p1]]
+    return [${L}::group library x {} [list [${L}::group cell C {} [list $pin]]]]
+}
+
+proc cmprows {delayErr powerErr} {
+    set out {}
+    foreach e $delayErr {lappend out [list {QN timing CLK rising_edge {} {} cell_rise} delay 10 1 1 1 $e]}
+    foreach e $powerErr {lappend out [list {QN internal_power CLK {} {} VDD rise_power} power 10 1 1 1 $e]}
+    return $out
+}
+
+test char-2.1 {a table past its bound (on either side) is a miss; one within is not} -body {
+    set hi [::clash::char::Misses [cmprows {0.2 0.2 0.0} {0.01 0.0 0.0}] C R extracted]
+    set lo [::clash::char::Misses [cmprows {-0.2 -0.2 0.0} {0.01 0.0 0.0}] C R extracted]
+    set ok [::clash::char::Misses [cmprows {0.05 -0.05 0.0} {0.01 0.0 0.0}] C R extracted]
+    list [lmap m $hi {dict get $m id}] [lmap m $lo {dict get $m id}] [llength $ok] [dict get [lindex $hi 0] error]
+} -result {miss-kit-delay miss-kit-delay 0 {median 20.0%}}
+
+test char-2.2 {the missing arc is left out of the library; the other stays} -body {
+    set m [::clash::char::Misses [cmprows {0.2 0.2 0.0} {0.01 0.0 0.0}] C R extracted]
+    set lib [::clash::char::LeaveOut [minilib] $m]
+    set pin [lindex [::clash::liberty::find $lib {cell {pin QN}}] 0]
+    list [llength [::clash::liberty::find $pin timing]] [llength [::clash::liberty::find $pin internal_power]]
+} -result {0 1}
+
+test char-2.3 {the plain netlist's bound is 25%: 20% passes there} -body {
+    llength [::clash::char::Misses [cmprows {0.2 0.2 0.0} {0.01 0.0 0.0}] C R plain]
+} -result 0
+
+test char-2.4 {a table the kit lacks is listed, not judged, and stays} -body {
+    set rows [list [list {QN timing CLK rising_edge {} {} cell_rise} delay {} {} {} {} {}]]
+    set m [::clash::char::Misses $rows C R extracted]
+    list [dict get [lindex $m 0] id] [llength [::clash::liberty::find [::clash::char::LeaveOut [minilib] $m] {cell {pin QN} timing}]]
+} -result {miss-nokit 1}
+
+test char-3.1 {Normalised: constraints take 10% or 2 ps, whichever is larger} -body {
+    set b [::clash::char::Bounds extracted]
+    list [::clash::char::Normalised $b constraint 1.0 5.0] [::clash::char::Normalised $b constraint -3.0 30.0] \
+	[::clash::char::Normalised $b delay -0.05 50]
+} -result {0.5 1.0 0.5}
+
+test char-3.2 {Compare reads the kit's table at CLASH's index values, off the kit's grid too} -body {
+    set L ::clash::liberty
+    set kit [${L}::group library k {} [list [${L}::group cell C {} [list [${L}::group pin QN {} [list \
+	[${L}::group timing {} [list [${L}::attr related_pin CLK] [${L}::attr timing_type rising_edge]] \
+	    [list [${L}::tableGroup cell_rise t {10 40} {1 2} {{10 20} {30 44}}]]]]]]]]]
+    set ours [${L}::group library o {} [list [${L}::group cell C {} [list [${L}::group pin QN {} [list \
+	[${L}::group timing {} [list [${L}::attr related_pin CLK] [${L}::attr timing_type rising_edge]] \
+	    [list [${L}::tableGroup cell_rise t {25} {1.5} {{28.5}}]]]]]]]]]
+    lmap r [::clash::char::Compare $ours $kit C] {lrange $r 4 6}
+} -result {{28.5 26.0 0.09615384615384616}}
+
+cleanupTests
