@@ -16,7 +16,12 @@ netlist -> channel-connected components -> function and state -> arcs -> decks -
 | lib/clash/measure.tcl | ::clash::measure | delay/transition tables, constraint search |
 | lib/clash/power.tcl | ::clash::power | Pa, Ps, leakage term, hidden power, the second Ps check |
 | lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
-| lib/clash/char.tcl | ::clash::char | plan -> run -> assemble for one cell; the command line's main job |
+| lib/clash/check.tcl | ::clash::check | gates d and e: unseen points and a timed path, OpenSTA against ngspice |
+| lib/clash/playback.tcl | ::clash::playback | gate i: every entry type and reported figure against independent ngspice runs |
+| lib/clash/unmet.tcl | ::clash::unmet | the list of unmet figures: UNMET.md and the runs' measured misses |
+| lib/clash/char.tcl | ::clash::char | plan -> run -> assemble for one cell; the kit comparison; the command line's main job |
+| tools/setup.sh, tools/unmet.tcl | | set-up checks; printing the unmet list |
+| tests/faults/*.patch, tests/faults.tcl | | planted faults: patches applied to a copy of the code |
 
 ## Errors
 `::clash::error {MODULE KIND ...} message` raises `-errorcode {CLASH MODULE KIND ...}`.
