@@ -1,0 +1,102 @@
+# How CLASH measures
+
+Every number CLASH writes comes from its own ngspice 45 runs of the kit's
+transistor netlist with bsimcmg.osdi and the kit's 7nm_TT.pm, one model
+load per deck, one thread per run. The code that does each step is named;
+its header holds the same definition in full.
+
+## Netlist (netlist.tcl)
+- Read where it lies: `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<flavour>.sp`
+  (extracted, the default) or `.cdl` (plain). Continuation lines are
+  joined, `$`-annotations stripped, the extracted netlist's repeated
+  `.subckt` header line taken once.
+- Flattened; resistor networks are merged into nets for the graph
+  (collapse), and kept for simulation. Written for ngspice with transistor
+  names prefixed `N`, `w=` dropped, resistors below 1e-3 ohm raised to
+  1e-3 ohm (README gives the reason).
+- Bad input (a truncated file, a missing subckt, an unknown device or
+  model) is an error naming file and line; nothing is written.
+
+## Function and arcs (ccc.tcl, func.tcl, arcs.tcl)
+- Channel-connected components over source/drain, transmission gates,
+  clocked inverters, storage loops and clock phases are found on the graph.
+- The function is found by switch-level simulation (0/1/X, charge kept
+  on undriven nets): the clock is the input at which outputs follow data
+  only at one edge (flop) or one level (latch); the next state comes from
+  the truth table.
+- Proof: one ngspice deck per cell steps through every stored state, every
+  data value, the active edge, the inactive edge and data changing with the
+  clock held; each sample is compared with the switch-level prediction
+  (above 0.9 Vdd is 1, below 0.1 Vdd is 0, anything between fails).
+- Arcs of a flop: the clock -> output edge arc (`rising_edge`,
+  `non_unate`) with its internal power; `setup_rising` and `hold_rising`
+  on each data pin; hidden power of the clock per state of data and output
+  (`when`), the active edge written 0 where it changes the output, and of
+  each data pin with the clock held high and low.
+
+## Thresholds and waveforms
+From the kit's Liberty header: delay at 50% of Vdd in and out, slew 10%-90%,
+`slew_derate_from_library` 1. An input slew s ps is a linear ramp of
+s/0.8 ps from rail to rail.
+
+## Clock -> output tables (measure.tcl, templates/deck/edge.sp)
+One deck per (slew, load, output edge): a setting clock edge stores the
+opposite value, data changes 400 ps before the measured edge, the measured
+clock edge has the table's slew and the output drives the table's load.
+Delay is clock 50% to output 50%; transition is the output's 10-90% (rise)
+or 90-10% (fall) time. The run checks that the output did change.
+
+## Setup and hold (measure.tcl, templates/deck/constraint.sp)
+Pushout criterion: a trial passes when the flop stores the intended value
+and its clock-to-output delay is at most 1.10 times the delay with the data
+change 300 ps away from the edge. The setup (hold) time is the smallest
+offset that passes, found by bisection over -200 to 300 ps to 0.5 ps in at
+most 12 steps; a window that does not bracket, or a bracket wider than the
+resolution after the steps, is an error, never a default. The table's
+index_1 is the data slew, index_2 the clock slew; the output load is the
+grid's smallest.
+
+## Power (power.tcl)
+Following *An Investigation of the Impact of Technology Scaling on Power
+Wasted as Short-Circuit Current in Low Voltage Static CMOS Circuits*,
+section 2:
+- Pa: Vdd times the VDD supply current integrated over the transition
+  window tau, which runs from the start of the input ramp to the end of the
+  run (the output and every internal node have settled).
+- Ps: the direct current through the stage that should be off. Each
+  switching stage's pull-up devices reach VDD, and its pull-down devices
+  VSS, through 0-V probe sources inside the cell; per output net, the
+  crowbar current is max(0, min(sum of pull-up currents, sum of pull-down
+  currents)); Ps is Vdd times its integral over the same tau, summed over
+  nets.
+- Leakage term: Vdd·Ileak·tau, with Ileak the supply current (for Pa) and
+  the crowbar current (for Ps) averaged over 150 ps to 5 ps before the
+  edge; both figures are reported with it included and removed. The
+  playback finds that this quiet-window current is not yet the cell's
+  static leakage (UNMET.md and the measured misses).
+- Second check of Ps (check2): total supply energy minus the capacitive
+  switching energy of the same run, with no min or max of currents:
+  Ps2 = E(VDD) + Vdd·Qin − Vdd·Σ max(Q(net), 0), Q(net) the charge a net's
+  drivers leave on it, Qin the charge rising inputs push into the cell.
+- Liberty internal energy, the kit's convention found by runs (power.tcl's
+  header has the numbers): for each pg pin, half of that pin's net energy,
+  the load energy C·Vdd² taken off the pin that charges (VDD, output rising)
+  or discharges (VSS, output falling) the load; two `internal_power` groups
+  per arc (`related_pg_pin` VDD and VSS). Energies in fJ.
+- Hidden power (templates/deck/hidden.sp): one deck per slew with a warm-up
+  clock pulse, then the sequence of hidden clock and data edges, each edge's
+  energy over its own window.
+
+## Pin capacitance (char.tcl, templates/deck/pincap.sp)
+The charge an ideal ramp source puts into the pin over its rise (fall),
+divided by Vdd, for each value of the other inputs; the greatest over those
+states is written.
+
+## Against the kit's tables (char.tcl)
+Each written table entry is compared with the kit's shipped table read at
+the same index values. Class bounds (median over a table, and over a class
+in the kit gate): delay and transition 10% (extracted) / 25% (plain), the
+specification's; internal and hidden power 25% / 50%; constraints in ps,
+10% of the kit's value or 2 ps, whichever is larger. A table whose median
+misses its bound is left out of the written library (its whole timing or
+internal_power group) and listed as a measured miss.
