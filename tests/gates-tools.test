@@ -145,7 +145,7 @@ test gates-1.13 {OpenSTA: a non-zero exit after a clean read is a problem} {
 
 test gates-1.14 {OpenSTA: an unknown option is an error} -body {
     ::clash::liberty::staRead $::gatetest::lib -nosuch 1
-} -returnCodes error -errorCode {CLASH STA ARGS} -match glob -result {unknown option "-nosuch"*}
+} -returnCodes error -errorCode {CLASH STA ARGS -nosuch} -match glob -result {unknown option "-nosuch"*}
 
 #
 # 1.2x SPEF and SDF through the same gate (netlist tests/cases/one_dff.v)

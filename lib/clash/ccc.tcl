@@ -302,7 +302,7 @@ proc ::clash::ccc::Components {cell ix dirs tgs cis} {
 	foreach t [list [dict get $d d] [dict get $d s]] {
 	    if {$t in $bound} continue
 	    if {[dict exists $owner $t]} {
-		Union parent [dict get $owner $t] $name
+		::clash::netlist::Union parent [dict get $owner $t] $name
 	    } else {
 		dict set owner $t $name
 	    }
@@ -311,7 +311,7 @@ proc ::clash::ccc::Components {cell ix dirs tgs cis} {
     set groups {}
     foreach name [dict get $ix order] {
 	if {[dict exists $inTg $name]} continue
-	dict lappend groups [Find parent $name] $name
+	dict lappend groups [::clash::netlist::Find parent $name] $name
     }
     set comps {}
     set firsts {}
@@ -566,22 +566,6 @@ proc ::clash::ccc::Scc {edges} {
     return $res
 }
 
-# ::clash::ccc::Find --
-#	Union-find root of a device.
-proc ::clash::ccc::Find {parentVar x} {
-    upvar 1 $parentVar parent
-    while {[dict get $parent $x] ne $x} {set x [dict get $parent $x]}
-    return $x
-}
-
-# ::clash::ccc::Union --
-#	Join the groups of two devices.
-proc ::clash::ccc::Union {parentVar a b} {
-    upvar 1 $parentVar parent
-    set ra [Find parent $a]
-    set rb [Find parent $b]
-    if {$ra ne $rb} {dict set parent $rb $ra}
-}
 
 # ::clash::ccc::stages --
 #	The switching stages: every non-TG component with devices on both

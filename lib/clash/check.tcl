@@ -43,17 +43,7 @@ namespace eval ::clash::check {
 #	error.
 # Returns the merged dict (keys without the dash).
 proc ::clash::check::Opts {defaults args} {
-    if {[llength $args] % 2} {
-	::clash::error {CHECK OPTION} "options come in -name value pairs: $args"
-    }
-    foreach {k v} $args {
-	set key [string range $k 1 end]
-	if {[string index $k 0] ne "-" || ![dict exists $defaults $key]} {
-	    ::clash::error [list CHECK OPTION $k] "unknown option \"$k\"; known: [dict keys $defaults]"
-	}
-	dict set defaults $key $v
-    }
-    return $defaults
+    return [::clash::options {CHECK OPTION} $defaults $args]
 }
 
 # ::clash::check::pointError --
@@ -170,23 +160,11 @@ proc ::clash::check::ReadFile {file} {
 }
 
 # ::clash::check::FillSta --
-#	Fill templates/sta/NAME.tcl with a dict KEY -> text.  An unfilled
-#	@KEY@ or an unused key is an error (as ::clash::deck::fill).
+#	Fill templates/sta/NAME.tcl with a dict KEY -> text through
+#	::clash::deck::fill (an unfilled @KEY@ or an unused key is an error).
 # Returns the script text.
 proc ::clash::check::FillSta {name map} {
-    set text [ReadFile [file join [::clash::root] templates sta $name.tcl]]
-    set pairs {}
-    dict for {k v} $map {
-	if {[string first @$k@ $text] < 0} {
-	    ::clash::error [list CHECK TEMPLATE $name $k] "sta template $name has no @$k@"
-	}
-	lappend pairs @$k@ $v
-    }
-    set out [string map $pairs $text]
-    if {[regexp {@[A-Z][A-Z0-9_]*@} $out left]} {
-	::clash::error [list CHECK TEMPLATE $name $left] "sta template $name: $left is not filled"
-    }
-    return $out
+    return [::clash::deck::fill [file join [::clash::root] templates sta $name.tcl] $map]
 }
 
 # ::clash::check::StaRun --

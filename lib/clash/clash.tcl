@@ -25,6 +25,26 @@ proc ::clash::error {code msg} {
     return -code error -level 2 -errorcode [list CLASH {*}$code] $msg
 }
 
+# ::clash::options --
+#	Merge -name value options into a dict of defaults (keys without the
+#	dash).  An odd count or an unknown name raises code (a list after
+#	CLASH, e.g. {CHECK OPTION}) with the option appended.
+# Returns the merged dict.
+proc ::clash::options {code defaults argl} {
+    if {[llength $argl] % 2} {
+	::clash::error $code "options come in -name value pairs: $argl"
+    }
+    foreach {k v} $argl {
+	set key [string range $k 1 end]
+	if {[string index $k 0] ne "-" || ![dict exists $defaults $key]} {
+	    ::clash::error [linsert $code end $k] \
+		"unknown option \"$k\"; known: -[join [dict keys $defaults] {, -}]"
+	}
+	dict set defaults $key $v
+    }
+    return $defaults
+}
+
 foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check playback unmet char} {
     set ::clash::file [file join [file dirname [info script]] $::clash::module.tcl]
     if {[file exists $::clash::file]} {

@@ -918,18 +918,7 @@ proc ::clash::liberty::mergeFiles {out name files} {
 #	Parse "-name value" pairs against defaults (a dict name -> value);
 #	an unknown or valueless option is a CLASH module ARGS error.
 proc ::clash::liberty::Options {module defaults argl} {
-    set opts $defaults
-    if {[llength $argl] % 2} {
-	Error2 $module ARGS "options come in -name value pairs: $argl"
-    }
-    foreach {k v} $argl {
-	set name [string range $k 1 end]
-	if {[string index $k 0] ne "-" || ![dict exists $defaults $name]} {
-	    Error2 $module ARGS "unknown option \"$k\"; known: -[join [dict keys $defaults] {, -}]"
-	}
-	dict set opts $name $v
-    }
-    return $opts
+    return [::clash::options [list $module ARGS] $defaults $argl]
 }
 
 # ::clash::liberty::Error2 --
@@ -946,19 +935,9 @@ proc ::clash::liberty::FillTemplate {module rel map} {
     if {![file readable $path]} {
 	Error2 $module TEMPLATE "missing template $path" $path
     }
-    set f [open $path r]
-    set text [::read $f]
-    close $f
-    foreach {k v} $map {
-	if {[string first $k $text] < 0} {
-	    Error2 $module TEMPLATE "$path: key $k is not used" $path
-	}
-    }
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text left]} {
-	Error2 $module TEMPLATE "$path: placeholder $left is not filled" $path
-    }
-    return $text
+    set keys {}
+    foreach {k v} $map {dict set keys [string trim $k @] $v}
+    return [::clash::deck::fill $path $keys]
 }
 
 # ::clash::liberty::Input --

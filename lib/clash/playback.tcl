@@ -74,17 +74,7 @@ proc ::clash::playback::tol {class} {
 #	Merge -key value options into a dict of defaults; an unknown key is an
 #	error.
 proc ::clash::playback::Opts {defaults argl} {
-    if {[llength $argl] % 2} {
-	::clash::error {PLAYBACK OPTION} "options come in -name value pairs: $argl"
-    }
-    foreach {k v} $argl {
-	set key [string range $k 1 end]
-	if {[string index $k 0] ne "-" || ![dict exists $defaults $key]} {
-	    ::clash::error [list PLAYBACK OPTION $k] "unknown option \"$k\"; known: [dict keys $defaults]"
-	}
-	dict set defaults $key $v
-    }
-    return $defaults
+    return [::clash::options {PLAYBACK OPTION} $defaults $argl]
 }
 
 # ::clash::playback::Num --
