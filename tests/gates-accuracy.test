@@ -9,7 +9,7 @@
 #	Group 5 runs OpenSTA and ngspice (5 ngspice decks, cached by deck hash
 #	under build/test/check-sim).
 source [file join [file dirname [info script]] helpers.tcl]
-::clash::sim::configure -jobs 2 -dir [file join $::clashTop build test check-sim]
+::clashtest::simSetup check
 
 namespace eval ::clashtest::acc {}
 

@@ -14,7 +14,7 @@ set CELL DFFHQNx1_ASAP7_75t_R
 set CELLLIB [file join $OUT lib ${CELL}_TT.lib]
 set PLAINLIB [file join $OUT plain lib ${CELL}_TT.lib]
 # The main job's cache: decks that it ran are not run again.
-::clash::sim::configure -dir [file join $OUT sim] -jobs $JOBS
+::clashtest::simSetup gates-lib
 set GATEDIR [::clashtest::tmpdir gates-lib]
 set MISSES {}
 

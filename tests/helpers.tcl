@@ -46,3 +46,18 @@ proc ::clashtest::tmpdir {name} {
     file mkdir $d
     return $d
 }
+
+# ::clashtest::simSetup --
+#	Point ::clash::sim at the main job's cache when make test runs (env
+#	CLASH_OUT), so decks the main job ran are not run again; else at a
+#	folder of the test's own under build/test.  Jobs: env CLASH_JOBS or 2.
+proc ::clashtest::simSetup {name} {
+    if {[info exists ::env(CLASH_OUT)]} {
+	set dir [file join $::env(CLASH_OUT) sim]
+    } else {
+	set dir [file join $::clashTop build test $name-sim]
+    }
+    set jobs [expr {[info exists ::env(CLASH_JOBS)] ? $::env(CLASH_JOBS) : 2}]
+    ::clash::sim::configure -jobs $jobs -dir $dir
+    return $dir
+}

@@ -118,13 +118,15 @@ proc ::clashtest::measure::Compare {name ours kit mode} {
 proc ::clashtest::measure::Spec {} {
     variable spec
     if {![info exists spec]} {
-	set lib [::clash::netlist::read [::clashtest::kit netlist-R-extracted]]
-	set flat [::clash::netlist::flatten $lib DFFHQNx1_ASAP7_75t_R]
-	set spec [dict create cell [::clash::netlist::writeNgspice $flat] \
-	    cellName DFFHQNx1_ASAP7_75t_R ports {VSS VDD CLK D QN} clock CLK \
-	    edge rising data D output QN invert 1 corner [::clash::deck::corner TT] \
-	    slews {10 40 160} loads {1.44 5.76 23.04} \
-	    dataSlews {10 40 160} clockSlews {10 40 160} load 1.44]
+	# Built as the main job builds it (probed cell, power lines), so that
+	# under make test these decks are the main job's and come from its
+	# cache.
+	set loaded [::clash::char::load DFFHQNx1_ASAP7_75t_R R extracted]
+	set cell [dict get $loaded cell]
+	set disc [dict create func [::clash::func::discover $cell] \
+	    stages [::clash::ccc::stages $cell]]
+	set spec [::clash::char::Spec $loaded $disc [::clash::deck::corner TT] \
+	    {slews {10 40 160} loads {1.44 5.76 23.04}}]
     }
     return $spec
 }
@@ -310,7 +312,7 @@ test measure-2.17 {powerCmd gets the point dict (times in s) and fills @POWER@} 
 
 # ---------------------------------------------------------------- ngspice runs
 
-::clash::sim::configure -jobs 2 -dir [::clashtest::tmpdir measure-sim]
+::clashtest::simSetup measure
 
 test measure-3.1 {edge tables of DFFHQNx1 (extracted, TT) against the kit: median <= 10%} -body {
     set spec [::clashtest::measure::Spec]

@@ -20,7 +20,7 @@ if {![namespace exists ::clash::playback]} {
     # clash.tcl's module list does not name playback yet.
     source [file join $::clashTop lib clash playback.tcl]
 }
-::clash::sim::configure -jobs 2 -dir [file join $::clashTop build test playback-sim]
+::clashtest::simSetup playback
 
 namespace eval ::pbtest {
     variable memo {}

@@ -51,7 +51,7 @@ proc ::powertest::stages {} {
 #	measure spec of the clock-to-QN edge with the given subckt text.
 proc ::powertest::spec {subckt power} {
     variable cell
-    ::clash::sim::configure -jobs 2 -dir [file join $::clashTop build test-power-sim]
+    ::clashtest::simSetup power
     set s [dict create cell $subckt cellName $cell ports {VSS VDD CLK D QN} \
 	clock CLK edge rising data D output QN invert 1 \
 	corner [::clash::deck::corner TT] slews {20 160} loads {2.88}]
