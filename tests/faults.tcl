@@ -1,0 +1,413 @@
+# faults.tcl --
+#
+#	The runner of the planted faults (gate f), sourced by tests/faults.test
+#	after helpers.tcl.  A fault is a patch file tests/faults/<name>.patch
+#	(its first lines say that it is a deliberate test bug and what it
+#	does).  For each one the runner
+#	  1. copies lib/, bin/ and templates/ to build/faults/<name>/ (the
+#	     working tree is never patched; the product has no fault switch);
+#	  2. applies the patch there with patch -p1 --fuzz=0 (a patch that
+#	     does not apply, or changes nothing, is an error);
+#	  3. runs the copy's bin/clash characterise in a child tclsh with the
+#	     shared ngspice cache (-sim), -tables as the fault needs and -jobs
+#	     from CLASH_JOBS (out/: the product as patched, whose comparison
+#	     with the kit's tables leaves a missing group out of the library
+#	     and lists it in reports/misses.tsv); then once more with that
+#	     leave-out step returning the library whole (kept/: the tables the
+#	     copy measured, for the gates; same decks, so no new ngspice run);
+#	     a non-zero exit or a missing output is an error;
+#	  4. leaves the gates to the caller, which runs them with the unpatched
+#	     code of its own interpreter on the copy's kept/ library and
+#	     reports, and reads out/'s misses.
+#	The verdict helpers (Failed, NumericFail, Subset) read the gates'
+#	verdict dicts; a gate that can't run raises an error, so a fault
+#	"caught" by a crash makes the test fail.
+#	Units as in the gates: ps, fF, fJ.
+
+namespace eval ::clashtest::faults {
+    namespace export simDir jobs prepare characterise kitMisses groups \
+	figuresOf check2Of Failed NumericFail Subset describe
+    # The cell of every fault run and its clock -> output arc.
+    variable cell DFFHQNx1_ASAP7_75t_R
+    variable arc {-clock CLK -out QN}
+    # The fixed list: name -> the -tables the characterisation needs.  The
+    # same on every run; nothing here depends on a commit or a draw.
+    variable list [dict create \
+	control {edge hidden} \
+	rise_fall_swap edge \
+	unit_1000 edge \
+	wrong_sense edge \
+	length_doubled edge \
+	crowbar_max edge \
+	hidden_fall {edge hidden}]
+    # Points {slew ps, load fF} of the figures check: on the written grid,
+    # at the 160 ps slew, where CLASH's Ps (about 0.017 fJ) stands above
+    # the playback's noise floor; at 10 and 40 ps it is 0.002 to 0.006 fJ,
+    # and the playback's occurrences of one edge spread over more than a
+    # factor of 2 there (tests/playback.test, playback-6.3).  faults-2.5
+    # tests that a factor of 2 in Ps fails at these points.
+    variable figurePoints {{160 1.44} {160 23.04}}
+    # Figures judged by the figures check: the leakage-included Pa, Ps,
+    # Ps/Pa and Pa without leakage.  Ps and Ps/Pa without the leakage term
+    # are listed misses of gate i on CLASH's own figures (tests/
+    # playback.test, playback-5.4) and are printed, not judged, here.
+    variable figureKinds {Pa Ps ratio Pa_noleak}
+    # The header of char.tcl's power report (reports/<cell>.power.tsv).
+    variable reportHead {arc edge slew_ps load_fF tau_ps Pa_fJ Ps_fJ Ps_over_Pa
+	Pa_noleak_fJ Ps_noleak_fJ Ps_over_Pa_noleak Ps2_fJ}
+}
+
+# ::clashtest::faults::Error --
+#	Raise a test-runner error: errorcode {FAULTS kind ...}.
+proc ::clashtest::faults::Error {code msg} {
+    return -code error -level 2 -errorcode [list FAULTS {*}$code] $msg
+}
+
+# ::clashtest::faults::simDir --
+#	The shared ngspice cache folder: $CLASH_OUT/sim where CLASH_OUT is
+#	set, else build/sim of the tree.
+proc ::clashtest::faults::simDir {} {
+    if {[info exists ::env(CLASH_OUT)] && $::env(CLASH_OUT) ne ""} {
+	return [file normalize [file join $::env(CLASH_OUT) sim]]
+    }
+    return [file join $::clashTop build sim]
+}
+
+# ::clashtest::faults::jobs --
+#	ngspice runs at once: CLASH_JOBS where set (a whole number from 1
+#	up, else an error), else 2.
+proc ::clashtest::faults::jobs {} {
+    if {![info exists ::env(CLASH_JOBS)] || $::env(CLASH_JOBS) eq ""} {
+	return 2
+    }
+    set n $::env(CLASH_JOBS)
+    if {![string is integer -strict $n] || $n < 1} {
+	Error [list JOBS $n] "CLASH_JOBS is \"$n\", not a whole number from 1 up"
+    }
+    return $n
+}
+
+# ::clashtest::faults::patchFile --
+#	The patch file of a fault; a missing one is an error.
+proc ::clashtest::faults::patchFile {name} {
+    set f [file join $::clashTop tests faults $name.patch]
+    if {![file isfile $f]} {
+	Error [list PATCH MISSING $name] "no patch file $f"
+    }
+    return $f
+}
+
+# ::clashtest::faults::prepare --
+#	A fresh copy of lib/, bin/ and templates/ under build/faults/<name>/
+#	(or dir where given) with the patch applied.  The patch must apply
+#	exactly (no fuzz) and change each file it names.
+# Returns the copy's folder.
+proc ::clashtest::faults::prepare {name {patch {}} {dir {}}} {
+    if {$patch eq ""} {set patch [patchFile $name]}
+    if {![file isfile $patch]} {
+	Error [list PATCH MISSING $name] "no patch file $patch"
+    }
+    if {$dir eq ""} {set dir [file join $::clashTop build faults $name]}
+    file delete -force $dir
+    file mkdir $dir
+    foreach sub {lib bin templates} {
+	file copy [file join $::clashTop $sub] [file join $dir $sub]
+    }
+    try {
+	set out [exec patch -p1 --fuzz=0 --no-backup-if-mismatch --batch \
+	    -d $dir -i [file normalize $patch] 2>@1]
+    } trap {CHILDSTATUS} {msg} {
+	Error [list PATCH APPLY $name] "patch $patch does not apply to a copy of the tree: $msg"
+    }
+    set files [regexp -all -inline -line {^patching file (\S+)$} $out]
+    if {![llength $files]} {
+	Error [list PATCH EMPTY $name] "patch $patch patched no file: $out"
+    }
+    foreach {- f} $files {
+	if {[ReadText [file join $dir $f]] eq [ReadText [file join $::clashTop $f]]} {
+	    Error [list PATCH EMPTY $name] "patch $patch left $f unchanged"
+	}
+    }
+    return $dir
+}
+
+# ::clashtest::faults::ReadText --
+#	The text of a file.
+proc ::clashtest::faults::ReadText {file} {
+    set f [open $file r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# ::clashtest::faults::characterise --
+#	Run the copy's characterisation in a child tclsh: output dir/<sub>,
+#	the shared cache, the given -tables and -jobs [jobs]; its output goes
+#	to dir/<sub>.log.  keep 0 runs the copy's bin/clash as it is (sub
+#	"out"); keep 1 (sub "kept") runs the copy's ::clash::main through
+#	dir/kept.tcl, which replaces the copy's ::clash::char::LeaveOut with
+#	one that returns the library whole, so that the gates see the tables
+#	the copy measured even where its comparison with the kit leaves a
+#	group out.  A non-zero exit, or a library or report that was not
+#	written, is an error.
+# Returns a dict {lib file reports folder runs n seconds s log file}; runs
+#	counts the new results in the cache (ngspice runs that succeeded).
+proc ::clashtest::faults::characterise {dir tables {keep 0}} {
+    variable cell
+    set sub [expr {$keep ? "kept" : "out"}]
+    set out [file join $dir $sub]
+    set log [file join $dir $sub.log]
+    set script [file join $dir bin clash]
+    if {$keep} {
+	set script [file join $dir kept.tcl]
+	set f [open $script w]
+	puts $f "# Written by tests/faults.tcl: the copy's characterisation with its"
+	puts $f "# leave-out step returning the library whole (a test run, not the product)."
+	puts $f "lappend auto_path [list [file join [file normalize $dir] lib]]"
+	puts $f "package require clash"
+	puts $f "if {\[info procs ::clash::char::LeaveOut\] eq {}} {error {no ::clash::char::LeaveOut to replace}}"
+	puts $f "proc ::clash::char::LeaveOut {lib misses} {return \$lib}"
+	puts $f "exit \[clash::main \$argv\]"
+	close $f
+    }
+    set cache [file join [simDir] cache]
+    file mkdir $cache
+    file delete -force $out
+    set before [llength [glob -nocomplain -directory $cache *.meas]]
+    set t0 [clock milliseconds]
+    try {
+	exec [info nameofexecutable] $script characterise \
+	    -cell $cell -out $out -sim [simDir] -tables $tables -jobs [jobs] >& $log
+    } trap {CHILDSTATUS} {} {
+	Error [list CHILD EXIT $dir] "characterise in $dir exited with an error: [ReadText $log]"
+    }
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set runs [expr {[llength [glob -nocomplain -directory $cache *.meas]] - $before}]
+    set lib [file join $out lib ${cell}_TT.lib]
+    set rep [file join $out reports]
+    foreach f [list $lib [file join $rep $cell.power.tsv] [file join $rep misses.tsv]] {
+	if {![file isfile $f]} {
+	    Error [list CHILD OUTPUT $f] "characterise in $dir wrote no $f"
+	}
+    }
+    return [dict create lib $lib reports $rep runs $runs seconds $secs log $log]
+}
+
+# ::clashtest::faults::kitMisses --
+#	The measured misses against the kit's tables in a run's misses.tsv
+#	(ids miss-kit-*), read with ::clash::unmet::readMisses.
+# Returns a sorted list of {id what error}: what is the item after the
+#	cell's "(flavour, netlist) " prefix, e.g. "pin QN timing CLK
+#	rising_edge cell_rise".
+proc ::clashtest::faults::kitMisses {reports} {
+    set out {}
+    foreach m [::clash::unmet::readMisses [file join $reports misses.tsv]] {
+	if {![string match miss-kit-* [dict get $m id]]} continue
+	if {![regexp {^\S+ \([^)]*\) (.+)$} [dict get $m item] - what]} {
+	    Error [list MISSES ITEM [dict get $m item]] "a miss whose item names no cell: [dict get $m item]"
+	}
+	lappend out [list [dict get $m id] $what [dict get $m error]]
+    }
+    return [lsort $out]
+}
+
+# ::clashtest::faults::groups --
+#	The timing and internal_power groups of a library's cell, each as
+#	{pin group related_pin timing_type when related_pg_pin} (the place
+#	::clash::char::TableIndex keys tables by).
+proc ::clashtest::faults::groups {lib} {
+    variable cell
+    set tree [::clash::liberty::read $lib]
+    set out {}
+    foreach pin [::clash::liberty::find [::clash::liberty::cell $tree $cell] pin] {
+	foreach grp [concat [::clash::liberty::find $pin timing] [::clash::liberty::find $pin internal_power]] {
+	    set key [list [lindex $pin 1 0] [lindex $grp 0]]
+	    foreach a {related_pin timing_type when related_pg_pin} {
+		lappend key [::clash::liberty::get $grp $a {}]
+	    }
+	    lappend out $key
+	}
+    }
+    return [lsort $out]
+}
+
+# ::clashtest::faults::PowerRows --
+#	The clock -> output rows of a power report (reports/<cell>.power.tsv),
+#	read strictly: the header as char.tcl's PowerTsv writes it, twelve
+#	fields a row, numbers where numbers belong.
+# Returns a list of dicts {edge slew load tau Pa Ps ratio Pa_noleak
+#	Ps_noleak ratio_noleak Ps2} (ps, fF, fJ).
+proc ::clashtest::faults::PowerRows {file} {
+    variable reportHead
+    set keys {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2}
+    set lines [split [string trimright [ReadText $file] \n] \n]
+    if {[lindex $lines 0] ne [join $reportHead \t]} {
+	Error [list REPORT HEADER $file] "$file: header is not char.tcl's: [lindex $lines 0]"
+    }
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+	incr n
+	set f [split $line \t]
+	if {[llength $f] != [llength $reportHead]} {
+	    Error [list REPORT LINE $file $n] "$file line $n: [llength $f] fields, not [llength $reportHead]"
+	}
+	if {[lindex $f 0] ne "clock_to_output"} continue
+	set row [dict create]
+	foreach k $keys v [lrange $f 1 end] {
+	    if {$k ne "edge" && ![string is double -strict $v]} {
+		Error [list REPORT VALUE $file $n $k] "$file line $n: $k is \"$v\", not a number"
+	    }
+	    dict set row $k $v
+	}
+	lappend out $row
+    }
+    if {![llength $out]} {
+	Error [list REPORT EMPTY $file] "$file has no clock_to_output row"
+    }
+    return $out
+}
+
+# ::clashtest::faults::figuresOf --
+#	The figures dict of ::clash::playback::figures from a power report at
+#	the given points ({slew load}, on the written grid).  A point the
+#	report lacks is an error.
+# Returns dict "<edge> <slew>/<load>" -> figures.
+proc ::clashtest::faults::figuresOf {file points} {
+    set rows [PowerRows $file]
+    set out {}
+    foreach p $points {
+	lassign $p sl ld
+	foreach e {rise fall} {
+	    set r {}
+	    foreach x $rows {
+		if {[dict get $x edge] eq $e && [dict get $x slew] == $sl && [dict get $x load] == $ld} {
+		    set r $x
+		}
+	    }
+	    if {$r eq ""} {
+		Error [list REPORT POINT $file $e $sl $ld] "$file: no $e row at $sl ps / $ld fF"
+	    }
+	    dict set out "$e $sl/$ld" [dict create edge $e slew $sl load $ld {*}[dict filter $r key \
+		tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak]]
+	}
+    }
+    return $out
+}
+
+# ::clashtest::faults::check2Bound --
+#	The edge-class bound (fJ) of the second Ps check, as tests/power.test
+#	states it (its ::powertest::bound); not restated here.
+proc ::clashtest::faults::check2Bound {} {
+    set t [ReadText [file join $::clashTop tests power.test]]
+    if {![regexp -line {^\s*variable bound \[dict create edge ([0-9.]+) hidden ([0-9.]+)\]\s*$} $t - edge]} {
+	Error {CHECK2 BOUND} "tests/power.test states no edge bound of the second Ps check"
+    }
+    return $edge
+}
+
+# ::clashtest::faults::check2Of --
+#	The second Ps check on a power report's clock -> output rows:
+#	|Ps - Ps2| against the edge-class bound.
+# Returns a verdict dict {pass 0|1 bound b items {name -> {written Ps
+#	measured Ps2 err e bound b ratio r ok 0|1}}}; names "<edge>
+#	<slew>/<load>".
+proc ::clashtest::faults::check2Of {file} {
+    set b [check2Bound]
+    set items {}
+    set pass 1
+    foreach r [PowerRows $file] {
+	set err [expr {[dict get $r Ps] - [dict get $r Ps2]}]
+	set ok [expr {abs($err) <= $b}]
+	if {!$ok} {set pass 0}
+	dict set items "[dict get $r edge] [dict get $r slew]/[dict get $r load]" [dict create \
+	    written [dict get $r Ps] measured [dict get $r Ps2] err $err bound $b \
+	    ratio [expr {abs($err) / $b}] ok $ok]
+    }
+    return [dict create pass $pass bound $b items $items]
+}
+
+# ::clashtest::faults::Subset --
+#	A verdict restricted to the items whose name matches one of the glob
+#	patterns; pass recomputed over them.  No item left is an error.
+# Returns {pass 0|1 items {...}}.
+proc ::clashtest::faults::Subset {v patterns} {
+    set items {}
+    dict for {n it} [dict get $v items] {
+	foreach p $patterns {
+	    if {[string match $p $n]} {
+		dict set items $n $it
+		break
+	    }
+	}
+    }
+    if {![dict size $items]} {
+	Error [list SUBSET EMPTY $patterns] "no item matches $patterns"
+    }
+    set pass 1
+    dict for {n it} $items {
+	if {![dict get $it ok]} {set pass 0}
+    }
+    return [dict create pass $pass items $items]
+}
+
+# ::clashtest::faults::Failed --
+#	Names of a verdict's failed items, sorted.
+proc ::clashtest::faults::Failed {v} {
+    set out {}
+    dict for {n it} [dict get $v items] {
+	if {![dict get $it ok]} {lappend out $n}
+    }
+    return [lsort $out]
+}
+
+# ::clashtest::faults::NumericFail --
+#	Whether every failed item of a verdict is a value outside its
+#	tolerance: numbers written and measured (not "none"), and |err| over
+#	the bound above 1.  gate d's items hold value/ref, the playback's
+#	written/measured.
+proc ::clashtest::faults::NumericFail {v} {
+    set failed [Failed $v]
+    if {![llength $failed]} {return 0}
+    foreach n $failed {
+	set it [dict get $v items $n]
+	if {![dict exists $it ratio] || !([dict get $it ratio] > 1.0)} {return 0}
+	foreach k {value ref written measured} {
+	    if {![dict exists $it $k]} continue
+	    foreach x [dict get $it $k] {
+		if {![string is double -strict $x]} {return 0}
+	    }
+	}
+    }
+    return 1
+}
+
+# ::clashtest::faults::describe --
+#	One line per item (failed items only where onlyFailed): name, the
+#	value, its reference or measured range, the error and the bound.
+proc ::clashtest::faults::describe {tag v {onlyFailed 1}} {
+    set out {}
+    dict for {n it} [dict get $v items] {
+	if {$onlyFailed && [dict get $it ok]} continue
+	if {[dict exists $it ref]} {
+	    set w [dict get $it value]
+	    set m [dict get $it ref]
+	} elseif {[dict exists $it measured]} {
+	    set w [dict get $it written]
+	    set m [dict get $it measured]
+	} else {
+	    set w [dict get $it written]
+	    set m [dict get $it observed]
+	}
+	set extra [expr {[dict exists $it bound] ? [format "err %.4g bound %.4g ratio %.3g" \
+	    [dict get $it err] [dict get $it bound] [dict get $it ratio]] : ""}]
+	lappend out "$tag: $n: written [Fmt $w] against [Fmt $m] $extra ok [dict get $it ok]"
+    }
+    return [join $out \n]
+}
+
+# ::clashtest::faults::Fmt --
+#	Numbers at 5 significant digits, other words as they are.
+proc ::clashtest::faults::Fmt {xs} {
+    return [join [lmap x $xs {expr {[string is double -strict $x] ? [format %.5g $x] : $x}}]]
+}

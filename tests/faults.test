@@ -1,0 +1,360 @@
+# faults.test --
+#	Gate f: planted faults.  Each fault is a patch (tests/faults/<name>.patch)
+#	applied to a copy of lib/, bin/ and templates/ under build/faults/<name>/;
+#	the copy characterises DFFHQNx1_ASAP7_75t_R in a child tclsh with the
+#	shared ngspice cache, and the gate named below runs with the unpatched
+#	code of this interpreter on what the copy wrote.  Each copy runs twice:
+#	out/ as the patched product runs (its comparison with the kit's tables
+#	leaves a group that misses out of the library and lists it in
+#	reports/misses.tsv, which the test reads) and kept/ with that leave-out
+#	returning the library whole, which the gates judge.  A fault counts as
+#	caught only when the gate returns a verdict that fails on the named arc
+#	with values outside their tolerance; an error anywhere (a failed ngspice
+#	run, a Tcl error, a missing file) makes the test fail.  Groups:
+#	  1  the runner: the fixed list, the patches' first lines, a patch that
+#	     does not apply, a child that exits with an error, garbled reports
+#	  2  the control (a patch that changes one comment): no table misses
+#	     the kit's, and every gate the faults use passes on it
+#	  3  the faults: rise_fall_swap, unit_1000 and length_doubled (gate d,
+#	     ::clash::check::unseen, on CLK -> QN), wrong_sense (the playback's
+#	     sense check), crowbar_max (the playback's figures check and the
+#	     second Ps check on the CLK -> QN edges), hidden_fall (the
+#	     playback's power check on the CLK hidden groups)
+#	ngspice: the copies' runs and this file's gates share the cache
+#	$CLASH_OUT/sim (else build/sim); CLASH_JOBS runs at once (default 2).
+#	The control runs first, so a Liberty-only fault makes no new run.
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join [file dirname [info script]] faults.tcl]
+if {![namespace exists ::clash::playback]} {
+    # clash.tcl's module list does not name playback yet.
+    source [file join $::clashTop lib clash playback.tcl]
+}
+::clash::sim::configure -jobs [::clashtest::faults::jobs] -dir [::clashtest::faults::simDir]
+
+namespace eval ::faultstest {
+    variable memo {}
+    # name -> {runs n seconds s}: the copies' characterisations and this
+    # file's gate runs, printed at the end.
+    variable tally {}
+    variable start [clock milliseconds]
+}
+
+# ::faultstest::run --
+#	The copy of a fault, patched and characterised twice: out (the
+#	product as patched) and kept (its leave-out step returning the
+#	library whole), memoised.  Any fault first needs the control's run,
+#	which fills the cache.
+# Returns a dict {dir d out {characterise dict} kept {characterise dict}
+#	runs n}.
+proc ::faultstest::run {name} {
+    variable memo
+    variable tally
+    if {$name ne "control"} {run control}
+    if {![dict exists $memo run $name]} {
+	set dir [::clashtest::faults::prepare $name]
+	set tables [dict get $::clashtest::faults::list $name]
+	set r [dict create dir $dir runs 0]
+	foreach k {0 1} sub {out kept} {
+	    set c [::clashtest::faults::characterise $dir $tables $k]
+	    dict set r $sub $c
+	    dict incr r runs [dict get $c runs]
+	    dict set tally "characterise $name $sub" [dict filter $c key runs seconds]
+	    puts "faults: $name: characterise ($sub) -tables {$tables}: [dict get $c runs] new ngspice runs, [format %.1f [dict get $c seconds]] s"
+	}
+	foreach m [::clashtest::faults::kitMisses [file join $dir out reports]] {
+	    puts "faults: $name: product's kit comparison: [join $m {: }]"
+	}
+	dict set memo run $name $r
+    }
+    return [dict get $memo run $name]
+}
+
+# ::faultstest::gate --
+#	Run one gate (unseen, sense, power, figures, check2) with this
+#	interpreter's unpatched code on what a fault's copy wrote: its kept
+#	library, its power report (memoised).
+# Returns the gate's verdict dict.
+proc ::faultstest::gate {name which} {
+    variable memo
+    variable tally
+    if {[dict exists $memo gate $name $which]} {
+	return [dict get $memo gate $name $which]
+    }
+    set r [run $name]
+    set lib [dict get $r kept lib]
+    set tsv [file join [dict get $r kept reports] $::clashtest::faults::cell.power.tsv]
+    set before [dict get [::clash::sim::stats] runs]
+    set t0 [clock milliseconds]
+    switch -- $which {
+	unseen {
+	    set v [::clash::check::unseen $lib $::clashtest::faults::cell \
+		{*}$::clashtest::faults::arc -dir [file join [dict get $r dir] check-unseen]]
+	}
+	sense {set v [::clash::playback::sense $lib]}
+	power {set v [::clash::playback::power $lib]}
+	figures {
+	    set v [::clash::playback::figures [::clashtest::faults::figuresOf $tsv \
+		$::clashtest::faults::figurePoints]]
+	}
+	check2 {set v [::clashtest::faults::check2Of $tsv]}
+    }
+    set runs [expr {[dict get [::clash::sim::stats] runs] - $before}]
+    dict set tally "gate $which on $name" [dict create runs $runs \
+	seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    dict set memo gate $name $which $v
+    puts [::clashtest::faults::describe "faults: $name: $which" $v 0]
+    return $v
+}
+
+# ::faultstest::product --
+#	What the product as patched did with a fault: the kit misses of its
+#	misses.tsv ({id what}, sorted) and the groups its library lacks that
+#	the kept library has.
+proc ::faultstest::product {name} {
+    set r [run $name]
+    set misses [lmap m [::clashtest::faults::kitMisses [dict get $r out reports]] {lrange $m 0 1}]
+    set have [::clashtest::faults::groups [dict get $r out lib]]
+    set lost {}
+    foreach g [::clashtest::faults::groups [dict get $r kept lib]] {
+	if {$g ni $have} {lappend lost $g}
+    }
+    return [list $misses $lost]
+}
+
+# ::faultstest::judged --
+#	A gate's verdict restricted to what this file judges: the figures
+#	check's figureKinds; every item of the other gates.
+proc ::faultstest::judged {which v} {
+    if {$which eq "figures"} {
+	return [::clashtest::faults::Subset $v \
+	    [lmap k $::clashtest::faults::figureKinds {string cat "* " $k}]]
+    }
+    return $v
+}
+
+# ::faultstest::caught --
+#	The summary a fault test compares: {pass numeric failed}, pass of the
+#	judged verdict, numeric 1 where every failed item is a value outside
+#	its tolerance, failed the sorted failed items.
+proc ::faultstest::caught {name which} {
+    set v [judged $which [gate $name $which]]
+    return [list [dict get $v pass] [::clashtest::faults::NumericFail $v] \
+	[::clashtest::faults::Failed $v]]
+}
+
+# ::faultstest::quantities --
+#	The quantities (cell_rise ...) of gate d item names "slew/load q".
+proc ::faultstest::quantities {names} {
+    return [lsort -unique [lmap n $names {lindex $n 1}]]
+}
+
+# --- 1: the runner ---------------------------------------------------------
+
+test faults-1.1 {the fixed list is the set of patch files under tests/faults} -body {
+    set files [lsort [lmap f [glob -directory [file join $::clashTop tests faults] *.patch] {
+	file rootname [file tail $f]
+    }]]
+    list [expr {$files eq [lsort [dict keys $::clashtest::faults::list]]}] \
+	[dict keys $::clashtest::faults::list]
+} -result {1 {control rise_fall_swap unit_1000 wrong_sense length_doubled crowbar_max hidden_fall}}
+
+test faults-1.2 {each fault patch starts by saying it is a deliberate test bug; the control that it is not a fault} -body {
+    set out {}
+    dict for {name -} $::clashtest::faults::list {
+	set t [::clashtest::faults::ReadText [::clashtest::faults::patchFile $name]]
+	set head [string range $t 0 [string first "\n--- a/" $t]]
+	set ok [expr {$name eq "control" ? [string match "Control for tests/faults.test, not a fault*" $t]
+		      : [string match "DELIBERATE TEST BUG, *build/faults/$name/*" $head]}]
+	# No diff header in the leading text, and one diff after it.
+	if {!$ok || [regexp -line {^(?:\+\+\+ |@@ |diff )} $head] || [string first "\n--- a/" $t] < 0} {
+	    lappend out $name
+	}
+    }
+    set out
+} -result {}
+
+test faults-1.3 {a patch whose context does not match the tree fails} -body {
+    set t [::clashtest::faults::ReadText [::clashtest::faults::patchFile rise_fall_swap]]
+    set bad [file join [::clashtest::tmpdir faults-garbled] garbled.patch]
+    set f [open $bad w]
+    puts -nonewline $f [string map {"attr timing_sense non_unate" "attr timing_sense no_such_sense"} $t]
+    close $f
+    if {[::clashtest::faults::ReadText $bad] eq $t} {error "garbling changed nothing"}
+    ::clashtest::faults::prepare garbled $bad [file join $::clashTop build test faults-garbled copy]
+} -returnCodes error -errorCode {FAULTS PATCH APPLY garbled} -match glob -result *
+
+test faults-1.4 {a missing patch file fails} -body {
+    ::clashtest::faults::prepare no_such_fault
+} -returnCodes error -errorCode {FAULTS PATCH MISSING no_such_fault} -match glob -result *
+
+test faults-1.5 {a patch file with text and no diff fails} -body {
+    set p [file join [::clashtest::tmpdir faults-nodiff] nodiff.patch]
+    set f [open $p w]
+    puts $f "DELIBERATE TEST BUG with no diff at all."
+    close $f
+    ::clashtest::faults::prepare nodiff $p [file join $::clashTop build test faults-nodiff copy]
+} -returnCodes error -errorCode {FAULTS PATCH *} -match glob -result *
+
+test faults-1.6 {a characterisation that exits with an error fails (here an unknown -tables word)} -body {
+    set d [::clashtest::faults::prepare control {} [file join $::clashTop build test faults-child copy]]
+    ::clashtest::faults::characterise $d {edge bogus}
+} -returnCodes error -errorCode {FAULTS CHILD EXIT *} -match glob -result {*-tables takes edge*}
+
+test faults-1.7 {a power report garbled (a field lost, a word for a number, no rows) fails} -body {
+    set d [::clashtest::tmpdir faults-report]
+    set head [join $::clashtest::faults::reportHead \t]
+    set row "clock_to_output\trise\t40\t5.76\t371.6\t2.1\t0.05\t0.024\t2.0\t0.04\t0.02\t0.06"
+    set out {}
+    foreach {name text} [list lost "$head\n[join [lrange [split $row \t] 0 end-1] \t]\n" \
+	    word "$head\n[string map {0.05 O.05} $row]\n" none "$head\n" \
+	    header "[string map {Ps2_fJ Ps_2} $head]\n$row\n"] {
+	set f [file join $d $name.tsv]
+	set c [open $f w]
+	puts -nonewline $c $text
+	close $c
+	try {
+	    ::clashtest::faults::check2Of $f
+	    lappend out $name-accepted
+	} trap {FAULTS REPORT} {msg opts} {
+	    lappend out [lindex [dict get $opts -errorcode] 2]
+	}
+    }
+    set out
+} -result {LINE VALUE EMPTY HEADER}
+
+test faults-1.8 {figures from a report that lacks a point fail; the check2 bound is power.test's} -body {
+    set d [::clashtest::tmpdir faults-report2]
+    set f [file join $d one.tsv]
+    set c [open $f w]
+    puts $c [join $::clashtest::faults::reportHead \t]
+    puts $c "clock_to_output\trise\t40\t5.76\t371.6\t2.1\t0.05\t0.024\t2.0\t0.04\t0.02\t0.06"
+    puts $c "clock_to_output\tfall\t40\t5.76\t371.6\t0.9\t0.002\t0.0022\t0.9\t0.001\t0.0011\t0.01"
+    close $c
+    try {
+	::clashtest::faults::figuresOf $f {{40 5.76} {160 23.04}}
+	set lacking accepted
+    } trap {FAULTS REPORT POINT} {msg opts} {
+	set lacking [lrange [dict get $opts -errorcode] 0 2]
+    }
+    list [dict get [::clashtest::faults::figuresOf $f {{40 5.76}}] {rise 40/5.76} tau] \
+	$lacking [::clashtest::faults::check2Bound]
+} -result {371.6 {FAULTS REPORT POINT} 0.04}
+
+test faults-1.9 {verdict helpers: a failed item without a number, or within its bound, is no numeric fail} -body {
+    set v1 {pass 0 items {a {written x measured none ok 0 class Ps}}}
+    set v2 {pass 0 items {a {written 1.0 measured {1.0 1.0} err 0 bound 0.1 ratio 0.5 ok 0}}}
+    set v3 {pass 0 items {a {value 110.0 ref 100.0 err 10.0 bound 5.0 ratio 2.0 ok 0} b {value 100.0 ref 100.0 err 0 bound 5.0 ratio 0.0 ok 1}}}
+    set v4 {pass 1 items {a {value 100.0 ref 100.0 err 0 bound 5.0 ratio 0.0 ok 1}}}
+    lmap v [list $v1 $v2 $v3 $v4] {::clashtest::faults::NumericFail $v}
+} -result {0 0 1 0}
+
+# --- 2: the control ---------------------------------------------------------
+
+test faults-2.1 {control: no table misses against the kit's, nothing left out; kept/ writes the same groups} -body {
+    set r [::faultstest::run control]
+    list {*}[::faultstest::product control] \
+	[expr {[::clashtest::faults::groups [dict get $r out lib]] eq [::clashtest::faults::groups [dict get $r kept lib]]}]
+} -result {{} {} 1}
+
+test faults-2.2 {control: gate d (unseen points, OpenSTA against ngspice) passes on CLK -> QN} -body {
+    ::faultstest::caught control unseen
+} -result {1 0 {}}
+
+test faults-2.3 {control: the playback's sense check passes} -body {
+    ::faultstest::caught control sense
+} -result {1 0 {}}
+
+test faults-2.4 {control: the playback's power check passes (QN edge power, CLK and D hidden power)} -body {
+    ::faultstest::caught control power
+} -result {1 0 {}}
+
+test faults-2.5 {control: the figures check (Pa, Ps, Ps/Pa, Pa without leakage) passes at the figure points; Ps there is above the noise (a factor of 2 fails)} -body {
+    set v [::faultstest::gate control figures]
+    list {*}[::faultstest::caught control figures] \
+	[lmap n [dict keys [dict get $v noise]] {expr {[string match "* Ps" $n] ? $n : [continue]}}]
+} -result {1 0 {} {}}
+
+test faults-2.6 {control: the second Ps check passes on every CLK -> QN point of the report} -body {
+    ::faultstest::caught control check2
+} -result {1 0 {}}
+
+# --- 3: the faults ------------------------------------------------------------
+
+# The product's own comparison with the kit's tables (median error per
+# table against the class bound) already misses some faults and leaves the
+# group out of the written library; x.1 lists what it did, x.2 (and on)
+# judge the kept library with the named gate.
+
+test faults-3.1.1 {rise_fall_swap: the product leaves the CLK -> QN timing group out (fall_transition misses the kit)} -body {
+    ::faultstest::product rise_fall_swap
+} -result {{{miss-kit-transition {pin QN timing CLK rising_edge fall_transition}}} {{QN timing CLK rising_edge {} {}}}}
+
+test faults-3.1.2 {rise_fall_swap: caught by gate d on CLK -> QN, values outside 5% / 2 ps, no new ngspice run} -body {
+    lassign [::faultstest::caught rise_fall_swap unseen] pass numeric failed
+    list $pass $numeric [lsearch -all -inline $failed {130/18.0 *_transition}] \
+	[dict get [::faultstest::gate rise_fall_swap unseen] worst] [dict get [::faultstest::run rise_fall_swap] runs]
+} -result {0 1 {{130/18.0 fall_transition} {130/18.0 rise_transition}} {130/18.0 fall_transition} 0}
+
+test faults-3.2.1 {unit_1000: the product leaves the CLK -> QN timing group out (all four tables miss the kit)} -body {
+    ::faultstest::product unit_1000
+} -result {{{miss-kit-delay {pin QN timing CLK rising_edge cell_fall}} {miss-kit-delay {pin QN timing CLK rising_edge cell_rise}} {miss-kit-transition {pin QN timing CLK rising_edge fall_transition}} {miss-kit-transition {pin QN timing CLK rising_edge rise_transition}}} {{QN timing CLK rising_edge {} {}}}}
+
+test faults-3.2.2 {unit_1000: caught by gate d on CLK -> QN, every value outside its bound, no new ngspice run} -body {
+    lassign [::faultstest::caught unit_1000 unseen] pass numeric failed
+    list $pass $numeric [llength $failed] [dict get [::faultstest::run unit_1000] runs]
+} -result {0 1 16 0}
+
+test faults-3.3.1 {wrong_sense: the product's comparison with the kit's tables misses nothing (it compares tables, not senses)} -body {
+    ::faultstest::product wrong_sense
+} -result {{} {}}
+
+test faults-3.3.2 {wrong_sense: caught by the playback's sense check on CLK -> QN timing_sense, no new ngspice run} -body {
+    set v [::faultstest::gate wrong_sense sense]
+    list [dict get $v pass] [::clashtest::faults::Failed $v] [dict get $v items timing_sense written] \
+	[dict get $v items timing_sense observed] [dict get [::faultstest::run wrong_sense] runs]
+} -result {0 timing_sense positive_unate non_unate 0}
+
+test faults-3.4.1 {length_doubled: the product leaves the CLK -> QN timing group out (rise tables miss the kit)} -body {
+    ::faultstest::product length_doubled
+} -result {{{miss-kit-delay {pin QN timing CLK rising_edge cell_rise}} {miss-kit-transition {pin QN timing CLK rising_edge rise_transition}}} {{QN timing CLK rising_edge {} {}}}}
+
+test faults-3.4.2 {length_doubled: caught by gate d on CLK -> QN, values outside 5% / 2 ps} -body {
+    lassign [::faultstest::caught length_doubled unseen] pass numeric failed
+    list $pass $numeric [::faultstest::quantities $failed]
+} -result {0 1 {cell_rise rise_transition}}
+
+test faults-3.5.1 {crowbar_max: the product's comparison with the kit's tables misses nothing (Ps is in no table)} -body {
+    ::faultstest::product crowbar_max
+} -result {{} {}}
+
+test faults-3.5.2 {crowbar_max: caught by the figures check on the CLK -> QN Ps, outside 5% / 0.002 fJ} -body {
+    lassign [::faultstest::caught crowbar_max figures] pass numeric failed
+    list $pass $numeric [lsort -unique [lmap n $failed {lindex $n end}]]
+} -result {0 1 {Ps ratio}}
+
+test faults-3.5.3 {crowbar_max: caught by the second Ps check on every CLK -> QN point} -body {
+    lassign [::faultstest::caught crowbar_max check2] pass numeric failed
+    list $pass $numeric [llength $failed]
+} -result {0 1 18}
+
+test faults-3.6.1 {hidden_fall: the product leaves the CLK hidden groups out (fall_power misses the kit)} -body {
+    ::faultstest::product hidden_fall
+} -result {{{miss-kit-hidden {pin CLK internal_power !D*QN VDD fall_power}} {miss-kit-hidden {pin CLK internal_power !D*QN VSS fall_power}} {miss-kit-hidden {pin CLK internal_power !QN*D VDD fall_power}} {miss-kit-hidden {pin CLK internal_power !QN*D VSS fall_power}}} {{CLK internal_power {} {} {(!D * QN)} VDD} {CLK internal_power {} {} {(!D * QN)} VSS} {CLK internal_power {} {} {(D * !QN)} VDD} {CLK internal_power {} {} {(D * !QN)} VSS}}}
+
+test faults-3.6.2 {hidden_fall: caught by the playback's power check on the CLK hidden fall_power only, no new ngspice run} -body {
+    lassign [::faultstest::caught hidden_fall power] pass numeric failed
+    list $pass $numeric [lsort -unique [lmap n $failed {lrange $n 0 1}]] \
+	[lsort -unique [lmap n $failed {lindex $n 4}]] [dict get [::faultstest::run hidden_fall] runs]
+} -result {0 1 {{CLK fall_power}} {{(!D * QN)} {(D * !QN)}} 0}
+
+# --- the runs and the time --------------------------------------------------
+
+set ::faultstest::total 0
+dict for {what t} $::faultstest::tally {
+    puts [format "faults: %-36s %4d ngspice runs %8.1f s" $what [dict get $t runs] [dict get $t seconds]]
+    incr ::faultstest::total [dict get $t runs]
+}
+puts [format "faults: total %d ngspice runs, %.1f s (CLASH_JOBS %s)" $::faultstest::total \
+    [expr {([clock milliseconds] - $::faultstest::start) / 1000.0}] [::clashtest::faults::jobs]]
+
+cleanupTests
