@@ -1,8 +1,8 @@
 # all.tcl --
 #	Runs the CLASH test files: tclsh tests/all.tcl ?tcltest options?
 #	e.g. tclsh tests/all.tcl -file netlist.test -match netlist-2.*
-#	Ends with the line "N passed, N failed"; a skipped test counts as a
-#	failure (nothing is skipped silently).
+#	Ends with the line "N passed, N failed"; in the full run a skipped
+#	test counts as a failure (nothing is skipped silently).
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -21,5 +21,12 @@ if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+
     puts "0 passed, 1 failed"
     exit 1
 }
-puts "[expr {$passed}] passed, [expr {$nfailed + $skipped}] failed"
+# A skipped test fails the full run; a run narrowed by options (-match,
+# -file ...) skips the rest by request and says how many.
+set narrowed [expr {[llength $argv] > 0}]
+if {$narrowed} {
+    puts "$passed passed, $nfailed failed, $skipped skipped"
+    exit [expr {$failed || $nfailed || $total == $skipped}]
+}
+puts "$passed passed, [expr {$nfailed + $skipped}] failed"
 exit [expr {$failed || $nfailed || $skipped || $total == 0}]

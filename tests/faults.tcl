@@ -11,13 +11,12 @@
 #	  3. runs the copy's bin/clash characterise in a child tclsh with the
 #	     shared ngspice cache (-sim), -tables as the fault needs and -jobs
 #	     from CLASH_JOBS (out/: the product as patched, whose comparison
-#	     with the kit's tables leaves a missing group out of the library
-#	     and lists it in reports/misses.tsv); then once more with that
-#	     leave-out step returning the library whole (kept/: the tables the
-#	     copy measured, for the gates; same decks, so no new ngspice run);
-#	     a non-zero exit or a missing output is an error;
+#	     with the kit's tables leaves a missing group out of the library,
+#	     lists it in reports/misses.tsv and writes the library as measured
+#	     to reports/<cell>_TT.measured.lib); a non-zero exit or a missing
+#	     output is an error;
 #	  4. leaves the gates to the caller, which runs them with the unpatched
-#	     code of its own interpreter on the copy's kept/ library and
+#	     code of its own interpreter on the copy's measured library and
 #	     reports, and reads out/'s misses.
 #	The verdict helpers (Failed, NumericFail, Subset) read the gates'
 #	verdict dicts; a gate that can't run raises an error, so a fault
@@ -141,35 +140,19 @@ proc ::clashtest::faults::ReadText {file} {
 }
 
 # ::clashtest::faults::characterise --
-#	Run the copy's characterisation in a child tclsh: output dir/<sub>,
+#	Run the copy's characterisation in a child tclsh: output dir/out,
 #	the shared cache, the given -tables and -jobs [jobs]; its output goes
-#	to dir/<sub>.log.  keep 0 runs the copy's bin/clash as it is (sub
-#	"out"); keep 1 (sub "kept") runs the copy's ::clash::main through
-#	dir/kept.tcl, which replaces the copy's ::clash::char::LeaveOut with
-#	one that returns the library whole, so that the gates see the tables
-#	the copy measured even where its comparison with the kit leaves a
-#	group out.  A non-zero exit, or a library or report that was not
+#	to dir/out.log.  A non-zero exit, or a library or report that was not
 #	written, is an error.
-# Returns a dict {lib file reports folder runs n seconds s log file}; runs
+# Returns a dict {lib file measured file reports folder runs n seconds s
+#	log file}: lib is the written library, measured the library as
+#	measured before the leave-out (reports/<cell>_TT.measured.lib); runs
 #	counts the new results in the cache (ngspice runs that succeeded).
-proc ::clashtest::faults::characterise {dir tables {keep 0}} {
+proc ::clashtest::faults::characterise {dir tables} {
     variable cell
-    set sub [expr {$keep ? "kept" : "out"}]
-    set out [file join $dir $sub]
-    set log [file join $dir $sub.log]
+    set out [file join $dir out]
+    set log [file join $dir out.log]
     set script [file join $dir bin clash]
-    if {$keep} {
-	set script [file join $dir kept.tcl]
-	set f [open $script w]
-	puts $f "# Written by tests/faults.tcl: the copy's characterisation with its"
-	puts $f "# leave-out step returning the library whole (a test run, not the product)."
-	puts $f "lappend auto_path [list [file join [file normalize $dir] lib]]"
-	puts $f "package require clash"
-	puts $f "if {\[info procs ::clash::char::LeaveOut\] eq {}} {error {no ::clash::char::LeaveOut to replace}}"
-	puts $f "proc ::clash::char::LeaveOut {lib misses} {return \$lib}"
-	puts $f "exit \[clash::main \$argv\]"
-	close $f
-    }
     set cache [file join [simDir] cache]
     file mkdir $cache
     file delete -force $out
@@ -185,12 +168,13 @@ proc ::clashtest::faults::characterise {dir tables {keep 0}} {
     set runs [expr {[llength [glob -nocomplain -directory $cache *.meas]] - $before}]
     set lib [file join $out lib ${cell}_TT.lib]
     set rep [file join $out reports]
-    foreach f [list $lib [file join $rep $cell.power.tsv] [file join $rep misses.tsv]] {
+    set measured [file join $rep ${cell}_TT.measured.lib]
+    foreach f [list $lib $measured [file join $rep $cell.power.tsv] [file join $rep misses.tsv]] {
 	if {![file isfile $f]} {
 	    Error [list CHILD OUTPUT $f] "characterise in $dir wrote no $f"
 	}
     }
-    return [dict create lib $lib reports $rep runs $runs seconds $secs log $log]
+    return [dict create lib $lib measured $measured reports $rep runs $runs seconds $secs log $log]
 }
 
 # ::clashtest::faults::kitMisses --

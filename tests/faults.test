@@ -3,11 +3,11 @@
 #	applied to a copy of lib/, bin/ and templates/ under build/faults/<name>/;
 #	the copy characterises DFFHQNx1_ASAP7_75t_R in a child tclsh with the
 #	shared ngspice cache, and the gate named below runs with the unpatched
-#	code of this interpreter on what the copy wrote.  Each copy runs twice:
-#	out/ as the patched product runs (its comparison with the kit's tables
-#	leaves a group that misses out of the library and lists it in
-#	reports/misses.tsv, which the test reads) and kept/ with that leave-out
-#	returning the library whole, which the gates judge.  A fault counts as
+#	code of this interpreter on what the copy wrote: its comparison with
+#	the kit's tables leaves a group that misses out of the written library
+#	and lists it in reports/misses.tsv, which the test reads; the gates
+#	judge the library as measured before that leave-out, which the product
+#	writes to reports/<cell>_TT.measured.lib ("kept" below).  A fault counts as
 #	caught only when the gate returns a verdict that fails on the named arc
 #	with values outside their tolerance; an error anywhere (a failed ngspice
 #	run, a Tcl error, a missing file) makes the test fail.  Groups:
@@ -40,9 +40,10 @@ namespace eval ::faultstest {
 }
 
 # ::faultstest::run --
-#	The copy of a fault, patched and characterised twice: out (the
-#	product as patched) and kept (its leave-out step returning the
-#	library whole), memoised.  Any fault first needs the control's run,
+#	The copy of a fault, patched and characterised: out (the product as
+#	patched: its written library, from which an arc that misses the kit
+#	is left out) and kept (the same run's library as measured, before
+#	the leave-out, which the product writes to reports/), memoised.  Any fault first needs the control's run,
 #	which fills the cache.
 # Returns a dict {dir d out {characterise dict} kept {characterise dict}
 #	runs n}.
@@ -54,13 +55,14 @@ proc ::faultstest::run {name} {
 	set dir [::clashtest::faults::prepare $name]
 	set tables [dict get $::clashtest::faults::list $name]
 	set r [dict create dir $dir runs 0]
-	foreach k {0 1} sub {out kept} {
-	    set c [::clashtest::faults::characterise $dir $tables $k]
-	    dict set r $sub $c
-	    dict incr r runs [dict get $c runs]
-	    dict set tally "characterise $name $sub" [dict filter $c key runs seconds]
-	    puts "faults: $name: characterise ($sub) -tables {$tables}: [dict get $c runs] new ngspice runs, [format %.1f [dict get $c seconds]] s"
-	}
+	set c [::clashtest::faults::characterise $dir $tables]
+	dict set r out $c
+	# kept: the same run's library as measured, before the leave-out
+	# (reports/<cell>_TT.measured.lib, written by the product).
+	dict set r kept [dict replace $c lib [dict get $c measured]]
+	dict incr r runs [dict get $c runs]
+	dict set tally "characterise $name" [dict filter $c key runs seconds]
+	puts "faults: $name: characterise -tables {$tables}: [dict get $c runs] new ngspice runs, [format %.1f [dict get $c seconds]] s"
 	foreach m [::clashtest::faults::kitMisses [file join $dir out reports]] {
 	    puts "faults: $name: product's kit comparison: [join $m {: }]"
 	}
@@ -177,7 +179,7 @@ test faults-1.3 {a patch whose context does not match the tree fails} -body {
     set t [::clashtest::faults::ReadText [::clashtest::faults::patchFile rise_fall_swap]]
     set bad [file join [::clashtest::tmpdir faults-garbled] garbled.patch]
     set f [open $bad w]
-    puts -nonewline $f [string map {"attr timing_sense non_unate" "attr timing_sense no_such_sense"} $t]
+    puts -nonewline $f [string map {"attr timing_sense [dict get $arc timing_sense]" "attr timing_sense no_such_sense"} $t]
     close $f
     if {[::clashtest::faults::ReadText $bad] eq $t} {error "garbling changed nothing"}
     ::clashtest::faults::prepare garbled $bad [file join $::clashTop build test faults-garbled copy]

@@ -17,6 +17,7 @@ set PLAINLIB [file join $OUT plain lib ${CELL}_TT.lib]
 ::clashtest::simSetup gates-lib
 set GATEDIR [::clashtest::tmpdir gates-lib]
 set MISSES {}
+set KIT [::clash::liberty::read [::clashtest::kit seqlib-R-TT]]
 
 proc written {} {
     foreach f [list $::LIB $::CELLLIB $::PLAINLIB] {
@@ -28,6 +29,31 @@ proc written {} {
 test gates-lib-1.1 {the main job wrote the merged library, the cell's and the plain netlist's} -body {
     llength [written]
 } -result 3
+
+test gates-lib-1.2 {every arc discovered is written, unless listed as a measured miss; the rest differ from the kit only by arcs on the unmet list} -body {
+    set loaded [::clash::char::load $CELL R extracted]
+    set func [::clash::func::discover [dict get $loaded cell]]
+    set found [::clash::arcs::discover $func]
+    set lib [::clash::liberty::read $LIB]
+    set writtenArcs [::clash::arcs::fromLiberty [::clash::liberty::cell $lib $CELL]]
+    set cmp [::clash::arcs::compare $found $writtenArcs]
+    set listed {}
+    foreach m [::clash::unmet::readMisses [file join $OUT reports misses.tsv]] {
+	if {[string match miss-kit-* [dict get $m id]]} {lappend listed [dict get $m item]}
+    }
+    set unlisted {}
+    foreach k [dict get $cmp onlyA] {
+	lassign $k group pin rel type sense when
+	set hit 0
+	foreach item $listed {
+	    if {[string match "*pin $pin $group*" $item]} {set hit 1}
+	}
+	if {!$hit} {lappend unlisted $k}
+    }
+    set kit [::clash::arcs::fromLiberty [::clash::liberty::cell $KIT $CELL]]
+    set kitOnly [lsort -unique [lmap k [dict get [::clash::arcs::compare $writtenArcs $kit] onlyB] {lindex $k 3}]]
+    list $unlisted [dict get $cmp onlyB] $kitOnly
+} -result {{} {} min_pulse_width}
 
 # --- a: OpenSTA reads every Liberty written, no error, no warning ---------
 test gates-lib-2.1 {OpenSTA reads every Liberty written with no error and no warning} -body {
@@ -41,12 +67,11 @@ test gates-lib-2.1 {OpenSTA reads every Liberty written with no error and no war
 # --- b: Yosys maps a small sequential design ------------------------------
 test gates-lib-3.1 {Yosys maps shift4's four flops, every one onto the written flop} -body {
     set r [::clash::liberty::yosysMap $LIB [::clashtest::case shift4.v] shift4 -dir [file join $GATEDIR yosys]]
-    list [dict get $r flops] [dict get $r mapped] [lsort -unique [dict keys [dict get $r cells]]] \
+    list [dict get $r flops] [dict get $r mapped] [dict get $r cells] \
 	[::clash::liberty::yosysProblems $r]
-} -match glob -result [list 4 4 "*$CELL*" {}]
+} -result [list 4 4 $CELL {}]
 
 # --- c: kit median per class ----------------------------------------------
-set KIT [::clash::liberty::read [::clashtest::kit seqlib-R-TT]]
 
 test gates-lib-4.1 {kit median: every class of the written library within its bound} -body {
     set cmp [::clash::char::Compare [::clash::liberty::read $LIB] $KIT $CELL]

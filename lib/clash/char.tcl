@@ -97,8 +97,13 @@ proc ::clash::char::characterise {opts} {
     set kit [::clash::liberty::read $kitFile]
     set cmp [Compare $lib $kit $name]
     set misses [Misses $cmp $name [dict get $opts flavour] [dict get $opts netlist]]
-    set lib [LeaveOut $lib $misses]
-    Write $out $name [dict get $opts corner] $lib $disc $res $cmp $kit $misses
+    set written [LeaveOut $lib $misses]
+    Write $out $name [dict get $opts corner] $written $disc $res $cmp $kit $misses
+    # The library as measured, the arcs that missed included: a report
+    # for reading the misses, not for use.
+    WriteFile [file join $out reports ${name}_[dict get $opts corner].measured.lib] \
+	[::clash::liberty::write $lib "$name as measured by CLASH, before the arcs that miss their bound against the kit are left out: a report, not a library for use"]
+    set lib $written
     return $lib
 }
 
@@ -189,17 +194,30 @@ proc ::clash::char::EdgePower {spec edge} {
     return $out
 }
 
+# ::clash::char::EdgeArc --
+#	The discovered clock -> output edge arc of an output pin.
+proc ::clash::char::EdgeArc {arcs out} {
+    foreach a $arcs {
+	if {[dict get $a group] eq "timing" && [dict get $a pin] eq $out
+		&& [dict get $a measure] eq "edge"} {
+	    return $a
+	}
+    }
+    ::clash::error [list CHAR ARC $out] "no clock -> output arc was discovered for $out"
+}
+
 # ::clash::char::OutputPin --
 #	The output pin group: function, the clock -> output timing arc and its
 #	internal power per pg pin.
-proc ::clash::char::OutputPin {spec func res tn} {
+proc ::clash::char::OutputPin {spec func arcs res tn} {
     set L ::clash::liberty
     lassign [dict get $func outputs] out ofunc
     set clk [dict get $func clock]
     set t [dict get $res tables]
+    set arc [EdgeArc $arcs $out]
     set timing [${L}::group timing {} [list [${L}::attr related_pin $clk] \
-	[${L}::attr timing_sense non_unate] \
-	[${L}::attr timing_type [dict get $func edge]_edge]] \
+	[${L}::attr timing_sense [dict get $arc timing_sense]] \
+	[${L}::attr timing_type [dict get $arc timing_type]]] \
 	[lmap k {cell_rise rise_transition cell_fall fall_transition} {
 	    Table $k [dict get $tn delay] [dict get $t $k]
 	}]]
@@ -306,7 +324,7 @@ proc ::clash::char::Assemble {spec disc res kitFile} {
     lappend children [${L}::group ff [list $iq $iqn] [list \
 	[${L}::attr clocked_on [expr {[dict get $func edge] eq "rising" ? [dict get $func clock] : "!([dict get $func clock])"}]] \
 	[${L}::attr next_state [dict get $func next_state]]]]
-    lappend children [OutputPin $spec $func $res $tn]
+    lappend children [OutputPin $spec $func $arcs $res $tn]
     foreach pin [list [dict get $func clock] {*}[dict get $func inputs]] {
 	lappend children [InputPin $pin $spec $arcs $res $tn]
     }
