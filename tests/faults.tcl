@@ -40,17 +40,12 @@ namespace eval ::clashtest::faults {
 	crowbar_max edge \
 	hidden_fall {edge hidden}]
     # Points {slew ps, load fF} of the figures check: on the written grid,
-    # at the 160 ps slew, where CLASH's Ps (about 0.017 fJ) stands above
-    # the playback's noise floor; at 10 and 40 ps it is 0.002 to 0.006 fJ,
-    # and the playback's occurrences of one edge spread over more than a
-    # factor of 2 there (tests/playback.test, playback-6.3).  faults-2.5
-    # tests that a factor of 2 in Ps fails at these points.
-    variable figurePoints {{160 1.44} {160 23.04}}
-    # Figures judged by the figures check: the leakage-included Pa, Ps,
-    # Ps/Pa and Pa without leakage.  Ps and Ps/Pa without the leakage term
-    # are listed misses of gate i on CLASH's own figures (tests/
-    # playback.test, playback-5.4) and are printed, not judged, here.
-    variable figureKinds {Pa Ps ratio Pa_noleak}
+    # the smallest and the greatest slew (Ps 0.0015 to 0.018 fJ).
+    # faults-2.5 tests that a factor of 2 in Ps fails at these points.
+    variable figurePoints {{10 1.44} {160 1.44} {160 23.04}}
+    # Figures judged by the figures check: Pa, Ps, Ps/Pa with the leakage
+    # term included and removed.
+    variable figureKinds {Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak}
     # The header of char.tcl's power report (reports/<cell>.power.tsv).
     variable reportHead {arc edge slew_ps load_fF tau_ps Pa_fJ Ps_fJ Ps_over_Pa
 	Pa_noleak_fJ Ps_noleak_fJ Ps_over_Pa_noleak Ps2_fJ}

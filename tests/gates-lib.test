@@ -173,37 +173,34 @@ test gates-lib-6.3 {playback: QN rise/fall_power and hidden power per when and p
 
 set FIGS [::clash::playback::readFigures [file join $OUT reports $CELL.power.tsv]]
 
-test gates-lib-6.4 {playback: Pa, Ps and Ps/Pa with the leakage term included} -body {
+test gates-lib-6.4 {playback: Pa, Ps and Ps/Pa with the leakage term included and removed; a factor of 2 in Ps fails} -body {
     set v [::clash::playback::figures [dict filter $FIGS script {k f} {
 	expr {[lsearch {{10 1.44} {160 23.04} {160 1.44}} [list [dict get $f slew] [dict get $f load]]] >= 0}
     }]]
     set ::FIGV $v
     set bad {}
     dict for {k it} [dict get $v items] {
-	if {[string match *noleak* $k]} continue
 	if {![dict get $it ok]} {lappend bad $k}
     }
-    set bad
-} -result {}
+    list $bad [dict keys [dict get $v noise]]
+} -result {{} {}}
 
-test gates-lib-6.5 {playback: the figures whose check can't catch a factor of 2, and the leakage-removed ones, are listed as misses} -body {
-    set n 0
+test gates-lib-6.5 {playback: figures that fail, or whose check can't catch a factor of 2, go to the list of unmet figures} -body {
+    set misses {}
     dict for {k it} [dict get $::FIGV items] {
-	if {[string match *noleak* $k] && ![dict get $it ok]} {
-	    lappend ::MISSES [dict create id miss-playback-noleak item "$CELL clock_to_output $k" \
-		reason "leakage-removed figure does not play back: the quiet-window current taken as Ileak is not the cell's static leakage" \
+	if {![dict get $it ok]} {
+	    lappend misses [dict create id miss-playback item "$CELL clock_to_output $k" \
+		reason "reported figure does not play back in the independent ngspice run" \
 		error "written [dict get $it written], played back [dict get $it measured]"]
-	    incr n
 	}
     }
     dict for {k nz} [dict get $::FIGV noise] {
-	lappend ::MISSES [dict create id miss-playback-noise item "$CELL clock_to_output $k" \
-	    reason "Ps is inside the playback's spread here: a factor of 2 [expr {[dict get $nz up] ? "up" : ""}] [expr {[dict get $nz down] ? "down" : ""}] would pass" \
+	lappend misses [dict create id miss-playback-noise item "$CELL clock_to_output $k" \
+	    reason "the playback's spread here lets a factor of 2 pass" \
 	    error "written [dict get $::FIGV items $k written] fJ, played back [dict get $::FIGV items $k measured] fJ"]
-	incr n
     }
-    ::clash::unmet::writeMisses [file join $OUT reports gates-misses.tsv] $::MISSES
-    file exists [file join $OUT reports gates-misses.tsv]
-} -result 1
+    ::clash::unmet::writeMisses [file join $OUT reports gates-misses.tsv] $misses
+    llength $misses
+} -result 0
 
 cleanupTests

@@ -7,19 +7,15 @@
 #	  3  the constraint verdict on made-up trials; indistinct
 #	  4  when expressions; the stages found from the netlist
 #	  5  the checks run on the kit's Liberty, a stand-in for CLASH's own
-#	     (build/clash_R_TT.lib does not exist yet); measured errors are
-#	     printed, misses listed in the expected results
+#	     (which tests/gates-lib.test judges); measured errors are
+#	     printed, the kit's misses listed in the expected results
 #	  6  planted faults judged against the runs of group 5
 #	  7  missing and garbled inputs
-#	  8  the gate on CLASH's own library (fails while it is not built)
+#	The gate on CLASH's own library is in tests/gates-lib.test.
 #	ngspice runs go through ::clash::sim (2 jobs, cache under
 #	build/test/playback-sim): sense 1 deck, constraints 8, power 4, figures
 #	2 + 4 for CLASH's own figures + 2 for the planted max-crowbar fault.
 source [file join [file dirname [info script]] helpers.tcl]
-if {![namespace exists ::clash::playback]} {
-    # clash.tcl's module list does not name playback yet.
-    source [file join $::clashTop lib clash playback.tcl]
-}
 ::clashtest::simSetup playback
 
 namespace eval ::pbtest {
@@ -292,11 +288,11 @@ test playback-5.3 {power: QN rise/fall_power and hidden power per when and pg pi
     set v [::pbtest::run power]
     ::pbtest::show playback-5.3 $v
     list [dict get $v runs] [dict size [dict get $v items]] [::pbtest::fails $v]
-} -result {4 56 {{CLK fall_power VDD when {(!D * QN)} 160} {CLK fall_power VDD when {(D * QN)} 160} {CLK fall_power VSS when {(!D * QN)} 160} {CLK fall_power VSS when {(D * QN)} 160} {CLK rise_power VDD when {(!D * QN)} 160} {CLK rise_power VSS when {(!D * QN)} 160} {D fall_power VDD when {!CLK} 10} {D fall_power VDD when {!CLK} 160} {D fall_power VSS when {!CLK} 10} {D fall_power VSS when {!CLK} 160} {D rise_power VDD when {!CLK} 160} {D rise_power VSS when {!CLK} 10} {D rise_power VSS when {!CLK} 160} {QN fall_power VDD 160/23.04} {QN fall_power VSS 160/23.04} {QN rise_power VDD 10/1.44} {QN rise_power VDD 160/23.04} {QN rise_power VSS 160/23.04}}}
+} -result {4 56 {{CLK fall_power VDD when {(!D * QN)} 160} {CLK fall_power VDD when {(D * QN)} 160} {CLK fall_power VSS when {(!D * QN)} 160} {CLK fall_power VSS when {(D * QN)} 160} {CLK rise_power VDD when {(!D * QN)} 160} {CLK rise_power VSS when {(!D * QN)} 160} {D fall_power VDD when {!CLK} 10} {D fall_power VDD when {!CLK} 160} {D fall_power VSS when {!CLK} 10} {D fall_power VSS when {!CLK} 160} {D rise_power VDD when {!CLK} 160} {D rise_power VSS when {!CLK} 10} {D rise_power VSS when {!CLK} 160} {QN fall_power VDD 160/23.04} {QN fall_power VSS 160/23.04} {QN rise_power VDD 10/1.44} {QN rise_power VDD 160/23.04} {QN rise_power VSS 10/1.44} {QN rise_power VSS 160/23.04}}}
 
-# The leakage-removed figures miss: the quiet-window crowbar current is
-# below what the playback's charge meters resolve (see the report); they
-# stay listed until they pass.
+# Every figure plays back, the leakage-removed ones too: with Gear
+# integration in every deck the quiet-window crowbar current is the
+# cell's (0.09 nA), no longer the trapezoidal rule's ringing (10 nA).
 test playback-5.4 {figures: CLASH's Pa, Ps, Ps/Pa at two points played back} -body {
     lassign [::pbtest::figs] f v
     ::pbtest::show playback-5.4 $v
@@ -305,7 +301,7 @@ test playback-5.4 {figures: CLASH's Pa, Ps, Ps/Pa at two points played back} -bo
     }
     puts "playback-5.4: Ps items where a factor of 2 stays inside the noise: [dict get $v noise]"
     list [dict get $v runs] [::pbtest::fails $v]
-} -result {2 {{fall 10/1.44 Ps_noleak} {fall 10/1.44 ratio_noleak} {fall 160/23.04 Ps_noleak} {fall 160/23.04 ratio_noleak} {rise 160/23.04 Ps_noleak} {rise 160/23.04 ratio_noleak}}}
+} -result {2 {}}
 
 # --- 6: planted faults judged against the runs ---------------------------
 
@@ -340,9 +336,9 @@ test playback-6.2 {power: each measured value doubled or halved fails} -body {
     set passed
 } -result {}
 
-# At 10 ps / 1.44 fF, Ps (0.004-0.005 fJ) is at the noise floor of the
-# playback (its two occurrences in one run differ by 0.003 fJ): a factor
-# of 2 passes there.  This stays listed (an unmet figure) until it fails.
+# At 10 ps / 1.44 fF Ps is 0.0015 fJ (rise) and 0.0021 fJ (fall); the
+# playback's two occurrences of an edge in one run differ by at most
+# 0.00006 fJ, so a factor of 2 up or down fails at every point.
 test playback-6.3 {figures: Ps doubled and halved fails except where listed as noise} -body {
     lassign [::pbtest::figs] f v
     set passed {}
@@ -355,7 +351,7 @@ test playback-6.3 {figures: Ps doubled and halved fails except where listed as n
 	}
     }
     list $passed [dict keys [dict get $v noise]]
-} -result {{{rise 10/1.44 Ps x0.5} {fall 10/1.44 Ps x2.0} {fall 10/1.44 Ps x0.5}} {{rise 10/1.44 Ps} {rise 10/1.44 Ps_noleak} {fall 10/1.44 Ps} {fall 160/23.04 Ps_noleak}}}
+} -result {{} {}}
 
 # ::pbtest::maxLines --
 #	A copy of power::edgeLines' text with min turned into max: the
@@ -425,17 +421,5 @@ test playback-7.4.3 {figures: a garbled figure value fails} -body {
 test playback-7.5 {constraints: a point off the written grid fails} -body {
     ::clash::playback::constraints [::pbtest::kitLib] -points {{12 10}}
 } -returnCodes error -errorCode {CLASH PLAYBACK POINT *} -match glob -result *
-
-# --- 8: the gate on CLASH's own library ----------------------------------
-
-test playback-8.1 {gate i on build/clash_R_TT.lib: sense, constraints, power pass} -body {
-    set lib [file join $::clashTop build clash_R_TT.lib]
-    set out {}
-    foreach check {sense constraints power} {
-	set v [::clash::playback::$check $lib]
-	lappend out $check [dict get $v pass] [::pbtest::fails $v]
-    }
-    set out
-} -result {sense 1 {} constraints 1 {} power 1 {}}
 
 cleanupTests

@@ -41,14 +41,18 @@ namespace eval ::clash::playback {
 	corner TT clock CLK data D out QN invert 1]
     # Tolerances, one per class; see tol and the test file for the
     # measured reasons.  rel is a fraction of |reference|, abs in the
-    # class's unit; the bound of an item is max(rel*|ref|, abs).
+    # class's unit; the bound of an item is max(rel*|ref|, abs).  Ps and
+    # ratio: with Gear integration the same edge's two occurrences in one
+    # playback run differ by at most 0.00006 fJ in Ps (10 ps, 1.44 fF),
+    # so 0.0002 fJ keeps a factor of 2 on the smallest Ps (0.0015 fJ)
+    # outside the bound; ratio's floor follows (Pa is 1 fJ or more there).
     variable tolerances [dict create \
 	constraint {abs 1.5 rel 0.0} \
 	edgePower {abs 0.002 rel 0.01} \
 	hiddenPower {abs 0.002 rel 0.01} \
 	Pa {abs 0.002 rel 0.01} \
-	Ps {abs 0.002 rel 0.05} \
-	ratio {abs 0.001 rel 0.05}]
+	Ps {abs 0.0002 rel 0.05} \
+	ratio {abs 0.0001 rel 0.05}]
     # CLASH's pushout criterion (measure.tcl): clock-to-output delay within
     # this factor of its far-from-edge value.
     variable pushout 1.10

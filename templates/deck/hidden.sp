@@ -6,6 +6,11 @@
 * Windows and quiet windows of each measured edge are in the .meas lines.
 .include "@MODEL@"
 .temp @TEMP@
+* Gear integration: the trapezoidal default rings on capacitor currents at
+* the nA level, which the crowbar's max(0, min()) turns into a false quiet
+* crowbar current (DFFHQNx1 at TT: 10 nA with trap, 0.09 nA with gear, for a quiet
+* supply current of about 1 nA; delays moved by 0.01 ps).  Every deck uses it.
+.option method=gear
 .option reltol=1e-4
 @SUBCKT@
 vvdd vdd 0 @VDD@

@@ -54,3 +54,6 @@ where one was measured.
 | next-ff-ss-decks | FF and SS decks (next release item) | next release; see corner-FF and corner-SS | not measured |
 | plain-netlist-partial | plain-netlist (.cdl) figures for setup/hold and hidden power | CI characterises the plain netlist's clock-to-output timing and power only (-tables edge); its constraints and hidden power are not run | not measured |
 | outputs-spef-sdf | OpenSTA reads every SPEF and SDF file written | CLASH writes no SPEF or SDF yet; the OpenSTA gate reads every Liberty written and its SPEF/SDF reading is tested on files the tests write | not measured |
+| finding-ps-check2 | Ps checked a second way (total supply energy minus the capacitive switching energy of the same run) tightly enough to catch a factor of 2 | the two ways agree within 0.042 fJ on clock-to-output edges and 0.4 fJ on hidden edges, while Ps itself is 0.0012 to 0.018 fJ: the second way catches the crowbar taken as the larger current (about 4 fJ) but can't confirm Ps to a factor of 2 (the playback in tests/gates-lib.test does, at every point it runs); the one point past the 0.04 fJ bound is listed by the run (miss-ps-check2) | worst 0.042 fJ on edges (tests/faults.test, control), 0.196 fJ on hidden edges (tests/power.test) |
+| finding-constraint-margin | setup/hold played back tightly enough to catch a factor of 2 at every point | the playback's 1.5 ps margin can't tell a factor of 2 apart for setup fall_constraint and hold rise_constraint at 10/10 ps, whose values are 2.1 and -4.2 ps | values within twice the margin of zero, measured by tests/playback.test |
+| finding-hidden-history | hidden power of a when-group independent of the sequence before it | the energy of one when-group depends on the edge before it (CLK fall with D=1, QN=0: 0.351 fJ on VDD after a hidden clock rise, 0.367 fJ after a capturing one); a when-condition can't say which, so the written value is the characterisation sequence's | 4.6% between histories, measured by tests/playback.test |
