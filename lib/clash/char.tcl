@@ -680,7 +680,7 @@ proc ::clash::char::arcsReport {opts} {
 #	The command line's merge job.
 proc ::clash::char::merge {opts} {
     if {[dict get $opts o] eq ""} {
-	::clash::error {CLI VALUE -o} "clash merge: -o names the output file"
+	::clash::error {CLI VALUE -o} "merge: -o names the output file"
     }
     ::clash::liberty::mergeFiles [dict get $opts o] [dict get $opts name] [dict get $opts files]
 }

@@ -22,7 +22,7 @@ proc ::clash::root {} {
 #	The one way CLASH raises an expected error: an errorcode that starts
 #	with CLASH and the module, and a message for the user.
 proc ::clash::error {code msg} {
-    return -code error -level 2 -errorcode [list CLASH {*}$code] $msg
+    return -code error -errorcode [list CLASH {*}$code] $msg
 }
 
 # ::clash::options --
@@ -105,9 +105,12 @@ proc ::clash::Usage {} {
 # ::clash::Options --
 #	Parse a command's arguments against the table.
 # Returns a dict: option (without -) -> value, and files -> the rest.
-#	An unknown flag is an error.
+#	An unknown command or flag is an error.
 proc ::clash::Options {cmd argv} {
     variable commands
+    if {![dict exists $commands $cmd]} {
+	::clash::error [list CLI COMMAND $cmd] "unknown command \"$cmd\"\n[Usage]"
+    }
     set opts {}
     foreach opt [lrange [dict get $commands $cmd] 1 end] {
 	dict set opts [string range [lindex $opt 0] 1 end] [lindex $opt 1]
@@ -118,10 +121,10 @@ proc ::clash::Options {cmd argv} {
 	if {[string match -* $a]} {
 	    set k [string range $a 1 end]
 	    if {![dict exists $opts $k]} {
-		::clash::error [list CLI OPTION $a] "clash $cmd: unknown option \"$a\"\n[Usage]"
+		::clash::error [list CLI OPTION $a] "$cmd: unknown option \"$a\"\n[Usage]"
 	    }
 	    if {![llength $argv]} {
-		::clash::error [list CLI VALUE $a] "clash $cmd: option $a needs a value"
+		::clash::error [list CLI VALUE $a] "$cmd: option $a needs a value"
 	    }
 	    set argv [lassign $argv v]
 	    dict set opts $k $v
@@ -145,9 +148,6 @@ proc ::clash::main {argv} {
 	return [expr {$cmd eq "" ? 1 : 0}]
     }
     try {
-	if {![dict exists $commands $cmd]} {
-	    ::clash::error [list CLI COMMAND $cmd] "clash: unknown command \"$cmd\"\n[Usage]"
-	}
 	set opts [Options $cmd [lrange $argv 1 end]]
 	switch -- $cmd {
 	    characterise {::clash::char::characterise $opts}

@@ -41,7 +41,7 @@ namespace eval ::clash::liberty {
 # ::clash::liberty::Error --
 #	Raise a CLASH LIBERTY error: kind PARSE/OPEN carry file and line.
 proc ::clash::liberty::Error {code msg} {
-    return -code error -level 2 -errorcode [list CLASH LIBERTY {*}$code] $msg
+    ::clash::error [list LIBERTY {*}$code] $msg
 }
 
 #
@@ -924,7 +924,7 @@ proc ::clash::liberty::Options {module defaults argl} {
 # ::clash::liberty::Error2 --
 #	Raise a CLASH error for a gate module (STA or YOSYS).
 proc ::clash::liberty::Error2 {module kind msg args} {
-    return -code error -level 2 -errorcode [list CLASH $module $kind {*}$args] $msg
+    ::clash::error [list $module $kind {*}$args] $msg
 }
 
 # ::clash::liberty::FillTemplate --

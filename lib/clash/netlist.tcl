@@ -24,8 +24,7 @@ namespace eval ::clash::netlist {
 # ::clash::netlist::Error --
 #	Raise a CLASH NETLIST error naming the file and line.
 proc ::clash::netlist::Error {kind file line msg} {
-    return -code error -level 2 -errorcode [list CLASH NETLIST $kind $file $line] \
-	"$file:$line: $msg"
+    ::clash::error [list NETLIST $kind $file $line] "$file:$line: $msg"
 }
 
 # ::clash::netlist::Lines --
