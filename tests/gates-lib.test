@@ -171,6 +171,12 @@ test gates-lib-6.3 {playback: QN rise/fall_power and hidden power per when and p
     set bad
 } -result {}
 
+test gates-lib-6.6 {playback: rise/fall_capacitance and capacitance of CLK and D} -body {
+    set v [::clash::playback::pinCaps $LIB]
+    dict for {k it} [dict get $v items] {puts "pin cap $k: $it"}
+    dict get $v pass
+} -result 1
+
 set FIGS [::clash::playback::readFigures [file join $OUT reports $CELL.power.tsv]]
 
 test gates-lib-6.4 {playback: Pa, Ps and Ps/Pa with the leakage term included and removed; a factor of 2 in Ps fails} -body {

@@ -422,4 +422,44 @@ test playback-7.5 {constraints: a point off the written grid fails} -body {
     ::clash::playback::constraints [::pbtest::kitLib] -points {{12 10}}
 } -returnCodes error -errorCode {CLASH PLAYBACK POINT *} -match glob -result *
 
+# --- 9: pin capacitance ------------------------------------------------------
+
+# A made-up cell node with written capacitances, and made-up states.
+proc ::pbtest::capCell {cr cf c} {
+    set L ::clash::liberty
+    return [${L}::group cell X {} [list [${L}::group pin D [list \
+	[${L}::attr rise_capacitance $cr] [${L}::attr fall_capacitance $cf] [${L}::attr capacitance $c]]]]]
+}
+set ::pbtest::capStates {D {0 {rise 0.56 fall 0.55} 1 {rise 0.45 fall 0.44}}}
+
+test playback-9.1 {pinCaps rows: the greatest state is the reference, in either state order} -body {
+    set a [::clash::playback::tableVerdict [::clash::playback::PinCapRows [::pbtest::capCell 0.56 0.55 0.56] $::pbtest::capStates]]
+    set b [::clash::playback::tableVerdict [::clash::playback::PinCapRows [::pbtest::capCell 0.56 0.55 0.56] \
+	{D {1 {rise 0.45 fall 0.44} 0 {rise 0.56 fall 0.55}}}]]
+    list [dict get $a pass] [dict get $b pass]
+} -result {1 1}
+
+test playback-9.2 {pinCaps rows: the least state written (min for max), a factor of 2, rise and fall swapped: each fails} -body {
+    set out {}
+    foreach w {{0.45 0.44 0.45} {1.12 1.10 1.12} {0.28 0.275 0.28} {0.55 0.56 0.56}} {
+	lappend out [dict get [::clash::playback::tableVerdict \
+	    [::clash::playback::PinCapRows [::pbtest::capCell {*}$w] $::pbtest::capStates]] pass]
+    }
+    set out
+} -result {0 0 0 0}
+
+test playback-9.3 {pinCaps rows: just past 1.5% high and low on one item fails, the rest pass} -body {
+    set hi [::clash::playback::tableVerdict [::clash::playback::PinCapRows [::pbtest::capCell [expr {0.56 * 1.0151}] 0.55 0.56] $::pbtest::capStates]]
+    set lo [::clash::playback::tableVerdict [::clash::playback::PinCapRows [::pbtest::capCell 0.56 [expr {0.55 * 0.9849}] 0.56] $::pbtest::capStates]]
+    set in [::clash::playback::tableVerdict [::clash::playback::PinCapRows [::pbtest::capCell [expr {0.56 * 1.0149}] [expr {0.55 * 0.9851}] 0.56] $::pbtest::capStates]]
+    list [dict get $hi pass] [::pbtest::fails $hi] [dict get $lo pass] [::pbtest::fails $lo] [dict get $in pass]
+} -result {0 {{D rise_capacitance}} 0 {{D fall_capacitance}} 1}
+
+test playback-9.4 {pinCaps rows: a pin the written cell lacks, or a capacitance it lacks, is an error, not a pass} -body {
+    set L ::clash::liberty
+    set noCap [${L}::group cell X {} [list [${L}::group pin D [list [${L}::attr capacitance 0.56]]]]]
+    list [catch {::clash::playback::PinCapRows [::pbtest::capCell 1 1 1] {Q {0 {rise 1 fall 1}}}}] \
+	[catch {::clash::playback::tableVerdict [::clash::playback::PinCapRows $noCap $::pbtest::capStates]}]
+} -result {1 1}
+
 cleanupTests

@@ -57,3 +57,4 @@ where one was measured.
 | finding-ps-check2 | Ps checked a second way (total supply energy minus the capacitive switching energy of the same run) tightly enough to catch a factor of 2 | the two ways agree within 0.042 fJ on clock-to-output edges and 0.4 fJ on hidden edges, while Ps itself is 0.0012 to 0.018 fJ: the second way catches the crowbar taken as the larger current (about 4 fJ) but can't confirm Ps to a factor of 2 (the playback in tests/gates-lib.test does, at every point it runs); the one point past the 0.04 fJ bound is listed by the run (miss-ps-check2) | worst 0.042 fJ on edges (tests/faults.test, control), 0.196 fJ on hidden edges (tests/power.test) |
 | finding-constraint-margin | setup/hold played back tightly enough to catch a factor of 2 at every point | the playback's 1.5 ps margin can't tell a factor of 2 apart for setup fall_constraint and hold rise_constraint at 10/10 ps, whose values are 2.1 and -4.2 ps | values within twice the margin of zero, measured by tests/playback.test |
 | finding-hidden-history | hidden power of a when-group independent of the sequence before it | the energy of one when-group depends on the edge before it (CLK fall with D=1, QN=0: 0.351 fJ on VDD after a hidden clock rise, 0.367 fJ after a capturing one); a when-condition can't say which, so the written value is the characterisation sequence's | 4.6% between histories, measured by tests/playback.test |
+| finding-clk-cap-swap | rise and fall capacitance of CLK played back tightly enough to catch them swapped | the two are equal within 0.2% (0.469 and 0.468 fF), below the 1.5% agreement of the playback's step-through-a-resistor measurement with the characterisation's ramp; a swap there changes nothing a tool computes | 0.2% between the edges, measured by tests/gates-lib.test (gates-lib-6.6) |
