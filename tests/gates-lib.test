@@ -55,6 +55,15 @@ test gates-lib-1.2 {every arc discovered is written, unless listed as a measured
     list $unlisted [dict get $cmp onlyB] $kitOnly
 } -result {{} {} min_pulse_width}
 
+test gates-lib-1.3 {the written ff group and function are the discovered ones, proved in ngspice by the main job} -body {
+    set cell [::clash::liberty::cell [::clash::liberty::read $LIB] $CELL]
+    set ff [lindex [::clash::liberty::find $cell ff] 0]
+    set qn [lindex [::clash::liberty::find $cell {{pin QN}}] 0]
+    set f [open [file join $OUT reports $CELL.arcs.txt]]; set rep [read $f]; close $f
+    list [lindex $ff 1] [::clash::liberty::get $ff clocked_on] [::clash::liberty::get $ff next_state] \
+	[::clash::liberty::get $qn function] [regexp {proof: (\d+) ngspice checks passed} $rep -> n] [expr {$n >= 16}]
+} -result {{IQ IQN} CLK D IQN 1 1}
+
 # --- a: OpenSTA reads every Liberty written, no error, no warning ---------
 test gates-lib-2.1 {OpenSTA reads every Liberty written with no error and no warning} -body {
     set out {}
