@@ -35,6 +35,20 @@ bin/clash arcs -cell DFFHQNx1_ASAP7_75t_R        # function, arcs, and the set d
 bin/clash help
 ```
 
+## Outputs
+
+`make` writes `build/clash_R_TT.lib` (merged) from `build/lib/<cell>_TT.lib`
+(one file a cell), and short reports in `build/reports/`:
+`<cell>.arcs.txt` (function, proof, arcs against the kit's Liberty, every
+difference), `<cell>.power.tsv` (Pa, Ps, Ps/Pa with the leakage term
+included and removed, and the second Ps figure, per clock-to-output point
+and hidden edge), `<cell>.kit.tsv` (every table entry against the kit's),
+`<cell>_TT.measured.lib` (the library as measured, before arcs that miss
+are left out: a report, not for use) and `misses.tsv`. `make test` adds
+`build/plain/` (the plain netlist's clock-to-output tables) and the gates'
+misses. The ngspice cache and run folders are in `build/sim/`; every deck
+stays there and can be rerun by hand with ngspice in its run folder.
+
 ## What it does
 
 netlist -> channel-connected components -> function and state -> arcs ->
@@ -42,6 +56,40 @@ decks -> ngspice -> measurements -> Liberty -> checks. `docs/architecture.md`
 lists the modules and their data; `docs/method.md` states every measurement
 definition (thresholds, pushout criterion, power window, the crowbar current,
 the internal-power convention).
+
+## Gates (tests/, each fails CI when missed)
+
+| gate | test file | what |
+|---|---|---|
+| a | gates-lib.test, gates-tools.test | OpenSTA reads every Liberty written, no error, no warning |
+| b | gates-lib.test, gates-tools.test | Yosys maps a four-flop design, every flop onto the written cell |
+| c | gates-lib.test | median error against the kit's tables per class |
+| d | gates-lib.test, gates-accuracy.test | four (slew, load) points off the grid, OpenSTA against ngspice, worst error at most 5% or 2 ps |
+| e | gates-lib.test, gates-accuracy.test | a flop -> flop path in OpenSTA against ngspice, within 10% |
+| f | faults.test | six planted faults (patches applied to a copy of the code) and a control |
+| g | spec.test | limits, corner conditions and SDC against the specification and the kit header |
+| h | char.test, liberty.test, playback.test, gates-accuracy.test | worst/least/greatest on unequal inputs in both orders; interpolation off the grid |
+| i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, Pa/Ps/Ps-ratio played back in independent ngspice runs |
+
+Figures of the run `make JOBS=6 test` at commit 46e52f1 (DFFHQNx1_ASAP7_75t_R,
+R, TT, extracted netlist; printed by the tests):
+
+| figure | measured | limit |
+|---|---|---|
+| kit median, delay (18 entries) | 4.7% | 10% |
+| kit median, transition (18) | 3.5% | 10% |
+| kit median, internal power (36) | 1.2% | 25% |
+| kit median, hidden power (60) | 2.0% | 25% |
+| kit median, setup/hold (36) | 1.5 ps | 10% or 2 ps |
+| unseen points, worst of 16 values | 0.62 of the bound (cell_fall 60 ps / 2.2 fF, -3.1%) | 5% or 2 ps |
+| timed path, arrival at the second flop | +5.8% rise, +6.9% fall | 10% |
+| plain netlist, delay medians | 36.8% (cell_rise), 35.2% (cell_fall): listed misses | 25% |
+| plain netlist, internal power medians | 65 to 69% low: listed misses | 50% |
+| Ps/Pa, clock-to-output | 0.01% to 1.8% | (reported) |
+
+The timed path's load on the first flop is the second flop's D pin
+(0.56 fF), below the grid's smallest load (1.44 fF), so OpenSTA
+extrapolates; the issue fixes the 3x3 grid at the kit's index values.
 
 ## The kit's netlists
 
