@@ -212,39 +212,12 @@ proc ::clashtest::faults::groups {lib} {
 
 # ::clashtest::faults::PowerRows --
 #	The clock -> output rows of a power report (reports/<cell>.power.tsv),
-#	read strictly: the header as char.tcl's PowerTsv writes it, twelve
-#	fields a row, numbers where numbers belong.
+#	read strictly by ::clash::playback::readFigures (a garbled report is
+#	a CLASH PLAYBACK INPUT error).
 # Returns a list of dicts {edge slew load tau Pa Ps ratio Pa_noleak
 #	Ps_noleak ratio_noleak Ps2} (ps, fF, fJ).
 proc ::clashtest::faults::PowerRows {file} {
-    variable reportHead
-    set keys {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2}
-    set lines [split [string trimright [ReadText $file] \n] \n]
-    if {[lindex $lines 0] ne [join $reportHead \t]} {
-	Error [list REPORT HEADER $file] "$file: header is not char.tcl's: [lindex $lines 0]"
-    }
-    set out {}
-    set n 1
-    foreach line [lrange $lines 1 end] {
-	incr n
-	set f [split $line \t]
-	if {[llength $f] != [llength $reportHead]} {
-	    Error [list REPORT LINE $file $n] "$file line $n: [llength $f] fields, not [llength $reportHead]"
-	}
-	if {[lindex $f 0] ne "clock_to_output"} continue
-	set row [dict create]
-	foreach k $keys v [lrange $f 1 end] {
-	    if {$k ne "edge" && ![string is double -strict $v]} {
-		Error [list REPORT VALUE $file $n $k] "$file line $n: $k is \"$v\", not a number"
-	    }
-	    dict set row $k $v
-	}
-	lappend out $row
-    }
-    if {![llength $out]} {
-	Error [list REPORT EMPTY $file] "$file has no clock_to_output row"
-    }
-    return $out
+    return [dict values [::clash::playback::readFigures $file]]
 }
 
 # ::clashtest::faults::figuresOf --

@@ -217,12 +217,12 @@ test faults-1.7 {a power report garbled (a field lost, a word for a number, no r
 	try {
 	    ::clashtest::faults::check2Of $f
 	    lappend out $name-accepted
-	} trap {FAULTS REPORT} {msg opts} {
-	    lappend out [lindex [dict get $opts -errorcode] 2]
+	} trap {CLASH PLAYBACK INPUT} {msg opts} {
+	    lappend out rejected
 	}
     }
     set out
-} -result {LINE VALUE EMPTY HEADER}
+} -result {rejected rejected rejected rejected}
 
 test faults-1.8 {figures from a report that lacks a point fail; the check2 bound is power.test's} -body {
     set d [::clashtest::tmpdir faults-report2]

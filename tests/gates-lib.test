@@ -108,7 +108,7 @@ test gates-lib-4.3 {kit median: power bounds at most twice the specification's f
     dict get [::clash::char::Bounds extracted] constraint
 } -result {rel 0.10 abs 2.0}
 
-# Rows {key class i1 i2 ours kit err} built by hand for the verdict.
+# Rows {key class i1 i2 ours kit err} made up for the verdict.
 proc rows {class errs {kit 100.0}} {
     set i 0
     lmap e $errs {list [list QN timing CLK rising_edge {} {} t[incr i]] $class 1 1 0 $kit $e}

@@ -282,7 +282,7 @@ test liberty-3.7 {a scalar table without a template index, from the kit} {
 #   10: 1 2 4
 #   20: 3 7 8
 #   40: 6 9 15
-# Every corner of every cell differs.  Values below are worked by hand:
+# Every corner of every cell differs.  Values below are worked out from:
 # v = (1-a)(1-b) y00 + a(1-b) y10 + a b y11 + (1-a) b y01, with a, b the
 # fractions along index_1 and index_2 (below 0 or above 1 outside).
 

@@ -1438,7 +1438,7 @@ proc ::clash::playback::clashFigures {points args} {
 #	dict of the figures check.  A missing file, a changed header or a row
 #	that does not parse is an error.
 # Returns dict name -> {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak
-#	ratio_noleak}, names "<edge> <slew>/<load>".
+#	ratio_noleak Ps2}, names "<edge> <slew>/<load>" (ps, fF, fJ).
 proc ::clash::playback::readFigures {file} {
     if {![file readable $file]} {
 	::clash::error [list PLAYBACK INPUT $file] "power report missing: $file"
@@ -1460,7 +1460,7 @@ proc ::clash::playback::readFigures {file} {
 	}
 	if {[lindex $c 0] ne "clock_to_output"} continue
 	set fig [dict create]
-	foreach k {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak} v [lrange $c 1 10] {
+	foreach k {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2} v [lrange $c 1 11] {
 	    if {$k ne "edge" && ![string is double -strict $v]} {
 		::clash::error [list PLAYBACK INPUT $file $n] "$file:$n: $k is not a number: \"$v\""
 	    }

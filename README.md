@@ -47,7 +47,7 @@ and hidden edge), `<cell>.kit.tsv` (every table entry against the kit's),
 are left out: a report, not for use) and `misses.tsv`. `make test` adds
 `build/plain/` (the plain netlist's clock-to-output tables) and the gates'
 misses. The ngspice cache and run folders are in `build/sim/`; every deck
-stays there and can be rerun by hand with ngspice in its run folder.
+stays there and reruns with ngspice in its run folder.
 
 ## What it does
 
