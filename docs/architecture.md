@@ -37,15 +37,25 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `netlist::writeNgspice flat ?name?` -> subckt text: devices renamed `N<name>`, no `w=`,
   resistors below 1e-3 ohm raised to 1e-3 ohm. Port order is the kit's (`VSS VDD CLK D QN` in the .sp).
 - `ccc::partition cell` (cell = collapse result) -> list of component dicts
-  `{id devices {names} inputs {nets} outputs {nets} kind inverter|tg|clocked_inverter|nand|nor|complex}`.
+  `{id devices {names} inputs {nets} outputs {nets} nets {nets} kind inverter|tg|clocked_inverter|nand|nor|complex}`.
 - `ccc::stages cell` -> list of `{name out pu {device names to vdd} pd {device names to vss}}`: the switching
   stages whose pull-up and pull-down currents the power module probes.
 - `ccc::classify cell` -> dict `{components loops clocks tgs inverters clocked_inverters}`.
 - `func::discover cell` -> dict
-  `{kind ff|latch clock CLK edge rising|falling (ff) / enable ... (latch) next_state "D" state {IQ IQN} inputs {D} outputs {QN {function IQN}} clear {} preset {}}` (pin names as in the netlist ports, original case).
-- `arcs::discover cell func` -> list of arc dicts `{pin related_pin timing_type timing_sense when kind table}`.
+  `{kind ff|latch clock CLK edge rising|falling (ff) / enable_level high|low (latch) next_state "D" state {IQ IQN} inputs {D} outputs {QN {function IQN}} clear {} preset {}}` (pin names in the kit's case, read from the netlist's .subckt line).
+- `func::prove cell func flat ?-corner TT ...?` -> `{checks N samples {...}}`; a mismatch is `CLASH FUNC PROOF`.
+- `arcs::discover func` -> list of arc dicts `{group pin related_pin timing_type timing_sense when measure ...}`;
+  `arcs::fromLiberty cellNode` gives the same keys from a Liberty cell, `arcs::compare` the set difference.
 - `deck::fill template map` -> text; an unfilled `@NAME@` or an unused key is an error.
-- `sim::run deck ?options?` -> dict of `.meas` results (SI units). Failed run -> `CLASH SIM FAIL` error with deck and log paths; not cached.
+- `sim::run deck ?-label L?` -> dict of `.meas` results (SI units). Failed run -> `CLASH SIM FAIL` error with deck and log paths; not cached.
 - `sim::runMany decks` -> list of result dicts, in parallel (`sim::configure -jobs N`).
 - `liberty::` tree node = `{name args attrs children}`; `attrs` is a list of `{key value}` pairs
   (simple attributes) and complex attributes (`index_1`, `values`, `voltage_map`) as `{key {v1 v2 ...} complex}`.
+- `measure::edgeRun spec` -> points `{outputRise slew load delay transition meas}` (ps); `measure::constraint spec` -> setup/hold grids (ps).
+- `power::probedCell flat stages`, `power::edgeLines stages pt` (the edge deck's `@POWER@`), `power::results`, `power::check2`,
+  `power::internalEnergy` (the kit's convention), `power::hiddenTables spec`.
+- `char::characterise opts` -> the library tree; `char::Compare lib kit cell` -> rows `{key class i1 i2 ours kit err}`;
+  `char::Misses`, `char::LeaveOut`, `char::ClassVerdicts` (the kit gate).
+- `check::unseen lib cell ?opts?`, `check::path lib ?opts?` -> verdict dicts `{pass worst items ...}`.
+- `playback::sense|constraints|power|pinCaps lib ?opts?`, `playback::figures figs`, `playback::readFigures file` -> verdict dicts.
+- `unmet::read file`, `unmet::readMisses file`, `unmet::writeMisses file rows` -> rows `{id item reason error}`.
