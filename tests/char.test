@@ -9,6 +9,11 @@ test char-1.1 {Greatest on unequal inputs, both orders} -body {
 	[::clash::char::Greatest {-3 -1 -2}]
 } -result {1.5 1.5 -1}
 
+test char-1.1.1 {Least on unequal inputs, both orders (the constraint load is the grid's least)} -body {
+    list [::clash::char::Least {5.76 1.44 23.04}] [::clash::char::Least {23.04 5.76 1.44}] \
+	[::clash::char::Least {1.44 23.04 5.76}]
+} -result {1.44 1.44 1.44}
+
 test char-1.2 {Greatest of nothing is an error} -body {
     ::clash::char::Greatest {}
 } -returnCodes error -errorCode {CLASH CHAR GREATEST EMPTY} -result {greatest of no values}

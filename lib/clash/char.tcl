@@ -74,7 +74,7 @@ proc ::clash::char::Spec {loaded disc cornerDict opts} {
 	cornerName [dict get $cornerDict name] \
 	slews [dict get $opts slews] loads [dict get $opts loads] \
 	dataSlews [dict get $opts slews] clockSlews [dict get $opts slews] \
-	load [lindex [dict get $opts loads] 0] \
+	load [Least [dict get $opts loads]] \
 	stages [dict get $disc stages] \
 	powerCmd [list ::clash::power::edgeLines [dict get $disc stages]]]
 }
@@ -93,8 +93,8 @@ proc ::clash::char::characterise {opts} {
     set kitFile [kitLibrary [dict get $opts flavour] [dict get $opts corner]]
     set res [Run $spec [dict get $opts tables]]
     dict set res netlistFile [dict get $loaded file]
-    set lib [Assemble $spec $disc $res $kitFile]
     set kit [::clash::liberty::read $kitFile]
+    set lib [Assemble $spec $disc $res $kit $kitFile]
     set cmp [Compare $lib $kit $name]
     set misses [Misses $cmp $name [dict get $opts flavour] [dict get $opts netlist]]
     set written [LeaveOut $lib $misses]
@@ -309,13 +309,13 @@ proc ::clash::char::InputPin {pin spec arcs res tn} {
 
 # ::clash::char::Assemble --
 #	The cell's Liberty tree: the kit's header (units, thresholds, pg pins,
-#	voltage map, operating conditions; no tables), CLASH's templates and
-#	the cell group.
-proc ::clash::char::Assemble {spec disc res kitFile} {
+#	voltage map, operating conditions; no tables) from the kit's tree
+#	(read once, from kitFile), CLASH's templates and the cell group.
+proc ::clash::char::Assemble {spec disc res kit kitFile} {
     set L ::clash::liberty
     set func [dict get $disc func]
     set arcs [dict get $disc arcs]
-    set head [${L}::header $kitFile]
+    set head [${L}::headerOf $kit $kitFile]
     set tn [TemplateNames [dict get $spec slews] [dict get $spec loads]]
     dict set tn slews [dict get $spec slews]
     dict set res tables [EdgeGrids $spec [dict get $res edge]]
@@ -748,6 +748,15 @@ proc ::clash::char::CapSummary {pairs} {
     set r [Greatest [lmap p $pairs {lindex $p 0}]]
     set f [Greatest [lmap p $pairs {lindex $p 1}]]
     return [dict create rise $r fall $f capacitance [Greatest [list $r $f]]]
+}
+
+# ::clash::char::Least --
+#	The least of a list of numbers; an empty list is an error.
+proc ::clash::char::Least {xs} {
+    if {![llength $xs]} {
+	::clash::error {CHAR LEAST EMPTY} "least of no values"
+    }
+    return [::tcl::mathfunc::min {*}$xs]
 }
 
 # ::clash::char::Greatest --

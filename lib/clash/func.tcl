@@ -318,6 +318,10 @@ proc ::clash::func::TryClock {cell c data outputs} {
 proc ::clash::func::PinNames {cell} {
     set res {}
     foreach p [dict get $cell ports] {dict set res $p $p}
+    if {[dict exists $cell portNames]} {
+	foreach p [dict get $cell ports] w [dict get $cell portNames] {dict set res $p $w}
+	return $res
+    }
     if {![dict exists $cell file] || ![file readable [dict get $cell file]]} {
 	return $res
     }

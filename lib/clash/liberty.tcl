@@ -24,7 +24,7 @@ namespace eval ::clash::liberty {
     # read, expr and interp share their names with Tcl's own commands: they
     # are not exported, call them by their full names.
     namespace export group attr complex tableGroup num addChild \
-	write parseExpr header cell cells find get getAll table \
+	write parseExpr header headerOf cell cells find get getAll table \
 	merge mergeFiles staRead yosysMap yosysProblems
     # Simple attributes that hold strings or expressions; the writer
     # quotes them even where the text would pass bare.
@@ -795,12 +795,12 @@ proc ::clash::liberty::Span {ax x} {
 #	             only: CLASH writes its own index values)
 #	A missing unit, threshold or operating condition is an error.
 proc ::clash::liberty::header {file} {
-    return [HeaderOf [read $file] $file]
+    return [headerOf [read $file] $file]
 }
 
-# ::clash::liberty::HeaderOf --
+# ::clash::liberty::headerOf --
 #	header for a tree already read; file names it in errors.
-proc ::clash::liberty::HeaderOf {tree file} {
+proc ::clash::liberty::headerOf {tree file} {
     set keys {
 	delay_model time_unit capacitive_load_unit voltage_unit current_unit
 	leakage_power_unit pulling_resistance_unit

@@ -7,6 +7,7 @@
 #	A library is a dict: subckt name (lower case) -> dict with keys
 #	  name     the name as written
 #	  ports    list of port nodes (lower case)
+#	  portNames the ports as written (the kit's case)
 #	  elements list of element dicts {kind name nodes model params value line}
 #	  file, line
 #	kind is M (transistor), R, C or X (subckt instance).  Node names are lower
@@ -165,12 +166,14 @@ proc ::clash::netlist::read {file} {
 		set curLine $n
 		set header $lower
 		set ports {}
+		set portNames {}
 		foreach w [lrange $words 2 end] {
 		    if {[string first = $w] >= 0} break
 		    lappend ports [string tolower $w]
+		    lappend portNames $w
 		}
-		dict set lib $cur [dict create name $name ports $ports elements {} \
-		    file $file line $n]
+		dict set lib $cur [dict create name $name ports $ports portNames $portNames \
+		    elements {} file $file line $n]
 	    }
 	    .ends {
 		if {$cur eq ""} {
@@ -203,7 +206,7 @@ proc ::clash::netlist::read {file} {
 # ::clash::netlist::flatten --
 #	Flatten one cell of a library.  Instances are expanded with their
 #	internal nodes prefixed by the instance name and a slash.
-# Returns a dict: name ports devices res caps file line, where devices
+# Returns a dict: name ports portNames devices res caps file line, where devices
 #	holds the M elements and res/caps the R and C elements, all with
 #	flat node names.
 proc ::clash::netlist::flatten {lib cell} {
@@ -213,6 +216,7 @@ proc ::clash::netlist::flatten {lib cell} {
     }
     set sub [dict get $lib $key]
     set flat [dict create name [dict get $sub name] ports [dict get $sub ports] \
+	portNames [dict get $sub portNames] \
 	devices {} res {} caps {} file [dict get $sub file] line [dict get $sub line]]
     set map {}
     foreach p [dict get $sub ports] {dict set map $p $p}
@@ -269,7 +273,7 @@ proc ::clash::netlist::Expand {lib key prefix map flatVar depth} {
 # ::clash::netlist::collapse --
 #	Merge the nodes joined by resistors into nets (the extracted netlist's
 #	parasitic networks) and describe each transistor by its nets.
-# Returns a dict: name ports devices netOf file, where devices is a list of
+# Returns a dict: name ports portNames devices netOf file, where devices is a list of
 #	dicts {name type model d g s b l nfin line}; type is n or p.
 proc ::clash::netlist::collapse {flat} {
     set parent {}
@@ -325,6 +329,7 @@ proc ::clash::netlist::collapse {flat} {
 	    line [dict get $d line]]
     }
     return [dict create name [dict get $flat name] ports [dict get $flat ports] \
+	portNames [dict get $flat portNames] \
 	devices $devices netOf $netOf file [dict get $flat file]]
 }
 
