@@ -233,6 +233,26 @@ proc ::clash::check::staPath {lib o} {
     return [StaRun $script [dict get $o dir] path]
 }
 
+# ::clash::check::ParseLines --
+#	Read OpenSTA's output line by line: each line is classified against
+#	patterns (Classify; an unknown line is an error) and handed with the
+#	state to step (a command prefix called with state, class, line
+#	number), which returns the new state.  A line other than a blank one
+#	after the state's end flag is an error.
+# Returns the last state.
+proc ::clash::check::ParseLines {text patterns st step} {
+    set n 0
+    foreach line [split $text \n] {
+	incr n
+	set c [Classify $line $n $patterns OpenSTA]
+	if {[dict get $st end] && [lindex $c 0] ne "blank"} {
+	    ::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n after CLASH-END: \"$line\""
+	}
+	set st [{*}$step $st $c $n]
+    }
+    return $st
+}
+
 # ::clash::check::Classify --
 #	Match one output line against a list {kind regexp ...} (%N in a regexp
 #	stands for a number).
@@ -299,16 +319,10 @@ proc ::clash::check::parseDcalc {text points clock out edge corner} {
 	value {^(Delay|Slew) = %N$}
 	sep {^\.+$}
     }]
-    set st [dict create units {} point -1 arc {} end 0 res {}]
-    set n 0
-    foreach line [split $text \n] {
-	incr n
-	set c [Classify $line $n $patterns OpenSTA]
-	if {[dict get $st end] && [lindex $c 0] ne "blank"} {
-	    ::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n after CLASH-END: \"$line\""
-	}
-	set st [DcalcLine $st $c $n $points $clock $out $edge $corner]
-    }
+    set st [ParseLines $text $patterns [dict create units {} point -1 arc {} end 0 res {}] \
+	[list apply {{points clock out edge corner st c n} {
+	    DcalcLine $st $c $n $points $clock $out $edge $corner
+	} ::clash::check} $points $clock $out $edge $corner]]
     return [DcalcResult $st $points]
 }
 
@@ -542,16 +556,8 @@ proc ::clash::check::parseChecks {text start end} {
 	rule {^-+$}
 	row {^\s*((?:-?\d+\.\d+\s+)+)(?:([\^v])\s+)?(\S.*)$}
     }]
-    set st [dict create section {} end 0 units {} res {}]
-    set n 0
-    foreach line [split $text \n] {
-	incr n
-	set c [Classify $line $n $patterns OpenSTA]
-	if {[dict get $st end] && [lindex $c 0] ne "blank"} {
-	    ::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n after CLASH-END: \"$line\""
-	}
-	set st [ChecksLine $st $c $n]
-    }
+    set st [ParseLines $text $patterns [dict create section {} end 0 units {} res {}] \
+	::clash::check::ChecksLine]
     return [ChecksResult $st $start $end]
 }
 
