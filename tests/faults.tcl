@@ -248,14 +248,10 @@ proc ::clashtest::faults::figuresOf {file points} {
 }
 
 # ::clashtest::faults::check2Bound --
-#	The edge-class bound (fJ) of the second Ps check, as tests/power.test
-#	states it (its ::powertest::bound); not restated here.
+#	The edge-class bound (fJ) of the second Ps check:
+#	::clash::power::check2Bound, not restated here.
 proc ::clashtest::faults::check2Bound {} {
-    set t [ReadText [file join $::clashTop tests power.test]]
-    if {![regexp -line {^\s*variable bound \[dict create edge ([0-9.]+) hidden ([0-9.]+)\]\s*$} $t - edge]} {
-	Error {CHECK2 BOUND} "tests/power.test states no edge bound of the second Ps check"
-    }
-    return $edge
+    return [dict get $::clash::power::check2Bound edge]
 }
 
 # ::clashtest::faults::check2Of --

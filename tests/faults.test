@@ -224,7 +224,7 @@ test faults-1.7 {a power report garbled (a field lost, a word for a number, no r
     set out
 } -result {rejected rejected rejected rejected}
 
-test faults-1.8 {figures from a report that lacks a point fail; the check2 bound is power.test's} -body {
+test faults-1.8 {figures from a report that lacks a point fail; the check2 bound is ::clash::power::check2Bound} -body {
     set d [::clashtest::tmpdir faults-report2]
     set f [file join $d one.tsv]
     set c [open $f w]
@@ -277,7 +277,7 @@ test faults-2.5 {control: the figures check (Pa, Ps, Ps/Pa, with and without lea
 } -result {1 0 {} {}}
 
 # The second way to Ps (power::check2) disagrees with Ps by up to 0.042 fJ
-# on the full grid, past the 0.04 fJ bound tests/power.test states: the
+# on the full grid, past the 0.04 fJ bound of ::clash::power::check2Bound: the
 # point past it is a listed miss (build/reports/faults-misses.tsv, printed
 # with the unmet list), not a pass.
 test faults-2.6 {control: the second Ps check on every CLK -> QN point; a point past its bound is a listed miss} -body {
@@ -287,7 +287,7 @@ test faults-2.6 {control: the second Ps check on every CLK -> QN point; a point 
 	if {[dict get $it ok]} continue
 	lappend misses [dict create id miss-ps-check2 \
 	    item "DFFHQNx1_ASAP7_75t_R clock_to_output $n Ps against the second way (supply energy minus capacitive energy)" \
-	    reason "the two ways to Ps disagree past the bound tests/power.test states" \
+	    reason "the two ways to Ps disagree past the bound ::clash::power::check2Bound states" \
 	    error [format "|Ps - Ps2| %.4f fJ, bound %.4f fJ" [expr {abs([dict get $it err])}] [dict get $it bound]]]
     }
     set out [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $::clashTop build]}]

@@ -17,53 +17,18 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 namespace eval ::clashtest::measure {}
 
-# ::clashtest::measure::Block --
-#	The text of the brace group that opens at or after index i.
-proc ::clashtest::measure::Block {text i} {
-    set open [string first "\{" $text $i]
-    set depth 0
-    set n [string length $text]
-    for {set j $open} {$j < $n} {incr j} {
-	switch -- [string index $text $j] {
-	    "\{" {incr depth}
-	    "\}" {
-		incr depth -1
-		if {$depth == 0} {return [string range $text $open $j]}
-	    }
-	}
-    }
-    error "unbalanced braces after $i"
-}
-
 # ::clashtest::measure::KitTable --
-#	One table of the kit's Liberty: cell, pin, timing_type, table name.
+#	One table of the kit's Liberty (read once with ::clash::liberty::read):
+#	cell, pin, timing_type, table name.
 # Returns {index_1 {..} index_2 {..} values {rows}}; missing is an error.
 proc ::clashtest::measure::KitTable {file cell pin ttype table} {
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} {error "no cell $cell in $file"}
-    set cellText [Block $text $at]
-    set at [string first "pin ($pin)" $cellText]
-    if {$at < 0} {error "no pin $pin in $cell"}
-    set pinText [Block $cellText $at]
-    set i 0
-    while {[set at [string first "timing ()" $pinText $i]] >= 0} {
-	set t [Block $pinText $at]
-	set i [expr {$at + [string length $t]}]
-	if {![regexp "timing_type : $ttype;" $t]} continue
-	set at [string first "$table (" $t]
-	if {$at < 0} continue
-	set tab [Block $t $at]
-	regexp {index_1 \("([^"]*)"\)} $tab - i1
-	regexp {index_2 \("([^"]*)"\)} $tab - i2
-	regexp {values \(([^)]*)\)} $tab - vals
-	set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {
-	    split [string map {"\"" "" " " ""} $r] ,
-	}]
-	return [dict create index_1 [split [string map {" " ""} $i1] ,] \
-	    index_2 [split [string map {" " ""} $i2] ,] values $rows]
+    variable kit
+    if {![info exists kit]} {set kit [::clash::liberty::read $file]}
+    set c [::clash::liberty::cell $kit $cell]
+    foreach t [::clash::liberty::find $c [list [list pin $pin] timing]] {
+	if {[::clash::liberty::get $t timing_type {}] ne $ttype} continue
+	set g [::clash::liberty::find $t [list $table]]
+	if {[llength $g]} {return [::clash::liberty::table [lindex $g 0] $kit]}
     }
     error "no $ttype $table on $cell/$pin"
 }
@@ -77,14 +42,6 @@ proc ::clashtest::measure::At {tab a b} {
     return [lindex [dict get $tab values] $i $j]
 }
 
-# ::clashtest::measure::Median --
-proc ::clashtest::measure::Median {xs} {
-    set s [lsort -real $xs]
-    set n [llength $s]
-    if {$n == 0} {error "median of nothing"}
-    if {$n % 2} {return [lindex $s [expr {$n / 2}]]}
-    return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
-}
 
 # ::clashtest::measure::Compare --
 #	Point-by-point comparison of our table with the kit's; prints each
@@ -107,7 +64,7 @@ proc ::clashtest::measure::Compare {name ours kit mode} {
 	    lappend errs [expr {abs($e)}]
 	}
     }
-    set m [Median $errs]
+    set m [::clash::char::Median $errs]
     puts [format "  %-34s median |error| %s" $name \
 	[expr {$mode eq "rel" ? [format %.2f%% [expr {100 * $m}]] : [format "%.3f ps" $m]}]]
     return $m

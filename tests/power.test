@@ -23,7 +23,8 @@ namespace eval ::powertest {
     # edges (power-2.5), far outside the edge bound; on the hidden class
     # this check is too coarse to catch a factor of 2 in Ps (Ps there is
     # 0.001 to 0.08 fJ).
-    variable bound [dict create edge 0.04 hidden 0.4]
+    # The bounds themselves are ::clash::power::check2Bound.
+    variable bound $::clash::power::check2Bound
     # Kit comparison bound: |ours - kit| / max(|kit|, 0.1 fJ), the
     # specification's median figure for extracted netlists applied to each
     # value (power is allowed to be wider; it is not widened here).

@@ -311,32 +311,14 @@ proc ::clash::func::TryClock {cell c data outputs} {
 }
 
 # ::clash::func::PinNames --
-#	The original case of a cell's port names, from the .subckt line of
-#	the file the cell came from (collapse keeps only lower case names).
-#	Ports not found keep their lower case name.
+#	The original case of a cell's port names (the reader keeps them as
+#	portNames; the nets are lower case).  A cell without portNames keeps
+#	the lower case names.
 # Returns a dict lower -> original.
 proc ::clash::func::PinNames {cell} {
     set res {}
-    foreach p [dict get $cell ports] {dict set res $p $p}
-    if {[dict exists $cell portNames]} {
-	foreach p [dict get $cell ports] w [dict get $cell portNames] {dict set res $p $w}
-	return $res
-    }
-    if {![dict exists $cell file] || ![file readable [dict get $cell file]]} {
-	return $res
-    }
-    set f [open [dict get $cell file] r]
-    set data [read $f]
-    close $f
-    set name [string tolower [dict get $cell name]]
-    set pat "(?ni)^\\s*\\.subckt\\s+[regsub -all {[^A-Za-z0-9_]} $name {\\\\&}]\\s+(\[^\\n\]*(?:\\n\\+\[^\\n\]*)*)"
-    if {![regexp $pat $data -> rest]} {return $res}
-    foreach w [regexp -all -inline {[^\s+]+} $rest] {
-	if {[string first = $w] >= 0} break
-	if {[dict exists $res [string tolower $w]]} {
-	    dict set res [string tolower $w] $w
-	}
-    }
+    set names [expr {[dict exists $cell portNames] ? [dict get $cell portNames] : [dict get $cell ports]}]
+    foreach p [dict get $cell ports] w $names {dict set res $p $w}
     return $res
 }
 

@@ -72,6 +72,16 @@ namespace eval ::clash::power {
     # a node in amperes would sit below ngspice's voltage tolerance (vntol
     # 1 uV) and its Newton error would swamp currents of nanoamperes.
     variable scale 1e6
+    # Bounds (fJ) of the second Ps check (check2), one per class: |Ps -
+    # Ps2| on clock-to-output edges and on hidden edges.  Ps2 counts as
+    # waste the charge a switching net's gate moves through the rail
+    # terminal of the device turning off and the part of a rising input's
+    # charge that does not go into VDD, which Ps leaves out; the largest
+    # differences measured when the bounds were set were 0.018 fJ (edges)
+    # and 0.196 fJ (hidden edges), each bound about twice that
+    # (tests/power.test).  The full grid later gave 0.042 fJ at one edge
+    # point, a listed miss (tests/faults.test), not a reason to widen.
+    variable check2Bound [dict create edge 0.04 hidden 0.4]
 }
 
 # ::clash::power::Key --
