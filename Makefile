@@ -1,7 +1,10 @@
 # CLASH: per-cell Liberty -> merged library, and the tests.
 #   make        characterise the default cell (DFFHQNx1_ASAP7_75t_R, R, TT,
 #               extracted netlist) and merge the library
-#   make test   the same, then every test and gate (tests/all.tcl)
+#   make test   the same, then the plain netlist, the L and SL flavours'
+#               clock-to-output tables, the Ps/Pa study, and every test and
+#               gate (tests/all.tcl)
+#   make pspa   the Ps/Pa-against-input-slew study alone
 
 CELLS   ?= DFFHQNx1_ASAP7_75t_R
 FLAVOUR ?= R
@@ -13,9 +16,9 @@ TCLSH   ?= tclsh
 
 LIBS   := $(foreach c,$(CELLS),$(OUT)/lib/$(c)_$(CORNER).lib)
 MERGED := $(OUT)/clash_$(FLAVOUR)_$(CORNER).lib
-SRC    := $(wildcard lib/clash/*.tcl) $(wildcard templates/deck/*.sp)
+SRC    := $(wildcard lib/clash/*.tcl) $(wildcard lib/clash/*/*.tcl) $(wildcard templates/deck/*.sp)
 
-.PHONY: all setup test unmet clean
+.PHONY: all setup test unmet pspa clean
 all: $(MERGED)
 
 setup:
@@ -35,7 +38,26 @@ $(OUT)/plain/lib/%_$(CORNER).lib: $(SRC) | setup
 	bin/clash characterise -cell $* -flavour $(FLAVOUR) -corner $(CORNER) \
 	    -netlist plain -tables edge -out $(OUT)/plain -sim $(OUT)/sim -jobs $(JOBS)
 
-test: $(MERGED) $(PLAIN)
+# The other flavours of the study's cell: their clock-to-output tables go
+# through the kit gate as R's do (OUT/<flavour>/lib, OUT/<flavour>/reports).
+STUDY_CELL    := DFFHQNx1_ASAP7_75t
+OTHER_FLAVOURS := L SL
+FLAVOUR_LIBS  := $(foreach f,$(OTHER_FLAVOURS),$(OUT)/$(f)/lib/$(STUDY_CELL)_$(f)_$(CORNER).lib)
+define FLAVOUR_RULE
+$(OUT)/$(1)/lib/$(STUDY_CELL)_$(1)_$(CORNER).lib: $(SRC) | setup
+	bin/clash characterise -cell $(STUDY_CELL)_$(1) -flavour $(1) -corner $(CORNER) \
+	    -netlist extracted -tables edge -out $(OUT)/$(1) -sim $(OUT)/sim -jobs $(JOBS)
+endef
+$(foreach f,$(OTHER_FLAVOURS),$(eval $(call FLAVOUR_RULE,$(f))))
+
+# Ps/Pa against input slew for R, L and SL (build/reports/pspa*).
+PSPA := $(OUT)/reports/pspa.tsv
+$(PSPA): $(SRC) | setup
+	bin/clash pspa -cell DFFHQNx1 -flavours "R L SL" -corner $(CORNER) \
+	    -out $(OUT) -sim $(OUT)/sim -jobs $(JOBS)
+pspa: $(PSPA)
+
+test: $(MERGED) $(PLAIN) $(FLAVOUR_LIBS) $(PSPA)
 	CLASH_LIB=$(MERGED) CLASH_OUT=$(OUT) CLASH_JOBS=$(JOBS) $(TCLSH) tests/all.tcl
 
 unmet:

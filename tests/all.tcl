@@ -8,13 +8,15 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $top build test]
-set outFile [file join $top build test all.out]
+# One output file per run, so that runs at once don't read each other's.
+set outFile [file join $top build test all-[pid].out]
 file delete $outFile
 configure {*}$argv -testdir [file dirname [file normalize [info script]]] -outfile $outFile
 set failed [runAllTests]
 set f [open $outFile r]
 set text [read $f]
 close $f
+file delete $outFile
 puts -nonewline $text
 if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped nfailed]} {
     puts "tests: no summary line from tcltest"

@@ -38,9 +38,10 @@ namespace eval ::clashtest::faults {
 	wrong_sense edge \
 	length_doubled edge \
 	crowbar_max edge \
+	ids_magnitude edge \
 	hidden_fall {edge hidden}]
     # Points {slew ps, load fF} of the figures check: on the written grid,
-    # the smallest and the greatest slew (Ps 0.0015 to 0.018 fJ).
+    # the smallest and the greatest slew (Ps 0.0038 to 0.046 fJ).
     # faults-2.5 tests that a factor of 2 in Ps fails at these points.
     variable figurePoints {{10 1.44} {160 1.44} {160 23.04}}
     # Figures judged by the figures check: Pa, Ps, Ps/Pa with the leakage

@@ -17,18 +17,27 @@ set PLAINLIB [file join $OUT plain lib ${CELL}_TT.lib]
 ::clashtest::simSetup gates-lib
 set GATEDIR [::clashtest::tmpdir gates-lib]
 set MISSES {}
+namespace eval ::gateslib {}
 set KIT [::clash::liberty::read [::clashtest::kit seqlib-R-TT]]
 
-proc written {} {
-    foreach f [list $::LIB $::CELLLIB $::PLAINLIB] {
-	if {![file readable $f]} {error "library not written: $f (run make first)"}
-    }
-    return [list $::LIB $::CELLLIB $::PLAINLIB]
+# The other flavours of the cell: clock-to-output tables (make test).
+set FLAVOURS {L SL}
+proc flavourLib {f} {
+    return [file join $::OUT $f lib DFFHQNx1_ASAP7_75t_${f}_TT.lib]
 }
 
-test gates-lib-1.1 {the main job wrote the merged library, the cell's and the plain netlist's} -body {
+proc written {} {
+    set files [list $::LIB $::CELLLIB $::PLAINLIB]
+    foreach f $::FLAVOURS {lappend files [flavourLib $f]}
+    foreach f $files {
+	if {![file readable $f]} {error "library not written: $f (run make test first)"}
+    }
+    return $files
+}
+
+test gates-lib-1.1 {make test wrote the merged library, the cell's, the plain netlist's and the L and SL flavours'} -body {
     llength [written]
-} -result 3
+} -result 5
 
 test gates-lib-1.2 {every arc discovered is written, unless listed as a measured miss; the rest differ from the kit only by arcs on the unmet list} -body {
     set loaded [::clash::char::load $CELL R extracted]
@@ -71,7 +80,8 @@ test gates-lib-2.1 {OpenSTA reads every Liberty written with no error and no war
 	lappend out [file tail $f] [::clash::liberty::staRead $f -dir [file join $GATEDIR sta [file tail [file dirname $f]]]]
     }
     set out
-} -result [list clash_R_TT.lib {} ${CELL}_TT.lib {} ${CELL}_TT.lib {}]
+} -result [list clash_R_TT.lib {} ${CELL}_TT.lib {} ${CELL}_TT.lib {} \
+    DFFHQNx1_ASAP7_75t_L_TT.lib {} DFFHQNx1_ASAP7_75t_SL_TT.lib {}]
 
 # --- b: Yosys maps a small sequential design ------------------------------
 test gates-lib-3.1 {Yosys maps shift4's four flops, every one onto the written flop} -body {
@@ -186,36 +196,194 @@ test gates-lib-6.6 {playback: rise/fall_capacitance and capacitance of CLK and D
     dict get $v pass
 } -result 1
 
-set FIGS [::clash::playback::readFigures [file join $OUT reports $CELL.power.tsv]]
+set FIGS [::clash::playback::readFigures [file join $OUT reports $CELL.power.tsv] {clock_to_output hidden}]
 
-test gates-lib-6.4 {playback: Pa, Ps and Ps/Pa with the leakage term included and removed; a factor of 2 in Ps fails} -body {
+# The figures whose check can't tell a factor of 2 (the playback's noise)
+# in the main job's report: every hidden edge at 10 ps whose Ps, Ps_noleak
+# or ratio lies within about twice its floor (Ps 0.00003 to 0.00012 fJ);
+# the D edges under a high clock (when CLK), whose played occurrences with
+# QN low and QN high spread Pa over -0.083 to -0.048 fJ on the rise and
+# hold Ps near 0.00005 fJ at every slew.  No clock -> output figure is in
+# it.  6.5 lists each as unmet.
+set FIGNOISE {{hidden CLK (!D * !QN) fall 10/0 Ps_noleak} {hidden CLK (!D * !QN) fall 10/0 ratio} {hidden CLK (!D * !QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) fall 10/0 Ps_noleak} {hidden CLK (!D * QN) fall 10/0 ratio} {hidden CLK (!D * QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) rise 10/0 Ps} {hidden CLK (!D * QN) rise 10/0 Ps_noleak} {hidden CLK (!D * QN) rise 10/0 ratio} {hidden CLK (!D * QN) rise 10/0 ratio_noleak} {hidden CLK (D * !QN) fall 10/0 Ps_noleak} {hidden CLK (D * !QN) fall 10/0 ratio} {hidden CLK (D * !QN) fall 10/0 ratio_noleak} {hidden CLK (D * !QN) rise 10/0 Ps} {hidden CLK (D * !QN) rise 10/0 Ps_noleak} {hidden CLK (D * !QN) rise 10/0 ratio} {hidden CLK (D * !QN) rise 10/0 ratio_noleak} {hidden CLK (D * QN) fall 10/0 ratio} {hidden CLK (D * QN) fall 10/0 ratio_noleak} {hidden D !CLK fall 10/0 Ps} {hidden D !CLK fall 10/0 Ps_noleak} {hidden D !CLK fall 10/0 ratio} {hidden D !CLK fall 10/0 ratio_noleak} {hidden D !CLK rise 10/0 Ps} {hidden D !CLK rise 10/0 Ps_noleak} {hidden D !CLK rise 10/0 ratio} {hidden D !CLK rise 10/0 ratio_noleak} {hidden D CLK fall 10/0 Ps} {hidden D CLK fall 10/0 Ps_noleak} {hidden D CLK fall 10/0 ratio} {hidden D CLK fall 10/0 ratio_noleak} {hidden D CLK fall 160/0 Ps_noleak} {hidden D CLK fall 160/0 ratio} {hidden D CLK fall 160/0 ratio_noleak} {hidden D CLK fall 40/0 Ps} {hidden D CLK fall 40/0 Ps_noleak} {hidden D CLK fall 40/0 ratio} {hidden D CLK fall 40/0 ratio_noleak} {hidden D CLK rise 10/0 Pa} {hidden D CLK rise 10/0 Pa_noleak} {hidden D CLK rise 10/0 Ps} {hidden D CLK rise 10/0 Ps_noleak} {hidden D CLK rise 160/0 Pa} {hidden D CLK rise 160/0 Pa_noleak} {hidden D CLK rise 160/0 Ps} {hidden D CLK rise 160/0 Ps_noleak} {hidden D CLK rise 40/0 Pa} {hidden D CLK rise 40/0 Pa_noleak} {hidden D CLK rise 40/0 Ps} {hidden D CLK rise 40/0 Ps_noleak}}
+
+test gates-lib-6.4 {playback: Pa, Ps and Ps/Pa of CLK -> QN and of every hidden edge, leakage term included and removed; a factor of 2 fails wherever the check can tell it} -body {
     set v [::clash::playback::figures [dict filter $FIGS script {k f} {
-	expr {[lsearch {{10 1.44} {160 23.04} {160 1.44}} [list [dict get $f slew] [dict get $f load]]] >= 0}
+	expr {[dict get $f arc] eq "hidden"
+	      || [lsearch {{10 1.44} {160 23.04} {160 1.44}} [list [dict get $f slew] [dict get $f load]]] >= 0}
     }]]
     set ::FIGV $v
     set bad {}
     dict for {k it} [dict get $v items] {
 	if {![dict get $it ok]} {lappend bad $k}
     }
-    list $bad [dict keys [dict get $v noise]]
-} -result {{} {}}
+    list $bad [expr {[lsort [dict keys [dict get $v noise]]] eq [lsort $::FIGNOISE]}]
+} -result {{} 1}
 
 test gates-lib-6.5 {playback: figures that fail, or whose check can't catch a factor of 2, go to the list of unmet figures} -body {
     set misses {}
     dict for {k it} [dict get $::FIGV items] {
+	set item [expr {[string match "hidden *" $k] ? "$CELL $k" : "$CELL clock_to_output $k"}]
 	if {![dict get $it ok]} {
-	    lappend misses [dict create id miss-playback item "$CELL clock_to_output $k" \
+	    lappend misses [dict create id miss-playback item $item \
 		reason "reported figure does not play back in the independent ngspice run" \
 		error "written [dict get $it written], played back [dict get $it measured]"]
 	}
     }
     dict for {k nz} [dict get $::FIGV noise] {
-	lappend misses [dict create id miss-playback-noise item "$CELL clock_to_output $k" \
-	    reason "the playback's spread here lets a factor of 2 pass" \
+	set item [expr {[string match "hidden *" $k] ? "$CELL $k" : "$CELL clock_to_output $k"}]
+	lappend misses [dict create id miss-playback-noise item $item \
+	    reason "the playback's floor or the spread of its occurrences lets a factor of 2 pass" \
 	    error "written [dict get $::FIGV items $k written] fJ, played back [dict get $::FIGV items $k measured] fJ"]
     }
     ::clash::unmet::writeMisses [file join $OUT reports gates-misses.tsv] $misses
-    llength $misses
-} -result 0
+    list [llength $misses] [llength [lsearch -all -glob [lmap m $misses {dict get $m item}] "* clock_to_output *"]]
+} -result {50 0}
+
+# --- c for the other flavours: L and SL clock-to-output tables -----------
+
+# ::gateslib::flavourVerdicts --
+#	The kit gate over flavours: cmps is a dict flavour -> comparison rows
+#	(char::Compare) of its written library, listed a dict flavour -> the
+#	classes its product run listed as measured misses.  A class passes
+#	when its median is within the bound; a class of edge tables (delay,
+#	transition, power) absent from the written library passes only when
+#	it is listed.  Returns dict flavour -> class -> {pass median n}.
+proc ::gateslib::flavourVerdicts {cmps listed} {
+    set out {}
+    dict for {f cmp} $cmps {
+	set v [::clash::char::ClassVerdicts $cmp extracted]
+	foreach class {delay transition power} {
+	    if {[dict exists $v $class]} {
+		dict set out $f $class [dict create pass [dict get $v $class pass] \
+		    median [dict get $v $class medErr] n [dict get $v $class n]]
+	    } else {
+		set ok [expr {[dict exists $listed $f] && $class in [dict get $listed $f]}]
+		dict set out $f $class [dict create pass $ok median none n 0]
+	    }
+	}
+    }
+    return $out
+}
+
+# ::gateslib::failing --
+#	{flavour class} pairs of flavourVerdicts that fail.
+proc ::gateslib::failing {v} {
+    set out {}
+    dict for {f cs} $v {
+	dict for {c d} $cs {
+	    if {![dict get $d pass]} {lappend out [list $f $c]}
+	}
+    }
+    return $out
+}
+
+# ::gateslib::flavourGate --
+#	flavourVerdicts on the libraries and misses that make test wrote for
+#	the flavours under out (out/<flavour>/lib, out/<flavour>/reports).
+proc ::gateslib::flavourGate {out flavours} {
+    set cmps {}
+    set listed {}
+    foreach f $flavours {
+	set kit [::clash::liberty::read [::clashtest::kit seqlib-$f-TT]]
+	set lib [file join $out $f lib DFFHQNx1_ASAP7_75t_${f}_TT.lib]
+	dict set cmps $f [::clash::char::Compare [::clash::liberty::read $lib] $kit DFFHQNx1_ASAP7_75t_$f]
+	dict set listed $f {}
+	foreach m [::clash::unmet::readMisses [file join $out $f reports misses.tsv]] {
+	    if {[regexp {^miss-kit-(\w+)$} [dict get $m id] -> c]} {dict lappend listed $f $c}
+	}
+    }
+    return [flavourVerdicts $cmps $listed]
+}
+
+test gates-lib-8.1 {kit median, L and SL: each class of the written clock-to-output tables within its bound, or left out and listed} -body {
+    set v [::gateslib::flavourGate $OUT $FLAVOURS]
+    dict for {f cs} $v {
+	dict for {c d} $cs {
+	    puts [format "kit median %-3s %-10s %3d entries, median |error| %s" $f $c [dict get $d n] [dict get $d median]]
+	}
+    }
+    ::gateslib::failing $v
+} -result {}
+
+# Rows {key class i1 i2 ours kit err} of one class, made up.
+proc ::gateslib::rows {class errs} {
+    set i 0
+    lmap e $errs {list [list QN timing CLK rising_edge {} {} t[incr i]] $class 1 1 0 100.0 $e}
+}
+
+test gates-lib-8.2 {flavour gate: one flavour just past 10% on delay fails alone, on either side; a left-out class passes only when listed} -body {
+    set good [concat [::gateslib::rows delay {0.05 0.05}] [::gateslib::rows transition {0.05}] [::gateslib::rows power {0.1}]]
+    set high [concat [::gateslib::rows delay {0.1001 0.1001}] [::gateslib::rows transition {0.05}] [::gateslib::rows power {0.1}]]
+    set low [concat [::gateslib::rows delay {-0.1001 -0.1001}] [::gateslib::rows transition {0.05}] [::gateslib::rows power {0.1}]]
+    set nodelay [concat [::gateslib::rows transition {0.05}] [::gateslib::rows power {0.1}]]
+    list [::gateslib::failing [::gateslib::flavourVerdicts [dict create L $good SL $high] {}]] \
+	[::gateslib::failing [::gateslib::flavourVerdicts [dict create L $low SL $good] {}]] \
+	[::gateslib::failing [::gateslib::flavourVerdicts [dict create L $good SL $nodelay] {}]] \
+	[::gateslib::failing [::gateslib::flavourVerdicts [dict create L $good SL $nodelay] {SL delay}]]
+} -result {{{SL delay}} {{L delay}} {{SL delay}} {}}
+
+test gates-lib-8.3 {flavour gate: a flavour whose library was not written fails} -body {
+    ::gateslib::flavourGate [::clashtest::tmpdir gates-flavour-none] {L}
+} -returnCodes error -errorCode {CLASH *} -match glob -result *
+
+# --- internal power unchanged by the crowbar measurement (issue 5) -------
+
+# ::gateslib::ipValues --
+#	Every internal_power table of a Liberty file's cell as a dict
+#	{pin related_pin when related_pg_pin rise_power|fall_power} -> values.
+proc ::gateslib::ipValues {file cellName} {
+    set tree [::clash::liberty::read $file]
+    set out {}
+    foreach pin [::clash::liberty::find [::clash::liberty::cell $tree $cellName] pin] {
+	foreach ip [::clash::liberty::find $pin internal_power] {
+	    foreach k {rise_power fall_power} {
+		foreach t [::clash::liberty::find $ip [list $k]] {
+		    dict set out [list [lindex $pin 1 0] [::clash::liberty::get $ip related_pin {}] \
+			[::clash::liberty::get $ip when {}] [::clash::liberty::get $ip related_pg_pin {}] $k] \
+			[concat {*}[dict get [::clash::liberty::table $t $tree] values]]
+		}
+	    }
+	}
+    }
+    return $out
+}
+
+# ::gateslib::ipSame --
+#	Tables of b that differ from a's by more than 0.01% + 1e-5 fJ, or that
+#	one of them lacks.  Returns a sorted list of keys.
+proc ::gateslib::ipSame {a b} {
+    set out {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+	if {![dict exists $a $k] || ![dict exists $b $k]
+		|| [llength [dict get $a $k]] != [llength [dict get $b $k]]} {
+	    lappend out $k
+	    continue
+	}
+	foreach x [dict get $a $k] y [dict get $b $k] {
+	    if {abs($x - $y) > 1e-4 * abs($y) + 1e-5} {lappend out $k; break}
+	}
+    }
+    return $out
+}
+
+# The sample was written at commit f4e0ad6, before Ps was measured from
+# channel currents (samples/README.md); internal power comes from the
+# supply charges alone, so no table may move.
+test gates-lib-7.1 {internal power: every internal_power table as the sample written before the crowbar change (0.01% + 1e-5 fJ)} -body {
+    set sample [file join $::clashTop samples ${CELL}_TT.lib]
+    set a [::gateslib::ipValues $CELLLIB $CELL]
+    set b [::gateslib::ipValues $sample $CELL]
+    list [dict size $a] [::gateslib::ipSame $a $b]
+} -result {28 {}}
+
+test gates-lib-7.2 {internal power comparison: one value moved by 0.02%, one table missing, each fails alone} -body {
+    set b [::gateslib::ipValues [file join $::clashTop samples ${CELL}_TT.lib] $CELL]
+    set k [lindex [dict keys $b] 0]
+    set moved [dict replace $b $k [lreplace [dict get $b $k] 0 0 [expr {[lindex [dict get $b $k] 0] * 1.0002 + 2e-5}]]]
+    set lost [dict remove $b [lindex [dict keys $b] end]]
+    list [llength [::gateslib::ipSame $moved $b]] [llength [::gateslib::ipSame $b $moved]] \
+	[llength [::gateslib::ipSame $lost $b]] [llength [::gateslib::ipSame $b $b]]
+} -result {1 1 1 0}
 
 cleanupTests

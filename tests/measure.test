@@ -75,13 +75,13 @@ proc ::clashtest::measure::Compare {name ours kit mode} {
 proc ::clashtest::measure::Spec {} {
     variable spec
     if {![info exists spec]} {
-	# Built as the main job builds it (probed cell, power lines), so that
-	# under make test these decks are the main job's and come from its
-	# cache.
+	# Built as the main job builds it (the cell and its power lines), so
+	# that under make test these decks are the main job's and come from
+	# its cache.
 	set loaded [::clash::char::load DFFHQNx1_ASAP7_75t_R R extracted]
 	set cell [dict get $loaded cell]
 	set disc [dict create func [::clash::func::discover $cell] \
-	    stages [::clash::ccc::stages $cell]]
+	    plan [::clash::power::plan [dict get $loaded flat]]]
 	set spec [::clash::char::Spec $loaded $disc [::clash::deck::corner TT] \
 	    {slews {10 40 160} loads {1.44 5.76 23.04}}]
     }
@@ -259,13 +259,20 @@ test measure-2.15 {a trial whose output is not at the other rail before the edge
 	{delay 50e-12 out_before 0.4 out_after 0.7} 1 50.0 here
 } -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
 
-test measure-2.17 {powerCmd gets the point dict (times in s) and fills @POWER@} -body {
+test measure-2.17 {powerCmd gets the point dict (times in s, the instance's nodes) and fills @POWER@, @SAVE@, @CONTROL@} -body {
     set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
 	powerCmd [list apply {{pt} {
-	    return "* power [dict get $pt slew] [dict get $pt load] [dict get $pt outputRise] [dict get $pt tEdge] [dict get $pt tEdgeEnd]"
+	    return [dict create save "@n.xdut.nm1\[ids\]" control "let cbx = 0 * time" \
+		body "* power [dict get $pt slew] [dict get $pt load] [dict get $pt outputRise] [dict get $pt tEdge] [dict get $pt tEdgeEnd] [dict get $pt nodes]"]
 	}}]] 40 2]
-    regexp -line -inline {^\* power .*$} $d
-} -result {{* power 40 2 1 1.100000000e-09 1.150000000e-09}}
+    list [regexp -line -inline {^\* power [0-9].*$} $d] [regexp -line -inline {^save all .*$} $d] \
+	[regexp -line -inline {^let cbx .*$} $d]
+} -result {{{* power 40 2 1 1.100000000e-09 1.150000000e-09 vss vdd clk d out}} {{save all @n.xdut.nm1[ids]}} {{let cbx = 0 * time}}}
+
+test measure-2.18 {a powerCmd that leaves out one of body, save, control is an error} -body {
+    ::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
+	powerCmd [list apply {{pt} {return [dict create body {} save {}]}}]] 40 2
+} -returnCodes error -errorCode {CLASH MEASURE SPEC powerCmd control} -match glob -result *
 
 # ---------------------------------------------------------------- ngspice runs
 

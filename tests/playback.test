@@ -5,16 +5,24 @@
 #	     each class just past its bound on each side, one item failing
 #	  2  the sense verdict on made-up observations
 #	  3  the constraint verdict on made-up trials; indistinct
-#	  4  when expressions; the stages found from the netlist
+#	  4  when expressions; the playback's own crowbar measurement on
+#	     made-up inputs (components, max-flow, crowbar, integral, the
+#	     hidden rows' matching, the "-" ratio) and the sign of ideff in
+#	     one small ngspice run
 #	  5  the checks run on the kit's Liberty, a stand-in for CLASH's own
 #	     (which tests/gates-lib.test judges); measured errors are
-#	     printed, the kit's misses listed in the expected results
-#	  6  planted faults judged against the runs of group 5
+#	     printed, the kit's misses listed in the expected results; the
+#	     figures of CLASH's own power code played back
+#	  6  planted faults judged against the runs of group 5, and two
+#	     planted in test-side copies of the product's crowbar lines
 #	  7  missing and garbled inputs
+#	  9  pin capacitance rows on made-up numbers
 #	The gate on CLASH's own library is in tests/gates-lib.test.
 #	ngspice runs go through ::clash::sim (2 jobs, cache under
-#	build/test/playback-sim): sense 1 deck, constraints 8, power 4, figures
-#	2 + 4 for CLASH's own figures + 2 for the planted max-crowbar fault.
+#	build/test/playback-sim): sense 1 deck, constraints 8, power 4, the
+#	ideff sign 1, CLASH's own figures 4 edge and 2 hidden decks, their
+#	playback 4 (2 shared with power), the two planted crowbar faults 2
+#	each.
 source [file join [file dirname [info script]] helpers.tcl]
 ::clashtest::simSetup playback
 
@@ -43,7 +51,7 @@ proc ::pbtest::run {what} {
 proc ::pbtest::figs {} {
     variable memo
     if {![dict exists $memo figs]} {
-	set f [::clash::playback::clashFigures {{10 1.44} {160 23.04}}]
+	set f [::clash::playback::clashFigures {{10 1.44} {160 23.04}} -hidden {10 160}]
 	dict set memo figs [list $f [::clash::playback::figures $f]]
     }
     return [dict get $memo figs]
@@ -238,7 +246,7 @@ test playback-3.5 {Arc: levels of each setup and hold trial (QN inverts)} -body 
     lmap k {{setup 1} {setup 0} {hold 1} {hold 0}} {::clash::playback::Arc {*}$k 1}
 } -result {{0 0 1 0} {1 1 0 1} {1 0 1 1} {0 1 0 0}}
 
-# --- 4: when expressions, stages ------------------------------------------
+# --- 4: when expressions; the playback's own crowbar measurement ----------
 
 test playback-4.1 {whenTrue: and, or, not, xor} -body {
     set s {CLK 1 D 0 QN 1}
@@ -249,13 +257,137 @@ test playback-4.2 {whenTrue: an undecided level is an error} -body {
     ::clash::playback::whenTrue {(D * QN)} {CLK 0 D 1 QN x}
 } -returnCodes error -errorCode {CLASH PLAYBACK WHEN {(D * QN)} QN} -match glob -result *
 
-test playback-4.3 {branches: the stage nets found from the netlist, as ccc's stage outputs} -body {
-    set flat [::clash::netlist::findCell [::clashtest::kit netlist-R-extracted] DFFHQNx1_ASAP7_75t_R]
-    set c [::clash::netlist::collapse $flat]
-    set br [::clash::playback::branches $c]
-    list [lsort -unique [lmap b $br {dict get $b out}]] \
-	[lsort [lmap s [::clash::ccc::stages $c] {dict get $s out}]] [llength $br]
-} -result {{net10 net4 net6 net7 net8 net9 qn} {net10 net4 net6 net7 net8 net9 qn} 16}
+# A made-up collapsed cell: devices {name d s} only (channelGroups reads
+# nothing else).
+proc ::pbtest::cell {devs} {
+    return [dict create devices [lmap d $devs {
+	lassign $d n dn sn
+	dict create name $n d $dn s $sn
+    }]]
+}
+
+test playback-4.3 {channelGroups: joined over channel nets, cut at the supplies and the input ports; a device with drain = source left out} -body {
+    set c [::pbtest::cell {{A x vdd} {B x vss} {C x in} {D in y} {E y vss} {F z z} {G vdd vss}}]
+    list [lmap g [::clash::playback::channelGroups $c {vdd vss in}] {dict get $g devices}] \
+	[lmap g [::clash::playback::channelGroups $c {vdd vss}] {dict get $g devices}] \
+	[lmap g [::clash::playback::channelGroups $c {vdd vss in}] {dict get $g nets}]
+} -result {{{A B C} {D E} G} {{A B C D E} G} {x y {}}}
+
+test playback-4.4 {channelGroups: a transmission-gate latch (tests/cases), the TGs kept in their stage's component; the same device sets as ccc::channelGroups on DFFHQNx1} -body {
+    set c [::clash::netlist::collapse [::clash::netlist::findCell [::clashtest::case tg_latch.sp] TGLATx1_CASE]]
+    set mine [lsort [lmap g [::clash::playback::channelGroups $c {vdd vss clk d}] {lsort [dict get $g devices]}]]
+    set dff [::clash::netlist::collapse [::clash::netlist::findCell [::clashtest::kit netlist-R-extracted] DFFHQNx1_ASAP7_75t_R]]
+    list $mine \
+	[expr {[lsort [lmap g [::clash::playback::channelGroups $dff {vdd vss clk d}] {lsort [dict get $g devices]}]]
+	       eq [lsort [lmap g [::clash::ccc::channelGroups $dff] {lsort [dict get $g devices]}]]}]
+} -result {{{MN1 MP1} {MN2 MP2} {MN3 MN4 MN6 MN7 MP3 MP4 MP6 MP7} {MN5 MP5} {MN8 MP8}} 1}
+
+test playback-4.5 {maxFlow: series (the least), parallel (the sum), each with its arcs in both orders} -body {
+    list [::clash::playback::maxFlow {{vdd a 3.0} {a vss 2.0}} vdd vss] \
+	[::clash::playback::maxFlow {{a vss 2.0} {vdd a 3.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 2.0} {a vss 3.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 3.0} {vdd a 1.0} {a vss 5.0}} vdd vss] \
+	[::clash::playback::maxFlow {{a vss 5.0} {vdd a 1.0} {vdd a 3.0}} vdd vss]
+} -result {2.0 2.0 2.0 4.0 4.0}
+
+test playback-4.6 {maxFlow: a device shared by two paths counts once (a sum over paths would give 2); the bridge with its middle device either way} -body {
+    list [::clash::playback::maxFlow {{vdd a 1.0} {a vss 1.0} {a b 1.0} {b vss 1.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 1.0} {vdd b 1.0} {a b 1.0} {a vss 1.0} {b vss 1.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 2.0} {vdd b 0.5} {a b 1.0} {a vss 0.5} {b vss 2.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 2.0} {vdd b 0.5} {b a 1.0} {a vss 0.5} {b vss 2.0}} vdd vss]
+} -result {1.0 2.0 2.0 1.0}
+
+test playback-4.7 {maxFlow: a device conducting backwards gives no capacity the other way; nothing from VDD is 0} -body {
+    list [::clash::playback::maxFlow {{a vdd 3.0} {a vss 2.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 1.0} {vss a 5.0} {a vss 2.0}} vdd vss] \
+	[::clash::playback::maxFlow {{vdd a 1.0} {vss a 5.0}} vdd vss] \
+	[::clash::playback::maxFlow {} vdd vss]
+} -result {0.0 1.0 0.0 0.0}
+
+test playback-4.8 {maxFlow: a negative or garbled capacity is an error} -body {
+    list [catch {::clash::playback::maxFlow {{vdd a -1.0} {a vss 1.0}} vdd vss} m1 o1] [dict get $o1 -errorcode] \
+	[catch {::clash::playback::maxFlow {{vdd a 1.O} {a vss 1.0}} vdd vss} m2 o2] [dict get $o2 -errorcode]
+} -result {1 {CLASH PLAYBACK FLOW {vdd a -1.0}} 1 {CLASH PLAYBACK FLOW {vdd a 1.O}}}
+
+# A made-up plan and raw data: an inverter (pull-down drain on VSS, as
+# M0 of DFFHQNx1) and a two-device stack on a second output.
+set ::pbtest::plan {groups {{{i(pd) vss out} {i(pu) vdd out}} {{i(s1) vdd m} {i(s2) m vss}}} vectors {i(pd) i(pu) i(s1) i(s2)}}
+
+test playback-4.9 {crowbar: ideff's sign gives each device's direction (> 0 drain to source); a device conducting backwards adds no flow; components add} -body {
+    set raw [dict create time {0 1 2 3} \
+	i(pu) {2e-6 2e-6 -1e-6 2e-6} i(pd) {-1e-6 1e-6 -3e-6 -5e-6} \
+	i(s1) {1e-6 1e-6 1e-6 4e-6} i(s2) {2e-6 2e-6 2e-6 3e-6}]
+    lmap x [::clash::playback::crowbar $::pbtest::plan $raw] {format %.3g $x}
+} -result {2e-06 1e-06 1e-06 5e-06}
+
+test playback-4.10 {crowbar: a vector missing from the raw data is an error} -body {
+    ::clash::playback::crowbar $::pbtest::plan {time {0 1} i(pu) {1 1} i(pd) {1 1} i(s1) {1 1}}
+} -returnCodes error -errorCode {CLASH PLAYBACK RAW i(s2)} -match glob -result *
+
+# Points that all differ: times 0, 1, 3, 6 and values 2, 5, 1, 4.
+set ::pbtest::T {0.0 1.0 3.0 6.0}
+set ::pbtest::V {2.0 5.0 1.0 4.0}
+
+test playback-4.11 {integrate: the trapezoid rule on the points, whole span and grid ends} -body {
+    list [::clash::playback::integrate $::pbtest::T $::pbtest::V 0.0 6.0] \
+	[::clash::playback::integrate $::pbtest::T $::pbtest::V 1.0 3.0]
+} -result {17.0 6.0}
+
+test playback-4.12 {integrate: window ends between points interpolated linearly, in the first and the last interval} -body {
+    # 0.5 .. 1: value 3.5 at 0.5, trapezoid 0.5 * (3.5 + 5) / 2 = 2.125;
+    # 1 .. 3: 6; 3 .. 5: value 3 at 5, 2 * (1 + 3) / 2 = 4.  4 .. 5.5,
+    # both ends in the last interval: values 2 and 3.5, 1.5 * 5.5 / 2.
+    list [::clash::playback::integrate $::pbtest::T $::pbtest::V 0.5 5.0] \
+	[::clash::playback::integrate $::pbtest::T $::pbtest::V 4.0 5.5]
+} -result {12.125 4.125}
+
+test playback-4.13 {integrate: a window outside the points, an empty window, unequal lists or falling times are errors} -body {
+    set out {}
+    foreach a [list [list $::pbtest::T $::pbtest::V -0.1 2.0] [list $::pbtest::T $::pbtest::V 1.0 6.1] \
+	    [list $::pbtest::T $::pbtest::V 2.0 2.0] [list $::pbtest::T {1.0 2.0} 0.0 1.0] \
+	    [list {0.0 2.0 1.0 3.0} $::pbtest::V 0.0 1.0]] {
+	lappend out [catch {::clash::playback::integrate {*}$a} m o] [lrange [dict get $o -errorcode] 0 2]
+    }
+    set out
+} -result {1 {CLASH PLAYBACK INTEGRAL} 1 {CLASH PLAYBACK INTEGRAL} 1 {CLASH PLAYBACK INTEGRAL} 1 {CLASH PLAYBACK INTEGRAL} 1 {CLASH PLAYBACK INTEGRAL}}
+
+# ::pbtest::signMap --
+#	The placeholders of tests/cases/ideff_sign.sp: the corner's model.
+proc ::pbtest::signMap {} {
+    set c [::clash::deck::corner TT]
+    return [dict create MODEL [dict get $c model] TEMP [dict get $c temp]]
+}
+
+test playback-4.14 {ideff: positive into the drain, its sign flips with the current (n and p); ids keeps the device type's sign (ngspice run)} -body {
+    set deck [::clash::deck::fill [::clashtest::case ideff_sign.sp] [::pbtest::signMap]]
+    ::clash::sim::run $deck -label pb-sign
+    set raw [::clash::sim::readRaw [::clash::sim::rawFile $deck]]
+    lmap d {nfwd nrev npfwd nprev} {
+	list $d [expr {[lindex [dict get $raw "i(@$d\[ideff\])"] end] > 0 ? "+" : "-"}] \
+	    [expr {[lindex [dict get $raw "i(@$d\[ids\])"] end] > 0 ? "+" : "-"}]
+    }
+} -result {{nfwd + +} {nrev - +} {npfwd + -} {nprev - -}}
+
+# Made-up played events for the hidden matching (Occurs) and the ratio rule
+# (FigureItem).
+set ::pbtest::ev {pin CLK edge fall state {CLK 1 D 0 QN 1} outBefore 1 outAfter 1 moved 0}
+
+test playback-4.15 {Occurs: a hidden row matches its pin, edge and when over the levels before the edge; an edge that moved the output never does} -body {
+    set f {arc hidden pin CLK when {(!D * QN)} edge fall}
+    list [::clash::playback::Occurs $f $::pbtest::ev] \
+	[::clash::playback::Occurs [dict replace $f when {(D * QN)}] $::pbtest::ev] \
+	[::clash::playback::Occurs [dict replace $f edge rise] $::pbtest::ev] \
+	[::clash::playback::Occurs [dict replace $f pin D] $::pbtest::ev] \
+	[::clash::playback::Occurs $f [dict replace $::pbtest::ev moved 1 outAfter 0]] \
+	[::clash::playback::Occurs {arc clock_to_output edge fall} [dict replace $::pbtest::ev moved 1 outAfter 0]] \
+	[::clash::playback::Occurs {arc clock_to_output edge rise} [dict replace $::pbtest::ev moved 1 outAfter 0]]
+} -result {1 0 0 0 0 1 0}
+
+test playback-4.16 {FigureItem: a ratio "-" passes only against "-" in every occurrence; a number against "-", or "-" against a number, fails} -body {
+    lmap c {{- {- -}} {- {- 0.01}} {0.01 {- -}} {0.01 {0.0101 0.0099}} {- none}} {
+	dict get [::clash::playback::FigureItem {*}$c ratio] ok
+    }
+} -result {1 0 0 1 0}
 
 # --- 5: the checks run on the kit's Liberty (stand-in) ------------------
 
@@ -281,27 +413,29 @@ test playback-5.2 {constraints at 10/10 and 160/40 ps, margin 1.5 ps} -body {
 
 # Misses against the kit's values (a stand-in; the bounds are 1% or
 # 0.002 fJ): 18 of 56 items, all with the kit above the playback: the
-# hidden D power under a low clock by 1.1-2.4% at 10 ps and 3-9.7% at
-# 160 ps, hidden clock power at 160 ps by 1.5-3.2%, clock-to-QN power by
-# 1.1% at 10 ps / 1.44 fF and 1.1-2.1% at 160 ps / 23.04 fF.
+# hidden D power under a low clock by 1.0-3.1% at 10 ps and 2.6-7.7% at
+# 160 ps, hidden clock power at 160 ps by 1.4-2.8%, clock-to-QN power by
+# 1.1% at 10 ps / 1.44 fF (rise, VDD) and 1.1-2.1% at 160 ps / 23.04 fF.
 test playback-5.3 {power: QN rise/fall_power and hidden power per when and pg pin} -body {
     set v [::pbtest::run power]
     ::pbtest::show playback-5.3 $v
     list [dict get $v runs] [dict size [dict get $v items]] [::pbtest::fails $v]
-} -result {4 56 {{CLK fall_power VDD when {(!D * QN)} 160} {CLK fall_power VDD when {(D * QN)} 160} {CLK fall_power VSS when {(!D * QN)} 160} {CLK fall_power VSS when {(D * QN)} 160} {CLK rise_power VDD when {(!D * QN)} 160} {CLK rise_power VSS when {(!D * QN)} 160} {D fall_power VDD when {!CLK} 10} {D fall_power VDD when {!CLK} 160} {D fall_power VSS when {!CLK} 10} {D fall_power VSS when {!CLK} 160} {D rise_power VDD when {!CLK} 160} {D rise_power VSS when {!CLK} 10} {D rise_power VSS when {!CLK} 160} {QN fall_power VDD 160/23.04} {QN fall_power VSS 160/23.04} {QN rise_power VDD 10/1.44} {QN rise_power VDD 160/23.04} {QN rise_power VSS 10/1.44} {QN rise_power VSS 160/23.04}}}
+} -result {4 56 {{CLK fall_power VDD when {(!D * QN)} 160} {CLK fall_power VDD when {(D * QN)} 160} {CLK fall_power VSS when {(!D * QN)} 160} {CLK fall_power VSS when {(D * QN)} 160} {CLK rise_power VDD when {(!D * QN)} 160} {CLK rise_power VSS when {(!D * QN)} 160} {D fall_power VDD when {!CLK} 10} {D fall_power VDD when {!CLK} 160} {D fall_power VSS when {!CLK} 10} {D fall_power VSS when {!CLK} 160} {D rise_power VDD when {!CLK} 160} {D rise_power VSS when {!CLK} 10} {D rise_power VSS when {!CLK} 160} {QN fall_power VDD 160/23.04} {QN fall_power VSS 160/23.04} {QN rise_power VDD 10/1.44} {QN rise_power VDD 160/23.04} {QN rise_power VSS 160/23.04}}}
 
-# Every figure plays back, the leakage-removed ones too: with Gear
-# integration in every deck the quiet-window crowbar current is the
-# cell's (0.09 nA), no longer the trapezoidal rule's ringing (10 nA).
-test playback-5.4 {figures: CLASH's Pa, Ps, Ps/Pa at two points played back} -body {
+# CLASH's figures (product code: clashFigures) at two clock -> output
+# points and every hidden edge at 10 and 160 ps, played back with the
+# playback's own decks, crowbar and windows.  Every figure plays back;
+# the items where a factor of 2 would still pass (noise) are the hidden
+# edges at 10 ps (Ps 0.00003 to 0.00012 fJ, the Ps floor 0.00003 fJ, and
+# their ratios) and the D edges under a high clock, whose occurrences
+# with QN low and QN high (the when CLK does not tell them apart) spread
+# over Pa -0.082 to -0.048 fJ on the rise and hold Ps near 0.00005 fJ.
+test playback-5.4 {figures: CLASH's Pa, Ps, Ps/Pa of CLK -> QN and of the hidden edges played back} -body {
     lassign [::pbtest::figs] f v
     ::pbtest::show playback-5.4 $v
-    dict for {n g} [dict get $v played] {
-	foreach x $g {puts "playback-5.4: $n: crowbar at the output-side probes [format %.5f [dict get $x PsOut]] fJ, rail side [format %.5f [dict get $x Ps]] fJ"}
-    }
-    puts "playback-5.4: Ps items where a factor of 2 stays inside the noise: [dict get $v noise]"
-    list [dict get $v runs] [::pbtest::fails $v]
-} -result {2 {}}
+    puts "playback-5.4: items where a factor of 2 would pass: [dict keys [dict get $v noise]]"
+    list [dict get $v runs] [dict size $f] [::pbtest::fails $v] [lsort [dict keys [dict get $v noise]]]
+} -result {4 24 {} {{hidden CLK (!D * !QN) fall 10/0 Ps_noleak} {hidden CLK (!D * !QN) fall 10/0 ratio} {hidden CLK (!D * !QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) fall 10/0 Ps_noleak} {hidden CLK (!D * QN) fall 10/0 ratio} {hidden CLK (!D * QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) rise 10/0 Ps} {hidden CLK (!D * QN) rise 10/0 Ps_noleak} {hidden CLK (!D * QN) rise 10/0 ratio} {hidden CLK (!D * QN) rise 10/0 ratio_noleak} {hidden CLK (D * !QN) fall 10/0 Ps_noleak} {hidden CLK (D * !QN) fall 10/0 ratio} {hidden CLK (D * !QN) fall 10/0 ratio_noleak} {hidden CLK (D * !QN) rise 10/0 Ps} {hidden CLK (D * !QN) rise 10/0 Ps_noleak} {hidden CLK (D * !QN) rise 10/0 ratio} {hidden CLK (D * !QN) rise 10/0 ratio_noleak} {hidden CLK (D * QN) fall 10/0 ratio} {hidden CLK (D * QN) fall 10/0 ratio_noleak} {hidden D !CLK fall 10/0 Ps} {hidden D !CLK fall 10/0 Ps_noleak} {hidden D !CLK fall 10/0 ratio} {hidden D !CLK fall 10/0 ratio_noleak} {hidden D !CLK rise 10/0 Ps} {hidden D !CLK rise 10/0 Ps_noleak} {hidden D !CLK rise 10/0 ratio} {hidden D !CLK rise 10/0 ratio_noleak} {hidden D CLK fall 10/0 Ps} {hidden D CLK fall 10/0 Ps_noleak} {hidden D CLK fall 10/0 ratio} {hidden D CLK fall 10/0 ratio_noleak} {hidden D CLK fall 160/0 Ps_noleak} {hidden D CLK fall 160/0 ratio} {hidden D CLK fall 160/0 ratio_noleak} {hidden D CLK rise 10/0 Pa} {hidden D CLK rise 10/0 Pa_noleak} {hidden D CLK rise 10/0 Ps} {hidden D CLK rise 10/0 Ps_noleak} {hidden D CLK rise 160/0 Pa} {hidden D CLK rise 160/0 Pa_noleak} {hidden D CLK rise 160/0 Ps} {hidden D CLK rise 160/0 Ps_noleak}}}
 
 # --- 6: planted faults judged against the runs ---------------------------
 
@@ -336,49 +470,146 @@ test playback-6.2 {power: each measured value doubled or halved fails} -body {
     set passed
 } -result {}
 
-# At 10 ps / 1.44 fF Ps is 0.0015 fJ (rise) and 0.0021 fJ (fall); the
-# playback's two occurrences of an edge in one run differ by at most
-# 0.00006 fJ, so a factor of 2 up or down fails at every point.
-test playback-6.3 {figures: Ps doubled and halved fails except where listed as noise} -body {
+# A factor of 2 in Ps (with the leakage term and without) must fail
+# wherever the figure is past twice the Ps floor (tol Ps abs) from zero
+# and its occurrences' range; where it passes, the item is in noise.
+test playback-6.3 {figures: Ps doubled and halved fails wherever the figure is clear of the floor; the rest are in noise} -body {
     lassign [::pbtest::figs] f v
+    set floor [dict get [::clash::playback::tol Ps] abs]
     set passed {}
+    set clear {}
     dict for {n x} $f {
-	set m [dict get $v items "$n Ps" measured]
-	foreach k {2.0 0.5} {
-	    if {[dict get [::clash::playback::judge [expr {$k * [dict get $x Ps]}] $m Ps] ok]} {
-		lappend passed "$n Ps x$k"
+	foreach k {Ps Ps_noleak} {
+	    set m [dict get $v items "$n $k" measured]
+	    foreach s {2.0 0.5} {
+		if {[dict get [::clash::playback::judge [expr {$s * [dict get $x $k]}] $m Ps] ok]} {
+		    lappend passed "$n $k"
+		}
 	    }
+	    if {abs([dict get $x $k]) > 4 * $floor} {lappend clear "$n $k"}
 	}
     }
-    list $passed [dict keys [dict get $v noise]]
-} -result {{} {}}
+    set passed [lsort -unique $passed]
+    set noise [lmap k [dict keys [dict get $v noise]] {expr {[string match "* Ps*" $k] ? $k : [continue]}}]
+    list [expr {$passed eq [lsort $noise]}] [lmap k $passed {expr {$k in $clear ? $k : [continue]}}] \
+	[expr {[llength $clear] > 0}]
+} -result {1 {} 1}
 
-# ::pbtest::maxLines --
-#	A copy of power::edgeLines' text with min turned into max: the
-#	planted fault (the crowbar taken as the larger current).
-proc ::pbtest::maxLines {stages pt} {
-    return [string map {"max(0, min(" "max(0, max("} [::clash::power::edgeLines $stages $pt]]
-}
-
-test playback-6.4 {figures: Ps taken as the larger current (planted in a copy of the power lines) fails} -body {
+# ::pbtest::edgeFigs --
+#	Figures of CLASH's clock -> output edges at one point computed by a
+#	power command (a planted fault: a copy of power::edgeLines' text
+#	changed by the test), the same way clashFigures computes them.
+proc ::pbtest::edgeFigs {cmd sl ld} {
     set flat [::clash::netlist::findCell [::clashtest::kit netlist-R-extracted] DFFHQNx1_ASAP7_75t_R]
-    set st [::clash::ccc::stages [::clash::netlist::collapse $flat]]
-    set spec [dict create cell [::clash::power::probedCell $flat $st] cellName DFFHQNx1_ASAP7_75t_R \
-	ports {VSS VDD CLK D QN} clock CLK edge rising data D output QN invert 1 \
-	corner [::clash::deck::corner TT] slews {10} loads {1.44} \
-	powerCmd [list ::pbtest::maxLines $st]]
+    set plan [::clash::power::plan $flat]
+    set spec [dict create cell [::clash::netlist::writeNgspice $flat] cellName DFFHQNx1_ASAP7_75t_R \
+	ports [dict get $flat ports] clock CLK edge rising data D output QN invert 1 \
+	corner [::clash::deck::corner TT] slews [list $sl] loads [list $ld] \
+	powerCmd [list $cmd $plan]]
     set g {}
     foreach pt [::clash::measure::edgeRun $spec] {
 	set r [::clash::power::results [dict get $pt meas] 0.7 {}]
 	set e [expr {[dict get $pt outputRise] ? "rise" : "fall"}]
-	set x [dict create edge $e slew 10 load 1.44 tau [expr {[dict get $r tau] * 1e12}]]
+	set x [dict create arc clock_to_output edge $e slew $sl load $ld tau [expr {[dict get $r tau] * 1e12}]]
 	foreach k {Pa Ps Pa_noleak Ps_noleak} {dict set x $k [expr {[dict get $r $k] * 1e15}]}
-	foreach k {ratio ratio_noleak} {dict set x $k [dict get $r $k]}
-	dict set g "$e 10/1.44" $x
+	foreach k {ratio ratio_noleak} {dict set x $k [::clash::playback::Dash [dict get $r $k]]}
+	dict set g "$e $sl/$ld" $x
     }
-    set v [::clash::playback::figures $g]
-    lmap n [::pbtest::fails $v] {expr {[string match *Ps $n] ? $n : [continue]}}
-} -result {{fall 10/1.44 Ps} {rise 10/1.44 Ps}}
+    return $g
+}
+
+# ::pbtest::maxLines --
+#	Planted fault, a test-side copy of power::edgeLines' output: each
+#	component's least VDD-VSS cut reduction turned into the greatest, so
+#	the crowbar is the largest cut's current.  A copy in which nothing
+#	was changed is an error.
+proc ::pbtest::maxLines {plan pt} {
+    set r [::clash::power::edgeLines $plan $pt]
+    set map {}
+    foreach c [dict get $plan comps] {
+	set id [dict get $c id]
+	lappend map "(cbf_$id + cbcut - abs(cbf_$id - cbcut)) / 2" "(cbf_$id + cbcut + abs(cbf_$id - cbcut)) / 2"
+    }
+    set ctl [string map $map [dict get $r control]]
+    if {$ctl eq [dict get $r control]} {error "no least-cut reduction in the power lines"}
+    dict set r control $ctl
+    return $r
+}
+
+# ::pbtest::magLines --
+#	Planted fault, a test-side copy of power::edgeLines' output: each
+#	device's current taken as |ids| from drain to source, the sign of
+#	V(d) - V(s) dropped.  A copy in which nothing was changed is an
+#	error.
+proc ::pbtest::magLines {plan pt} {
+    set r [::clash::power::edgeLines $plan $pt]
+    if {![regsub -all -line {^(let cbi_\w+ = abs\([^)]*\)) \* .*$} [dict get $r control] {\1} ctl]} {
+	error "no signed channel current in the power lines"
+    }
+    dict set r control $ctl
+    return $r
+}
+
+# The greatest cut's current: about 3.25 fJ at 10 ps / 1.44 fF against
+# 0.0188 (rise) and 0.0037 fJ (fall) played back.
+test playback-6.4 {figures: Ps taken as the greatest cut's current (planted in a copy of the power lines) fails, with and without the leakage term} -body {
+    set v [::clash::playback::figures [::pbtest::edgeFigs ::pbtest::maxLines 10 1.44]]
+    lmap n [::pbtest::fails $v] {expr {[string match {* Ps*} $n] ? $n : [continue]}}
+} -result {{fall 10/1.44 Ps} {fall 10/1.44 Ps_noleak} {rise 10/1.44 Ps} {rise 10/1.44 Ps_noleak}}
+
+# Devices of DFFHQNx1 conduct from source to drain on both QN edges
+# (playback raw at 10 ps / 1.44 fF, charge over the playback window: M0,
+# the clock inverter's pull-down with its drain on VSS, 0.93 fC on the
+# QN rise and 1.04 fC on the fall; M23, the QN pull-up, 1.29 fC on the
+# rise; M13, M18, M19, M22 0.3 to 0.87 fC).  Taken as |ids| drain to
+# source, the crowbar reads 0.0217 fJ on the QN rise (0.0188 played back)
+# and 0.00001 fJ on the fall (0.0037).
+test playback-6.5 {figures: the channel current taken as |ids| (the sign of V(d) - V(s) dropped, planted in a copy of the power lines) fails} -body {
+    set v [::clash::playback::figures [::pbtest::edgeFigs ::pbtest::magLines 10 1.44]]
+    lmap n [::pbtest::fails $v] {expr {[string match {* Ps*} $n] ? $n : [continue]}}
+} -result {{fall 10/1.44 Ps} {fall 10/1.44 Ps_noleak} {rise 10/1.44 Ps} {rise 10/1.44 Ps_noleak}}
+
+# ::pbtest::backwards --
+#	The devices whose channel carries more than q fC from source to drain
+#	(ideff < 0) over the playback window of each measured QN edge of the
+#	10 ps / 1.44 fF output-power deck: dict rise|fall -> {device fC ..}.
+proc ::pbtest::backwards {q} {
+    set o [dict merge $::clash::playback::cellOpts {c0 0 d0 1}]
+    set cell [::clash::playback::Cell $o]
+    lassign [::clash::playback::powerDeck $o $cell 10 1.44] deck events
+    set evs [::clash::playback::Measured $o [::clash::sim::run $deck -label pb-power] $events 0.7]
+    set raw [::clash::sim::readRaw [::clash::sim::rawFile $deck]]
+    set t [dict get $raw time]
+    set out {}
+    foreach ev [lrange $evs 0 1] {
+	set e [expr {[dict get $ev outAfter] ? "rise" : "fall"}]
+	dict set out $e {}
+	foreach c [dict get $cell currents] {
+	    lassign $c n vec
+	    set neg [lmap x [dict get $raw "i($vec)"] {expr {$x < 0 ? -$x : 0.0}}]
+	    set back [expr {1e15 * [::clash::playback::integrate $t $neg \
+		[expr {[dict get $ev q s t] * 1e-12}] [expr {[dict get $ev q e t] * 1e-12}]]}]
+	    if {$back > $q} {dict lappend out $e $n [format %.2f $back]}
+	}
+    }
+    return $out
+}
+
+test playback-6.6 {where DFFHQNx1 conducts backwards: devices carrying over 0.3 fC from source to drain on the QN edges at 10 ps / 1.44 fF (the playback's raw file)} -body {
+    ::pbtest::backwards 0.3
+} -result {rise {M0 0.93 M13 0.87 M22 0.31 M23 1.29} fall {M0 1.04 M13 0.75 M18 0.75 M19 0.76}}
+
+test playback-6.7 {figures: one figure just past its bound on either side fails while the rest pass} -body {
+    lassign [::pbtest::figs] f v
+    set rows [dict filter $f script {k x} {expr {[dict get $x arc] eq "clock_to_output" && [dict get $x slew] == 10}}]
+    lassign [dict get $v items {rise 10/1.44 Ps} measured] lo hi
+    set out {}
+    foreach w [list [expr {$hi * 1.05 * 1.001}] [expr {$lo * 0.95 * 0.999}] [expr {$hi * 1.05 * 0.999}]] {
+	set g [::clash::playback::figures [dict set rows {rise 10/1.44} Ps $w]]
+	lappend out [dict get $g pass] [::pbtest::fails $g]
+    }
+    set out
+} -result {0 {{rise 10/1.44 Ps}} 0 {{rise 10/1.44 Ps}} 1 {}}
 
 # --- 7: missing and garbled inputs ---------------------------------------
 
@@ -413,14 +644,80 @@ test playback-7.4.2 {figures: a figure without Ps fails} -body {
 } -returnCodes error -errorCode {CLASH PLAYBACK INPUT {rise 10/1.44} Ps} -match glob -result *
 
 test playback-7.4.3 {figures: a garbled figure value fails} -body {
-    lassign [::pbtest::figs] f v
-    set x [dict get $f {rise 10/1.44}]
-    ::clash::playback::figures [dict create {rise 10/1.44} [dict replace $x Pa 1.7O8]]
+    ::clash::playback::figures {{rise 10/1.44} {edge rise slew 10 load 1.44 tau 341.3 Pa 1.7O8 Ps 0.0188 ratio 0.011 Pa_noleak 1.7 Ps_noleak 0.0187 ratio_noleak 0.011}}
 } -returnCodes error -errorCode {CLASH PLAYBACK VALUE 1.7O8} -match glob -result *
+
+test playback-7.4.4 {figures: a hidden row without its when, or an unknown arc, fails} -body {
+    set x {arc hidden pin CLK edge rise slew 10 load 0 tau 412.5 Pa 0.49 Ps 0.00003 ratio 0.00005 Pa_noleak 0.49 Ps_noleak -0.00001 ratio_noleak -0.00003}
+    list [catch {::clash::playback::figures [dict create h $x]} m1 o1] [dict get $o1 -errorcode] \
+	[catch {::clash::playback::figures [dict create h [dict replace $x when CLK arc nokind]]} m2 o2] [dict get $o2 -errorcode]
+} -result {1 {CLASH PLAYBACK INPUT h when} 1 {CLASH PLAYBACK INPUT h arc}}
 
 test playback-7.5 {constraints: a point off the written grid fails} -body {
     ::clash::playback::constraints [::pbtest::kitLib] -points {{12 10}}
 } -returnCodes error -errorCode {CLASH PLAYBACK POINT *} -match glob -result *
+
+# ::pbtest::report --
+#	A copy of tests/cases/power_report.tsv under build/test with line n
+#	(1 the header) replaced by text (none: unchanged).
+proc ::pbtest::report {name {n 0} {text {}}} {
+    set f [open [::clashtest::case power_report.tsv]]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    if {$n} {lset lines [expr {$n - 1}] $text}
+    set p [file join [::clashtest::tmpdir pb-report-$name] power.tsv]
+    set f [open $p w]
+    puts $f [join $lines \n]
+    close $f
+    return $p
+}
+
+test playback-7.6.1 {readFigures: clock -> output rows by default, hidden rows on request, a ratio of "-" read as "-"} -body {
+    set p [::pbtest::report plain]
+    set h [::clash::playback::readFigures $p hidden]
+    list [dict keys [::clash::playback::readFigures $p]] [dict keys $h] \
+	[dict get $h {hidden D CLK rise 10/0} ratio] [dict get $h {hidden D CLK rise 10/0} when] \
+	[dict size [::clash::playback::readFigures $p {clock_to_output hidden}]]
+} -result {{{rise 10/1.44} {rise 10/5.76}} {{hidden D CLK rise 10/0} {hidden CLK (D * !QN) rise 10/0}} - CLK 4}
+
+test playback-7.6.2 {readFigures: a missing report, a changed header, a short row, a garbled number, a ratio that is neither number nor "-", an unknown arc, a row given twice: each fails} -body {
+    set out [list [catch {::clash::playback::readFigures [file join [::clashtest::tmpdir pb-report-none] none.tsv]}]]
+    set f [open [::clashtest::case power_report.tsv]]
+    set good [split [lindex [split [string trimright [read $f] \n] \n] 1] \t]
+    close $f
+    foreach {name n text} [list \
+	    header 1 "arc\tedge\tslew_ps\tload_fF\ttau_ps\tPa_fJ\tPs_fJ" \
+	    short 2 [join [lrange $good 0 end-1] \t] \
+	    number 2 [join [lreplace $good 6 6 0.0188x] \t] \
+	    ratio 2 [join [lreplace $good 7 7 none] \t] \
+	    arc 2 [join [lreplace $good 0 0 setup_rising] \t] \
+	    twice 3 [join $good \t]] {
+	lappend out $name [catch {::clash::playback::readFigures [::pbtest::report $name $n $text]} m o] \
+	    [lrange [dict get $o -errorcode] 0 2]
+    }
+    set out
+} -result {1 header 1 {CLASH PLAYBACK INPUT} short 1 {CLASH PLAYBACK INPUT} number 1 {CLASH PLAYBACK INPUT} ratio 1 {CLASH PLAYBACK INPUT} arc 1 {CLASH PLAYBACK INPUT} twice 1 {CLASH PLAYBACK INPUT}}
+
+test playback-7.6.3 {readFigures: an unknown arc word asked for fails} -body {
+    ::clash::playback::readFigures [::pbtest::report plain] {hidden setup}
+} -returnCodes error -errorCode {CLASH PLAYBACK INPUT arcs setup} -match glob -result *
+
+test playback-7.7 {figures: a sequence deck with no raw file in the cache (not run) fails} -body {
+    set o [dict merge $::clash::playback::cellOpts {c0 0 d0 1}]
+    set cell [::clash::playback::Cell $o]
+    lassign [::clash::playback::powerDeck $o $cell 12.5 1.44] deck events
+    ::clash::playback::CrowbarCharges [::clash::playback::crowbarPlan $o $cell] $deck {}
+} -returnCodes error -errorCode {CLASH SIM RAW MISSING *} -match glob -result *
+
+test playback-7.8 {figures: a garbled raw file fails (a copy of the sign run's raw with its header changed)} -body {
+    set deck [::clash::deck::fill [::clashtest::case ideff_sign.sp] [::pbtest::signMap]]
+    ::clash::sim::run $deck -label pb-sign
+    set src [::clash::sim::rawFile $deck]
+    set f [open $src rb]; set t [read $f]; close $f
+    set p [file join [::clashtest::tmpdir pb-raw-garbled] clash.raw]
+    set f [open $p wb]; puts -nonewline $f [string map {"No. Points:" "No. Pts:"} $t]; close $f
+    ::clash::sim::readRaw $p
+} -returnCodes error -errorCode {CLASH SIM RAW GARBLED *} -match glob -result *
 
 # --- 9: pin capacitance ------------------------------------------------------
 

@@ -42,43 +42,45 @@ proc ::powertest::flat {} {
     return [dict get $memo flat]
 }
 
-# ::powertest::stages --
-#	The switching stages from ccc.
-proc ::powertest::stages {} {
-    return [::clash::ccc::stages [::clash::netlist::collapse [flat]]]
+# ::powertest::plan --
+#	The crowbar plan of the flat cell.
+proc ::powertest::plan {} {
+    variable memo
+    if {![dict exists $memo plan]} {
+	dict set memo plan [::clash::power::plan [flat]]
+    }
+    return [dict get $memo plan]
 }
 
 # ::powertest::spec --
-#	measure spec of the clock-to-QN edge with the given subckt text.
-proc ::powertest::spec {subckt power} {
+#	measure spec of the clock-to-QN edge with the given power keys.
+proc ::powertest::spec {power} {
     variable cell
     ::clashtest::simSetup power
-    set s [dict create cell $subckt cellName $cell ports {VSS VDD CLK D QN} \
-	clock CLK edge rising data D output QN invert 1 \
+    set s [dict create cell [::clash::netlist::writeNgspice [flat]] cellName $cell \
+	ports {VSS VDD CLK D QN} clock CLK edge rising data D output QN invert 1 \
 	corner [::clash::deck::corner TT] slews {20 160} loads {2.88}]
     return [dict merge $s $power]
 }
 
 # ::powertest::edges --
-#	Memoised runs of the edge grid: kind plain (unprobed, supply only),
-#	probed (edgeLines) or maxfault (edgeLines with min turned into max:
-#	the planted fault, applied to a copy of the deck text).
+#	Memoised runs of the edge grid: kind plain (supply charge only, no
+#	crowbar lines), lines (edgeLines) or maxfault (edgeLines with the
+#	least cut turned into the greatest: the planted fault, applied to a
+#	copy of the deck text).
 proc ::powertest::edges {kind} {
     variable memo
     if {[dict exists $memo $kind]} {return [dict get $memo $kind]}
-    set st [stages]
     switch -- $kind {
 	plain {
-	    set s [spec [::clash::netlist::writeNgspice [flat]] [dict create power \
+	    set s [spec [dict create power \
 		".meas tran pw_qvdd integ par('-i(VVDD)') from=@T_EDGE@ to=@T_STOP@"]]
 	}
-	probed {
-	    set s [spec [::clash::power::probedCell [flat] $st] \
-		[dict create powerCmd [list ::clash::power::edgeLines $st]]]
+	lines {
+	    set s [spec [dict create powerCmd [list ::clash::power::edgeLines [plan]]]]
 	}
 	maxfault {
-	    set s [spec [::clash::power::probedCell [flat] $st] \
-		[dict create powerCmd [list ::powertest::maxLines $st]]]
+	    set s [spec [dict create powerCmd [list ::powertest::maxLines [plan]]]]
 	}
     }
     set r [::clash::measure::edgeRun $s]
@@ -87,9 +89,66 @@ proc ::powertest::edges {kind} {
 }
 
 # ::powertest::maxLines --
-#	edgeLines with the crowbar taken as the larger current.
-proc ::powertest::maxLines {stages pt} {
-    return [string map {"max(0, min(" "max(0, max("} [::clash::power::edgeLines $stages $pt]]
+#	edgeLines with each component's crowbar taken as its greatest cut
+#	(at least the larger of its pull-up and pull-down currents) instead
+#	of its least.
+proc ::powertest::maxLines {plan pt} {
+    set r [::clash::power::edgeLines $plan $pt]
+    dict set r control [string map {"cbcut - abs(" "cbcut + abs("} [dict get $r control]]
+    return $r
+}
+
+# ::powertest::evalLets --
+#	Evaluate .control let lines in Tcl for made-up values: vals maps
+#	@n...[ids] and v(...) names to numbers; ngspice's gt and lt become
+#	Tcl's > and <, vectors are scalars.  Returns the dict of let values.
+proc ::powertest::evalLets {lines vals} {
+    set env [dict create time 1.0]
+    foreach line $lines {
+	if {![regexp {^let (\w+) = (.*)$} $line -> name e]} {
+	    error "not a let line: $line"
+	}
+	foreach {tok v} $vals {set e [string map [list $tok "($v)"] $e]}
+	set e [string map {" gt " " > " " lt " " < "} $e]
+	set e [regsub -all {\m(cb\w+|time)\M} $e {$env_(\1)}]
+	array unset env_
+	array set env_ $env
+	dict set env $name [expr $e]
+    }
+    return $env
+}
+
+# ::powertest::graph --
+#	A made-up plan: devices {name from to current} (current flows from
+#	net from to net to; vdd is at 1 V, vss at 0, the other nets between,
+#	so the voltages give each device's direction), one component.
+#	Returns {plan vals}.
+proc ::powertest::graph {devs volts} {
+    set devices {}
+    set nets {}
+    set vals [dict create v(vdd) 1.0 v(vss) 0.0]
+    dict for {n v} $volts {dict set vals v(x1.$n) $v}
+    foreach d $devs {
+	lassign $d name from to i type
+	if {$type eq ""} {set type n}
+	dict set devices $name [dict create type $type d $from s $to dnode $from snode $to]
+	foreach n [list $from $to] {
+	    if {$n ni {vdd vss} && $n ni $nets} {lappend nets $n}
+	}
+	# ids has the device type's sign whatever the direction.
+	dict set vals @n.x1.n[string tolower $name]\[ids\] [expr {$type eq "n" ? abs($i) : -abs($i)}]
+    }
+    set plan [dict create name made_up ports {vdd vss} devices $devices \
+	comps [list [dict create id 0 devices [lmap d $devs {lindex $d 0}] nets $nets]]]
+    return [list $plan $vals]
+}
+
+# ::powertest::flow --
+#	The crowbar current of a made-up graph as the product's lines give it.
+proc ::powertest::flow {devs volts} {
+    lassign [graph $devs $volts] plan vals
+    set pr [::clash::power::probes $plan x1 {vdd vdd vss vss}]
+    return [format %.4g [dict get [evalLets [dict get $pr lets] $vals] cbsum]]
 }
 
 # ::powertest::fJ --
@@ -128,65 +187,116 @@ proc ::powertest::kitPower {pin when pg kind i1 {i2 {}}} {
     error "kit has no internal_power $pin when {$when} $pg"
 }
 
-test power-1.1 {probed cell: a 0-V source on each stage device's rail terminal} -body {
-    set t [::clash::power::probedCell [::powertest::flat] [::powertest::stages]]
-    list [regexp -line {^\.subckt DFFHQNx1_ASAP7_75t_R vss vdd clk d qn$} $t] \
-	[regexp -line {^vpu_m12 vdd ppu_m12 0$} $t] [regexp -line {^vpd_m0 ppd_m0 vss 0$} $t] \
-	[regexp -line {^NM12 vdd n_m12_g n_m12_s vdd} $t]
-} -result {1 1 1 0}
+test power-1.1 {plan: the channel-connected components of DFFHQNx1, transmission gates kept in} -body {
+    set comps [dict get [::powertest::plan] comps]
+    set all {}
+    foreach c $comps {lappend all {*}[dict get $c devices]}
+    list [llength $comps] [llength $all] [llength [lsort -unique $all]] \
+	[lsort -dictionary [dict get [lindex $comps 3] devices]] [lsort [dict get [lindex $comps 3] nets]]
+} -result {6 24 24 {M6 M7 M8 M9 M18 M19 M20 M21} {n_17_1 net10 net14 net7}}
 
-test power-1.2 {probed cell: the rail terminal moved behind the probe} -body {
-    set t [::clash::power::probedCell [::powertest::flat] [::powertest::stages]]
-    list [regexp -all -line {^vp[ud]_\S+ } $t] [regexp -line {^NM12 ppu_m12 n_m12_g n_m12_s vdd } $t]
-} -result {16 1}
+test power-1.2 {probes: each device's ids saved by name, its current signed by V(d) - V(s) at its own terminals} -body {
+    set pr [::clash::power::probes [::powertest::plan] x1 \
+	[::clash::power::portMap {vss vdd clk d qn} {vss vdd clk d qn}]]
+    list [llength [dict get $pr save]] [lindex [dict get $pr save] 0] \
+	[lsearch -inline [dict get $pr lets] {let cbi_m12 *}]
+} -result {24 {@n.x1.nm0[ids]} {let cbi_m12 = abs(@n.x1.nm12[ids]) * (((v(vdd) - v(x1.n_m12_s)) gt 0) - ((v(vdd) - v(x1.n_m12_s)) lt 0))}}
 
-test power-1.3 {probed cell: a stage naming an unknown device is an error} -body {
-    ::clash::power::probedCell [::powertest::flat] {{name x out qn pu M99 pd M11}}
-} -match glob -result * -returnCodes error -errorCode {CLASH POWER DEVICE M99}
+test power-1.3 {probes: a component's crowbar is the least of its 2^n cuts, one reduction line per cut after the first} -body {
+    set pr [::clash::power::probes [::powertest::plan] x1 \
+	[::clash::power::portMap {vss vdd clk d qn} {vss vdd clk d qn}]]
+    list [llength [lsearch -all [dict get $pr lets] {let cbf_2 = (cbf_2 + cbcut - abs(cbf_2 - cbcut)) / 2}]] \
+	[llength [lsearch -all [dict get $pr lets] {let cbf_5 = (cbf_5 + cbcut - abs(cbf_5 - cbcut)) / 2}]] \
+	[lsearch -inline [dict get $pr lets] {let cbsum *}]
+} -result {31 1 {let cbsum = cbf_0 + cbf_1 + cbf_2 + cbf_3 + cbf_4 + cbf_5}}
 
 test power-1.4 {measLines: an empty window is an error} -body {
-    ::clash::power::measLines [::powertest::stages] x1 {2e-9 1e-9} {0 1e-10} 0.7
+    ::clash::power::measLines [::powertest::plan] {2e-9 1e-9} {0 1e-10} 0.7
 } -match glob -result * -returnCodes error -errorCode {CLASH POWER WINDOW}
 
 test power-1.5 {results: a missing measurement is an error, not a zero} -body {
     ::clash::power::results {pw_qvdd 1e-15} 0.7 {0 1e-10}
 } -match glob -result * -returnCodes error -errorCode {CLASH POWER MEAS pw_qcb}
 
-test power-1.6 {measLines: crowbar is max(0, min(pull-up, pull-down)) per output net} -body {
-    set t [::clash::power::measLines [::powertest::stages] x1 {1e-9 2e-9} {0.8e-9 0.99e-9} 0.7]
-    list [regexp {bpwcb_net8 pwcb_net8 0 v = 1e6 \* max\(0, min\(i\(v.x1.vpu_m14\)\+i\(v.x1.vpu_m17\), i\(v.x1.vpd_m2\)\+i\(v.x1.vpd_m5\)\)\)} $t] \
-	[regexp -all {\.meas tran pw_qn_} $t]
-} -result {1 7}
+test power-1.6 {probes: a component with more channel nets than are cut is an error} -body {
+    set devs {}
+    set prev vdd
+    for {set i 0} {$i < 11} {incr i} {
+	lappend devs [list P$i $prev n$i 1 p]
+	set prev n$i
+    }
+    lappend devs [list N0 $prev vss 1 n]
+    ::clash::power::probes [lindex [::powertest::graph $devs {}] 0] x1 {vdd vdd vss vss}
+} -match glob -result * -returnCodes error -errorCode {CLASH POWER COMPONENT 0}
 
-test power-2.1 {probes change nothing: delay and supply energy as the unprobed cell} -body {
+test power-1.7 {portMap: ports and instance nodes of different counts is an error} -body {
+    ::clash::power::portMap {vss vdd clk d qn} {vss vdd clk d}
+} -match glob -result * -returnCodes error -errorCode {CLASH POWER PORTS *}
+
+test power-1.8 {least cut: an inverter's crowbar is the smaller of its pull-up and pull-down currents, in either order} -body {
+    list [::powertest::flow {{P vdd out 3e-6 p} {N out vss 1e-6 n}} {out 0.5}] \
+	[::powertest::flow {{P vdd out 1e-6 p} {N out vss 3e-6 n}} {out 0.5}]
+} -result {1e-06 1e-06}
+
+test power-1.9 {least cut: a device conducting backwards carries no crowbar (pull-down from VSS into the output)} -body {
+    ::powertest::flow {{P vdd out 3e-6 p} {N vss out 1e-6 n}} {out -0.01}
+} -result 0
+
+test power-1.10 {least cut: a stack gives its least device current} -body {
+    ::powertest::flow {{P1 vdd a 5e-6 p} {P2 a out 4e-6 p} {N1 out m 2e-6 n} {N2 m vss 3e-6 n}} \
+	{a 0.8 out 0.5 m 0.2}
+} -result 2e-06
+
+test power-1.11 {least cut: a device on two paths counts once (paths through a transmission gate)} -body {
+    # VDD -> x (2 uA) feeds both x -> VSS (2 uA) and x -> y -> VSS through a
+    # gate (2 uA each); the sum of each path's least current is 4 uA, the
+    # greatest flow is 2 uA.
+    ::powertest::flow {{P vdd x 2e-6 p} {N1 x vss 2e-6 n} {T x y 2e-6 n} {N2 y vss 2e-6 n}} \
+	{x 0.6 y 0.4}
+} -result 2e-06
+
+test power-1.12 {least cut: parallel paths add (a bridge: 4 uA through three paths)} -body {
+    ::powertest::flow {{P1 vdd x 3e-6 p} {P2 vdd y 1e-6 p} {T x y 2e-6 n} {N1 x vss 1e-6 n} {N2 y vss 3e-6 n}} \
+	{x 0.6 y 0.4}
+} -result 4e-06
+
+test power-1.13 {the sign comes from V(d) - V(s), not from ids: a device reversed gives the same capacity the other way} -body {
+    list [::powertest::flow {{N1 vdd x 2e-6 n} {N2 x vss 1e-6 n}} {x 0.5}] \
+	[::powertest::flow {{N1 x vdd 2e-6 n} {N2 vss x 1e-6 n}} {x 0.5}]
+} -result {1e-06 1e-06}
+
+test power-2.1 {the crowbar lines change nothing: delay and supply charge as the deck without them} -body {
     set out {}
-    foreach a [::powertest::edges plain] b [::powertest::edges probed] {
+    foreach a [::powertest::edges plain] b [::powertest::edges lines] {
 	set dd [expr {abs([dict get $a delay] - [dict get $b delay])}]
 	set qa [dict get $a meas pw_qvdd]
 	set qb [dict get $b meas pw_qvdd]
-	set de [expr {abs($qa - $qb) / $qa}]
-	if {$dd > 0.05 || $de > 1e-3} {
+	if {$dd > 1e-6 || abs($qa - $qb) > 1e-9 * abs($qa)} {
 	    lappend out "rise [dict get $a outputRise] slew [dict get $a slew]: delay [dict get $a delay] vs [dict get $b delay] ps, Evdd $qa vs $qb C"
 	}
     }
     set out
 } -result {}
 
-test power-2.2 {0 <= Ps <= Pa at each point} -body {
+test power-2.2 {0 <= Ps <= Pa at each point; Ps is the sum of its components} -body {
     set out {}
-    foreach p [::powertest::edges probed] {
-	set r [::clash::power::results [dict get $p meas] 0.7 {}]
+    foreach p [::powertest::edges lines] {
+	set m [dict get $p meas]
+	set r [::clash::power::results $m 0.7 {}]
+	set sum 0.0
+	foreach c [dict get [::powertest::plan] comps] {set sum [expr {$sum + [dict get $m pw_qcc_[dict get $c id]]}]}
 	puts "power-2.2: QN [expr {[dict get $p outputRise] ? {rise} : {fall}}] slew [dict get $p slew] ps load [dict get $p load] fF: Pa [::powertest::fJ [dict get $r Pa]] fJ Ps [::powertest::fJ [dict get $r Ps]] fJ Ps/Pa [format %.4f [dict get $r ratio]]; no leakage: Pa [::powertest::fJ [dict get $r Pa_noleak]] Ps [::powertest::fJ [dict get $r Ps_noleak]] Ps/Pa [format %.4f [dict get $r ratio_noleak]]"
-	if {!([dict get $r Ps] >= 0 && [dict get $r Ps] <= [dict get $r Pa])} {
+	if {!([dict get $r Ps] >= 0 && [dict get $r Ps] <= [dict get $r Pa])
+		|| abs($sum - [dict get $m pw_qcb]) > 1e-4 * [dict get $m pw_qcb] + 1e-23} {
 	    lappend out $r
 	}
     }
     set out
 } -result {}
 
-test power-2.3 {leakage removed: smaller by Vcc*Ileak*tau (supply) and Vcc*Icb*tau (stages)} -body {
+test power-2.3 {leakage removed: smaller by Vcc*Ileak*tau (supply) and Vcc*Icb*tau (channels)} -body {
     set out {}
-    foreach p [::powertest::edges probed] {
+    foreach p [::powertest::edges lines] {
 	set r [::clash::power::results [dict get $p meas] 0.7 {}]
 	dict with r {
 	    set da [expr {$Pa - $Pa_noleak}]
@@ -201,27 +311,39 @@ test power-2.3 {leakage removed: smaller by Vcc*Ileak*tau (supply) and Vcc*Icb*t
     set out
 } -result {}
 
-test power-2.4 {second check: |Ps - Ps2| within the edge class bound} -body {
+# The direct current of the rising-QN edge at fast clock slews is not in
+# one stage: it runs from VDD through the slave's feedback pull-up and
+# transmission gate into the pull-down of the stage it drives, while the
+# feedback lags the gate by one inverter.  Component 3 holds that path.
+test power-2.4 {contention path: at QN rise, 20 ps, most of Ps runs through the slave's transmission gate component} -body {
+    set p [lindex [::powertest::edges lines] 0]
+    set m [dict get $p meas]
+    set share [expr {[dict get $m pw_qcc_3] / [dict get $m pw_qcb]}]
+    puts "power-2.4: QN rise 20 ps: Ps [::powertest::fJ [expr {0.7 * [dict get $m pw_qcb]}]] fJ, component 3 [format %.1f%% [expr {100 * $share}]]"
+    list [dict get $p outputRise] [dict get $p slew] [expr {$share > 0.8}] [expr {0.7 * [dict get $m pw_qcb] > 0.015e-15}]
+} -result {1 20 1 1}
+
+test power-2.5 {second check: |Ps - Ps2| within the edge class bound} -body {
     set out {}
     set b [dict get $::powertest::bound edge]
-    foreach p [::powertest::edges probed] {
+    foreach p [::powertest::edges lines] {
 	set r [::clash::power::results [dict get $p meas] 0.7 {}]
 	set c [::clash::power::check2 [dict get $p meas] 0.7]
 	set d [expr {abs([dict get $r Ps] - [dict get $c Ps2]) * 1e15}]
-	puts "power-2.4: QN rise [dict get $p outputRise] slew [dict get $p slew]: Ps [::powertest::fJ [dict get $r Ps]] Ps2 [::powertest::fJ [dict get $c Ps2]] fJ (|diff| [format %.4f $d], bound $b)"
+	puts "power-2.5: QN rise [dict get $p outputRise] slew [dict get $p slew]: Ps [::powertest::fJ [dict get $r Ps]] Ps2 [::powertest::fJ [dict get $c Ps2]] fJ (|diff| [format %.4f $d], bound $b)"
 	if {$d > $b} {lappend out [list [dict get $p outputRise] [dict get $p slew] $d]}
     }
     set out
 } -result {}
 
-test power-2.5 {planted fault (crowbar as the larger current) is caught by the second check} -body {
+test power-2.6 {planted fault (each component's greatest cut taken for its least) is caught by the second check} -body {
     set out {}
     set b [dict get $::powertest::bound edge]
     foreach p [::powertest::edges maxfault] {
 	set r [::clash::power::results [dict get $p meas] 0.7 {}]
 	set c [::clash::power::check2 [dict get $p meas] 0.7]
 	set d [expr {abs([dict get $r Ps] - [dict get $c Ps2]) * 1e15}]
-	puts "power-2.5: max-crowbar Ps [::powertest::fJ [dict get $r Ps]] fJ vs Ps2 [::powertest::fJ [dict get $c Ps2]] fJ"
+	puts "power-2.6: greatest-cut Ps [::powertest::fJ [dict get $r Ps]] fJ vs Ps2 [::powertest::fJ [dict get $c Ps2]] fJ"
 	if {$d <= $b} {lappend out [list [dict get $p outputRise] [dict get $p slew] $d]}
     }
     set out
@@ -229,7 +351,7 @@ test power-2.5 {planted fault (crowbar as the larger current) is caught by the s
 
 test power-3.1 {kit convention: clock-to-QN internal energy per pg pin against the kit} -body {
     set out {}
-    foreach p [::powertest::edges probed] {
+    foreach p [::powertest::edges lines] {
 	set rise [dict get $p outputRise]
 	set e [::clash::power::internalEnergy [dict get $p meas] 0.7 \
 	    [expr {$rise ? "rise" : "fall"}] [expr {[dict get $p load] * 1e-15}]]
@@ -253,7 +375,7 @@ test power-4.1 {hidden power against the kit's tables (CLK with D held, D with C
     set flat [::powertest::flat]
     set t [::clash::power::hiddenTables [dict create cell $flat \
 	cellName $::powertest::cell ports {vss vdd clk d qn} clock CLK data D \
-	output QN corner TT slews {5 20 80 320} stages [::powertest::stages]]]
+	output QN corner TT slews {5 20 80 320} plan [::powertest::plan]]]
     dict set ::powertest::memo hidden $t
     set out {}
     set n 0

@@ -1,9 +1,11 @@
 # unmet.tcl --
 #	Prints the one list of unmet figures: the rows of UNMET.md and the
 #	misses measured by the last runs (OUT/reports/misses.tsv for the
-#	extracted netlist, OUT/plain/reports/misses.tsv for the plain one)
-#	and by the gates (OUT/reports/gates-misses.tsv and faults-misses.tsv,
-#	from tests/gates-lib.test and tests/faults.test).
+#	extracted netlist, OUT/plain/reports/misses.tsv for the plain one,
+#	OUT/L/reports/misses.tsv and OUT/SL/reports/misses.tsv for the other
+#	flavours' clock-to-output tables) and by the gates
+#	(OUT/reports/gates-misses.tsv and faults-misses.tsv, from
+#	tests/gates-lib.test and tests/faults.test).
 #	tclsh tools/unmet.tcl ?OUT?   (exit 1 if either can't be read)
 set top [file dirname [file dirname [file normalize [info script]]]]
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $top build]}]
@@ -14,6 +16,8 @@ try {
     set measured {}
     foreach f [list [file join $out reports misses.tsv] \
 	    [file join $out plain reports misses.tsv] \
+	    [file join $out L reports misses.tsv] \
+	    [file join $out SL reports misses.tsv] \
 	    [file join $out reports gates-misses.tsv] \
 	    [file join $out reports faults-misses.tsv]] {
 	lappend measured {*}[::clash::unmet::readMisses $f]

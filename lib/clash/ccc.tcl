@@ -22,7 +22,7 @@
 #	  kind     inverter | tg | clocked_inverter | nand | nor | complex
 
 namespace eval ::clash::ccc {
-    namespace export partition classify stages ports
+    namespace export partition classify stages ports channelGroups
     variable supplies {vdd vss}
 }
 
@@ -589,4 +589,20 @@ proc ::clash::ccc::stages {cell} {
 	lappend res [dict create name $out out $out pu $pu pd $pd]
     }
     return $res
+}
+
+# ::clash::ccc::channelGroups --
+#	Channel-connected components in the classic sense: the transistors
+#	joined through source/drain over nets that are not supplies and not
+#	input ports, transmission gates kept in (partition splits them off;
+#	a direct path from VDD to VSS may run through one, as it does from a
+#	feedback pull-up through a slave transmission gate into the next
+#	stage's pull-down).
+# Returns a list of dicts {id devices nets}: device names, and the
+#	channel nets of those devices other than the supplies.
+proc ::clash::ccc::channelGroups {cell} {
+    set ix [Index $cell]
+    return [lmap c [Components $cell $ix [ports $cell] {} {}] {
+	dict create id [dict get $c id] devices [dict get $c devices] nets [dict get $c nets]
+    }]
 }

@@ -46,13 +46,14 @@ proc ::clash::char::load {cellName flavour netlist} {
 # ::clash::char::Discover --
 #	Function and arcs of a loaded cell; the function is proved by an
 #	exhaustive ngspice sensitisation before any arc is planned.
-# Returns a dict {func arcs stages proof}.
+# Returns a dict {func arcs plan proof} (plan: power::plan, the crowbar
+#	probes' devices and components).
 proc ::clash::char::Discover {loaded corner} {
     set cell [dict get $loaded cell]
     set func [::clash::func::discover $cell]
     set proof [::clash::func::prove $cell $func [dict get $loaded flat] -corner $corner]
     return [dict create func $func arcs [::clash::arcs::discover $func] \
-	stages [::clash::ccc::stages $cell] proof $proof]
+	plan [::clash::power::plan [dict get $loaded flat]] proof $proof]
 }
 
 # ::clash::char::Spec --
@@ -67,7 +68,7 @@ proc ::clash::char::Spec {loaded disc cornerDict opts} {
 	::clash::error [list CHAR SHAPE [dict get $flat name]] \
 	    "[dict get $flat name]: only flops with one data input and one output are characterised in this release"
     }
-    return [dict create cell [::clash::power::probedCell $flat [dict get $disc stages]] \
+    return [dict create cell [::clash::netlist::writeNgspice $flat] \
 	cellName [dict get $flat name] ports $ports flat $flat \
 	clock [dict get $func clock] edge [dict get $func edge] data $data output $out \
 	invert [expr {[dict get $ofunc function] ne "IQ"}] corner $cornerDict \
@@ -75,8 +76,8 @@ proc ::clash::char::Spec {loaded disc cornerDict opts} {
 	slews [dict get $opts slews] loads [dict get $opts loads] \
 	dataSlews [dict get $opts slews] clockSlews [dict get $opts slews] \
 	load [Least [dict get $opts loads]] \
-	stages [dict get $disc stages] \
-	powerCmd [list ::clash::power::edgeLines [dict get $disc stages]]]
+	plan [dict get $disc plan] \
+	powerCmd [list ::clash::power::edgeLines [dict get $disc plan]]]
 }
 
 # ::clash::char::characterise --
@@ -123,7 +124,7 @@ proc ::clash::char::Run {spec tables} {
 	ports [string tolower [dict get $spec ports]] clock [dict get $spec clock] \
 	data [dict get $spec data] output [dict get $spec output] \
 	corner [dict get $spec cornerName] slews [dict get $spec slews] \
-	stages [dict get $spec stages] invert [dict get $spec invert]]
+	plan [dict get $spec plan] invert [dict get $spec invert]]
     return [dict create edge [::clash::measure::edgeRun $spec] \
 	constraint [expr {"constraint" in $tables ? [::clash::measure::constraint $spec] : {}}] \
 	hidden [expr {"hidden" in $tables ? [::clash::power::hiddenTables $hspec] : {}}] \
@@ -600,6 +601,9 @@ proc ::clash::char::Write {out name corner lib disc res cmp kit misses} {
 	"function: [dict get $disc func]\nproof: [dict get $disc proof checks] ngspice checks passed\n\n[::clash::arcs::report [::clash::arcs::compare [dict get $disc arcs] $kitArcs] CLASH kit]"
     WriteFile [file join $out reports $name.kit.tsv] [KitTsv $cmp]
     WriteFile [file join $out reports $name.power.tsv] [PowerTsv $res]
+    set c2 [Check2Rows $res]
+    WriteFile [file join $out reports $name.check2.tsv] [Check2Tsv $c2]
+    lappend misses {*}[Check2Misses $name $c2]
     foreach u [::clash::arcs::unbuilt [dict get $disc func]] {
 	lassign $u what why
 	lappend misses [dict create id unbuilt-arc item "$name $what" reason $why error "not measured"]
@@ -629,7 +633,8 @@ proc ::clash::char::KitTsv {cmp} {
 
 # ::clash::char::PowerTsv --
 #	Pa, Ps (leakage term included and removed), Ps/Pa and the second Ps
-#	figure per point of the clock -> output arc and per hidden edge (fJ).
+#	figure per point of the clock -> output arc and per hidden edge (fJ,
+#	ps; a hidden edge's load is 0).
 proc ::clash::char::PowerTsv {res} {
     set out "arc\tedge\tslew_ps\tload_fF\ttau_ps\tPa_fJ\tPs_fJ\tPs_over_Pa\tPa_noleak_fJ\tPs_noleak_fJ\tPs_over_Pa_noleak\tPs2_fJ\n"
     set vdd [dict get $res vdd]
@@ -647,12 +652,77 @@ proc ::clash::char::PowerTsv {res} {
 	dict for {when e} $byWhen {
 	    foreach edge {rise fall} {
 		if {![dict exists $e Pa $edge]} continue
-		foreach s [dict get $res slews] pa [dict get $e Pa $edge] ps [dict get $e Ps $edge] \
-			ratio [dict get $e ratio $edge] ps2 [dict get $e Ps2 $edge] {
-		    append out [join [list "hidden $pin $when" $edge $s 0 - [F $pa] [F $ps] [F $ratio] - - - [F $ps2]] \t]\n
+		set i 0
+		foreach s [dict get $res slews] {
+		    set row [list "hidden $pin $when" $edge $s 0]
+		    foreach k {tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2} {
+			lappend row [F [lindex [dict get $e $k $edge] $i]]
+		    }
+		    append out [join $row \t]\n
+		    incr i
 		}
 	    }
 	}
+    }
+    return $out
+}
+
+# ::clash::char::Check2Rows --
+#	The second Ps check's rows of a characterisation: {class Ps Ps2 what}
+#	(fJ) per clock -> output point (class edge) and hidden edge (class
+#	hidden).
+proc ::clash::char::Check2Rows {res} {
+    set vdd [dict get $res vdd]
+    set rows {}
+    foreach p [dict get $res edge] {
+	set m [dict get $p meas]
+	set e [expr {[dict get $p outputRise] ? "rise" : "fall"}]
+	lappend rows [list edge [expr {[dict get [::clash::power::results $m $vdd {}] Ps] * 1e15}] \
+	    [expr {[dict get [::clash::power::check2 $m $vdd] Ps2] * 1e15}] \
+	    "clock_to_output $e [dict get $p slew] ps [dict get $p load] fF"]
+    }
+    dict for {pin byWhen} [dict get $res hidden] {
+	dict for {when e} $byWhen {
+	    foreach edge {rise fall} {
+		if {![dict exists $e Ps $edge]} continue
+		foreach s [dict get $res slews] ps [dict get $e Ps $edge] ps2 [dict get $e Ps2 $edge] {
+		    lappend rows [list hidden $ps $ps2 "hidden $pin $when $edge $s ps"]
+		}
+	    }
+	}
+    }
+    return $rows
+}
+
+# ::clash::char::Check2Tsv --
+#	The second Ps check per table class (power::check2Summary): its bound,
+#	the worst |Ps - Ps2|, the range of Ps, and at how many points the
+#	check could tell a factor of 2 in Ps.
+proc ::clash::char::Check2Tsv {rows} {
+    set out "class\tbound_fJ\tpoints\twithin_bound\tworst_fJ\tPs_least_fJ\tPs_greatest_fJ\tfactor_of_2\n"
+    dict for {class v} [::clash::power::check2Summary [lmap r $rows {lrange $r 0 2}]] {
+	dict with v {
+	    set f [expr {$resolved == $points ? "resolved at every point"
+		: ($resolved ? "resolved at $resolved of $points points"
+		   : "not resolved at any point: the bound is wider than Ps; the figures playback checks Ps")}]
+	    append out [join [list $class $bound $points $passed [F $worst] [F $psLo] [F $psHi] $f] \t]\n
+	}
+    }
+    return $out
+}
+
+# ::clash::char::Check2Misses --
+#	A measured miss for each point whose two ways to Ps disagree past the
+#	class bound.
+proc ::clash::char::Check2Misses {name rows} {
+    set out {}
+    foreach r $rows {
+	lassign $r class ps ps2 what
+	set b [dict get $::clash::power::check2Bound $class]
+	if {abs($ps - $ps2) <= $b} continue
+	lappend out [dict create id miss-ps-check2 item "$name $what Ps against the second way" \
+	    reason "the two ways to Ps (channel currents; supply energy minus capacitive energy) disagree past the $class bound ::clash::power::check2Bound states" \
+	    error [format "|Ps - Ps2| %.4f fJ, bound %.4f fJ" [expr {abs($ps - $ps2)}] $b]]
     }
     return $out
 }

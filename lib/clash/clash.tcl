@@ -45,10 +45,18 @@ proc ::clash::options {code defaults argl} {
     return $defaults
 }
 
-foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check playback unmet char} {
-    set ::clash::file [file join [file dirname [info script]] $::clash::module.tcl]
-    if {[file exists $::clash::file]} {
-	source $::clash::file
+# A module is a file <module>.tcl, or a folder <module>/ whose files share
+# one namespace (sourced in name order).
+foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check playback unmet char study} {
+    set ::clash::file [file join [file dirname [info script]] $::clash::module]
+    if {[file exists $::clash::file.tcl]} {
+	source $::clash::file.tcl
+    }
+    if {[file isdirectory $::clash::file]} {
+	foreach ::clash::part [lsort [glob -nocomplain -directory $::clash::file *.tcl]] {
+	    source $::clash::part
+	}
+	unset -nocomplain ::clash::part
     }
 }
 unset ::clash::module ::clash::file
@@ -80,6 +88,15 @@ namespace eval ::clash {
 	    "merge per-cell Liberty files into one library"
 	    {-o {} "output Liberty file"}
 	    {-name clash "library name"}
+	}
+	pspa {
+	    "Ps/Pa against input slew per flavour (clock-to-output and hidden clock edges), its 10% crossings and a plot"
+	    {-cell DFFHQNx1 "the cell's base name; _ASAP7_75t_<flavour> is added"}
+	    {-flavours {R L SL} "threshold flavours: R, L, SL"}
+	    {-corner TT "corner (TT only in this release)"}
+	    {-out build "output folder: reports/ and sim/ go below it"}
+	    {-jobs 2 "ngspice runs at once (one thread each)"}
+	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)"}
 	}
 	help {
 	    "print this help"
@@ -153,6 +170,7 @@ proc ::clash::main {argv} {
 	    characterise {::clash::char::characterise $opts}
 	    arcs {::clash::char::arcsReport $opts}
 	    merge {::clash::char::merge $opts}
+	    pspa {::clash::study::pspa $opts}
 	}
     } trap {CLASH} {msg} {
 	puts stderr "clash: $msg"

@@ -36,6 +36,12 @@ proc ::clash::deck::fill {name map} {
 	if {[string first @$k@ $text] < 0} {
 	    ::clash::error [list DECK UNUSED $name $k] "deck template $name has no @$k@"
 	}
+	# A value of several lines on a comment line would put all but its
+	# first line into the deck as SPICE.
+	if {[string first \n $v] >= 0 && [regexp -line "^\\*.*@$k@" $text]} {
+	    ::clash::error [list DECK COMMENT $name $k] \
+		"deck template $name names @$k@ on a comment line, and its value has several lines"
+	}
 	lappend pairs @$k@ $v
     }
     set out [string map $pairs $text]

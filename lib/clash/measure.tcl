@@ -37,7 +37,9 @@
 #	Edge only: slews {ps}, loads {fF}, outputRise 1|0 (edgeDecks),
 #	  power (SPICE text for @POWER@, may hold @T_EDGE@ @T_EDGE_END@
 #	  @T_STOP@ @VDD@) or powerCmd (command prefix called with the point
-#	  dict, returns that text); both optional.
+#	  dict, which holds nodes, the instance's nodes in port order; it
+#	  returns a dict {body save control} for @POWER@, @SAVE@ and
+#	  @CONTROL@); both optional.
 #	Constraint only: dataSlews {ps}, clockSlews {ps}, load fF, and
 #	  optional window {lo hi} ps, iterations, resolution ps.
 
@@ -147,19 +149,29 @@ proc ::clash::measure::EdgePoint {slew load} {
 }
 
 # ::clash::measure::PowerText --
-#	The text for @POWER@ of an edge deck: from spec powerCmd (called with
-#	the point dict, times in s) or spec power (its @T_EDGE@, @T_EDGE_END@,
-#	@T_STOP@ and @VDD@ replaced), or a comment when neither is given.
+#	The power placeholders of an edge deck (@POWER@, @SAVE@, @CONTROL@):
+#	from spec powerCmd (called with the point dict, times in s; it
+#	returns a dict {body save control}) or spec power (.meas text for
+#	@POWER@, its @T_EDGE@, @T_EDGE_END@, @T_STOP@ and @VDD@ replaced), or
+#	none of them when neither is given.
+# Returns a dict POWER text SAVE text CONTROL text.
 proc ::clash::measure::PowerText {spec pt} {
+    set out [dict create POWER "* no power measurement in this deck" SAVE {} \
+	CONTROL "* no power measurement in this deck"]
     if {[dict exists $spec powerCmd] && [dict get $spec powerCmd] ne ""} {
-	return [{*}[dict get $spec powerCmd] $pt]
-    }
-    if {[dict exists $spec power] && [dict get $spec power] ne ""} {
-	return [string map [list @T_EDGE@ [dict get $pt tEdge] \
+	set r [{*}[dict get $spec powerCmd] $pt]
+	foreach {k n} {body POWER save SAVE control CONTROL} {
+	    if {![dict exists $r $k]} {
+		::clash::error [list MEASURE SPEC powerCmd $k] "powerCmd returned no $k"
+	    }
+	    dict set out $n [dict get $r $k]
+	}
+    } elseif {[dict exists $spec power] && [dict get $spec power] ne ""} {
+	dict set out POWER [string map [list @T_EDGE@ [dict get $pt tEdge] \
 	    @T_EDGE_END@ [dict get $pt tEdgeEnd] @T_STOP@ [dict get $pt tStop] \
 	    @VDD@ [dict get $pt vdd]] [dict get $spec power]]
     }
-    return "* no power measurement in this deck"
+    return $out
 }
 
 # ::clash::measure::edgeDeck --
@@ -191,8 +203,8 @@ proc ::clash::measure::edgeDeck {spec slew load} {
     dict set map LOAD [format %.6e [expr {$load * 1e-15}]]
     set pt [dict create slew $slew load $load outputRise $outRise vdd $vdd \
 	tEdge [dict get $map T_EDGE] tEdgeEnd [dict get $map T_EDGE_END] \
-	tStop [dict get $map T_STOP]]
-    dict set map POWER [PowerText $spec $pt]
+	tStop [dict get $map T_STOP] nodes [dict get $map PINS]]
+    set map [dict merge $map [PowerText $spec $pt]]
     return [::clash::deck::fill edge $map]
 }
 

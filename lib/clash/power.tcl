@@ -4,46 +4,60 @@
 #	part Ps as defined in "An Investigation of the Impact of Technology
 #	Scaling on Power Wasted as Short-Circuit Current in Low Voltage Static
 #	CMOS Circuits", section 2: Pa is the supply current integrated over the
-#	transition window tau; Ps is the direct current through the stage that
-#	should be off, integrated over the same tau; both are reported with
-#	the leakage term Vcc*Ileak*tau included and removed.  Figures here are
-#	energies per transition (joules), not powers: Pa = Vdd * integral of
-#	I(VDD) over tau.
+#	transition window tau; Ps is the direct current through the device
+#	that should be off, integrated over the same tau; both are reported
+#	with the leakage term Vcc*Ileak*tau included and removed.  Figures
+#	here are energies per transition (joules), not powers: Pa = Vdd *
+#	integral of I(VDD) over tau.
 #
-#	Probes.  probedCell puts a 0-V source between every stage pull-up
-#	device and VDD (vpu_<dev>) and between every pull-down device and VSS
-#	(vpd_<dev>), inside the cell's subckt.  A deck that places the cell
-#	as instance x1 reads them as i(v.x1.vpu_<dev>) (ngspice 45 names an
-#	element inside an instance <letter>.<inst>.<element>).  Signs: a
-#	positive i(vpu_*) is current from VDD into the device, a positive
-#	i(vpd_*) current from the device into VSS.
+#	Channel currents.  The direct current is a channel current: a rail
+#	terminal's current also carries the gate-coupling charge (Cgs dVg/dt)
+#	of the device, several times the through-current at the overlap of a
+#	fast edge.  Each device's channel current is read from BSIM-CMG's
+#	operating-point variable ids (saved by name before the run; ngspice 45
+#	otherwise writes its operating-point value for the whole run).  ids
+#	carries no direction: its sign follows the device type once the model
+#	has swapped source and drain, so the direction comes from the sign of
+#	V(drain) - V(source) at the device's own terminals:
+#	    I(dev) = |ids| * sign(V(d) - V(s)),   positive from drain to source.
 #
-#	Crowbar current.  Stages that share an output net are one channel-
-#	connected group (a clocked inverter and the feedback that fights it);
-#	for each output net the crowbar current is
-#	    max(0, min(sum of its pull-up currents, sum of its pull-down currents))
-#	(the smaller of the two is the direct current through the side that
-#	should be off; a side that conducts backwards carries none).  Ps is the
-#	sum over nets, integrated over tau, times Vdd.
+#	Crowbar current.  Devices are grouped into channel-connected
+#	components (ccc::channelGroups: joined through source and drain over
+#	nets other than the supplies and the input ports, transmission gates
+#	kept in).  In each component the channel currents give a directed
+#	graph over its nets (an edge the way each device's current flows,
+#	with that current as its capacity); the crowbar current of the
+#	component is the greatest flow from VDD to VSS that the graph allows,
+#	taken as its least VDD-VSS cut (max-flow min-cut): the least, over
+#	every set S of the component's nets, of the current flowing from VDD
+#	and S into VSS and the other nets.  For an inverter the cuts are the
+#	pull-up and the pull-down current and the crowbar is the smaller, as
+#	section 2 has it; through a stack it is the least device current on
+#	the path; and a path from a feedback pull-up through a transmission
+#	gate into the next stage's pull-down counts once.  A device that
+#	conducts backwards adds no capacity the wrong way.  Ps is Vdd times
+#	the integral over tau of the sum over components.  The currents, the
+#	cuts and the sum are ngspice vectors computed in the deck's .control
+#	section after the run (let), and integrated there (meas), so the deck
+#	holds its whole measurement and the cache key covers it.
 #
 #	Second check of Ps (check2).  Ps2 = E(VDD) + Vdd*Qin - Ecap over the
 #	same window of the same run, where
-#	    Ecap = Vdd * sum over output nets with Q(net) > 0 of Q(net),
-#	    Q(net) = integral over tau of sum over the net's stages of
-#	             (Ipu - Ipd)
-#	is the charge the net's drivers leave on the wiring (the net's own
-#	capacitance, its coupling capacitance, the load, and what a
-#	transmission gate passes on to the next net), drawn from VDD at Vdd;
-#	nets whose drivers take charge away return it to VSS and draw nothing.
+#	    Ecap = Vdd * sum over channel nets with Q(net) > 0 of Q(net),
+#	    Q(net) = integral over tau of the channel currents into the net
+#	is the charge the net's channels leave on it (its own capacitance,
+#	its coupling capacitance and the load), drawn from VDD at Vdd; nets
+#	whose channels take charge away return it to VSS and draw nothing.
 #	Qin is the charge the rising inputs' sources put into the cell: a
 #	rising input pushes its gate charge through the pull-up devices' gate
 #	capacitance into VDD, which lowers E(VDD) though no VDD charge was
 #	spent; the input's source is counted as a supply for it.  No min or
 #	max of currents enters Ps2.  It differs from Ps by what it counts as
-#	waste and Ps does not: charge that a switching gate moves through the
-#	rail terminal of the device turning off, the part of Qin that goes to
-#	VSS, contention through transmission gates and glitches; tests/
-#	power.test states the measured bound per table class.
+#	waste and Ps does not: the gate-coupling charge that the switching
+#	nets move through the supply terminals, the part of Qin that goes to
+#	VSS, and charge a net takes from VDD and gives to VSS at different
+#	times within the window; tests/power.test states the measured bound
+#	per table class (check2Bound).
 #
 #	Liberty internal energy (convention of the kit, found by runs of the
 #	kit's DFFHQNx1 R TT extracted netlist; tests/power.test power-3.1 and
@@ -57,6 +71,8 @@
 #	(a falling output's load charge leaves through VSS)
 #	so that the two groups add up to the mean of the VDD and VSS net
 #	energies.  The numbers of that run are in internalEnergy's header.
+#	Internal energy comes from the supply charges alone: Ps and the
+#	crowbar probes never enter it.
 #
 #	Energies go to Liberty in fJ: with energies in fJ the kit's values
 #	match the half net energies above within about 1% at 5 and 20 ps
@@ -64,190 +80,276 @@
 #	the unit of these tables.
 
 namespace eval ::clash::power {
-    namespace export probedCell measLines results check2 internalEnergy \
-	hiddenTables hiddenDecks hiddenResults outputNets edgeLines
+    namespace export plan probes measLines results check2 check2Summary internalEnergy \
+	hiddenTables hiddenDecks hiddenResults edgeLines portMap
     variable vddNet vdd
     variable vssNet vss
-    # B-source nodes carry currents as volts scaled by this (microamperes):
-    # a node in amperes would sit below ngspice's voltage tolerance (vntol
-    # 1 uV) and its Newton error would swamp currents of nanoamperes.
-    variable scale 1e6
-    # Bounds (fJ) of the second Ps check (check2), one per class: |Ps -
-    # Ps2| on clock-to-output edges and on hidden edges.  Ps2 counts as
-    # waste the charge a switching net's gate moves through the rail
-    # terminal of the device turning off and the part of a rising input's
-    # charge that does not go into VDD, which Ps leaves out; the largest
-    # differences measured when the bounds were set were 0.018 fJ (edges)
-    # and 0.196 fJ (hidden edges), each bound about twice that
-    # (tests/power.test).  The full grid later gave 0.042 fJ at one edge
-    # point, a listed miss (tests/faults.test), not a reason to widen.
-    variable check2Bound [dict create edge 0.04 hidden 0.4]
+    # The most channel nets a component may have: its cuts are every set
+    # of them (2^n vectors in the deck).
+    variable maxNets 10
+    # Bounds (fJ) of the second Ps check (check2), one per table class:
+    # |Ps - Ps2| on clock-to-output edges and on hidden edges.  Ps2 counts
+    # as waste the gate-coupling charge that the switching inputs and nets
+    # move through the supply terminals (the clock's own charge Qin is
+    # 0.33 fC, 0.23 fJ at 0.7 V, counted as if all of it went to VDD) and
+    # the charge a transmission gate moves from a falling net to a rising
+    # one; neither is direct current.  The largest |Ps - Ps2| measured on
+    # DFFHQNx1 R TT extracted: 0.127 fJ on the clock-to-output grid (QN
+    # rise, 10 ps, 23.04 fF) and 0.140 fJ on hidden edges (CLK rise when
+    # D * !QN, 5 ps), runs of bin/clash characterise and tests/power.test;
+    # each bound is about twice that.  Both are larger than Ps itself at
+    # every point (0.0008 to 0.1 fJ), so this check can't resolve a factor
+    # of 2 in Ps (check2Summary says so per class); the playback of the
+    # figures does (::clash::playback::figures).
+    variable check2Bound [dict create edge 0.25 hidden 0.3]
 }
 
 # ::clash::power::Key --
-#	Probe key of a device name: lower case, safe for ngspice.
-proc ::clash::power::Key {dev} {
-    return [string tolower [regsub -all {[^A-Za-z0-9_]} $dev _]]
+#	A name made safe for an ngspice vector or .meas name: lower case,
+#	letters, digits and _.
+proc ::clash::power::Key {name} {
+    return [string tolower [regsub -all {[^A-Za-z0-9_]} $name _]]
 }
 
-# ::clash::power::DeviceIndex --
-#	Map lower-case device name -> index in the flat dict's device list.
-proc ::clash::power::DeviceIndex {flat} {
-    set idx {}
-    set i 0
-    foreach d [dict get $flat devices] {
-	dict set idx [string tolower [dict get $d name]] $i
-	incr i
-    }
-    return $idx
-}
-
-# ::clash::power::probedCell --
-#	A flat cell (netlist::flatten result) written for ngspice with probes
-#	on the supply terminals of the stages' devices (see the file header).
-#	stages: list of {name out pu {devs} pd {devs}} (ccc::stages).
-# Returns the subckt text.
-proc ::clash::power::probedCell {flat stages {name {}}} {
+# ::clash::power::plan --
+#	The crowbar plan of a flat cell (netlist::flatten): its devices'
+#	channel terminals and its channel-connected components.  Components
+#	with no device on VDD or none on VSS carry no direct current and are
+#	left out.
+# Returns a dict {name ports devices comps}: devices dict name -> {type
+#	d s dnode snode} (d, s the collapsed nets, dnode, snode the flat
+#	nodes of the terminals), comps a list of {id devices nets}.
+proc ::clash::power::plan {flat} {
     variable vddNet
     variable vssNet
-    set netOf [dict get [::clash::netlist::collapse $flat] netOf]
-    set idx [DeviceIndex $flat]
-    set devs [dict get $flat devices]
-    set extra {}
-    set done {}
-    foreach st $stages {
-	foreach {side rail} [list pu $vddNet pd $vssNet] {
-	    foreach dn [dict get $st $side] {
-		set k [Key $dn]
-		if {![dict exists $idx [string tolower $dn]]} {
-		    ::clash::error [list POWER DEVICE $dn] \
-			"stage [dict get $st name] names device $dn, not in cell [dict get $flat name]"
-		}
-		if {[dict exists $done $k]} {
-		    ::clash::error [list POWER DEVICE $dn] "device $dn is in two stages"
-		}
-		dict set done $k 1
-		set i [dict get $idx [string tolower $dn]]
-		set d [lindex $devs $i]
-		lassign [Probe $d $side $rail $netOf $k] d line
-		lset devs $i $d
-		lappend extra $line
-	    }
+    set cell [::clash::netlist::collapse $flat]
+    set devs {}
+    foreach fd [dict get $flat devices] cd [dict get $cell devices] {
+	lassign [dict get $fd nodes] dn - sn
+	dict set devs [dict get $cd name] [dict create type [dict get $cd type] \
+	    d [dict get $cd d] s [dict get $cd s] dnode $dn snode $sn]
+    }
+    set comps {}
+    foreach g [::clash::ccc::channelGroups $cell] {
+	set rails {}
+	foreach n [dict get $g devices] {
+	    foreach t {d s} {dict set rails [dict get $devs $n $t] 1}
+	}
+	if {[dict exists $rails $vddNet] && [dict exists $rails $vssNet]} {
+	    lappend comps $g
 	}
     }
-    dict set flat devices $devs
-    set text [::clash::netlist::writeNgspice $flat $name]
-    set end [string last ".ends" $text]
-    return "[string range $text 0 $end-1][join $extra \n]\n[string range $text $end end]"
+    return [dict create name [dict get $flat name] ports [dict get $flat ports] \
+	devices $devs comps $comps]
 }
 
-# ::clash::power::Probe --
-#	Move the rail terminal of device d (drain or source on rail) to a
-#	new node behind a 0-V source.
-# Returns {device line}.
-proc ::clash::power::Probe {d side rail netOf k} {
-    set nodes [dict get $d nodes]
-    foreach pos {0 2} {
-	set nd [lindex $nodes $pos]
-	if {[dict exists $netOf $nd] && [dict get $netOf $nd] eq $rail} {
-	    lset nodes $pos p${side}_$k
-	    dict set d nodes $nodes
-	    set src [::clash::netlist::Safe $nd]
-	    if {$side eq "pu"} {
-		return [list $d "vpu_$k $src p${side}_$k 0"]
-	    }
-	    return [list $d "vpd_$k p${side}_$k $src 0"]
+# ::clash::power::portMap --
+#	The deck nodes that a cell instance's ports connect to: ports in
+#	order, nodes the instance line's nodes in the same order.
+proc ::clash::power::portMap {ports nodes} {
+    if {[llength $ports] != [llength $nodes]} {
+	::clash::error [list POWER PORTS $ports] \
+	    "[llength $ports] ports and [llength $nodes] instance nodes"
+    }
+    set m {}
+    foreach p $ports n $nodes {dict set m [string tolower $p] [string tolower $n]}
+    return $m
+}
+
+# ::clash::power::Node --
+#	The ngspice voltage of a flat node of the instance inst: a port is
+#	the deck node it connects to (ports: portMap), anything else the
+#	instance's own node.
+proc ::clash::power::Node {nd inst ports} {
+    set k [string tolower $nd]
+    if {[dict exists $ports $k]} {
+	set n [dict get $ports $k]
+	return [expr {$n eq "0" ? "0" : "v($n)"}]
+    }
+    return "v([string tolower $inst].[Key [::clash::netlist::Safe $nd]])"
+}
+
+# ::clash::power::CurrentLine --
+#	The let line of a device's channel current, drain to source:
+#	|ids| signed by V(d) - V(s) (the file header).
+proc ::clash::power::CurrentLine {name dev inst ports} {
+    set ids "@n.[string tolower $inst].n[Key $name]\[ids\]"
+    set vds "([Node [dict get $dev dnode] $inst $ports] - [Node [dict get $dev snode] $inst $ports])"
+    return [list $ids "let cbi_[Key $name] = abs($ids) * (($vds gt 0) - ($vds lt 0))"]
+}
+
+# ::clash::power::Cuts --
+#	The VDD-VSS cuts of a component: each set of its channel nets (the
+#	nets on VDD's side).
+proc ::clash::power::Cuts {nets} {
+    set cuts [list {}]
+    foreach n $nets {
+	foreach c $cuts {lappend cuts [linsert $c end $n]}
+    }
+    return $cuts
+}
+
+# ::clash::power::CutTerms --
+#	The terms of one cut's capacity: for each device from VDD's side to
+#	VSS's side, the part of its current that flows that way (cbp_: drain
+#	to source, cbr_: source to drain).
+proc ::clash::power::CutTerms {plan comp cut} {
+    variable vddNet
+    variable vssNet
+    set terms {}
+    foreach n [dict get $comp devices] {
+	set side {}
+	foreach t {d s} {
+	    set net [dict get $plan devices $n $t]
+	    lappend side [expr {$net eq $vddNet || $net in $cut ? "S"
+				: ($net eq $vssNet || $net in [dict get $comp nets] ? "T" : "-")}]
+	}
+	switch -- [join $side ""] {
+	    ST {lappend terms cbp_[Key $n]}
+	    TS {lappend terms cbr_[Key $n]}
 	}
     }
-    ::clash::error [list POWER RAIL [dict get $d name]] \
-	"device [dict get $d name] has neither drain nor source on $rail"
+    return $terms
 }
 
-# ::clash::power::outputNets --
-#	The stages' output nets, in first-seen order, as probe keys.
-proc ::clash::power::outputNets {stages} {
+# ::clash::power::FlowLines --
+#	The let lines of a component's crowbar current cbf_<id>: the least
+#	capacity over its VDD-VSS cuts (the greatest VDD-to-VSS flow).
+proc ::clash::power::FlowLines {plan comp} {
+    variable maxNets
+    set nets [dict get $comp nets]
+    set id [dict get $comp id]
+    if {[llength $nets] > $maxNets} {
+	::clash::error [list POWER COMPONENT $id] \
+	    "component $id has [llength $nets] channel nets; at most $maxNets are cut"
+    }
+    set lines {}
+    set first 1
+    foreach cut [Cuts $nets] {
+	set terms [CutTerms $plan $comp $cut]
+	set cap [expr {[llength $terms] ? [join $terms " + "] : "0 * time"}]
+	if {$first} {
+	    lappend lines "let cbf_$id = $cap"
+	    set first 0
+	} else {
+	    lappend lines "let cbcut = $cap" \
+		"let cbf_$id = (cbf_$id + cbcut - abs(cbf_$id - cbcut)) / 2"
+	}
+    }
+    return $lines
+}
+
+# ::clash::power::probes --
+#	What a deck needs before its crowbar measurements (measLines): the
+#	vectors to save and the .control lines that compute, after the run,
+#	each device's channel current (cbi_<dev>), its parts each way (cbp_,
+#	cbr_), each component's crowbar current (cbf_<id>), their sum
+#	(cbsum) and each channel net's channel current in (cbq_<net>).
+#	plan: plan result; inst: the cell's instance name; ports: portMap.
+# Returns a dict {save {vector names} lets {lines}}.
+proc ::clash::power::probes {plan inst ports} {
+    variable vddNet
+    variable vssNet
+    set save {}
+    set lets {}
+    set into {}
+    foreach comp [dict get $plan comps] {
+	foreach n [dict get $comp devices] {
+	    set dev [dict get $plan devices $n]
+	    lassign [CurrentLine $n $dev $inst $ports] vec line
+	    set k [Key $n]
+	    lappend save $vec
+	    lappend lets $line "let cbp_$k = (cbi_$k + abs(cbi_$k)) / 2" \
+		"let cbr_$k = (abs(cbi_$k) - cbi_$k) / 2"
+	    if {[dict get $dev d] eq [dict get $dev s]} continue
+	    dict lappend into [dict get $dev s] "+ cbi_$k"
+	    dict lappend into [dict get $dev d] "- cbi_$k"
+	}
+    }
+    set sum {}
+    foreach comp [dict get $plan comps] {
+	lappend lets {*}[FlowLines $plan $comp]
+	lappend sum cbf_[dict get $comp id]
+    }
+    if {![llength $sum]} {
+	::clash::error [list POWER COMPONENT [dict get $plan name]] \
+	    "[dict get $plan name] has no component from VDD to VSS"
+    }
+    lappend lets "let cbsum = [join $sum " + "]"
+    dict for {net terms} $into {
+	lappend lets "let cbq_[Key $net] = 0 [join $terms]"
+    }
+    return [dict create save $save lets $lets]
+}
+
+# ::clash::power::Nets --
+#	The channel nets of a plan whose channel charge check2 reads.
+proc ::clash::power::Nets {plan} {
+    variable vddNet
+    variable vssNet
     set nets {}
-    foreach st $stages {
-	set n [Key [dict get $st out]]
-	if {$n ni $nets} {lappend nets $n}
+    foreach comp [dict get $plan comps] {
+	foreach n [dict get $comp devices] {
+	    foreach t {d s} {
+		set net [dict get $plan devices $n $t]
+		if {$net ni [list $vddNet $vssNet] && $net ni $nets} {lappend nets $net}
+	    }
+	}
     }
     return $nets
 }
 
-# ::clash::power::Currents --
-#	ngspice expressions of a net's summed pull-up and pull-down currents.
-# Returns {pu pd} (each a sum of i(v.<inst>.vp?_<dev>) terms).
-proc ::clash::power::Currents {stages net inst} {
-    set pu {}
-    set pd {}
-    foreach st $stages {
-	if {[Key [dict get $st out]] ne $net} continue
-	foreach dn [dict get $st pu] {lappend pu "i(v.$inst.vpu_[Key $dn])"}
-	foreach dn [dict get $st pd] {lappend pd "i(v.$inst.vpd_[Key $dn])"}
-    }
-    if {![llength $pu] || ![llength $pd]} {
-	::clash::error [list POWER STAGE $net] "output net $net has no pull-up or no pull-down device"
-    }
-    return [list [join $pu +] [join $pd +]]
-}
-
 # ::clash::power::measLines --
-#	ngspice lines for a deck's @POWER@ placeholder: per output net a
-#	B-source of its crowbar current (node <p>cb_<net>, in microamperes as
-#	volts, see scale), their sum (node <p>cbsum) and .meas lines named
-#	<p>_* (all lower case; the q* and i* of B nodes are scaled by 1e6):
-#	  <p>_qvdd  <p>_qvss  charge through the VDD and VSS supplies over window
-#	  <p>_qcb   integral of the summed crowbar current over window
-#	  <p>_ivdd  <p>_ivss  <p>_icb  mean currents over the quiet window
-#	  <p>_qn_<net>  net charge of each output net's drivers over window
+#	The measurements of one window: .meas lines of the supplies (run
+#	after the analysis) and .control meas lines of the crowbar vectors
+#	(after probes' lets), all named <p>_* in lower case:
+#	  <p>_qvdd  <p>_qvss  charge through the VDD and VSS supplies (C)
+#	  <p>_qcb   charge of the summed crowbar current over the window
+#	  <p>_qcc_<id>  the same per component
+#	  <p>_ivdd  <p>_ivss  <p>_icb  mean currents over the quiet window (A)
+#	  <p>_qn_<net>  channel charge into each channel net
 #	  <p>_qin_<src>  charge each input source delivers into the cell
 #	  <p>_t0 <p>_t1  the window itself (a .meas param, so results can read it)
-#	stages: ccc::stages list; inst: the cell's instance name (x1);
-#	window, quiet: {t0 t1} in seconds; vdd: supply voltage (unused in the
-#	lines, kept so callers state it with the window).  Options: -prefix p
-#	(default pw), -vddsrc name (vvdd), -vsssrc name (vvss): the deck's own
-#	supply sources, VDD's from node vdd to 0, VSS's from vss to 0;
-#	-inputs {src ..}: the deck's input sources (each from the pin to 0).
-# Returns the lines as one text.
-proc ::clash::power::measLines {stages inst window quiet vdd args} {
-    set o [dict merge {-prefix pw -vddsrc vvdd -vsssrc vvss -inputs {}} $args]
-    if {[dict size $o] != 4} {
-	::clash::error {POWER OPTION} "measLines takes -prefix, -vddsrc, -vsssrc, -inputs only"
-    }
-    set p [string tolower [dict get $o -prefix]]
+#	plan: plan result; window, quiet: {t0 t1} in seconds; vdd: supply
+#	voltage (unused in the lines, kept so callers state it with the
+#	window).  Options: -prefix p (default pw), -vddsrc name (vvdd),
+#	-vsssrc name (vvss): the deck's own supply sources, VDD's from node
+#	vdd to 0, VSS's from vss to 0; -inputs {src ..}: the deck's input
+#	sources (each from the pin to 0).
+# Returns a dict {body text control text}.
+proc ::clash::power::measLines {plan window quiet vdd args} {
+    set o [::clash::options {POWER OPTION} {prefix pw vddsrc vvdd vsssrc vvss inputs {}} $args]
+    set p [string tolower [dict get $o prefix]]
     lassign $window t0 t1
     lassign $quiet q0 q1
     if {!($t1 > $t0) || !($q1 > $q0)} {
 	::clash::error {POWER WINDOW} "window {$window} or quiet window {$quiet} is empty"
     }
-    variable scale
-    set inst [string tolower $inst]
-    set lines [list "* CLASH power probes and measures ($p)"]
-    set cbs {}
-    foreach net [outputNets $stages] {
-	lassign [Currents $stages $net $inst] pu pd
-	lappend lines "b${p}cb_$net ${p}cb_$net 0 v = $scale * max(0, min($pu, $pd))"
-	lappend lines "b${p}qn_$net ${p}in_$net 0 v = $scale * ($pu - ($pd))"
-	lappend cbs "v(${p}cb_$net)"
-	lappend lines ".meas tran ${p}_qn_$net integ v(${p}in_$net) from=$t0 to=$t1"
-    }
-    lappend lines "b${p}cbsum ${p}cbsum 0 v = [join $cbs +]"
-    set vs [dict get $o -vddsrc]
-    set gs [dict get $o -vsssrc]
-    lappend lines \
+    set vs [dict get $o vddsrc]
+    set gs [dict get $o vsssrc]
+    set body [list "* CLASH supply measures ($p)" \
 	".meas tran ${p}_qvdd integ par('-i($vs)') from=$t0 to=$t1" \
 	".meas tran ${p}_qvss integ i($gs) from=$t0 to=$t1" \
-	".meas tran ${p}_qcb integ v(${p}cbsum) from=$t0 to=$t1" \
 	".meas tran ${p}_ivdd avg par('-i($vs)') from=$q0 to=$q1" \
 	".meas tran ${p}_ivss avg i($gs) from=$q0 to=$q1" \
-	".meas tran ${p}_icb avg v(${p}cbsum) from=$q0 to=$q1" \
-	".meas tran ${p}_t0 param='${p}_icb*0+$t0'" \
-	".meas tran ${p}_t1 param='${p}_icb*0+$t1'"
-    foreach src [dict get $o -inputs] {
-	set k [Key $src]
-	lappend lines ".meas tran ${p}_qin_$k integ par('-i($src)') from=$t0 to=$t1"
+	".meas tran ${p}_t0 param='${p}_qvdd*0+$t0'" \
+	".meas tran ${p}_t1 param='${p}_qvdd*0+$t1'"]
+    foreach src [dict get $o inputs] {
+	lappend body ".meas tran ${p}_qin_[Key $src] integ par('-i($src)') from=$t0 to=$t1"
     }
-    return [join $lines \n]\n
+    set ctl [list "* CLASH crowbar measures ($p)" \
+	"meas tran ${p}_qcb integ cbsum from=$t0 to=$t1" \
+	"meas tran ${p}_icb avg cbsum from=$q0 to=$q1"]
+    foreach comp [dict get $plan comps] {
+	set id [dict get $comp id]
+	lappend ctl "meas tran ${p}_qcc_$id integ cbf_$id from=$t0 to=$t1"
+    }
+    foreach net [Nets $plan] {
+	lappend ctl "meas tran ${p}_qn_[Key $net] integ cbq_[Key $net] from=$t0 to=$t1"
+    }
+    lappend ctl "meas tran ${p}_qchvdd integ cbq_vdd from=$t0 to=$t1" \
+	"meas tran ${p}_qchvss integ cbq_vss from=$t0 to=$t1"
+    return [dict create body [join $body \n]\n control [join $ctl \n]\n]
 }
 
 # ::clash::power::Get --
@@ -268,21 +370,20 @@ proc ::clash::power::Get {meas key} {
 #	Pa Ps          energies with the leakage term included
 #	Pa_noleak Ps_noleak  with Vcc*Ileak*tau removed (Ileak of the supply
 #	               for Pa; the quiet crowbar current Icb for Ps, the
-#	               leakage that passes through the stages)
+#	               leakage that flows from VDD to VSS through the channels)
 #	ratio ratio_noleak   Ps/Pa ({} where Pa <= 0)
 #	Ileak Icb tau  Evss (Vdd * charge through VSS)
 proc ::clash::power::results {meas vdd window args} {
-    variable scale
-    set p [string tolower [dict get [dict merge {-prefix pw} $args] -prefix]]
+    set p [string tolower [dict get [::clash::options {POWER OPTION} {prefix pw} $args] prefix]]
     if {![llength $window]} {
 	set window [list [Get $meas ${p}_t0] [Get $meas ${p}_t1]]
     }
     lassign $window t0 t1
     set tau [expr {$t1 - $t0}]
     set pa [expr {$vdd * [Get $meas ${p}_qvdd]}]
-    set ps [expr {$vdd * [Get $meas ${p}_qcb] / $scale}]
+    set ps [expr {$vdd * [Get $meas ${p}_qcb]}]
     set ileak [Get $meas ${p}_ivdd]
-    set icb [expr {[Get $meas ${p}_icb] / $scale}]
+    set icb [Get $meas ${p}_icb]
     set pan [expr {$pa - $vdd * $ileak * $tau}]
     set psn [expr {$ps - $vdd * $icb * $tau}]
     return [dict create Pa $pa Ps $ps Pa_noleak $pan Ps_noleak $psn \
@@ -307,7 +408,6 @@ proc ::clash::power::Ratio {a b} {
 #	meas: .meas dict; vdd: volts; option -prefix p.
 # Returns a dict {Ps2 Evdd Ecap Qin} in joules and coulombs.
 proc ::clash::power::check2 {meas vdd args} {
-    variable scale
     set p [string tolower [dict get [dict merge {-prefix pw} $args] -prefix]]
     set qrise 0.0
     set qin 0.0
@@ -315,7 +415,7 @@ proc ::clash::power::check2 {meas vdd args} {
     dict for {k v} $meas {
 	if {[string match ${p}_qn_* $k]} {
 	    incr n
-	    if {$v > 0} {set qrise [expr {$qrise + $v / $scale}]}
+	    if {$v > 0} {set qrise [expr {$qrise + $v}]}
 	} elseif {[string match ${p}_qin_* $k] && $v > 0} {
 	    set qin [expr {$qin + $v}]
 	}
@@ -326,6 +426,40 @@ proc ::clash::power::check2 {meas vdd args} {
     set evdd [expr {$vdd * [Get $meas ${p}_qvdd]}]
     set ecap [expr {$vdd * $qrise}]
     return [dict create Ps2 [expr {$evdd + $vdd * $qin - $ecap}] Evdd $evdd Ecap $ecap Qin $qin]
+}
+
+# ::clash::power::check2Summary --
+#	Per table class, how the second check stands: rows is a list of
+#	{class Ps Ps2} (fJ).  A point resolves a factor of 2 when both 2*Ps
+#	and Ps/2 would be past the class bound from Ps2 while Ps is inside.
+# Returns dict class -> {bound b points n worst |Ps - Ps2| max
+#	passed n resolved n psLo least Ps psHi greatest Ps}.
+proc ::clash::power::check2Summary {rows} {
+    variable check2Bound
+    set out {}
+    foreach row $rows {
+	lassign $row class ps ps2
+	if {![dict exists $check2Bound $class]} {
+	    ::clash::error [list POWER CLASS $class] "no second-check bound for class \"$class\""
+	}
+	set b [dict get $check2Bound $class]
+	if {![dict exists $out $class]} {
+	    dict set out $class [dict create bound $b points 0 worst 0.0 passed 0 \
+		resolved 0 psLo $ps psHi $ps]
+	}
+	set d [expr {abs($ps - $ps2)}]
+	dict with out $class {
+	    incr points
+	    set worst [expr {max($worst, $d)}]
+	    set psLo [expr {min($psLo, $ps)}]
+	    set psHi [expr {max($psHi, $ps)}]
+	    if {$d <= $b} {incr passed}
+	    if {$d <= $b && abs(2.0 * $ps - $ps2) > $b && abs(0.5 * $ps - $ps2) > $b} {
+		incr resolved
+	    }
+	}
+    }
+    return $out
 }
 
 # ::clash::power::internalEnergy --
@@ -394,20 +528,21 @@ proc ::clash::power::Pwl {name node v0 edges r vdd} {
 #	Hidden-power decks of a positive-edge flop, one per slew.
 #	spec: dict {cell flat cellName name ports {subckt ports, lower case}
 #	clock pin data pin output pin corner TT slews {ps ..}} and optionally
-#	stages (default ccc::stages of the collapsed cell), load (fF, default
-#	0), invert (output = !data; default 1), settle (ps after each ramp,
-#	default 400).
+#	plan (default plan of the cell), load (fF, default 0), invert (output
+#	= !data; default 1), settle (ps after each ramp, default 400).
 # Returns a list of {slew deck events}, events a list of dicts {pin when
 #	edge prefix window} (edge rise|fall of that pin).
 proc ::clash::power::hiddenDecks {spec} {
     set spec [dict merge {load 0 invert 1 settle 400} $spec]
-    if {![dict exists $spec stages]} {
-	dict set spec stages [::clash::ccc::stages [::clash::netlist::collapse [dict get $spec cell]]]
+    if {![dict exists $spec plan]} {
+	dict set spec plan [plan [dict get $spec cell]]
     }
     set corner [::clash::deck::corner [dict get $spec corner]]
     set vdd [dict get $corner vdd]
-    set stages [dict get $spec stages]
-    set sub [probedCell [dict get $spec cell] $stages [dict get $spec cellName]]
+    set pl [dict get $spec plan]
+    set sub [::clash::netlist::writeNgspice [dict get $spec cell] [dict get $spec cellName]]
+    set ports [dict get $spec ports]
+    set pr [probes $pl x1 [portMap [dict get $pl ports] $ports]]
     lassign [lmap k {clock data output} {dict get $spec $k}] c d q
     set seq [HiddenEvents $c $d $q [dict get $spec invert]]
     set out {}
@@ -415,26 +550,29 @@ proc ::clash::power::hiddenDecks {spec} {
 	# Ramp 0-100% for a 10-90% transition time of slew.
 	set r [expr {$slew * 1e-12 / 0.8}]
 	set gap [expr {$r + [dict get $spec settle] * 1e-12 + 100e-12}]
-	lassign [HiddenDeck $spec $stages $seq $r $gap $vdd $c $d] stim power events tstop
+	lassign [HiddenDeck $spec $pl $seq $r $gap $vdd $c $d] stim body ctl events tstop
 	set deck [::clash::deck::fill hidden [dict create \
 	    TITLE "[dict get $spec cellName] hidden power, slew $slew ps" \
 	    MODEL [dict get $corner model] TEMP [dict get $corner temp] VDD $vdd \
-	    SUBCKT $sub STIMULUS $stim PINS [join [dict get $spec ports]] \
+	    SUBCKT $sub STIMULUS $stim PINS [join $ports] \
 	    CELL [dict get $spec cellName] \
 	    LOAD "cload [string tolower $q] 0 [dict get $spec load]f" \
-	    STEP 0.5p STOP [format %.6g $tstop] POWER $power]]
+	    STEP 0.5p STOP [format %.6g $tstop] POWER $body \
+	    SAVE [join [dict get $pr save]] \
+	    CONTROL "[join [dict get $pr lets] \n]\n$ctl"]]
 	lappend out [list $slew $deck $events]
     }
     return $out
 }
 
 # ::clash::power::HiddenDeck --
-#	Stimulus, power lines and events of one hidden deck.
-# Returns {stimulus powerLines events tstop}.
-proc ::clash::power::HiddenDeck {spec stages seq r gap vdd c d} {
+#	Stimulus, measurement lines and events of one hidden deck.
+# Returns {stimulus bodyLines controlLines events tstop}.
+proc ::clash::power::HiddenDeck {spec pl seq r gap vdd c d} {
     set lvl [dict create clock 0 data 1]
     set edges [dict create clock {} data {}]
-    set power {}
+    set body {}
+    set ctl {}
     set events {}
     set t $gap
     set i 0
@@ -445,8 +583,10 @@ proc ::clash::power::HiddenDeck {spec stages seq r gap vdd c d} {
 	if {$when ne ""} {
 	    set w [list $t [expr {$t + $r + [dict get $spec settle] * 1e-12}]]
 	    set qw [list [expr {$t - 90e-12}] [expr {$t - 5e-12}]]
-	    append power [measLines $stages x1 $w $qw $vdd -prefix h$i \
+	    set m [measLines $pl $w $qw $vdd -prefix h$i \
 		-inputs [list v[string tolower $c] v[string tolower $d]]]
+	    append body [dict get $m body]
+	    append ctl [dict get $m control]
 	    lappend events [dict create pin [dict get $spec $pin] when $when \
 		edge $edge prefix h$i window $w]
 	}
@@ -455,7 +595,7 @@ proc ::clash::power::HiddenDeck {spec stages seq r gap vdd c d} {
     }
     set stim [Pwl v[string tolower $c] [string tolower $c] 0 [dict get $edges clock] $r $vdd]
     append stim \n [Pwl v[string tolower $d] [string tolower $d] 1 [dict get $edges data] $r $vdd]
-    return [list $stim $power $events $t]
+    return [list $stim $body $ctl $events $t]
 }
 
 # ::clash::power::hiddenResults --
@@ -465,7 +605,8 @@ proc ::clash::power::HiddenDeck {spec stages seq r gap vdd c d} {
 #	rise_power {..} fall_power {..}   internal energy, fJ, one per slew
 #	                                 (VDD + VSS groups, kit convention)
 #	VDD {rise_power .. fall_power ..} VSS {..}   the two groups, fJ
-#	Pa {rise .. fall ..} Ps {..} ratio {..} Ps2 {..}  (fJ; ratio Ps/Pa)}
+#	Pa {rise .. fall ..} Ps {..} ratio {..} Pa_noleak {..} Ps_noleak {..}
+#	ratio_noleak {..} Ps2 {..} tau {..}   (fJ, ps; ratio Ps/Pa)}
 #	An edge that is not hidden under that when (it changes the output)
 #	has no entry.
 proc ::clash::power::hiddenResults {decks results vdd} {
@@ -482,10 +623,14 @@ proc ::clash::power::hiddenResults {decks results vdd} {
 	    foreach g {VDD VSS} {
 		Push out [list {*}$key $g ${edge}_power] [expr {[dict get $e $g] * 1e15}]
 	    }
-	    foreach {k v} [list Pa [dict get $r Pa] Ps [dict get $r Ps] Ps2 [dict get $c2 Ps2]] {
-		Push out [list {*}$key $k $edge] [expr {$v * 1e15}]
+	    foreach k {Pa Ps Pa_noleak Ps_noleak} {
+		Push out [list {*}$key $k $edge] [expr {[dict get $r $k] * 1e15}]
 	    }
-	    Push out [list {*}$key ratio $edge] [dict get $r ratio]
+	    Push out [list {*}$key Ps2 $edge] [expr {[dict get $c2 Ps2] * 1e15}]
+	    foreach k {ratio ratio_noleak} {
+		Push out [list {*}$key $k $edge] [dict get $r $k]
+	    }
+	    Push out [list {*}$key tau $edge] [expr {[dict get $r tau] * 1e12}]
 	}
     }
     return $out
@@ -515,18 +660,23 @@ proc ::clash::power::hiddenTables {spec} {
 }
 
 # ::clash::power::edgeLines --
-#	The @POWER@ text of a clock-to-output edge deck (templates/deck/
-#	edge.sp, instance Xdut, supplies VVDD and VVSS, inputs VCLK and VD),
-#	for use as the measure spec's powerCmd: {::clash::power::edgeLines
-#	$stages}.  pt: measure's point dict (tEdge, tStop in seconds as text).
+#	The power measurements of a clock-to-output edge deck (templates/
+#	deck/edge.sp, instance Xdut, supplies VVDD and VVSS, inputs VCLK and
+#	VD), for use as the measure spec's powerCmd: {::clash::power::
+#	edgeLines $plan}.  pt: measure's point dict (tEdge, tStop in seconds
+#	as text, nodes the instance line's nodes in port order).
 #	The window runs from the start of the clock ramp to the end of the
 #	run; the quiet window is the 150 ps before the ramp (the data edge
 #	lies 400 ps before it).
-# Returns measLines text with prefix pw.
-proc ::clash::power::edgeLines {stages pt} {
+# Returns a dict {body save control} for the deck's @POWER@, @SAVE@ and
+#	@CONTROL@.
+proc ::clash::power::edgeLines {plan pt} {
     set t0 [expr {double([dict get $pt tEdge])}]
     set t1 [expr {double([dict get $pt tStop])}]
-    return [measLines $stages xdut [list $t0 $t1] \
+    set pr [probes $plan xdut [portMap [dict get $plan ports] [dict get $pt nodes]]]
+    set m [measLines $plan [list $t0 $t1] \
 	[list [expr {$t0 - 150e-12}] [expr {$t0 - 5e-12}]] [dict get $pt vdd] \
 	-vddsrc VVDD -vsssrc VVSS -inputs {VCLK VD}]
+    return [dict create body [dict get $m body] save [join [dict get $pr save]] \
+	control "[join [dict get $pr lets] \n]\n[dict get $m control]"]
 }

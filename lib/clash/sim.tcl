@@ -4,9 +4,19 @@
 #	folder per worker, a few runs at a time.  Results (the .meas values of
 #	a deck) are cached by a hash of the deck text and of every file the
 #	deck includes; a failed run is never cached and never defaulted.
+#
+#	Raw output.  A deck whose .control section writes its vectors with
+#	`write clash.raw <vectors>` (that fixed name, in the worker's run
+#	folder) gets the file moved into the cache as cache/<key>.raw after a
+#	good run, next to cache/<key>.meas; a run that leaves no readable
+#	clash.raw fails and is not cached, and a cache hit for such a deck
+#	needs both files.  rawFile gives the cached file of a deck that has
+#	run, readRaw reads ngspice 45's binary raw format (a text header with
+#	"No. Variables:", "No. Points:" and the "Variables:" list, then
+#	"Binary:" and one real double a variable, point after point).
 
 namespace eval ::clash::sim {
-    namespace export configure run runMany stats
+    namespace export configure run runMany stats rawFile readRaw
     variable cfg [dict create jobs 2 dir {} ngspice ngspice cache 1]
     variable stats [dict create runs 0 hits 0 fails 0]
     variable fileHash {}
@@ -75,10 +85,11 @@ proc ::clash::sim::Sha256 {files text} {
 }
 
 # ::clash::sim::Expected --
-#	Names (lower case) of the .meas lines of a deck.
+#	Names (lower case) of the measurements of a deck: its .meas lines
+#	and the meas commands of its .control section.
 proc ::clash::sim::Expected {deck} {
     set names {}
-    foreach {- n} [regexp -all -inline -line -nocase {^\s*\.meas(?:ure)?\s+\w+\s+(\S+)} $deck] {
+    foreach {- n} [regexp -all -inline -line -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)} $deck] {
 	lappend names [string tolower $n]
     }
     return $names
@@ -143,7 +154,8 @@ proc ::clash::sim::runMany {decks args} {
     foreach deck $decks {
 	set key [Key $deck]
 	set cf [file join $cacheDir $key.meas]
-	if {[dict get $cfg cache] && [file exists $cf]} {
+	set raw [expr {![WritesRaw $deck] || [file exists [file join $cacheDir $key.raw]]}]
+	if {[dict get $cfg cache] && [file exists $cf] && $raw} {
 	    set f [open $cf r]
 	    lset results $i [read $f]
 	    close $f
@@ -229,7 +241,7 @@ proc ::clash::sim::Start {w job label} {
     set f [open $base.sp w]
     puts -nonewline $f $deck
     close $f
-    file delete $base.log
+    file delete $base.log [file join $d clash.raw]
     set here [pwd]
     cd $d
     try {
@@ -288,6 +300,9 @@ proc ::clash::sim::Finish {chan w job label} {
 	    ::clash::error [list SIM FAIL $base.sp $base.log] "ngspice wrote no log for $base.sp"
 	}
 	set res [Parse $deck $base.sp $base.log]
+	if {[WritesRaw $deck]} {
+	    KeepRaw [file join [Folder $w] clash.raw] $key $base
+	}
     } trap {CLASH} {msg opts} {
 	dict incr stats fails
 	return [dict create ok 0 code [dict get $opts -errorcode] msg $msg]
@@ -300,4 +315,129 @@ proc ::clash::sim::Finish {chan w job label} {
     puts -nonewline $f $res
     close $f
     return [dict create ok 1 res $res]
+}
+
+# ::clash::sim::WritesRaw --
+#	True where a deck writes its vectors to clash.raw (a .control line
+#	`write clash.raw ...`).
+proc ::clash::sim::WritesRaw {deck} {
+    return [regexp -line -nocase {^\s*write\s+clash\.raw(?:\s|$)} $deck]
+}
+
+# ::clash::sim::KeepRaw --
+#	Move a run's clash.raw into the cache as <key>.raw once its header
+#	and size read as a whole raw file (RawHeader); missing or garbled is
+#	CLASH SIM RAW (the run fails, nothing is cached).  base: the run's
+#	deck and log path without extension, for the message.
+proc ::clash::sim::KeepRaw {src key base} {
+    variable cfg
+    if {![file isfile $src]} {
+	::clash::error [list SIM RAW MISSING $base.sp $base.log] \
+	    "ngspice wrote no clash.raw for a deck that writes one: deck $base.sp, log $base.log"
+    }
+    RawHeader $src
+    file rename -force $src [file join [dict get $cfg dir] cache $key.raw]
+}
+
+# ::clash::sim::rawFile --
+#	The cached raw file of a deck that has run (runMany) and writes
+#	clash.raw.  None is an error: CLASH SIM RAW MISSING.
+# Returns the path.
+proc ::clash::sim::rawFile {deck} {
+    variable cfg
+    configure
+    set f [file join [dict get $cfg dir] cache [Key $deck].raw]
+    if {![file isfile $f]} {
+	::clash::error [list SIM RAW MISSING $f] "no raw file for this deck (not run, or it writes no clash.raw): $f"
+    }
+    return $f
+}
+
+# ::clash::sim::RawHeader --
+#	The header of a binary raw file: dict {names {..} points n offset
+#	bytes} (names as the file writes them, lower case; offset where the
+#	doubles start).  A missing file is CLASH SIM RAW MISSING; a header
+#	that does not read, a plot that is not real, or data shorter or
+#	longer than names x points doubles is CLASH SIM RAW GARBLED or
+#	TRUNCATED.
+proc ::clash::sim::RawHeader {path} {
+    if {![file isfile $path]} {
+	::clash::error [list SIM RAW MISSING $path] "raw file missing: $path"
+    }
+    set f [open $path rb]
+    set head [read $f 65536]
+    close $f
+    set at [string first "Binary:\n" $head]
+    if {$at < 0} {
+	::clash::error [list SIM RAW GARBLED $path] "$path: no \"Binary:\" line in the first 64 kB"
+    }
+    set text [string range $head 0 [expr {$at - 1}]]
+    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text - nv]
+	|| ![regexp -line {^No\. Points:\s*(\d+)\s*$} $text - np]
+	|| ![regexp -line {^Flags:\s*(.*?)\s*$} $text - flags]
+	|| [set vat [string first "Variables:\n" $text]] < 0} {
+	::clash::error [list SIM RAW GARBLED $path] "$path: the header lacks No. Variables, No. Points, Flags or Variables"
+    }
+    if {[string tolower $flags] ne "real"} {
+	::clash::error [list SIM RAW GARBLED $path] "$path: flags \"$flags\", only real plots are read"
+    }
+    set names {}
+    set i 0
+    foreach line [split [string trimright [string range $text [expr {$vat + 11}] end] \n] \n] {
+	if {![regexp {^\s*(\d+)\s+(\S+)\s+\S+} $line - idx name] || $idx != $i} {
+	    ::clash::error [list SIM RAW GARBLED $path] "$path: variable line [expr {$i + 1}] does not read: \"$line\""
+	}
+	lappend names [string tolower $name]
+	incr i
+    }
+    if {$i != $nv || $nv < 1 || $np < 1} {
+	::clash::error [list SIM RAW GARBLED $path] "$path: $i variables listed, the header says $nv, with $np points"
+    }
+    set offset [expr {$at + 8}]
+    set want [expr {$offset + 8 * $nv * $np}]
+    set size [file size $path]
+    if {$size != $want} {
+	set kind [expr {$size < $want ? "TRUNCATED" : "GARBLED"}]
+	::clash::error [list SIM RAW $kind $path] \
+	    "$path: $size bytes, $want for $nv variables x $np points"
+    }
+    return [dict create names $names points $np offset $offset]
+}
+
+# ::clash::sim::readRaw --
+#	Read a binary raw file (ngspice 45, real): every vector, or those
+#	named in vectors (as the file writes them, e.g. time, v(qn),
+#	i(@nm0[ideff]); case does not matter).  A vector the file lacks is
+#	CLASH SIM RAW VECTOR; see RawHeader for the other errors.
+# Returns a dict name (lower case) -> list of values, one a point.
+proc ::clash::sim::readRaw {path {vectors {}}} {
+    set h [RawHeader $path]
+    set names [dict get $h names]
+    set want [expr {[llength $vectors] ? [lmap v $vectors {string tolower $v}] : $names}]
+    set cols {}
+    foreach v $want {
+	set j [lsearch -exact $names $v]
+	if {$j < 0} {
+	    ::clash::error [list SIM RAW VECTOR $path $v] "$path: no vector \"$v\" (it has: [join $names {, }])"
+	}
+	dict set cols $v $j
+    }
+    set f [open $path rb]
+    seek $f [dict get $h offset]
+    set data [read $f]
+    close $f
+    set n [llength $names]
+    if {[binary scan $data q* all] != 1 || [llength $all] != $n * [dict get $h points]} {
+	::clash::error [list SIM RAW TRUNCATED $path] "$path: the data does not read as $n x [dict get $h points] doubles"
+    }
+    # One pass over the points, a compiled body that keeps the wanted
+    # columns.
+    set vars {}
+    for {set k 0} {$k < $n} {incr k} {lappend vars x$k}
+    set body {}
+    dict for {v j} $cols {append body "lappend c$j \$x$j\n"}
+    set keep [apply [list {vars all} "foreach \$vars \$all {$body}\nlmap j {[dict values $cols]} {set c\$j}"] $vars $all]
+    set out {}
+    foreach v [dict keys $cols] col $keep {dict set out $v $col}
+    return $out
 }

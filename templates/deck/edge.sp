@@ -28,6 +28,12 @@
 * source VVDD (node vdd), ground source VVSS (node vss), cell instance
 * Xdut, output node out, clock node clk, data node d.  The input drivers
 * are ideal sources off the supply, so VVDD carries the cell's current only.
+* The run is started from the .control section: it saves every vector
+* and the power lines' own (operating-point variables such as a device's
+* ids must be named before the run), runs the transient, and then the
+* power lines compute and measure vectors of the run (the crowbar
+* current).  The .meas lines are measured after the transient, before
+* the .control section's own measurements.
 
 .include "@MODEL@"
 .temp @TEMP@
@@ -55,5 +61,9 @@ Cload out 0 @LOAD@
 
 @POWER@
 
-.tran @T_STEP@ @T_STOP@
+.control
+save all @SAVE@
+tran @T_STEP@ @T_STOP@
+@CONTROL@
+.endc
 .end

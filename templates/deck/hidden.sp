@@ -4,6 +4,10 @@
 * the supplies are vvdd (node vdd to 0) and vvss (node vss to 0), each input
 * is driven by a PWL source v<pin> (pin to 0), the output carries @LOAD@.
 * Windows and quiet windows of each measured edge are in the .meas lines.
+* The run is started from the .control section, which saves each device's
+* BSIM-CMG channel current (named before the run so that the transient
+* values are written) and afterwards computes the crowbar vectors and
+* integrates them over each window (::clash::power).
 .include "@MODEL@"
 .temp @TEMP@
 * Gear integration: the trapezoidal default rings on capacitor currents at
@@ -18,6 +22,10 @@ vvss vss 0 0
 @STIMULUS@
 x1 @PINS@ @CELL@
 @LOAD@
-.tran @STEP@ @STOP@
 @POWER@
+.control
+save all @SAVE@
+tran @STEP@ @STOP@
+@CONTROL@
+.endc
 .end

@@ -19,10 +19,7 @@
 .include "@MODEL@"
 .temp @TEMP@
 .option temp=@TEMP@
-* Gear integration: the trapezoidal default rings on capacitor currents at
-* the nA level, which the crowbar's max(0, min()) turns into a false quiet
-* crowbar current (DFFHQNx1 at TT: 10 nA with trap, 0.09 nA with gear, for a quiet
-* supply current of about 1 nA; delays moved by 0.01 ps).  Every deck uses it.
+* Gear integration, as in every playback and characterisation deck.
 .option method=gear
 .option minbreak=1e-15
 

@@ -1,34 +1,31 @@
 * pb_power.sp -- CLASH playback deck (::clash::playback power, figures):
 * a long sequence of clock and data edges; the supply charge of each edge
-* is read off charge meters at the ends of its own window.  This deck is
-* the playback's own; it shares no template, timeline or probe with the
+* is read off charge meters at the ends of its own windows, and every
+* transistor's drain-terminal current is written to a raw file for the
+* playback's own crowbar measurement.  This deck is the playback's own;
+* it shares no template, timeline, probe or measurement with the
 * characterisation's decks.
 *
 * The cell is written at the top level (its ports are the nodes below),
-* with a 0-V source between each stage branch's output-side device and the
-* output net (vop_<device>) and between each branch's rail-side device and
-* the rail (vrp_<device>), both positive for current towards the output
-* net on a pull-up branch and away from it on a pull-down branch.
+* with no probe in it.
 * Charge meters (1 fF, so a node's volts are femtocoulombs; 1e15-ohm
 * leak, started at 0 V by .ic):
 *   pbqvdd  charge drawn from VDD (fpbqvdd copies the supply current)
 *   pbqvss  charge sunk into VSS
-*   pbqcr   crowbar charge probed at the rail side: per stage output net
-*           max(0, min(current from its pull-ups, current into its
-*           pull-downs)), each branch's current read at its rail-side
-*           device (vrp_<device>), summed over the nets
-*   pbqco   the same with each branch's current read at its output-side
-*           device (vop_<device>)
 * The .meas lines read each meter and the output at the sample times
-* (q<meter>_<i>, o_<i>); the caller takes the differences.
+* (q<meter>_<i>_<sample>, o_<i>_<sample>); the caller takes the
+* differences.  The .control section saves each transistor's BSIM-CMG
+* operating-point variable ideff (the DC current into its drain, signed
+* by its direction; named before the run, else ngspice writes the
+* operating-point value for the whole run), runs the transient and
+* writes time and those currents to clash.raw in the run folder, which
+* ::clash::sim keeps in its cache next to the .meas results.  The .meas
+* lines are measured after the run.
 
 .include "@MODEL@"
 .temp @TEMP@
 .option temp=@TEMP@
-* Gear integration: the trapezoidal default rings on capacitor currents at
-* the nA level, which the crowbar's max(0, min()) turns into a false quiet
-* crowbar current (DFFHQNx1 at TT: 10 nA with trap, 0.09 nA with gear, for a quiet
-* supply current of about 1 nA; delays moved by 0.01 ps).  Every deck uses it.
+* Gear integration, as in every playback and characterisation deck.
 .option method=gear
 .option minbreak=1e-15
 
@@ -46,14 +43,17 @@ rpbqvdd pbqvdd 0 1e15
 fpbqvss 0 pbqvss vpbvss 1
 cpbqvss pbqvss 0 1e-15
 rpbqvss pbqvss 0 1e15
-@CROWBAR@
-cpbqcr pbqcr 0 1e-15
-rpbqcr pbqcr 0 1e15
-cpbqco pbqco 0 1e-15
-rpbqco pbqco 0 1e15
-.ic v(pbqvdd)=0 v(pbqvss)=0 v(pbqcr)=0 v(pbqco)=0
+.ic v(pbqvdd)=0 v(pbqvss)=0
 
 @MEAS@
 
-.tran @T_STEP@ @T_STOP@ 0 @T_MAX@
+* The analysis is the .control section's tran (in batch mode a .tran
+* line beside a .control section runs the whole transient a second time
+* after the section ends).
+.control
+set filetype=binary
+save all @SAVE@
+tran @T_STEP@ @T_STOP@ 0 @T_MAX@
+write clash.raw time @SAVE@
+.endc
 .end

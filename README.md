@@ -17,7 +17,8 @@ platform in `$FLOW_HOME`):
 
 ```
 make          # the main job: DFFHQNx1_ASAP7_75t_R, R flavour, TT, extracted netlist -> build/clash_R_TT.lib
-make test     # the same, then every test and gate; ends with "N passed, N failed"
+make test     # the same, then the plain netlist, the L and SL flavours' clock-to-output
+              # tables, the Ps/Pa study, and every test and gate; ends with "N passed, N failed"
 ```
 
 Both run `tools/setup.sh` first, which installs `tcl8.6 tcl-dev tcllib make`
@@ -31,7 +32,9 @@ Other cells, flavours and netlists:
 
 ```
 bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -flavour R -corner TT -netlist plain -out build/plain
+bin/clash characterise -cell DFFHQNx1_ASAP7_75t_L -flavour L -tables edge -out build/L
 bin/clash arcs -cell DFFHQNx1_ASAP7_75t_R        # function, arcs, and the set difference with the kit's Liberty
+bin/clash pspa -cell DFFHQNx1 -flavours "R L SL"  # Ps/Pa against input slew (make pspa)
 bin/clash help
 ```
 
@@ -42,12 +45,19 @@ bin/clash help
 `<cell>.arcs.txt` (function, proof, arcs against the kit's Liberty, every
 difference), `<cell>.power.tsv` (Pa, Ps, Ps/Pa with the leakage term
 included and removed, and the second Ps figure, per clock-to-output point
-and hidden edge), `<cell>.kit.tsv` (every table entry against the kit's),
+and hidden edge), `<cell>.check2.tsv` (the second Ps check per table class:
+its bound, its worst difference, and whether it can tell a factor of 2),
+`<cell>.kit.tsv` (every table entry against the kit's),
 `<cell>_TT.measured.lib` (the library as measured, before arcs that miss
 are left out: a report, not for use) and `misses.tsv`. `make test` adds
-`build/plain/` (the plain netlist's clock-to-output tables) and the gates'
-misses. The ngspice cache and run folders are in `build/sim/`; every deck
-stays there and reruns with ngspice in its run folder.
+`build/plain/` (the plain netlist's clock-to-output tables), `build/L/` and
+`build/SL/` (the other flavours' clock-to-output tables, through the kit
+gate), the Ps/Pa study in `build/reports/` (`pspa.tsv` every point,
+`pspa_crossings.tsv` the input slew where Ps/Pa reaches the paper's 10%
+per flavour and arc, `pspa.svg` the curves; a sample is in `samples/`)
+and the gates' misses. The ngspice cache and run folders are in
+`build/sim/`; every deck stays there and reruns with ngspice in its run
+folder.
 
 ## What it does
 
@@ -63,13 +73,15 @@ the internal-power convention).
 |---|---|---|
 | a | gates-lib.test, gates-tools.test | OpenSTA reads every Liberty written, no error, no warning |
 | b | gates-lib.test, gates-tools.test | Yosys maps a four-flop design, every flop onto the written cell |
-| c | gates-lib.test | median error against the kit's tables per class |
+| c | gates-lib.test | median error against the kit's tables per class; for L and SL on their clock-to-output tables |
 | d | gates-lib.test, gates-accuracy.test | four (slew, load) points off the grid, OpenSTA against ngspice, worst error at most 5% or 2 ps |
 | e | gates-lib.test, gates-accuracy.test | a flop -> flop path in OpenSTA against ngspice, within 10% |
-| f | faults.test | six planted faults (patches applied to a copy of the code) and a control |
+| f | faults.test | seven planted faults (patches applied to a copy of the code) and a control |
 | g | spec.test | limits, corner conditions and SDC against the specification and the kit header |
 | h | char.test, liberty.test, playback.test, gates-accuracy.test | worst/least/greatest on unequal inputs in both orders; interpolation off the grid |
-| i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, Pa/Ps/Ps-ratio played back in independent ngspice runs |
+| i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, and Pa/Ps/Ps-ratio of clock-to-output and hidden edges (leakage term included and removed) played back in independent ngspice runs with their own decks, channel-current measurement and windows |
+| k | crowbar.test | Ps on known-answer circuits (the kit's INVx1 and NAND2xp33, a transmission gate fighting a feedback inverter) against the crowbar derived from first principles of each circuit |
+| l | gates-lib.test | internal_power tables unchanged by the crowbar measurement (against the sample written before it) |
 
 Figures of the run `make JOBS=6 test` at commit 46e52f1 (DFFHQNx1_ASAP7_75t_R,
 R, TT, extracted netlist; printed by the tests):

@@ -12,8 +12,8 @@ where one was measured.
 
 | id | item | reason | measured error |
 |---|---|---|---|
-| cell-DFFHQNx1-L | cell DFFHQNx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DFFHQNx1-SL | cell DFFHQNx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFHQNx1-L | cell DFFHQNx1_ASAP7_75t_L, TT: setup/hold, hidden power and pin-level tables | the L flavour's clock-to-output tables (timing and internal power) and its Ps/Pa study are built and pass the kit gate (make test, build/L); its constraints and hidden-power tables are not characterised yet | not measured |
+| cell-DFFHQNx1-SL | cell DFFHQNx1_ASAP7_75t_SL, TT: setup/hold, hidden power and pin-level tables | the SL flavour's clock-to-output tables (timing and internal power) and its Ps/Pa study are built and pass the kit gate (make test, build/SL); its constraints and hidden-power tables are not characterised yet | not measured |
 | cell-DFFHQNx3-R | cell DFFHQNx3_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
 | cell-DFFHQNx3-L | cell DFFHQNx3_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
 | cell-DFFHQNx3-SL | cell DFFHQNx3_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
@@ -45,16 +45,15 @@ where one was measured.
 | arc-icg | ICG gated-clock arc (CLK->GCLK, ENA/SE setup and hold to the clock) | not built | not measured |
 | power-leakage | leakage_power per state (cell_leakage_power and when-groups) | not built: the leakage current is measured inside each power run for the Vcc*Ileak*tau term, but no leakage table is written | not measured |
 | proof-charlib | arc-set comparison with CharLib run on the same cells | not run: CharLib is not installed here and no run of it is part of CI yet | not measured |
-| report-histograms | internal-power error histograms per flavour | not built: one flavour (R) is characterised | not measured |
+| report-histograms | internal-power error histograms per flavour | not built: R, L and SL clock-to-output internal power are compared with the kit entry by entry (reports/<cell>.kit.tsv), but no histogram is written | not measured |
 | report-misses-flavour | misses report by cell, arc and flavour | built for one cell and one flavour only (build/reports/misses.tsv); the other flavours are not characterised | not measured |
 | fault-latch-polarity | planted fault: latch enable polarity inverted in discovery | not planted: no latch is characterised in this release | not measured |
-| next-ps-pa-curves | Ps/Pa versus input slew per flavour, with the input-slew bound where Ps/Pa crosses 10% | next release | not measured |
 | next-excess-cv2f | the paper's excess-over-a*CV^2*f check with a = 1.1 | next release | not measured |
 | next-gate-rc-bench | inverter-chain bench: the paper's gate-RC short-circuit model (alpha = 1/6) against a distributed gate-resistance ladder | next release | not measured |
 | next-ff-ss-decks | FF and SS decks (next release item) | next release; see corner-FF and corner-SS | not measured |
 | plain-netlist-partial | plain-netlist (.cdl) figures for setup/hold and hidden power | CI characterises the plain netlist's clock-to-output timing and power only (-tables edge); its constraints and hidden power are not run | not measured |
 | outputs-spef-sdf | OpenSTA reads every SPEF and SDF file written | CLASH writes no SPEF or SDF yet; the OpenSTA gate reads every Liberty written and its SPEF/SDF reading is tested on files the tests write | not measured |
-| finding-ps-check2 | Ps checked a second way (total supply energy minus the capacitive switching energy of the same run) tightly enough to catch a factor of 2 | the two ways agree within 0.042 fJ on clock-to-output edges and 0.4 fJ on hidden edges, while Ps itself is 0.0012 to 0.018 fJ: the second way catches the crowbar taken as the larger current (about 4 fJ) but can't confirm Ps to a factor of 2 (the playback in tests/gates-lib.test does, at every point it runs); the one point past the 0.04 fJ bound is listed by the run (miss-ps-check2) | worst 0.042 fJ on edges (tests/faults.test, control), 0.196 fJ on hidden edges (tests/power.test) |
+| finding-ps-check2 | Ps checked a second way (total supply energy minus the capacitive switching energy of the same run) tightly enough to catch a factor of 2 | with Ps measured from channel currents, the two ways differ by up to 0.127 fJ on clock-to-output edges and 0.140 fJ on hidden edges, while Ps itself is 0.0008 to 0.046 fJ on the grid: the supply terminals carry the inputs' and nets' gate-coupling charge (the clock's alone is 0.23 fJ) and a transmission gate moves charge from a falling net to a rising one, which the second way counts as waste; its bounds (0.25 and 0.3 fJ, ::clash::power::check2Bound) catch the crowbar taken as the larger current (about 3.9 fJ) but resolve a factor of 2 in Ps at no point (reports/<cell>.check2.tsv says so per class); the playback of the figures does (tests/gates-lib.test) | worst 0.127 fJ on edges, 0.140 fJ on hidden edges (bin/clash characterise, tests/power.test) |
 | finding-constraint-margin | setup/hold played back tightly enough to catch a factor of 2 at every point | the playback's 1.5 ps margin can't tell a factor of 2 apart for setup fall_constraint and hold rise_constraint at 10/10 ps, whose values are 2.1 and -4.2 ps | values within twice the margin of zero, measured by tests/playback.test |
 | finding-hidden-history | hidden power of a when-group independent of the sequence before it | the energy of one when-group depends on the edge before it (CLK fall with D=1, QN=0: 0.351 fJ on VDD after a hidden clock rise, 0.367 fJ after a capturing one); a when-condition can't say which, so the written value is the characterisation sequence's | 4.6% between histories, measured by tests/playback.test |
 | finding-clk-cap-swap | rise and fall capacitance of CLK played back tightly enough to catch them swapped | the two are equal within 0.2% (0.469 and 0.468 fF), below the 1.5% agreement of the playback's step-through-a-resistor measurement with the characterisation's ramp; a swap there changes nothing a tool computes | 0.2% between the edges, measured by tests/gates-lib.test (gates-lib-6.6) |

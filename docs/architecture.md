@@ -12,14 +12,15 @@ netlist -> channel-connected components -> function and state -> arcs -> decks -
 | lib/clash/func.tcl | ::clash::func | ff/latch recognition by switch-level simulation; function strings; ngspice proof |
 | lib/clash/arcs.tcl | ::clash::arcs | timing and power arcs with `when` -> list of arc dicts |
 | lib/clash/deck.tcl | ::clash::deck | fill templates/deck/*.sp (`@NAME@` placeholders) |
-| lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker), cache by deck hash, process pool |
+| lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker), cache by deck hash (a deck's raw file too, where it writes one), process pool |
 | lib/clash/measure.tcl | ::clash::measure | delay/transition tables, constraint search |
-| lib/clash/power.tcl | ::clash::power | Pa, Ps, leakage term, hidden power, the second Ps check |
+| lib/clash/power.tcl | ::clash::power | Pa, Ps (channel currents, least cut per channel-connected component), leakage term, hidden power, the second Ps check |
 | lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
 | lib/clash/check.tcl | ::clash::check | gates d and e: unseen points and a timed path, OpenSTA against ngspice |
-| lib/clash/playback.tcl | ::clash::playback | gate i: every entry type and reported figure against independent ngspice runs |
+| lib/clash/playback/*.tcl | ::clash::playback | gate i: every entry type and reported figure against independent ngspice runs, one file per thing played back (sense, constraints, power, pincap, figures) and their shared parts (common, sequence decks, the playback's own crowbar measurement) |
 | lib/clash/unmet.tcl | ::clash::unmet | the list of unmet figures: UNMET.md and the runs' measured misses |
 | lib/clash/char.tcl | ::clash::char | plan -> run -> assemble for one cell; the kit comparison; the command line's main job |
+| lib/clash/study.tcl | ::clash::study | Ps/Pa against input slew per flavour, the slew where it crosses 10% (command `pspa`) |
 | tools/setup.sh, tools/unmet.tcl | | set-up checks; printing the unmet list |
 | tests/faults/*.patch, tests/faults.tcl | | planted faults: patches applied to a copy of the code |
 
@@ -39,7 +40,9 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `ccc::partition cell` (cell = collapse result) -> list of component dicts
   `{id devices {names} inputs {nets} outputs {nets} nets {nets} kind inverter|tg|clocked_inverter|nand|nor|complex}`.
 - `ccc::stages cell` -> list of `{name out pu {device names to vdd} pd {device names to vss}}`: the switching
-  stages whose pull-up and pull-down currents the power module probes.
+  stages (non-TG components with devices on both supplies).
+- `ccc::channelGroups cell` -> list of `{id devices nets}`: channel-connected components in the classic sense
+  (transmission gates kept in), the grouping of the crowbar measurement.
 - `ccc::classify cell` -> dict `{components loops clocks tgs inverters clocked_inverters}`.
 - `func::discover cell` -> dict
   `{kind ff|latch clock CLK edge rising|falling (ff) / enable_level high|low (latch) next_state "D" state {IQ IQN} inputs {D} outputs {QN {function IQN}} clear {} preset {}}` (pin names in the kit's case, read from the netlist's .subckt line).
@@ -52,10 +55,16 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `liberty::` tree node = `{name args attrs children}`; `attrs` is a list of `{key value}` pairs
   (simple attributes) and complex attributes (`index_1`, `values`, `voltage_map`) as `{key {v1 v2 ...} complex}`.
 - `measure::edgeRun spec` -> points `{outputRise slew load delay transition meas}` (ps); `measure::constraint spec` -> setup/hold grids (ps).
-- `power::probedCell flat stages`, `power::edgeLines stages pt` (the edge deck's `@POWER@`), `power::results`, `power::check2`,
+- `power::plan flat` -> `{name ports devices comps}`; `power::probes plan inst portMap` -> `{save lets}` (the ids vectors
+  to save, the .control `let` lines of channel currents, least cuts and their sum); `power::measLines plan window quiet vdd`
+  -> `{body control}` (.meas lines of the supplies, .control `meas` lines of the crowbar); `power::edgeLines plan pt` (the
+  edge deck's `@POWER@`, `@SAVE@`, `@CONTROL@`), `power::results`, `power::check2`, `power::check2Summary`,
   `power::internalEnergy` (the kit's convention), `power::hiddenTables spec`.
+- A deck with power measurements runs its transient from a `.control` section: `save all` and the ids vectors, `tran`,
+  then the `let` and `meas` lines; the body's `.meas` lines are measured right after the transient.
 - `char::characterise opts` -> the library tree; `char::Compare lib kit cell` -> rows `{key class i1 i2 ours kit err}`;
   `char::Misses`, `char::LeaveOut`, `char::ClassVerdicts` (the kit gate).
 - `check::unseen lib cell ?opts?`, `check::path lib ?opts?` -> verdict dicts `{pass worst items ...}`.
-- `playback::sense|constraints|power|pinCaps lib ?opts?`, `playback::figures figs`, `playback::readFigures file` -> verdict dicts.
+- `playback::sense|constraints|power|pinCaps lib ?opts?`, `playback::figures figs`, `playback::readFigures file ?arcs?` -> verdict dicts;
+  `playback::crowbar` (its own crowbar: `ideff` from the run's raw file, `maxFlow` per component); `sim::rawFile deck`, `sim::readRaw path`.
 - `unmet::read file`, `unmet::readMisses file`, `unmet::writeMisses file rows` -> rows `{id item reason error}`.

@@ -63,26 +63,66 @@ section 2:
 - Pa: Vdd times the VDD supply current integrated over the transition
   window tau, which runs from the start of the input ramp to the end of the
   run (the output and every internal node have settled).
-- Ps: the direct current through the stage that should be off. Each
-  switching stage's pull-up devices reach VDD, and its pull-down devices
-  VSS, through 0-V probe sources inside the cell; per output net, the
-  crowbar current is max(0, min(sum of pull-up currents, sum of pull-down
-  currents)); Ps is Vdd times its integral over the same tau, summed over
-  nets.
+- Ps: the direct current through the device that should be off,
+  integrated over the same tau, times Vdd.  It is a channel current, not a
+  terminal current: a device's rail terminal also carries the
+  gate-coupling charge (Cgs dVg/dt), several times the through-current at
+  the overlap of a fast edge.
+  - Each device's channel current is BSIM-CMG's operating-point variable
+    `ids`, saved by name in the deck's .control section before the run
+    (ngspice 45 otherwise writes its operating-point value for the whole
+    run).  `ids` has no direction (its sign follows the device type once
+    the model has swapped source and drain), so the current is
+    |ids| * sign(V(d) - V(s)) at the device's own terminals, positive from
+    drain to source.
+  - Devices are grouped into channel-connected components
+    (`ccc::channelGroups`: joined through source and drain over nets other
+    than the supplies and the input ports, transmission gates kept in).
+  - The crowbar current of a component at each instant is the greatest
+    flow from VDD to VSS that its channel currents allow, each device an
+    edge the way its current flows with that current as capacity: the
+    least VDD-VSS cut over every set of the component's nets.  For an
+    inverter that is min(pull-up, pull-down), as section 2 has it; through
+    a stack it is the least device current on the path; a path from a
+    feedback pull-up through a transmission gate into the next stage's
+    pull-down counts once; a device conducting backwards adds nothing.
+  - The currents, the cuts and their sum are ngspice vectors (`let`) in
+    the deck's .control section after the run, integrated there (`meas`):
+    the deck holds its whole measurement and the cache key covers it.
 - Leakage term: Vdd·Ileak·tau, with Ileak the supply current (for Pa) and
-  the crowbar current (for Ps) averaged over 150 ps to 5 ps before the
-  edge; both figures are reported with it included and removed. The
-  playback finds that this quiet-window current is not yet the cell's
-  static leakage (UNMET.md and the measured misses).
-- Second check of Ps (check2): total supply energy minus the capacitive
-  switching energy of the same run, with no min or max of currents:
-  Ps2 = E(VDD) + Vdd·Qin − Vdd·Σ max(Q(net), 0), Q(net) the charge a net's
-  drivers leave on it, Qin the charge rising inputs push into the cell.
+  the crowbar current (for Ps) averaged over a quiet window before the
+  edge (150 to 5 ps before it on clock-to-output edges, 90 to 5 ps on
+  hidden edges); both figures are reported with it included and removed,
+  for every clock-to-output point and hidden edge.  Where the state after
+  the edge leaks less than the state before it, Ps with the term removed
+  can come out slightly negative (a few 1e-5 fJ on hidden edges).
+- Second check of Ps (check2), the specification's second way: total
+  supply energy minus the capacitive switching energy of the same run,
+  with no min or max of currents:
+  Ps2 = E(VDD) + Vdd·Qin − Vdd·Σ max(Q(net), 0), Q(net) the charge the
+  channels leave on a net, Qin the charge rising inputs push into the cell.
+  Its bound per table class (power.tcl `check2Bound`: 0.25 fJ on
+  clock-to-output edges, 0.3 fJ on hidden edges, about twice the largest
+  difference measured) is wider than Ps at every point of DFFHQNx1, so it
+  can't tell a factor of 2 in Ps; `reports/<cell>.check2.tsv` says so per
+  class, and the playback of the figures (an independent ngspice run with
+  its own deck, current measurement and window) is the check that does.
+- Measured on DFFHQNx1_ASAP7_75t_R, TT, extracted netlist, 5.76 fF, by
+  `bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -tables 'edge hidden'`
+  (Ps in fJ at clock slews 10 / 40 / 160 ps): QN rise 0.0183 / 0.0193 /
+  0.0450, QN fall 0.0014 / 0.0023 / 0.0225.  At the rising-QN edge about
+  0.018 fJ of it, nearly all of Ps at 10 to 40 ps, runs through the slave
+  component that holds the transmission gate (tests/power.test power-2.4).
+  The rail-terminal probes used before gave 0.0015 / 0.0012 / 0.0179 and
+  0.0021 / 0.0019 / 0.0171: 10 to 50 times below the channel-current
+  figure per stage at fast slews, and 18 times above it on a hidden clock
+  edge at 10 ps.
 - Liberty internal energy, the kit's convention found by runs (power.tcl's
   header has the numbers): for each pg pin, half of that pin's net energy,
   the load energy C·Vdd² taken off the pin that charges (VDD, output rising)
   or discharges (VSS, output falling) the load; two `internal_power` groups
-  per arc (`related_pg_pin` VDD and VSS). Energies in fJ.
+  per arc (`related_pg_pin` VDD and VSS). Energies in fJ.  They come from
+  the supply charges only, never from Ps.
 - Hidden power (templates/deck/hidden.sp): one deck per slew with a warm-up
   clock pulse, then the sequence of hidden clock and data edges, each edge's
   energy over its own window.

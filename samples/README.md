@@ -10,5 +10,8 @@ make JOBS=6        # bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -flavour 
 and copied from `build/lib/`. Every table in it comes from CLASH's own
 ngspice 45 runs of the kit's extracted netlist; the header (units,
 thresholds, voltage map, operating conditions, pg pins) is read from the
-kit's ASAP7 sequential Liberty. CI writes the library afresh on every run
-and does not read this copy.
+kit's ASAP7 sequential Liberty. CI writes the library afresh on every run;
+it reads this copy in one test only (tests/gates-lib.test gates-lib-7.1):
+its internal_power tables, written before Ps was measured from channel
+currents, must equal the fresh library's, since internal power comes from
+the supply charges alone.
