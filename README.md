@@ -83,8 +83,9 @@ the internal-power convention).
 | k | crowbar.test | Ps on known-answer circuits (the kit's INVx1 and NAND2xp33, a transmission gate fighting a feedback inverter) against the crowbar derived from first principles of each circuit |
 | l | gates-lib.test | internal_power tables unchanged by the crowbar measurement (against the sample written before it) |
 
-Figures of the run `make JOBS=6 test` at commit 46e52f1 (DFFHQNx1_ASAP7_75t_R,
-R, TT, extracted netlist; printed by the tests):
+Figures of the run `make JOBS=8 test` at commit 972fd2e (DFFHQNx1, TT,
+extracted netlist, R unless named; printed by the tests and written to
+`build/reports/`):
 
 | figure | measured | limit |
 |---|---|---|
@@ -93,11 +94,18 @@ R, TT, extracted netlist; printed by the tests):
 | kit median, internal power (36) | 1.2% | 25% |
 | kit median, hidden power (60) | 2.0% | 25% |
 | kit median, setup/hold (36) | 1.5 ps | 10% or 2 ps |
+| kit median L: delay, transition, internal power | 4.4%, 2.6%, 2.3% | 10%, 10%, 25% |
+| kit median SL: delay, transition, internal power | 4.0%, 1.5%, 5.1% | 10%, 10%, 25% |
 | unseen points, worst of 16 values | 0.62 of the bound (cell_fall 60 ps / 2.2 fF, -3.1%) | 5% or 2 ps |
 | timed path, arrival at the second flop | +5.8% rise, +6.9% fall | 10% |
 | plain netlist, delay medians | 36.8% (cell_rise), 35.2% (cell_fall): listed misses | 25% |
 | plain netlist, internal power medians | 65 to 69% low: listed misses | 50% |
-| Ps/Pa, clock-to-output | 0.01% to 1.8% | (reported) |
+| Ps (channel currents), clock-to-output, 5.76 fF, 10 / 40 / 160 ps | QN rise 0.0183 / 0.0193 / 0.0450 fJ, QN fall 0.0014 / 0.0023 / 0.0225 fJ | (reported) |
+| Ps/Pa, clock-to-output, leakage term removed, 10 / 40 / 160 ps | R rise 0.48 / 0.51 / 1.17%, fall 0.14 / 0.23 / 2.3%; L rise 0.75 / 1.2 / 4.9%, fall 1.8 / 3.3 / 15.2%; SL rise 2.0 / 3.9 / 13.9%, fall 7.5 / 13.2 / 37.8% | (reported) |
+| input slew where Ps/Pa reaches 10%, clock-to-output (rise, fall) | R not reached up to 320 ps; L 315, 103 ps; SL 106, 24 ps | (reported) |
+| Ps against the playback (independent deck, ideff, own windows) | within 1.04% where above the floor | 5% or 0.00003 fJ |
+| Ps against first principles (INVx1, NAND2xp33, gate fight) | +0.2% to +5.2% | 10% |
+| second Ps check, worst difference (edges, hidden) | 0.127 fJ, 0.135 fJ: can't tell a factor of 2 in Ps (listed) | 0.25 fJ, 0.3 fJ |
 
 The timed path's load on the first flop is the second flop's D pin
 (0.56 fF), below the grid's smallest load (1.44 fF), so OpenSTA

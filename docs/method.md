@@ -95,7 +95,16 @@ section 2:
   hidden edges); both figures are reported with it included and removed,
   for every clock-to-output point and hidden edge.  Where the state after
   the edge leaks less than the state before it, Ps with the term removed
-  can come out slightly negative (a few 1e-5 fJ on hidden edges).
+  can come out slightly negative (a few 1e-5 fJ on hidden edges).  The
+  quiet window's current is not always leakage alone: before the kit's
+  NAND2xp33's input rises, its stack node was still charging in
+  subthreshold, 2.7 nA of supply current against 0.018 nA of crowbar
+  current (tests/crowbar.test); the term then takes that charging off Pa
+  as if it were leakage (about 0.5% of Pa there).
+- Ps/Pa can exceed 1 where the switching input's coupling charge returns
+  to VDD through the pull-up, which lowers Pa while Ps counts channel
+  current only: the kit's INVx1 with a 4000 ps rising input and 0.72 fF
+  gave Ps/Pa = 1.025 (tests/crowbar.test).
 - Second check of Ps (check2), the specification's second way: total
   supply energy minus the capacitive switching energy of the same run,
   with no min or max of currents:
@@ -126,6 +135,34 @@ section 2:
 - Hidden power (templates/deck/hidden.sp): one deck per slew with a warm-up
   clock pulse, then the sequence of hidden clock and data edges, each edge's
   energy over its own window.
+
+## Known-answer cases (tests/crowbar.test)
+Ps is checked on circuits whose crowbar follows from first principles:
+while a static stage's output only rises, all current through its
+pull-down runs from VDD to VSS, so the charge through that stage's VSS
+terminal over the window is its crowbar charge (and through the VDD
+terminal while the output only falls), less the extracted wiring
+capacitance's charge to that rail, which is taken off exactly.  The
+gate-coupling charge on that terminal stays as the reference's error,
+kept small by slow ramps (1000 to 8000 ps) and measured alongside.  The
+cases: the kit's INVx1_ASAP7_75t_R, the kit's NAND2xp33_ASAP7_75t_R with
+the ramped device at the rail end and at the output end of its stack, and
+a transmission gate fighting a feedback inverter (tests/cases/
+crowbar_tgfight.sp, each stage's rails through its own 1e-3 ohm
+resistor).  CLASH's Ps lay 0.2% to 5.2% above the reference; the bound
+is 10%, which a factor of 2, the other edge's value and the greatest cut
+taken for the least all miss.
+
+## Ps/Pa against input slew (study.tcl, `bin/clash pspa`)
+For DFFHQNx1 in R, L and SL at TT (extracted netlist): the clock ->
+output arc at 5.76 fF, both output edges, and the hidden clock edges, at
+the seven slews 5 to 320 ps, each point from the same decks and
+measurements as the characterisation.  The slew at which Ps/Pa (leakage
+term removed, as the paper's Fig. 11 plots it; included beside it)
+reaches the paper's 10% (section 2) is found by linear interpolation in
+log slew between the two runs that bracket it, or stated as "not
+crossed up to 320 ps".  Outputs: reports/pspa.tsv, pspa_crossings.tsv,
+pspa.svg; a sample in samples/.
 
 ## Pin capacitance (char.tcl, templates/deck/pincap.sp)
 The charge an ideal ramp source puts into the pin over its rise (fall),
