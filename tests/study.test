@@ -2,7 +2,7 @@
 #	Tests of ::clash::study (Ps/Pa against input slew): the 10% crossing
 #	on made-up curves, the TSV writer and reader, the SVG plot (checked
 #	for well-formed XML by a small checker in this file, itself tested on
-#	garbled XML), the rows taken from char::Run's result, the command
+#	garbled XML), the rows taken from the run's result, the command
 #	line's checks and the committed sample.  No test here runs ngspice:
 #	the figures of the study come from `bin/clash pspa`.
 source [file join [file dirname [info script]] helpers.tcl]
@@ -410,7 +410,7 @@ test study-4.10 {a garbled value in a curve is an error, not a gap} -body {
 	curves [list [dict create label a colour #000 dash {} points {{5 1.0} {320 x}}]]]
 } -returnCodes error -errorCode {CLASH STUDY VALUE x} -match glob -result {*neither a number*}
 
-# --- Rows from char::Run's result ----------------------------------------
+# --- Rows from the run's result ---------------------------------------------
 
 # ::studytest::meas --
 #	A made-up edge deck result (pw_* as power::measLines names them).
@@ -434,7 +434,7 @@ test study-5.1 {edge rows: Pa, Ps and ratios from power::results, leakage term t
 test study-5.2 {hidden rows: the clock's edges only, one row per slew, - where there is no ratio} -body {
     set e [dict create tau {rise {406.25 700}} Pa {rise {1.0 2.0}} Ps {rise {0.01 0.3}} \
 	Pa_noleak {rise {0.9 1.9}} Ps_noleak {rise {0.009 0.29}} \
-	ratio {rise {0.01 0.15}} ratio_noleak {rise {{} 0.1526}}]
+	ratio {rise {0.01 0.15}} ratio_noleak {rise {{} 0.1526}} Ps2 {rise {0.1 0.2}}]
     set res [dict create slews {5 240} hidden [dict create CLK [dict create {(D * !QN)} $e] \
 	D [dict create {(CLK)} $e]]]
     lmap r [::clash::study::HiddenRows SL {cellName C clock CLK} $res] {

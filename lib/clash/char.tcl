@@ -120,15 +120,20 @@ proc ::clash::char::Run {spec tables} {
 	    ::clash::error [list CLI VALUE -tables] "-tables takes edge, constraint and hidden, not \"$t\""
 	}
     }
-    set hspec [dict create cell [dict get $spec flat] cellName [dict get $spec cellName] \
+    return [dict create edge [::clash::measure::edgeRun $spec] \
+	constraint [expr {"constraint" in $tables ? [::clash::measure::constraint $spec] : {}}] \
+	hidden [expr {"hidden" in $tables ? [::clash::power::hiddenTables [HiddenSpec $spec]] : {}}] \
+	caps [PinCaps $spec] vdd [dict get $spec corner vdd] slews [dict get $spec slews]]
+}
+
+# ::clash::char::HiddenSpec --
+#	The power::hiddenTables spec of a flop's measure spec (Spec).
+proc ::clash::char::HiddenSpec {spec} {
+    return [dict create cell [dict get $spec flat] cellName [dict get $spec cellName] \
 	ports [string tolower [dict get $spec ports]] clock [dict get $spec clock] \
 	data [dict get $spec data] output [dict get $spec output] \
 	corner [dict get $spec cornerName] slews [dict get $spec slews] \
 	plan [dict get $spec plan] invert [dict get $spec invert]]
-    return [dict create edge [::clash::measure::edgeRun $spec] \
-	constraint [expr {"constraint" in $tables ? [::clash::measure::constraint $spec] : {}}] \
-	hidden [expr {"hidden" in $tables ? [::clash::power::hiddenTables $hspec] : {}}] \
-	caps [PinCaps $spec] vdd [dict get $spec corner vdd] slews [dict get $spec slews]]
 }
 
 # ::clash::char::Templates --
@@ -648,21 +653,12 @@ proc ::clash::char::PowerTsv {res} {
 	    [F [expr {[dict get $r Pa_noleak] * 1e15}]] [F [expr {[dict get $r Ps_noleak] * 1e15}]] \
 	    [F [dict get $r ratio_noleak]] [F [expr {[dict get $c Ps2] * 1e15}]]] \t]\n
     }
-    dict for {pin byWhen} [dict get $res hidden] {
-	dict for {when e} $byWhen {
-	    foreach edge {rise fall} {
-		if {![dict exists $e Pa $edge]} continue
-		set i 0
-		foreach s [dict get $res slews] {
-		    set row [list "hidden $pin $when" $edge $s 0]
-		    foreach k {tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2} {
-			lappend row [F [lindex [dict get $e $k $edge] $i]]
-		    }
-		    append out [join $row \t]\n
-		    incr i
-		}
-	    }
+    foreach pt [::clash::power::hiddenPoints [dict get $res hidden] [dict get $res slews]] {
+	set row [list "hidden [dict get $pt pin] [dict get $pt when]" [dict get $pt edge] [dict get $pt slew] 0]
+	foreach k {tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2} {
+	    lappend row [F [dict get $pt $k]]
 	}
+	append out [join $row \t]\n
     }
     return $out
 }
@@ -681,14 +677,9 @@ proc ::clash::char::Check2Rows {res} {
 	    [expr {[dict get [::clash::power::check2 $m $vdd] Ps2] * 1e15}] \
 	    "clock_to_output $e [dict get $p slew] ps [dict get $p load] fF"]
     }
-    dict for {pin byWhen} [dict get $res hidden] {
-	dict for {when e} $byWhen {
-	    foreach edge {rise fall} {
-		if {![dict exists $e Ps $edge]} continue
-		foreach s [dict get $res slews] ps [dict get $e Ps $edge] ps2 [dict get $e Ps2 $edge] {
-		    lappend rows [list hidden $ps $ps2 "hidden $pin $when $edge $s ps"]
-		}
-	    }
+    foreach pt [::clash::power::hiddenPoints [dict get $res hidden] [dict get $res slews]] {
+	dict with pt {
+	    lappend rows [list hidden $Ps $Ps2 "hidden $pin $when $edge $slew ps"]
 	}
     }
     return $rows

@@ -81,7 +81,7 @@
 
 namespace eval ::clash::power {
     namespace export plan probes measLines results check2 check2Summary internalEnergy \
-	hiddenTables hiddenDecks hiddenResults edgeLines portMap
+	hiddenTables hiddenDecks hiddenResults hiddenPoints edgeLines portMap
     variable vddNet vdd
     variable vssNet vss
     # The most channel nets a component may have: its cuts are every set
@@ -277,6 +277,7 @@ proc ::clash::power::probes {plan inst ports} {
     }
     lappend lets "let cbsum = [join $sum " + "]"
     dict for {net terms} $into {
+	if {$net in [list $vddNet $vssNet]} continue
 	lappend lets "let cbq_[Key $net] = 0 [join $terms]"
     }
     return [dict create save $save lets $lets]
@@ -347,8 +348,6 @@ proc ::clash::power::measLines {plan window quiet vdd args} {
     foreach net [Nets $plan] {
 	lappend ctl "meas tran ${p}_qn_[Key $net] integ cbq_[Key $net] from=$t0 to=$t1"
     }
-    lappend ctl "meas tran ${p}_qchvdd integ cbq_vdd from=$t0 to=$t1" \
-	"meas tran ${p}_qchvss integ cbq_vss from=$t0 to=$t1"
     return [dict create body [join $body \n]\n control [join $ctl \n]\n]
 }
 
@@ -631,6 +630,33 @@ proc ::clash::power::hiddenResults {decks results vdd} {
 		Push out [list {*}$key $k $edge] [dict get $r $k]
 	    }
 	    Push out [list {*}$key tau $edge] [expr {[dict get $r tau] * 1e12}]
+	}
+    }
+    return $out
+}
+
+# ::clash::power::hiddenPoints --
+#	The hidden-power figures one point at a time: hidden is the
+#	hiddenResults dict, slews the slews its lists run over (ps).
+# Returns a list of dicts {pin when edge slew tau Pa Ps ratio Pa_noleak
+#	Ps_noleak ratio_noleak Ps2} (ps, fJ; a ratio {} where Pa <= 0), in
+#	the order pin, when, edge (rise, fall), slew.
+proc ::clash::power::hiddenPoints {hidden slews} {
+    set out {}
+    dict for {pin byWhen} $hidden {
+	dict for {when e} $byWhen {
+	    foreach edge {rise fall} {
+		if {![dict exists $e Pa $edge]} continue
+		set i 0
+		foreach s $slews {
+		    set pt [dict create pin $pin when $when edge $edge slew $s]
+		    foreach k {tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2} {
+			dict set pt $k [lindex [dict get $e $k $edge] $i]
+		    }
+		    lappend out $pt
+		    incr i
+		}
+	    }
 	}
     }
     return $out

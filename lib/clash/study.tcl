@@ -9,8 +9,8 @@
 #	hidden clock edges (output held, no load), over the kit's seven
 #	slews.  Every figure comes from the product's own decks and
 #	measurements: char::load, char::Discover (the function proved in
-#	ngspice), char::Spec, char::Run (measure::edgeRun and
-#	power::hiddenTables) and power::results.  Outputs, under OUT/reports:
+#	ngspice), char::Spec, measure::edgeRun, power::hiddenTables and
+#	power::results.  Outputs, under OUT/reports:
 #	  pspa.tsv            one row per flavour, arc and slew
 #	  pspa_crossings.tsv  one row per flavour and arc: the 10% crossing
 #	  pspa_sample.tsv     the crossings and the points at 10, 40, 160 ps
@@ -78,8 +78,10 @@ proc ::clash::study::Made {opts} {
 # ::clash::study::Flavour --
 #	Run one flavour of a cell: the clock -> output edge decks at the
 #	study's slews and load, and the hidden-power decks at the same slews,
-#	through char::Run.  base: the cell's base name (DFFHQNx1); the kit's
-#	_ASAP7_75t_<flavour> is added.  corner: deck::corner dict.
+#	as the characterisation runs them (measure::edgeRun, power::
+#	hiddenTables; no pin capacitance, which the study does not use).
+#	base: the cell's base name (DFFHQNx1); the kit's _ASAP7_75t_<flavour>
+#	is added.  corner: deck::corner dict.
 # Returns the list of point rows (dicts keyed by pointCols).
 proc ::clash::study::Flavour {base flavour corner} {
     variable slews
@@ -88,12 +90,14 @@ proc ::clash::study::Flavour {base flavour corner} {
     set disc [::clash::char::Discover $loaded [dict get $corner name]]
     set spec [::clash::char::Spec $loaded $disc $corner \
 	[dict create slews $slews loads [list $load]]]
-    set res [::clash::char::Run $spec {edge hidden}]
+    set res [dict create edge [::clash::measure::edgeRun $spec] \
+	hidden [::clash::power::hiddenTables [::clash::char::HiddenSpec $spec]] \
+	vdd [dict get $corner vdd] slews $slews]
     return [concat [EdgeRows $flavour $spec $res] [HiddenRows $flavour $spec $res]]
 }
 
 # ::clash::study::EdgeRows --
-#	Rows of the clock -> output points of char::Run's result: Pa, Ps and
+#	Rows of the clock -> output points of the run: Pa, Ps and
 #	the ratios from power::results over the window the deck holds.
 proc ::clash::study::EdgeRows {flavour spec res} {
     set vdd [dict get $res vdd]
@@ -115,33 +119,26 @@ proc ::clash::study::EdgeRows {flavour spec res} {
 }
 
 # ::clash::study::HiddenRows --
-#	Rows of the hidden clock edges of char::Run's result (power::
-#	hiddenResults: fJ, ps, one value per slew), one row set per when and
-#	clock edge; the data pin's hidden edges are not part of the study.
+#	Rows of the hidden clock edges (power::hiddenPoints of the run's
+#	hidden tables: fJ, ps), one row set per when and clock edge; the data
+#	pin's hidden edges are not part of the study.
 proc ::clash::study::HiddenRows {flavour spec res} {
     set clock [dict get $spec clock]
-    set hidden [dict get $res hidden]
-    if {![dict exists $hidden $clock]} {
+    if {![dict exists $res hidden $clock]} {
 	::clash::error [list STUDY HIDDEN $clock] "no hidden power measured for the clock pin $clock"
     }
     set rows {}
-    dict for {when e} [dict get $hidden $clock] {
-	foreach edge {rise fall} {
-	    if {![dict exists $e Pa $edge]} continue
-	    set i 0
-	    foreach s [dict get $res slews] {
-		set row [dict create flavour $flavour cell [dict get $spec cellName] \
-		    arc "hidden $clock" edge $edge when $when slew_ps $s load_fF 0]
-		foreach {k col} {tau tau_ps Pa Pa_fJ Ps Ps_fJ Pa_noleak Pa_noleak_fJ
-			Ps_noleak Ps_noleak_fJ} {
-		    dict set row $col [lindex [dict get $e $k $edge] $i]
-		}
-		dict set row Ps_over_Pa [Ratio [lindex [dict get $e ratio $edge] $i]]
-		dict set row Ps_over_Pa_noleak [Ratio [lindex [dict get $e ratio_noleak $edge] $i]]
-		lappend rows $row
-		incr i
-	    }
+    foreach pt [::clash::power::hiddenPoints [dict get $res hidden] [dict get $res slews]] {
+	if {[dict get $pt pin] ne $clock} continue
+	set row [dict create flavour $flavour cell [dict get $spec cellName] \
+	    arc "hidden $clock" edge [dict get $pt edge] when [dict get $pt when] \
+	    slew_ps [dict get $pt slew] load_fF 0]
+	foreach {k col} {tau tau_ps Pa Pa_fJ Ps Ps_fJ Pa_noleak Pa_noleak_fJ Ps_noleak Ps_noleak_fJ} {
+	    dict set row $col [dict get $pt $k]
 	}
+	dict set row Ps_over_Pa [Ratio [dict get $pt ratio]]
+	dict set row Ps_over_Pa_noleak [Ratio [dict get $pt ratio_noleak]]
+	lappend rows $row
     }
     return $rows
 }

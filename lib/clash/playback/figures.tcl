@@ -293,24 +293,11 @@ proc ::clash::playback::ClashHidden {o flat plan corner} {
 	output [dict get $o out] invert [dict get $o invert] corner [dict get $corner name] \
 	slews [dict get $o hidden] plan $plan]
     set out {}
-    dict for {pin byWhen} [::clash::power::hiddenTables $spec] {
-	dict for {when e} $byWhen {
-	    foreach edge {rise fall} {
-		if {![dict exists $e Pa $edge]} continue
-		set i 0
-		foreach s [dict get $o hidden] {
-		    set f [dict create arc hidden pin $pin when $when edge $edge slew $s load 0]
-		    foreach k {tau Pa Ps Pa_noleak Ps_noleak} {
-			dict set f $k [lindex [dict get $e $k $edge] $i]
-		    }
-		    foreach k {ratio ratio_noleak} {
-			dict set f $k [Dash [lindex [dict get $e $k $edge] $i]]
-		    }
-		    dict set out "hidden $pin $when $edge $s/0" $f
-		    incr i
-		}
-	    }
-	}
+    foreach pt [::clash::power::hiddenPoints [::clash::power::hiddenTables $spec] [dict get $o hidden]] {
+	set f [dict create arc hidden load 0]
+	foreach k {pin when edge slew tau Pa Ps Pa_noleak Ps_noleak} {dict set f $k [dict get $pt $k]}
+	foreach k {ratio ratio_noleak} {dict set f $k [Dash [dict get $pt $k]]}
+	dict set out "hidden [dict get $pt pin] [dict get $pt when] [dict get $pt edge] [dict get $pt slew]/0" $f
     }
     return $out
 }

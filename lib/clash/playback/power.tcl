@@ -116,11 +116,13 @@ proc ::clash::playback::HiddenRows {o tree cellNode evs slew vdd load} {
 #	when and pg pin at grid slews, written in lib, against pb_power runs
 #	(powerDeck, hiddenDeck).  Options: the cell options, -points {{slew
 #	load} ..} (ps, fF; grid points of the written tables), -slews {ps
-#	..} (hidden power), -load fF (output load of the hidden runs).
+#	..} (hidden power), -load fF (output load of the hidden runs; 0 by
+#	default, as CLASH's hidden-power decks run them, so that the figures
+#	check's hidden decks are these same runs).
 # Returns the tableVerdict dict plus runs (decks run).
 proc ::clash::playback::power {lib args} {
     variable cellOpts
-    set o [Opts [dict merge $cellOpts {points {{10 1.44} {160 23.04}} slews {10 160} load 1.44}] $args]
+    set o [Opts [dict merge $cellOpts {points {{10 1.44} {160 23.04}} slews {10 160} load 0}] $args]
     lassign [ReadLib $lib [dict get $o cell]] tree cellNode
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set cell [Cell $o]
