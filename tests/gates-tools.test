@@ -7,6 +7,14 @@
 #	OpenSTA warns about, a tool missing, a tool that stops early or
 #	prints what the gate does not understand; for Yosys a library with no
 #	flop and a design whose flops only partly map.
+#	Group 3 maps the latches of tests/cases/latches.v (two with the enable
+#	active high, one active low) onto the library under test: env CLASH_LIB
+#	(as gates-lib.test; else $CLASH_OUT/clash_R_TT.lib, else
+#	build/clash_R_TT.lib), which must hold DHLx1_ASAP7_75t_R and
+#	DLLx1_ASAP7_75t_R.  A CLASH_LIB without them fails group 3 with the
+#	gate's message; nothing is skipped.  The planted libraries of group 3
+#	are CLASH_LIB with cells removed, renamed or an enable inverted,
+#	written under build/test.
 source [file join [file dirname [info script]] helpers.tcl]
 
 namespace eval ::gatetest {}
@@ -336,5 +344,234 @@ test gates-2.13 {Yosys: a non-zero exit without an ERROR line is a crash error} 
     set fake [::gatetest::script $d fake_yosys {yosys "$@"; exit 5}]
     ::clash::liberty::yosysMap $::gatetest::lib [::clashtest::case shift4.v] shift4 -dir [file join $d run] -yosys $fake
 } -returnCodes error -errorCode {CLASH YOSYS CRASH *} -match glob -result {yosys exited with code 5*}
+
+#
+# 3. Yosys maps a design's latches of both enable polarities onto the
+#    written latch cells (library: CLASH_LIB)
+#
+
+set ::gatetest::OUT [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $::clashTop build]}]
+set ::gatetest::CLASH_LIB [expr {[info exists ::env(CLASH_LIB)] ? $::env(CLASH_LIB) \
+    : [file join $::gatetest::OUT clash_R_TT.lib]}]
+set ::gatetest::HIGH DHLx1_ASAP7_75t_R
+set ::gatetest::LOW DLLx1_ASAP7_75t_R
+set ::gatetest::EXPECT [list {$_DLATCH_P_} $::gatetest::HIGH {$_DLATCH_N_} $::gatetest::LOW]
+
+# ::gatetest::latchMap --
+#	yosysMap of tests/cases/latches.v onto lib with the latch expectation
+#	(or the one given); returns {result problems}.
+proc ::gatetest::latchMap {lib dir {expect {}}} {
+    if {$expect eq ""} {set expect $::gatetest::EXPECT}
+    set r [::clash::liberty::yosysMap $lib [::clashtest::case latches.v] latches \
+	-dir $dir -expect $expect]
+    return [list $r [::clash::liberty::yosysProblems $r]]
+}
+
+# ::gatetest::value --
+#	dict get r key sub, or "none" where there is no such entry (so that a
+#	failing test shows the gate's problems, not a Tcl error).
+proc ::gatetest::value {r key sub} {
+    if {[dict exists $r $key $sub]} {return [dict get $r $key $sub]}
+    return none
+}
+
+# ::gatetest::clashTree --
+#	The tree of CLASH_LIB (read once); an error where the file is missing.
+proc ::gatetest::clashTree {} {
+    variable tree
+    if {![info exists tree]} {
+	if {![file readable $::gatetest::CLASH_LIB]} {
+	    error "CLASH_LIB is missing or unreadable: $::gatetest::CLASH_LIB"
+	}
+	set tree [::clash::liberty::read $::gatetest::CLASH_LIB]
+    }
+    return $tree
+}
+
+# ::gatetest::latchVariant --
+#	CLASH_LIB with each cell node passed through the command prefix cmd
+#	(called with the node; it returns the node, changed or not, or "" to
+#	drop it), written to dir/name.  Latch cells other than DHLx1 and
+#	DLLx1 are dropped first (CLASH writes no other; a library with more,
+#	such as the kit's, has other latches Yosys could pick instead).  The
+#	command must change a cell (so a variant never silently equals the
+#	library under test).
+proc ::gatetest::latchVariant {dir name cmd} {
+    set tree [clashTree]
+    set kids {}
+    set changed 0
+    foreach n [lindex $tree 3] {
+	if {[lindex $n 0] ne "cell"} {
+	    lappend kids $n
+	    continue
+	}
+	if {[lindex $n 1 0] ni [list $::gatetest::HIGH $::gatetest::LOW]
+		&& [llength [::clash::liberty::find $n latch]]} {
+	    continue
+	}
+	set m [{*}$cmd $n]
+	if {$m ne $n} {set changed 1}
+	if {$m ne ""} {lappend kids $m}
+    }
+    if {!$changed} {
+	error "variant $name: no cell of CLASH_LIB ($::gatetest::CLASH_LIB) changed; the latch variants need $::gatetest::HIGH and $::gatetest::LOW in it"
+    }
+    return [put $dir $name [::clash::liberty::write [lreplace $tree 3 3 $kids]]]
+}
+
+# ::gatetest::drop --
+#	A latchVariant command: drop the cells named in names.
+proc ::gatetest::drop {names n} {
+    if {[lindex $n 1 0] in $names} {return ""}
+    return $n
+}
+
+# ::gatetest::rename --
+#	A latchVariant command: rename cells by the dict map (old -> new).
+proc ::gatetest::rename {map n} {
+    if {[dict exists $map [lindex $n 1 0]]} {
+	lset n 1 [list [dict get $map [lindex $n 1 0]]]
+    }
+    return $n
+}
+
+# ::gatetest::invertEnable --
+#	A latchVariant command: in the cell named cell, the latch group's
+#	enable becomes its inverse (CLK -> !CLK): the wrong polarity.
+proc ::gatetest::invertEnable {cell n} {
+    if {[lindex $n 1 0] ne $cell} {return $n}
+    set kids {}
+    foreach k [lindex $n 3] {
+	if {[lindex $k 0] eq "latch"} {
+	    set attrs [lmap a [lindex $k 2] {
+		expr {[lindex $a 0] eq "enable" ? [list enable "!([lindex $a 1])"] : $a}
+	    }]
+	    lset k 2 $attrs
+	}
+	lappend kids $k
+    }
+    lset n 3 $kids
+    return $n
+}
+
+test gates-3.1 {Yosys: latches.v's two high and one low latch map onto CLASH_LIB's DHLx1 and DLLx1} -body {
+    set d [::clashtest::tmpdir gates-3.1]
+    lassign [::gatetest::latchMap $::gatetest::CLASH_LIB $d] r p
+    list $p [dict get $r latches] [dict get $r latchesMapped] [dict get $r left] \
+	[::gatetest::value $r direct {$_DLATCH_P_}] [::gatetest::value $r direct {$_DLATCH_N_}] \
+	[::gatetest::value $r counts $::gatetest::HIGH] [::gatetest::value $r counts $::gatetest::LOW]
+} -result [list {} 3 3 0 DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R 2 1]
+
+test gates-3.2 {Yosys: CLASH_LIB without its latch cells fails for every latch, naming the cells} -body {
+    set d [::clashtest::tmpdir gates-3.2]
+    set f [::gatetest::latchVariant $d nolatch.lib [list ::gatetest::drop [list $::gatetest::HIGH $::gatetest::LOW]]]
+    lassign [::gatetest::latchMap $f [file join $d run]] r p
+    list [dict get $r latchesMapped] [dict get $r missing] \
+	[::gatetest::has $p {0 of 3 latches mapped onto library latch cells}] \
+	[::gatetest::has $p {1 $_DLATCH_N_ latches: no library cell is a direct match*}] \
+	[::gatetest::has $p {2 $_DLATCH_P_ latches: no library cell is a direct match*}] \
+	[::gatetest::has $p {the library has no cell DHLx1_ASAP7_75t_R (expected for $_DLATCH_P_, enable active high)}] \
+	[::gatetest::has $p {the library has no cell DLLx1_ASAP7_75t_R (expected for $_DLATCH_N_, enable active low)}]
+} -result {0 {DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R} 1 1 1 1 1}
+
+test gates-3.3 {Yosys: only the high latch in the library: the low latch fails, the two high ones map} -body {
+    set d [::clashtest::tmpdir gates-3.3]
+    set f [::gatetest::latchVariant $d highonly.lib [list ::gatetest::drop [list $::gatetest::LOW]]]
+    lassign [::gatetest::latchMap $f [file join $d run]] r p
+    list [dict get $r direct {$_DLATCH_P_}] [dict exists $r direct {$_DLATCH_N_}] $p
+} -result [list DHLx1_ASAP7_75t_R 0 [list \
+    {1 $_DLATCH_N_ latches: no library cell is a direct match for $_DLATCH_N_ (enable active low)} \
+    {the library has no cell DLLx1_ASAP7_75t_R (expected for $_DLATCH_N_, enable active low)} \
+    {3 DHLx1_ASAP7_75t_R after the mapping, 2 expected} \
+    {0 DLLx1_ASAP7_75t_R after the mapping, 1 expected}]]
+
+test gates-3.4 {Yosys: only the low latch in the library: the two high latches fail, the low one maps} -body {
+    set d [::clashtest::tmpdir gates-3.4]
+    set f [::gatetest::latchVariant $d lowonly.lib [list ::gatetest::drop [list $::gatetest::HIGH]]]
+    lassign [::gatetest::latchMap $f [file join $d run]] r p
+    list [dict exists $r direct {$_DLATCH_P_}] [dict get $r direct {$_DLATCH_N_}] $p
+} -result [list 0 DLLx1_ASAP7_75t_R [list \
+    {2 $_DLATCH_P_ latches: no library cell is a direct match for $_DLATCH_P_ (enable active high)} \
+    {the library has no cell DHLx1_ASAP7_75t_R (expected for $_DLATCH_P_, enable active high)} \
+    {0 DHLx1_ASAP7_75t_R after the mapping, 2 expected} \
+    {3 DLLx1_ASAP7_75t_R after the mapping, 1 expected}]]
+
+test gates-3.5 {Yosys: the two latch cells' names swapped: each latch maps onto the wrong cell, fails} -body {
+    set d [::clashtest::tmpdir gates-3.5]
+    set f [::gatetest::latchVariant $d swapped.lib [list ::gatetest::rename \
+	[dict create $::gatetest::HIGH $::gatetest::LOW $::gatetest::LOW $::gatetest::HIGH]]]
+    lassign [::gatetest::latchMap $f [file join $d run]] r p
+    list [dict get $r latchesMapped] $p
+} -result [list 3 [list \
+    {$_DLATCH_P_ maps onto DLLx1_ASAP7_75t_R, not DHLx1_ASAP7_75t_R} \
+    {$_DLATCH_N_ maps onto DHLx1_ASAP7_75t_R, not DLLx1_ASAP7_75t_R} \
+    {1 DHLx1_ASAP7_75t_R after the mapping, 2 expected} \
+    {2 DLLx1_ASAP7_75t_R after the mapping, 1 expected}]]
+
+test gates-3.6 {Yosys: DHLx1 written with the enable inverted (wrong polarity): the high latches fail} -body {
+    set d [::clashtest::tmpdir gates-3.6]
+    set f [::gatetest::latchVariant $d wrongpol.lib [list ::gatetest::invertEnable $::gatetest::HIGH]]
+    lassign [::gatetest::latchMap $f [file join $d run]] r p
+    list [dict exists $r direct {$_DLATCH_P_}] \
+	[::gatetest::has $p {2 $_DLATCH_P_ latches: no library cell is a direct match for $_DLATCH_P_ (enable active high)}]
+} -result {0 1}
+
+test gates-3.7 {Yosys: without -expect, a library with only the high latch still fails for the low latch} -body {
+    set d [::clashtest::tmpdir gates-3.7]
+    set f [::gatetest::latchVariant $d highonly.lib [list ::gatetest::drop [list $::gatetest::LOW]]]
+    set r [::clash::liberty::yosysMap $f [::clashtest::case latches.v] latches -dir [file join $d run]]
+    list [dict get $r mapped] [dict get $r flops] [::clash::liberty::yosysProblems $r]
+} -result {3 3 {{1 $_DLATCH_N_ latches: no library cell is a direct match for $_DLATCH_N_ (enable active low)}}}
+
+test gates-3.8 {yosysProblems, latch counts just past each side: one latch short, one too many, an expected cell over and under} -body {
+    set ok [dict create flops 3 types [dict create {$_DLATCH_P_} 2 {$_DLATCH_N_} 1] mapped 3 cells {H L} \
+	left 0 counts {H 2 L 1} errors {} warnings {} latches 3 latchesMapped 3 \
+	direct [dict create {$_DLATCH_P_} H {$_DLATCH_N_} L] expect [dict create {$_DLATCH_P_} H {$_DLATCH_N_} L] missing {}]
+    list [::clash::liberty::yosysProblems $ok] \
+	[::clash::liberty::yosysProblems [dict replace $ok latchesMapped 2]] \
+	[::clash::liberty::yosysProblems [dict replace $ok latchesMapped 4]] \
+	[::clash::liberty::yosysProblems [dict replace $ok counts {H 3 L 1}]] \
+	[::clash::liberty::yosysProblems [dict replace $ok counts {H 1 L 1}]]
+} -result {{} {{2 of 3 latches mapped onto library latch cells}} {{4 of 3 latches mapped onto library latch cells}} {{3 H after the mapping, 2 expected}} {{1 H after the mapping, 2 expected}}}
+
+test gates-3.9 {yosysProblems: an expected type the design lacks fails; the wrong cell on one of two types fails for that one only} -body {
+    set ok [dict create flops 3 types [dict create {$_DLATCH_P_} 2 {$_DLATCH_N_} 1] mapped 3 cells {H L} \
+	left 0 counts {H 2 L 1} errors {} warnings {} latches 3 latchesMapped 3 \
+	direct [dict create {$_DLATCH_P_} H {$_DLATCH_N_} L] expect [dict create {$_DLATCH_P_} H {$_DLATCH_N_} L] missing {}]
+    list [::clash::liberty::yosysProblems [dict replace $ok types [dict create {$_DLATCH_P_} 3] counts {H 3 L 0}]] \
+	[::clash::liberty::yosysProblems [dict replace $ok direct [dict create {$_DLATCH_P_} H {$_DLATCH_N_} X]]]
+} -result {{{the design has no $_DLATCH_N_ to map onto L}} {{$_DLATCH_N_ maps onto X, not L}}}
+
+test gates-3.10 {Yosys: a flop-only design with the latch expectation fails (nothing to check the latches with)} -body {
+    set d [::clashtest::tmpdir gates-3.10]
+    set r [::clash::liberty::yosysMap $::gatetest::CLASH_LIB [::clashtest::case shift4.v] shift4 \
+	-dir $d -expect $::gatetest::EXPECT]
+    set p [::clash::liberty::yosysProblems $r]
+    list [::gatetest::has $p {the design has no $_DLATCH_P_ to map onto DHLx1_ASAP7_75t_R}] \
+	[::gatetest::has $p {the design has no $_DLATCH_N_ to map onto DLLx1_ASAP7_75t_R}]
+} -result {1 1}
+
+test gates-3.11 {Yosys: the latch design removed is an error} -body {
+    set d [::clashtest::tmpdir gates-3.11]
+    ::clash::liberty::yosysMap $::gatetest::CLASH_LIB [file join $d none.v] latches -dir [file join $d run] \
+	-expect $::gatetest::EXPECT
+} -returnCodes error -errorCode {CLASH YOSYS INPUT *} -match glob -result {Verilog file "*none.v" is missing or unreadable}
+
+test gates-3.12 {Yosys: a garbled latch design (a port that is not there) fails} -body {
+    set d [::clashtest::tmpdir gates-3.12]
+    set f [open [::clashtest::case latches.v] r]
+    set text [read $f]
+    close $f
+    set bad [string map {.E(enl) .E(enx)} $text]
+    if {$bad eq $text} {error "garbling changed nothing"}
+    set v [::gatetest::put $d bad.v $bad]
+    set r [::clash::liberty::yosysMap $::gatetest::CLASH_LIB $v latches -dir [file join $d run] -expect $::gatetest::EXPECT]
+    expr {[llength [::clash::liberty::yosysProblems $r]] > 0}
+} -result 1
+
+test gates-3.13 {Yosys: -expect not in pairs is an error} -body {
+    ::clash::liberty::yosysMap $::gatetest::CLASH_LIB [::clashtest::case latches.v] latches \
+	-dir [::clashtest::tmpdir gates-3.13] -expect {$_DLATCH_P_}
+} -returnCodes error -errorCode {CLASH YOSYS ARGS} -match glob -result {-expect takes pairs*}
 
 cleanupTests

@@ -1082,23 +1082,33 @@ proc ::clash::liberty::StaProblems {code out log} {
 }
 
 # ::clash::liberty::yosysMap --
-#	Map the flops of a small design (verilog, module top) onto a Liberty
-#	file's cells with Yosys's dfflibmap (templates/yosys/map_flops.ys,
-#	run as yosys -q -l <log> -s <script>).  Returns a dict:
+#	Map the flops and latches of a small design (verilog, module top) onto
+#	a Liberty file's cells with Yosys's dfflibmap (templates/yosys/
+#	map_flops.ys, run as yosys -q -l <log> -s <script>).  Returns a dict:
 #	  flops     Yosys flop and latch cells before the mapping
-#	  types     dict flop type -> count, before the mapping
+#	  types     dict flop or latch type -> count, before the mapping
 #	  mapped    library cells after the mapping
 #	  cells     names of the library cells used
 #	  left      Yosys flop and latch cells left after the mapping
+#	  latches   the Yosys latch cells ($_DLATCH*) among flops
+#	  latchesMapped  library cells after the mapping that dfflibmap
+#	            names a direct match for a latch type
+#	  direct    dict Yosys type -> the library cell dfflibmap -info names
+#	            a direct match for it (no inverter, no other type)
+#	  counts    dict library cell -> count after the mapping
+#	  expect    the -expect dict (Yosys type -> library cell)
+#	  missing   cells of -expect that the library file does not hold
 #	  errors    Yosys ERROR messages (a flop it cannot map, a library it
 #	            cannot read); the counts after the mapping are 0 then
 #	  warnings  Yosys warnings and any output line not understood
 #	yosysProblems turns it into a verdict.  Options -dir, -yosys (the
-#	command), -timeout as staRead.  A missing input file or yosys, a
-#	crash, a time-out, or a run that wrote no counts before the mapping
-#	is a CLASH YOSYS error.
+#	command), -timeout as staRead; -expect {type cell ...}: each Yosys
+#	type of the design named there must map onto that library cell (for
+#	latches: $_DLATCH_P_ enable active high, $_DLATCH_N_ active low).  A
+#	missing input file or yosys, a crash, a time-out, or a run that wrote
+#	no counts before the mapping is a CLASH YOSYS error.
 proc ::clash::liberty::yosysMap {libfile verilog top args} {
-    set o [Options YOSYS {dir {} yosys yosys timeout 300} $args]
+    set o [Options YOSYS {dir {} yosys yosys timeout 300 expect {}} $args]
     set lib [Input YOSYS Liberty $libfile]
     set v [Input YOSYS Verilog $verilog]
     foreach p [list $lib $v $top] {
@@ -1106,21 +1116,31 @@ proc ::clash::liberty::yosysMap {libfile verilog top args} {
 	    Error2 YOSYS ARGS "yosys script words may hold no space, quote, # or ;: \"$p\""
 	}
     }
+    set expect [dict get $o expect]
+    if {[llength $expect] % 2} {
+	Error2 YOSYS ARGS "-expect takes pairs {Yosys type, library cell}: \"$expect\""
+    }
     set dir [GateDir [dict get $o dir] yosys [file rootname [file tail $libfile]]]
-    set before [file join $dir before.json]
-    set after [file join $dir after.json]
+    set files [dict create]
+    foreach k {before after info} ext {json json txt} {
+	dict set files $k [file join $dir $k.$ext]
+    }
     set script [file join $dir map_flops.ys]
     set f [open $script w]
     puts -nonewline $f [FillTemplate YOSYS yosys/map_flops.ys \
-	[list @VERILOG@ $v @TOP@ $top @LIB@ $lib @BEFORE@ $before @AFTER@ $after]]
+	[list @VERILOG@ $v @TOP@ $top @LIB@ $lib @BEFORE@ [dict get $files before] \
+	     @AFTER@ [dict get $files after] @INFO@ [dict get $files info]]]
     close $f
     lassign [RunTool YOSYS [list [dict get $o yosys] -q -l [file join $dir yosys.log] \
 		-s $script] $dir yosys.out [dict get $o timeout]] code out
-    return [YosysResult $code $out $before $after [file join $dir yosys.log]]
+    set r [YosysResult $code $out [dict get $files before] [dict get $files after] \
+	       [file join $dir yosys.log]]
+    return [YosysLatches $r $lib $expect [dict get $files info]]
 }
 
 # ::clash::liberty::YosysResult --
-#	The yosysMap dict from the run's exit code, output and count files.
+#	The yosysMap dict (flop keys) from the run's exit code, output and
+#	count files.
 proc ::clash::liberty::YosysResult {code out before after log} {
     set errors {}
     set warnings {}
@@ -1148,6 +1168,7 @@ proc ::clash::liberty::YosysResult {code out before after log} {
     dict for {k n} $types {incr flops $n}
     set mapped 0
     set cells {}
+    set counts {}
     set left 0
     if {![llength $errors]} {
 	if {![file exists $after]} {
@@ -1159,11 +1180,61 @@ proc ::clash::liberty::YosysResult {code out before after log} {
 	    } elseif {![string match {$*} $k]} {
 		incr mapped $n
 		lappend cells $k
+		dict set counts $k $n
 	    }
 	}
     }
     return [dict create flops $flops types $types mapped $mapped cells $cells \
-		left $left errors $errors warnings $warnings]
+		left $left counts $counts errors $errors warnings $warnings]
+}
+
+# ::clash::liberty::YosysLatches --
+#	Add the latch keys of yosysMap to a YosysResult dict: the latch count,
+#	dfflibmap's direct matches (read from its -info output, info), the
+#	mapped latch cells, the expectation and the expected cells the
+#	library file (lib) does not hold.  A run without errors whose info
+#	file is missing is a CLASH YOSYS CRASH error.
+# Returns the dict.
+proc ::clash::liberty::YosysLatches {r lib expect info} {
+    set latches 0
+    dict for {k n} [dict get $r types] {
+	if {[IsYosysLatch $k]} {incr latches $n}
+    }
+    set direct {}
+    if {[file exists $info]} {
+	set f [open $info r]
+	foreach line [split [::read $f] \n] {
+	    if {[regexp {^\s*cell (\S+) \(.*\) is a direct match for cell type (\S+)\.$} $line -> cell type]} {
+		dict set direct $type $cell
+	    }
+	}
+	close $f
+    } elseif {![llength [dict get $r errors]]} {
+	Error2 YOSYS CRASH "yosys wrote no dfflibmap -info output ($info)" $info
+    }
+    set latchesMapped 0
+    dict for {type cell} $direct {
+	if {[IsYosysLatch $type] && [dict exists $r counts $cell]} {
+	    incr latchesMapped [dict get $r counts $cell]
+	}
+    }
+    set f [open $lib r]
+    set text [::read $f]
+    close $f
+    set missing {}
+    foreach cell [lsort -unique [dict values $expect]] {
+	if {![regexp "(?:^|\\n)\\s*cell\\s*\\(\\s*\"?[QuoteRe $cell]\"?\\s*\\)" $text]} {
+	    lappend missing $cell
+	}
+    }
+    return [dict merge $r [dict create latches $latches latchesMapped $latchesMapped \
+		direct $direct expect $expect missing $missing]]
+}
+
+# ::clash::liberty::QuoteRe --
+#	A string with every regexp metacharacter escaped.
+proc ::clash::liberty::QuoteRe {s} {
+    return [regsub -all {[][{}()*+?.\\^$|]} $s {\\&}]
 }
 
 # ::clash::liberty::StatCells --
@@ -1192,9 +1263,18 @@ proc ::clash::liberty::IsYosysFlop {type} {
 	|| [regexp {^\$(dff|dffe|adff|adffe|sdff|sdffe|sdffce|aldff|aldffe|dffsr|dffsre|dlatch|adlatch|dlatchsr|sr|ff)$} $type]}]
 }
 
+# ::clash::liberty::IsYosysLatch --
+#	True for Yosys's own latch cell types, coarse and fine.
+proc ::clash::liberty::IsYosysLatch {type} {
+    return [::expr {[regexp {^\$_(DLATCH|DLATCHSR)_} $type]
+	|| [regexp {^\$(dlatch|adlatch|dlatchsr)$} $type]}]
+}
+
 # ::clash::liberty::yosysProblems --
-#	The problems in a yosysMap result; empty means every flop of the
-#	design mapped onto a library cell.
+#	The problems in a yosysMap result; empty means every flop and latch of
+#	the design mapped onto a library cell, every latch onto a cell that
+#	dfflibmap names a direct match for its type (same enable polarity, no
+#	inverter added), and every type of -expect onto the expected cell.
 proc ::clash::liberty::yosysProblems {r} {
     set problems [lmap e [dict get $r errors] {string cat "Yosys ERROR: " $e}]
     foreach w [dict get $r warnings] {
@@ -1210,5 +1290,54 @@ proc ::clash::liberty::yosysProblems {r} {
     if {[dict get $r left] > 0} {
 	lappend problems "[dict get $r left] Yosys flops left unmapped"
     }
+    if {[dict exists $r latches]} {
+	lappend problems {*}[LatchProblems $r]
+    }
     return $problems
+}
+
+# ::clash::liberty::LatchProblems --
+#	The latch and -expect problems of a yosysMap result (see
+#	yosysProblems).
+proc ::clash::liberty::LatchProblems {r} {
+    set problems {}
+    set direct [dict get $r direct]
+    dict for {type n} [dict get $r types] {
+	if {[IsYosysLatch $type] && ![dict exists $direct $type]} {
+	    lappend problems "$n $type latches: no library cell is a direct match for $type ([LatchWords $type])"
+	}
+    }
+    if {[dict get $r latches] > 0 && [dict get $r latchesMapped] != [dict get $r latches]} {
+	lappend problems "[dict get $r latchesMapped] of [dict get $r latches] latches mapped onto library latch cells"
+    }
+    set want {}
+    dict for {type cell} [dict get $r expect] {
+	set n [::expr {[dict exists $r types $type] ? [dict get $r types $type] : 0}]
+	if {$n == 0} {
+	    lappend problems "the design has no $type to map onto $cell"
+	}
+	if {$cell in [dict get $r missing]} {
+	    lappend problems "the library has no cell $cell (expected for $type, [LatchWords $type])"
+	} elseif {[dict exists $direct $type] && [dict get $direct $type] ne $cell} {
+	    lappend problems "$type maps onto [dict get $direct $type], not $cell"
+	}
+	dict incr want $cell $n
+    }
+    dict for {cell n} $want {
+	set got [::expr {[dict exists $r counts $cell] ? [dict get $r counts $cell] : 0}]
+	if {$got != $n} {
+	    lappend problems "$got $cell after the mapping, $n expected"
+	}
+    }
+    return $problems
+}
+
+# ::clash::liberty::LatchWords --
+#	A few words on a Yosys type for a message: the enable's active level.
+proc ::clash::liberty::LatchWords {type} {
+    switch -glob -- $type {
+	{$_DLATCH_P*} {return "enable active high"}
+	{$_DLATCH_N*} {return "enable active low"}
+	default {return "Yosys type $type"}
+    }
 }
