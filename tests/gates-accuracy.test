@@ -6,8 +6,15 @@
 #	  3  the limits, points and SDC against the specification's values
 #	  4  the strict parsers of OpenSTA's output, on a real run, garbled
 #	  5  the gates run on the kit's Liberty; missing and garbled inputs
+#	  6  unseen points of the latches DHLx1 and DLLx1 (CLK -> Q at the
+#	     opening edge; D -> Q with the enable held active) on CLASH_LIB
+#	  7  the timed path flop -> transparent latch -> flop on CLASH_LIB
 #	Group 5 runs OpenSTA and ngspice (5 ngspice decks, cached by deck hash
-#	under build/test/check-sim).
+#	under build/test/check-sim).  Groups 6 and 7 take the library from env
+#	CLASH_LIB (as gates-lib.test; else $CLASH_OUT/clash_R_TT.lib, else
+#	build/clash_R_TT.lib) and run 16 + 1 ngspice decks; a CLASH_LIB without
+#	the latch cells fails them with the check's message (nothing is
+#	skipped).
 source [file join [file dirname [info script]] helpers.tcl]
 ::clashtest::simSetup check
 
@@ -386,5 +393,304 @@ test gates-accuracy-5.11 {OpenSTA missing fails} -setup {
 } -cleanup {
     set ::clash::check::staExe $saved
 } -returnCodes error -errorCode {CLASH CHECK TOOL clash-no-such-sta} -match glob -result *
+
+# --- 6: unseen points of the latches on CLASH_LIB ------------------------
+
+set OUT [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $::clashTop build]}]
+set CLASH_LIB [expr {[info exists ::env(CLASH_LIB)] ? $::env(CLASH_LIB) : [file join $OUT clash_R_TT.lib]}]
+set LATCHES {DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R}
+
+# ::clashtest::acc::latchUnseen --
+#	::clash::check::unseen of one latch arc on CLASH_LIB (run once per
+#	cell and arc in this file).
+proc ::clashtest::acc::latchUnseen {cell arc} {
+    variable unseenMemo
+    if {![info exists unseenMemo] || ![dict exists $unseenMemo $cell $arc]} {
+	dict set unseenMemo $cell $arc [::clash::check::unseen $::CLASH_LIB $cell -arc $arc \
+	    -dir [::clashtest::tmpdir check-latch-$cell-$arc]]
+    }
+    return [dict get $unseenMemo $cell $arc]
+}
+
+# ::clashtest::acc::spiceRows --
+#	Rows {name value ref} of an unseen result with value = ref (the
+#	ngspice figure) at every point.
+proc ::clashtest::acc::spiceRows {r} {
+    set rows {}
+    foreach p [dict get $r points] {
+	foreach q $::clash::check::quantities {
+	    lappend rows [list "[dict get $p slew]/[dict get $p load] $q" [dict get $p spice $q] [dict get $p spice $q]]
+	}
+    }
+    return $rows
+}
+
+test gates-accuracy-6.1 {unseen points of DHLx1 and DLLx1 on CLASH_LIB, CLK -> Q and D -> Q: worst error at most 5% or 2 ps} -body {
+    set out {}
+    foreach cell $LATCHES {
+	foreach arc {clock data} {
+	    set r [::clashtest::acc::latchUnseen $cell $arc]
+	    dict for {name e} [dict get $r items] {
+		puts [format "  unseen %s %s %-24s lib %9.3f ps  ngspice %9.3f ps  error %+6.2f%%" $cell $arc $name \
+		    [dict get $e value] [dict get $e ref] [expr {100 * [dict get $e relErr]}]]
+	    }
+	    puts "  unseen $cell $arc: pass [dict get $r pass], worst [dict get $r worst] ([format %.3f [dict get $r worstRatio]] of the bound)"
+	    lappend out [list $cell $arc [dict get $r pass] [dict size [dict get $r items]]]
+	}
+    }
+    set out
+} -result {{DHLx1_ASAP7_75t_R clock 1 16} {DHLx1_ASAP7_75t_R data 1 16} {DLLx1_ASAP7_75t_R clock 1 16} {DLLx1_ASAP7_75t_R data 1 16}}
+
+test gates-accuracy-6.2 {latch unseen: the arcs run are the opening edge and D -> Q with the enable held active} -body {
+    lmap cell $LATCHES {
+	list [dict get [::clashtest::acc::latchUnseen $cell clock] arc] [dict get [::clashtest::acc::latchUnseen $cell data] arc]
+    }
+} -result {{{pin CLK edge rise levels {}} {pin D edge both levels {CLK 1}}} {{pin CLK edge fall levels {}} {pin D edge both levels {CLK 0}}}}
+
+test gates-accuracy-6.3 {latch unseen: the verdict agrees with its rows (worst = greatest ratio, pass = all ok)} -body {
+    set out {}
+    foreach cell $LATCHES {
+	foreach arc {clock data} {
+	    set r [::clashtest::acc::latchUnseen $cell $arc]
+	    set worst {}
+	    set max -1
+	    set all 1
+	    dict for {name e} [dict get $r items] {
+		if {[dict get $e ratio] > $max} {set max [dict get $e ratio]; set worst $name}
+		set all [expr {$all && [dict get $e ok]}]
+	    }
+	    lappend out [expr {$worst eq [dict get $r worst] && $all == [dict get $r pass]}]
+	}
+    }
+    set out
+} -result {1 1 1 1}
+
+test gates-accuracy-6.4 {latch D -> Q rows: one value just past 5% high, another just past 5% low, fail (the rest at the runs' values)} -body {
+    set rows [::clashtest::acc::spiceRows [::clashtest::acc::latchUnseen DHLx1_ASAP7_75t_R data]]
+    set hi $rows
+    lset hi 4 1 [expr {[lindex $rows 4 2] * (1 + $U_REL) + $EPS}]
+    set lo $rows
+    lset lo 10 1 [expr {[lindex $rows 10 2] * (1 - $U_REL) - $EPS}]
+    set ok $rows
+    lset ok 4 1 [expr {[lindex $rows 4 2] * (1 + $U_REL) - $EPS}]
+    lset ok 10 1 [expr {[lindex $rows 10 2] * (1 - $U_REL) + $EPS}]
+    list [::clashtest::acc::verdictOf $hi $U_REL $U_ABS] [::clashtest::acc::verdictOf $lo $U_REL $U_ABS] \
+	[lindex [::clashtest::acc::verdictOf $ok $U_REL $U_ABS] 0]
+} -result {{0 {100/12.0 cell_rise}} {0 {130/18.0 rise_transition}} 1}
+
+test gates-accuracy-6.5 {latch CLK -> Q (DLLx1): the smallest transition, 2 ps + eps fails on each side, 2 ps - eps passes} -body {
+    set r [::clashtest::acc::latchUnseen DLLx1_ASAP7_75t_R clock]
+    set ref [dict get [lindex [dict get $r points] 3] spice fall_transition]
+    set out [list [expr {$ref * $U_REL < $U_ABS}]]
+    foreach d [list [expr {$U_ABS + $EPS}] [expr {-$U_ABS - $EPS}] [expr {$U_ABS - $EPS}]] {
+	lappend out [::clashtest::acc::verdictOf [list [list tf [expr {$ref + $d}] $ref] {other 100.0 100.0}] $U_REL $U_ABS]
+    }
+    set out
+} -result {1 {0 tf} {0 tf} {1 tf}}
+
+test gates-accuracy-6.6 {latch decks: D -> Q holds the enable at its active level, CLK -> Q opens on the cell's edge; the flop's deck is the clock arc's} -body {
+    set corner [::clash::deck::corner TT]
+    set out {}
+    foreach cell $LATCHES {
+	set sub [::clash::check::CellSubckt [::clash::check::KitNetlist $cell] $cell]
+	set o [::clash::check::CellOptions $cell]
+	set dd [::clash::check::pointDeck $sub $corner 25 3.0 [dict replace $o arc [dict get [::clash::check::cellArcs $cell] data]]]
+	set cd [::clash::check::pointDeck $sub $corner 25 3.0 $o]
+	lappend out [regexp -line -inline {^VHOLD .*$} $dd] [regexp -line -inline {^Xdut .*$} $dd] \
+	    [regexp {TRIG v\(clk\) VAL=0\.35 TD=2\.1e-09 (RISE|FALL)=1} $cd -> dir] $dir
+    }
+    set fsub [::clash::check::CellSubckt [::clash::check::KitNetlist DFFHQNx1_ASAP7_75t_R] DFFHQNx1_ASAP7_75t_R]
+    set fo [::clash::check::CellOptions]
+    lappend out [expr {[::clash::check::pointDeck $fsub $corner 25 3.0 $fo]
+	eq [::clash::check::pointDeck $fsub $corner 25 3.0 [dict replace $fo arc {pin CLK edge rise levels {}}]]}]
+} -result {{{VHOLD hold 0 0.7}} {{Xdut vss vdd hold in out DHLx1_ASAP7_75t_R}} 1 RISE {{VHOLD hold 0 0}} {{Xdut vss vdd hold in out DLLx1_ASAP7_75t_R}} 1 FALL 1}
+
+test gates-accuracy-6.7 {arcs the check refuses: a clock arc on the wrong edge or holding a pin, a data arc without the enable held, another pin, an unknown name} -body {
+    set o [::clash::check::CellOptions DHLx1_ASAP7_75t_R]
+    set out {}
+    foreach a {
+	{pin CLK edge fall levels {}}
+	{pin CLK edge rise levels {D 1}}
+	{pin D edge both levels {}}
+	{pin D edge rise levels {CLK 1}}
+	{pin D edge both levels {CLK 2}}
+	{pin Q edge both levels {CLK 1}}
+	{pin D}
+    } {
+	try {
+	    ::clash::check::Arc [dict replace $o arc $a]
+	    lappend out accepted
+	} trap {CLASH CHECK ARC} {} {
+	    lappend out refused
+	}
+    }
+    try {
+	::clash::check::unseen $CLASH_LIB DHLx1_ASAP7_75t_R -arc nosuch -dir [::clashtest::tmpdir check-arc]
+	lappend out accepted
+    } trap {CLASH CHECK ARC nosuch} {} {
+	lappend out refused
+    }
+    set out
+} -result {refused refused refused refused refused refused refused refused}
+
+test gates-accuracy-6.8 {report_dcalc of a latch D -> Q arc: the parser takes D ^ -> Q ^ and D v -> Q v, refuses a wrong sense or the clock pin} -body {
+    set d [::clashtest::tmpdir check-latch-dcalc]
+    set o [dict merge [::clash::check::CellOptions DHLx1_ASAP7_75t_R] [dict create dir $d arc {pin D edge both levels {CLK 1}}]]
+    ::clash::check::libCells $CLASH_LIB DHLx1_ASAP7_75t_R
+    set text [::clash::check::staUnseen $CLASH_LIB DHLx1_ASAP7_75t_R $PTS $o]
+    set edge {rise ^ fall v}
+    set out [llength [::clash::check::parseDcalc $text $PTS D Q $edge $CORNER]]
+    foreach {re sub} {{^D v -> Q v$} {D ^ -> Q v} {^D \^ -> Q \^$} {CLK ^ -> Q ^}} {
+	try {
+	    ::clash::check::parseDcalc [::clashtest::acc::garble $text $re $sub] $PTS D Q $edge $CORNER
+	    lappend out accepted
+	} trap {CLASH CHECK PARSE OpenSTA} {} {
+	    lappend out refused
+	}
+    }
+    set out
+} -result {4 refused refused}
+
+test gates-accuracy-6.9 {latch unseen: a library without the latch cells fails, naming the cell} -body {
+    ::clash::check::unseen [::clashtest::case dff_test.lib] DHLx1_ASAP7_75t_R -arc data -dir [::clashtest::tmpdir check-nolatch]
+} -returnCodes error -errorCode {CLASH CHECK CELL *} -match glob -result {*holds no cell DHLx1_ASAP7_75t_R*}
+
+test gates-accuracy-6.10 {latch unseen: the Liberty removed fails} -body {
+    ::clash::check::unseen [file join [::clashtest::tmpdir check-missing] none.lib] DLLx1_ASAP7_75t_R -arc data
+} -returnCodes error -errorCode {CLASH CHECK INPUT *} -match glob -result *
+
+# ::clashtest::acc::garbledLatchLib --
+#	A Liberty with the right thresholds, a DHLx1 cell group and a syntax
+#	error in it (written here, not taken from the kit).
+proc ::clashtest::acc::garbledLatchLib {} {
+    set f [::clashtest::acc::garbledLib]
+    set in [open $f r]
+    set text [string map {DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} [read $in]]
+    close $in
+    set out [open $f w]
+    puts -nonewline $out $text
+    close $out
+    return $f
+}
+
+test gates-accuracy-6.11 {latch unseen: a latch Liberty OpenSTA can't read fails (OpenSTA exits with an error)} -body {
+    ::clash::check::unseen [::clashtest::acc::garbledLatchLib] DHLx1_ASAP7_75t_R -arc data \
+	-dir [::clashtest::tmpdir check-garbled-lu]
+} -returnCodes error -errorCode {CLASH CHECK STA *} -match glob -result *
+
+# --- 7: the timed path flop -> transparent latch -> flop on CLASH_LIB ------
+
+# ::clashtest::acc::latchChecks --
+#	OpenSTA's output of templates/sta/latch_path.tcl on CLASH_LIB (run
+#	once in this file).
+proc ::clashtest::acc::latchChecks {} {
+    variable latchText
+    if {![info exists latchText]} {
+	::clash::check::libCells $::CLASH_LIB {DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R}
+	set latchText [::clash::check::staLatchPath $::CLASH_LIB [dict create \
+	    verilog [::clashtest::case latch_path.v] sdc [::clashtest::case latch_path.sdc] \
+	    top latch_path end ff2/D dir [::clashtest::tmpdir check-sta-latch-path]] lat/D]
+    }
+    return $latchText
+}
+
+# ::clashtest::acc::latchParse --
+#	parseLatchChecks on text for ff1 -> lat -> ff2/D; "ok" or the
+#	errorcode's first three words.
+proc ::clashtest::acc::latchParse {text} {
+    try {
+	::clash::check::parseLatchChecks $text ff1 lat/D lat/Q ff2/D
+	return ok
+    } trap {CLASH} {msg opts} {
+	return [lrange [dict get $opts -errorcode] 0 2]
+    }
+}
+
+test gates-accuracy-7.1 {latch path on CLASH_LIB: arrival within 10% on both edges, OpenSTA through lat D -> Q, ff2 captures} -body {
+    set lp [::clash::check::latchPath $CLASH_LIB -dir [::clashtest::tmpdir check-latch-path]]
+    foreach e {rise fall} {
+	set s [dict get $lp edges $e]
+	puts [format "  latch path %s: arrival at ff2/D lib %.3f ps ngspice %.3f ps error %+.2f%%; given to lat %.3f ps (ngspice at lat/D %.3f ps), D -> Q %.3f ps; slew at ff2/D lib %.3f ps ngspice %.3f ps" \
+	    $e [dict get $s sta arrival] [dict get $s spice arrival] \
+	    [expr {100 * [dict get $lp items arrival_$e relErr]}] [dict get $s sta given] \
+	    [dict get $s spice atLatch] [dict get $s sta dq] [dict get $s sta slew] [dict get $s spice slew]]
+    }
+    list [dict get $lp pass] [dict size [dict get $lp items]] [expr {[dict get $lp capture] > 0}] \
+	[expr {[dict get $lp edges rise sta borrowed] > 0 && [dict get $lp edges fall sta borrowed] > 0}]
+} -result {1 2 1 1}
+
+test gates-accuracy-7.2 {latch path: OpenSTA's output parses, each edge through lat/D then lat/Q with the borrowed time given} -body {
+    set r [::clash::check::parseLatchChecks [::clashtest::acc::latchChecks] ff1 lat/D lat/Q ff2/D]
+    set out {}
+    foreach e {rise fall} {
+	set pins [dict keys [dict get $r $e pins]]
+	set i [lsearch $pins lat/D]
+	lappend out [lrange $pins $i [expr {$i + 2}]] [expr {[dict get $r $e given] == [dict get $r borrow_$e borrowed]}]
+    }
+    set out
+} -result {{lat/D lat/Q ff2/D} 1 {lat/D lat/Q ff2/D} 1}
+
+# ::clashtest::acc::fromClock --
+#	The latch path output with the rising path's lat/D row made a lat/CLK
+#	row (as if OpenSTA had timed it from the enable, CLK -> Q).
+proc ::clashtest::acc::fromClock {t} {
+    set i [string first "CLASH-SECTION fall" $t]
+    set head [::clashtest::acc::garble [string range $t 0 $i-1] {^(.* )lat/D (\(DHLx1_ASAP7_75t_R\))$} {\1lat/CLK \2}]
+    return $head[string range $t $i end]
+}
+
+test gates-accuracy-7.3 {latch path parser: the rise path from the enable (CLK -> Q), a lost borrow report, a given time that is not the borrowed one, an unknown line, a lost section fail} -body {
+    set t [::clashtest::acc::latchChecks]
+    list [::clashtest::acc::latchParse $t] \
+	[::clashtest::acc::latchParse [::clashtest::acc::fromClock $t]] \
+	[::clashtest::acc::latchParse [::clashtest::acc::garble $t {^actual time borrow.*$} ""]] \
+	[::clashtest::acc::latchParse [::clashtest::acc::garble $t {^(\s+)(\d+)(\.\d+\s+\d+\.\d+\s+time given to startpoint)$} {\1 1\2\3}]] \
+	[::clashtest::acc::latchParse [::clashtest::acc::garble $t {^Time Borrowing Information$} "Time Borrowing Information\nsomething odd"]] \
+	[::clashtest::acc::latchParse [::clashtest::acc::garble $t {^CLASH-SECTION borrow_fall$} ""]]
+} -result {ok {CLASH CHECK LATCH} {CLASH CHECK LATCH} {CLASH CHECK LATCH} {CLASH CHECK PARSE} {CLASH CHECK PARSE}}
+
+test gates-accuracy-7.4 {latch path: the latch that opens on the other edge (DLLx1: data arrives while it is shut) fails, OpenSTA times it from the enable} -body {
+    set d [::clashtest::tmpdir check-latch-neg]
+    set f [open [::clashtest::case latch_path.v] r]
+    set text [read $f]
+    close $f
+    set v [file join $d neg.v]
+    set f [open $v w]
+    puts -nonewline $f [string map {{DHLx1_ASAP7_75t_R lat} {DLLx1_ASAP7_75t_R lat}} $text]
+    close $f
+    ::clash::check::latchPath $CLASH_LIB -verilog $v -latch DLLx1_ASAP7_75t_R -dir [file join $d run]
+} -returnCodes error -errorCode {CLASH CHECK LATCH rise lat/D} -match glob -result {*pins: lat/CLK lat/Q*not the latch's D -> Q arc}
+
+test gates-accuracy-7.5 {latch path: the deck refuses a latch that does not open at the flop's edge} -body {
+    set sub [::clash::check::CellSubckt [::clash::check::KitNetlist DFFHQNx1_ASAP7_75t_R] DFFHQNx1_ASAP7_75t_R]
+    set lsub [::clash::check::CellSubckt [::clash::check::KitNetlist DLLx1_ASAP7_75t_R] DLLx1_ASAP7_75t_R]
+    ::clash::check::latchPathDeck $sub $lsub $CORNER {period 1000 transition 20 load 1.0} \
+	[::clash::check::CellOptions] [::clash::check::CellOptions DLLx1_ASAP7_75t_R]
+} -returnCodes error -errorCode {CLASH CHECK LATCH DLLx1_ASAP7_75t_R} -match glob -result *
+
+test gates-accuracy-7.6 {latch path, 10% bound on the runs' values: one edge just past 10% high, the other just past 10% low, fail; just inside passes} -body {
+    set lp [::clash::check::latchPath $CLASH_LIB -dir [::clashtest::tmpdir check-latch-path]]
+    set r [dict get $lp edges rise spice arrival]
+    set f [dict get $lp edges fall spice arrival]
+    list [::clashtest::acc::verdictOf [list [list rise [expr {$r * (1 + $P_REL) + $EPS}] $r] [list fall $f $f]] $P_REL $P_ABS] \
+	[::clashtest::acc::verdictOf [list [list rise $r $r] [list fall [expr {$f * (1 - $P_REL) - $EPS}] $f]] $P_REL $P_ABS] \
+	[::clashtest::acc::verdictOf [list [list rise [expr {$r * (1 + $P_REL) - $EPS}] $r] [list fall [expr {$f * (1 - $P_REL) + $EPS}] $f]] $P_REL $P_ABS]
+} -result {{0 rise} {0 fall} {1 fall}}
+
+test gates-accuracy-7.7 {latch path: the SDC removed, the Verilog removed, the Liberty removed, a library without the latch: each fails} -body {
+    set d [::clashtest::tmpdir check-latch-missing]
+    set out {}
+    foreach {lib extra} [list $CLASH_LIB [list -sdc [file join $d none.sdc]] \
+	    $CLASH_LIB [list -verilog [file join $d none.v]] [file join $d none.lib] {} \
+	    [::clashtest::case dff_test.lib] {}] {
+	try {
+	    ::clash::check::latchPath $lib {*}$extra -dir [file join $d run]
+	    lappend out passed
+	} trap {CLASH CHECK} {msg opts} {
+	    lappend out [lrange [dict get $opts -errorcode] 0 2]
+	}
+    }
+    set out
+} -result {{CLASH CHECK INPUT} {CLASH CHECK INPUT} {CLASH CHECK INPUT} {CLASH CHECK CELL}}
 
 cleanupTests

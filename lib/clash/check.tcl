@@ -3,18 +3,26 @@
 #	::clash::check holds two accuracy gates that compare a written Liberty,
 #	as OpenSTA computes from it, with the check's own transistor-level
 #	ngspice runs:
-#	  unseen  (gate d) clock -> output delay and transition at (slew, load)
-#	          points off the characterisation grid;
+#	  unseen  (gate d) delay and transition of one arc at (slew, load)
+#	          points off the characterisation grid: a flop's or a latch's
+#	          clock -> output arc (the active or opening edge), or a
+#	          latch's data -> output arc with the enable held at its
+#	          active level (transparent);
 #	  path    (gate e) the arrival time at the second flop of a flop -> flop
-#	          path (tests/cases/path.v, tests/cases/path.sdc).
+#	          path (tests/cases/path.v, tests/cases/path.sdc);
+#	  latchPath  (gate e) the arrival time at the second flop of a flop ->
+#	          transparent latch -> flop path (tests/cases/latch_path.v,
+#	          tests/cases/latch_path.sdc), timed by OpenSTA through the
+#	          latch's D -> Q arc.
 #	The verdict (verdict, pointError) is pure Tcl on numbers; the runs
 #	(staUnseen, staPath, pointDeck, pathDeck) and the strict parsers of
 #	OpenSTA's output (parseDcalc, parseChecks) are separate procs.
 #	Times are in ps and capacitances in fF unless a name says otherwise.
 
 namespace eval ::clash::check {
-    namespace export unseen path verdict pointError parseDcalc parseChecks \
-	readSdc pointDeck pathDeck offGrid libThresholds
+    namespace export unseen path latchPath verdict pointError parseDcalc \
+	parseChecks parseLatchChecks readSdc pointDeck pathDeck latchPathDeck \
+	offGrid libThresholds cellArcs libCells
     # The specification's bound over points the fit never saw: "the worst
     # error, not the median, is at most 5% or 2 ps, whichever is larger".
     variable unseenRel 0.05
@@ -34,6 +42,23 @@ namespace eval ::clash::check {
     # The four quantities judged at each unseen point.
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
     variable staExe sta
+    # The cells the checks know, by name without the _ASAP7_75t_<flavour>
+    # tail: pins, the clock's active edge (a latch's: the opening edge),
+    # whether the output is the inverse of the stored data, and the arcs
+    # the unseen check can measure.  An arc is {pin edge levels}: the pin
+    # that switches; its edge (rise or fall: a clock pin's one active
+    # edge, the output switching both ways; both: the pin rises and falls
+    # and the output follows); levels, the other inputs held at a level
+    # (0 or 1) through the run.  A clock arc holds no pin: its data pin
+    # changes while the clock is inactive.
+    variable cells {
+	DFFHQNx1 {clock CLK data D out QN edge rise invert 1
+	    arcs {clock {pin CLK edge rise levels {}}}}
+	DHLx1 {clock CLK data D out Q edge rise invert 0
+	    arcs {clock {pin CLK edge rise levels {}} data {pin D edge both levels {CLK 1}}}}
+	DLLx1 {clock CLK data D out Q edge fall invert 0
+	    arcs {clock {pin CLK edge fall levels {}} data {pin D edge both levels {CLK 0}}}}
+    }
     # Flattened ngspice subckt text by {netlist file, cell}.
     variable cellText {}
 }
@@ -199,14 +224,17 @@ proc ::clash::check::StaRun {script dir name} {
 }
 
 # ::clash::check::staUnseen --
-#	Run OpenSTA's delay calculation of the clock -> output arc of one cell
-#	at each point.  o is the option dict of ::clash::check::unseen.
+#	Run OpenSTA's delay calculation of one arc of one cell at each point:
+#	the input transition on the arc's pin, the load on the output.  o is
+#	the option dict of ::clash::check::unseen (its arc: the clock arc when
+#	empty or missing).
 # Returns the output text (also in dir/unseen.log).
 proc ::clash::check::staUnseen {lib cell points o} {
     set dir [dict get $o dir]
     file mkdir $dir
     set clk [dict get $o clock]
     set out [dict get $o out]
+    set from [dict get [Arc $o] pin]
     set v [file join $dir one.v]
     set f [open $v w]
     puts $f "// One $cell for the CLASH unseen-point check (generated)."
@@ -217,7 +245,7 @@ proc ::clash::check::staUnseen {lib cell points o} {
     close $f
     set script [FillSta unseen [dict create LIB [file normalize $lib] \
 	VERILOG [file normalize $v] TOP one POINTS [join $points] \
-	CLOCK $clk OUT $out INST dut]]
+	FROM $from OUT $out INST dut]]
     return [StaRun $script $dir unseen]
 }
 
@@ -303,7 +331,9 @@ proc ::clash::check::Units {units what} {
 #	be one OpenSTA's report_dcalc or report_units writes, the table
 #	indices it echoes must be the point's slew and load, its P, V, T the
 #	corner's, and each point needs one Delay and one Slew for each output
-#	edge.  edge is the clock's active edge (^ or v).
+#	edge.  clock is the arc's input pin; edge its edge: ^ or v (a clock's
+#	active edge, for both output edges), or a dict {rise e fall e} giving
+#	the input edge of each output edge (a data arc).
 # Returns a list, one dict per point in order: {cell_rise cell_fall
 #	rise_transition fall_transition} in ps.
 proc ::clash::check::parseDcalc {text points clock out edge corner} {
@@ -351,10 +381,11 @@ proc ::clash::check::DcalcLine {st c n points clock out edge corner} {
 	}
 	arc {
 	    lassign $rest from fe to te
-	    if {$p < 0 || $from ne $clock || $to ne $out || $fe ne $edge} {
-		{*}$bad "OpenSTA output line $n: arc \"$from $fe -> $to $te\" is not $clock $edge -> $out"
-	    }
 	    set arc [expr {$te eq "^" ? "rise" : "fall"}]
+	    set want [expr {[llength $edge] == 1 ? $edge : [dict get $edge $arc]}]
+	    if {$p < 0 || $from ne $clock || $to ne $out || $fe ne $want} {
+		{*}$bad "OpenSTA output line $n: arc \"$from $fe -> $to $te\" is not $clock $want -> $out $te"
+	    }
 	    if {[dict exists $st res $p $arc]} {{*}$bad "OpenSTA output line $n: arc $arc twice"}
 	    dict set st arc $arc
 	    dict set st res $p $arc {}
@@ -504,11 +535,16 @@ proc ::clash::check::DeckCommon {sub corner slew period o} {
 }
 
 # ::clash::check::pointDeck --
-#	The deck (templates/deck/point.sp) of one unseen point: slew in ps
-#	(10-90%), load in fF.  sub is a CellSubckt dict; o holds clock data
-#	out (pin names) edge invert.
+#	The deck of one unseen point: slew in ps (10-90%), load in fF.  sub
+#	is a CellSubckt dict; o holds clock data out (pin names) edge invert
+#	and arc (see Arc).  A clock arc: templates/deck/point.sp; a data arc:
+#	templates/deck/point_data.sp (DataPointDeck).
 # Returns the deck text.
 proc ::clash::check::pointDeck {sub corner slew load o} {
+    set arc [Arc $o]
+    if {[dict get $arc pin] ne [dict get $o clock]} {
+	return [DataPointDeck $sub $corner $slew $load $o $arc]
+    }
     set period [expr {max(2e-9, 8 * $slew * 1e-12 / 0.8)}]
     set map [DeckCommon $sub $corner $slew $period $o]
     set pins [dict create vss vss vdd vdd [string tolower [dict get $o clock]] clk \
@@ -516,6 +552,39 @@ proc ::clash::check::pointDeck {sub corner slew load o} {
     dict set map PINS [Pins [dict get $sub ports] $pins]
     dict set map LOAD [Num [expr {$load * 1e-15}]]
     return [::clash::deck::fill point $map]
+}
+
+# ::clash::check::DataPointDeck --
+#	The deck (templates/deck/point_data.sp) of one unseen point of a data
+#	arc: the arc's pin ramps (slew in ps, 10-90%) up and down while the
+#	other inputs are held at their levels, the output (load in fF)
+#	follows.  o and arc as pointDeck.
+# Returns the deck text.
+proc ::clash::check::DataPointDeck {sub corner slew load o arc} {
+    variable thresholds
+    set vdd [dict get $corner vdd]
+    set period [expr {max(2e-9, 8 * $slew * 1e-12 / 0.8)}]
+    set ramp [expr {$slew * 1e-12 / 0.8}]
+    set t0 100e-12
+    # The pin starts low, rises at e2 and falls at e3; the output's edges
+    # follow in the same sense (invert 0) or the other (invert 1).
+    set e2 [expr {$t0 + $period}]
+    set e3 [expr {$t0 + 2 * $period}]
+    set pwl [lmap x [list 0 0 $e2 0 [expr {$e2 + $ramp}] $vdd $e3 $vdd [expr {$e3 + $ramp}] 0] {Num $x}]
+    set inv [dict get $o invert]
+    set held [lindex [dict get $arc levels] 0]
+    set pct [lmap k {delay low high} {Num [expr {$vdd * [dict get $thresholds $k] / 100.0}]}]
+    set pins [dict create vss vss vdd vdd [string tolower [dict get $arc pin]] in \
+	[string tolower $held] hold [string tolower [dict get $o out]] out]
+    return [::clash::deck::fill point_data [dict create MODEL [dict get $corner model] \
+	TEMP [dict get $corner temp] SUBCKT [dict get $sub text] VDD $vdd \
+	CELL_NAME [dict get $sub name] IN_PWL [join $pwl] \
+	HOLD_V [Num [expr {[lindex [dict get $arc levels] 1] * $vdd}]] \
+	PINS [Pins [dict get $sub ports] $pins] LOAD [Num [expr {$load * 1e-15}]] \
+	T_R [Num [expr {$inv ? $e3 : $e2}]] T_F [Num [expr {$inv ? $e2 : $e3}]] \
+	IN_DIR_R [expr {$inv ? "FALL" : "RISE"}] IN_DIR_F [expr {$inv ? "RISE" : "FALL"}] \
+	V50 [lindex $pct 0] V10 [lindex $pct 1] V90 [lindex $pct 2] \
+	T_STEP 1e-12 T_STOP [Num [expr {$e3 + $period / 2.0}]] T_MAX 1e-12]]
 }
 
 # ::clash::check::pathDeck --
@@ -547,7 +616,16 @@ proc ::clash::check::pathDeck {sub corner w o} {
 #	pins is a dict pin -> {edge slew} of the rows of the path (slew "" on
 #	rows without one).
 proc ::clash::check::parseChecks {text start end} {
-    set patterns [concat [CommonPatterns] {
+    set st [ParseLines $text [ChecksPatterns] [dict create section {} end 0 units {} res {} \
+	sections {rise fall}] ::clash::check::ChecksLine]
+    return [ChecksResult $st [dict create rise [list $start $end] fall [list $start $end]]]
+}
+
+# ::clash::check::ChecksPatterns --
+#	The output lines report_checks and report_units write, as Classify
+#	patterns.
+proc ::clash::check::ChecksPatterns {} {
+    return [concat [CommonPatterns] {
 	startpoint {^Startpoint: (\S+)(?: .*)?$}
 	endpoint {^Endpoint: (\S+)(?: .*)?$}
 	group {^Path Group: \S+$}
@@ -556,18 +634,19 @@ proc ::clash::check::parseChecks {text start end} {
 	rule {^-+$}
 	row {^\s*((?:-?\d+\.\d+\s+)+)(?:([\^v])\s+)?(\S.*)$}
     }]
-    set st [ParseLines $text $patterns [dict create section {} end 0 units {} res {}] \
-	::clash::check::ChecksLine]
-    return [ChecksResult $st $start $end]
 }
 
 # ::clash::check::ChecksLine --
-#	Apply one classified report_checks line to the parser state.
+#	Apply one classified report_checks line to the parser state (its
+#	sections key lists the path sections the output may hold).  Rows
+#	"time given to startpoint" and "time borrowed from endpoint" keep
+#	their Delay column as given and borrowed; lines of OpenSTA's time
+#	borrowing report keep their value under borrowInfo.
 # Returns the new state.
 proc ::clash::check::ChecksLine {st c n} {
     set rest [lassign $c kind]
     set s [dict get $st section]
-    if {$kind ni {unit end section blank} && $s ni {rise fall}} {
+    if {$kind ni {unit end section blank} && $s ni [dict get $st sections]} {
 	::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n outside a path section"
     }
     switch -- $kind {
@@ -575,17 +654,31 @@ proc ::clash::check::ChecksLine {st c n} {
 	end {dict set st end 1}
 	section {
 	    set s [lindex $rest 0]
-	    if {$s ni {units rise fall} || [dict exists $st res $s]} {
+	    if {$s ni [list units {*}[dict get $st sections]] || [dict exists $st res $s]} {
 		::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n: unexpected section \"$s\""
 	    }
 	    dict set st section $s
 	    if {$s ne "units"} {dict set st res $s {pins {}}}
 	}
 	startpoint - endpoint - type {dict set st res $s $kind [lindex $rest 0]}
+	borrowInfo {
+	    lassign $rest what v
+	    set k [dict get {{nominal pulse width} width {library setup time} setup
+		{max time borrow} max {actual time borrow} actual} [regsub {^\S+ (nominal)} $what {\1}]]
+	    if {[dict exists $st res $s borrowInfo $k]} {
+		::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n: $what twice"
+	    }
+	    dict set st res $s borrowInfo $k $v
+	}
 	row {
 	    lassign $rest nums edge desc
 	    set key [Describe $desc]
-	    if {$key in {arrival required slack}} {
+	    if {$key in {given borrowed}} {
+		if {[dict exists $st res $s $key] || [llength $nums] != 2} {
+		    ::clash::error [list CHECK PARSE OpenSTA $n] "OpenSTA output line $n: $desc out of place"
+		}
+		dict set st res $s $key [lindex $nums 0]
+	    } elseif {$key in {arrival required slack}} {
 		if {![dict exists $st res $s $key]} {
 		    dict set st res $s $key [lindex $nums end]
 		    if {$key eq "slack"} {dict set st res $s met [string match *MET* $desc]}
@@ -608,22 +701,29 @@ proc ::clash::check::Describe {desc} {
 	{^data arrival time$} {return arrival}
 	{^data required time$} {return required}
 	{^slack \((MET|VIOLATED)\)$} {return slack}
+	{^time given to startpoint$} {return given}
+	{^time borrowed from endpoint$} {return borrowed}
 	{^(\S+) \([^)]+\)$} {return [lindex $m 1]}
 	default {return ""}
     }
 }
 
 # ::clash::check::ChecksResult --
-#	The path figures from the final parser state; a missing section,
-#	value or pin, a path that is not start -> end, or a slack that is not
-#	required - arrival is an error.
-proc ::clash::check::ChecksResult {st start end} {
+#	The path figures from the final parser state; specs is a dict section
+#	-> {start end} (a section named *rise holds a rising path into end,
+#	*fall a falling one).  A missing section, value or pin, a path that is
+#	not start -> end, or a slack that is not required - arrival is an
+#	error.
+# Returns a dict section -> {arrival required slack met pins} and, where
+#	the section has them, given, borrowed and borrowInfo.
+proc ::clash::check::ChecksResult {st specs} {
     if {![dict get $st end]} {
 	::clash::error {CHECK PARSE OpenSTA END} "OpenSTA output has no CLASH-END: the script stopped early"
     }
     Units [dict get $st units] OpenSTA
     set out {}
-    foreach s {rise fall} {
+    dict for {s se} $specs {
+	lassign $se start end
 	foreach k {startpoint endpoint type arrival required slack} {
 	    if {![dict exists $st res $s $k]} {
 		::clash::error [list CHECK PARSE OpenSTA MISSING $s $k] "OpenSTA output: no $k in the $s path"
@@ -636,14 +736,14 @@ proc ::clash::check::ChecksResult {st start end} {
 		::clash::error [list CHECK PARSE OpenSTA PATH $s $k] "OpenSTA $s path: $k is [dict get $r $k], not $v"
 	    }
 	}
-	set e [expr {$s eq "rise" ? "^" : "v"}]
+	set e [expr {[string match *rise $s] ? "^" : "v"}]
 	if {![dict exists $r pins $end] || [lindex [dict get $r pins $end] 0] ne $e} {
 	    ::clash::error [list CHECK PARSE OpenSTA PATH $s $end] "OpenSTA $s path does not end with $end $e"
 	}
 	if {![Near [expr {[dict get $r required] - [dict get $r arrival]}] [dict get $r slack] 3e-4]} {
 	    ::clash::error [list CHECK PARSE OpenSTA SLACK $s] "OpenSTA $s path: required - arrival is not the slack"
 	}
-	dict set out $s [dict filter $r key arrival required slack met pins]
+	dict set out $s [dict filter $r key arrival required slack met pins given borrowed borrowInfo]
     }
     return $out
 }
@@ -685,36 +785,120 @@ proc ::clash::check::readSdc {file} {
 }
 
 # ::clash::check::CellOptions --
-#	Default options of a gate's cell: pin names, active clock edge, and
-#	whether the output is the inverse of the stored data (DFFHQNx1).
-proc ::clash::check::CellOptions {} {
-    return [dict create netlist {} corner TT clock CLK data D out QN edge rise invert 1]
+#	Default options of a gate's cell: pin names, active clock edge (a
+#	latch's opening edge), whether the output is the inverse of the
+#	stored data, and the arc ("": the clock arc), from the cells table by
+#	the cell's name without its _ASAP7_75t_<flavour> tail.  A cell the
+#	table does not hold gets DFFHQNx1's pins (the options name others).
+proc ::clash::check::CellOptions {{cell DFFHQNx1_ASAP7_75t_R}} {
+    variable cells
+    set base [regsub {_ASAP7_75t_(R|L|SL)$} $cell {}]
+    if {![dict exists $cells $base]} {set base DFFHQNx1}
+    set c [dict get $cells $base]
+    return [dict create netlist {} corner TT clock [dict get $c clock] data [dict get $c data] \
+	out [dict get $c out] edge [dict get $c edge] invert [dict get $c invert] arc {}]
+}
+
+# ::clash::check::cellArcs --
+#	The arcs the unseen check knows for a cell (by its name without the
+#	_ASAP7_75t_<flavour> tail): a dict name -> {pin edge levels}
+#	(clock: the clock pin's active or opening edge; data: a latch's D ->
+#	Q with the enable held active).  An unknown cell is an error.
+proc ::clash::check::cellArcs {cell} {
+    variable cells
+    set base [regsub {_ASAP7_75t_(R|L|SL)$} $cell {}]
+    if {![dict exists $cells $base]} {
+	::clash::error [list CHECK CELL $cell] "cell $cell: the check knows no arcs of it (knows [dict keys $cells])"
+    }
+    return [dict get $cells $base arcs]
+}
+
+# ::clash::check::Arc --
+#	The arc of an option dict o (keys clock data edge arc): o's arc, or
+#	the clock arc {pin clock edge edge levels {}} where it is empty or
+#	missing.  A clock arc's edge must be o's edge and it holds no pin; a
+#	data arc (pin = o's data pin) has edge both and holds the clock pin
+#	at 0 or 1.  Anything else is a CLASH CHECK ARC error.
+# Returns the arc dict {pin edge levels}.
+proc ::clash::check::Arc {o} {
+    set clk [dict get $o clock]
+    if {![dict exists $o arc] || [dict get $o arc] eq ""} {
+	return [dict create pin $clk edge [dict get $o edge] levels {}]
+    }
+    set a [dict get $o arc]
+    set bad [list ::clash::error [list CHECK ARC $a]]
+    if {[llength $a] % 2 || [lsort [dict keys $a]] ne {edge levels pin}} {
+	{*}$bad "an arc is a dict {pin edge levels}: \"$a\""
+    }
+    set pin [dict get $a pin]
+    set levels [dict get $a levels]
+    if {$pin eq $clk} {
+	if {[dict get $a edge] ne [dict get $o edge] || [llength $levels]} {
+	    {*}$bad "clock arc {$a}: its edge must be the clock's [dict get $o edge] and it holds no pin"
+	}
+    } elseif {$pin eq [dict get $o data]} {
+	if {[dict get $a edge] ne "both" || [llength $levels] != 2 || [lindex $levels 0] ne $clk
+		|| [lindex $levels 1] ni {0 1}} {
+	    {*}$bad "data arc {$a}: its edge is both and it holds the clock $clk at 0 or 1"
+	}
+    } else {
+	{*}$bad "arc {$a}: pin $pin is neither the clock $clk nor the data pin [dict get $o data]"
+    }
+    return $a
+}
+
+# ::clash::check::libCells --
+#	Test that a Liberty file holds every named cell (a cell group of that
+#	name), so that a gate on a library without them fails with a plain
+#	message rather than an OpenSTA link error.
+# Returns the names; a missing one is a CLASH CHECK CELL error.
+proc ::clash::check::libCells {lib names} {
+    set text [ReadFile $lib]
+    foreach name $names {
+	set re "(?:^|\n)\\s*cell\\s*\\(\\s*\"?[regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]\"?\\s*\\)"
+	if {![regexp $re $text]} {
+	    ::clash::error [list CHECK CELL $lib $name] "$lib holds no cell $name: the gate needs it"
+	}
+    }
+    return $names
 }
 
 # ::clash::check::unseen --
 #	Gate d: at each (slew ps, load fF) point off the characterisation
-#	grid, the clock -> output cell_rise, cell_fall, rise_transition and
+#	grid, one arc's cell_rise, cell_fall, rise_transition and
 #	fall_transition as OpenSTA computes them from lib, against one direct
 #	ngspice run of the cell per point.  Options: -points {{slew load}
 #	...}, -netlist file (default: the kit's extracted netlist of the
 #	cell's flavour), -corner, -dir (OpenSTA's run folder), -clock -data
-#	-out (pins), -edge rise|fall, -invert 0|1.
-# Returns a dict {pass worst worstRatio limit {rel abs} points {{slew load
-#	sta {q v ...} spice {q v ...}} ...} items {row -> pointError dict}};
-#	rows are named "slew/load quantity".
+#	-out (pins), -edge rise|fall, -invert 0|1 (defaults: CellOptions of
+#	the cell), -arc (a name of cellArcs, such as clock or data, or a dict
+#	{pin edge levels}; default the clock arc).
+# Returns a dict {pass worst worstRatio limit {rel abs} arc {pin edge
+#	levels} points {{slew load sta {q v ...} spice {q v ...}} ...} items
+#	{row -> pointError dict}}; rows are named "slew/load quantity".
 proc ::clash::check::unseen {lib cell args} {
     variable points
     variable grid
     variable unseenRel
     variable unseenAbs
     variable quantities
-    set o [Opts [dict merge [CellOptions] [dict create points $points \
+    set o [Opts [dict merge [CellOptions $cell] [dict create points $points \
 	dir [file join [::clash::root] build check unseen]]] {*}$args]
+    if {[regexp {^\w+$} [dict get $o arc]]} {
+	set names [cellArcs $cell]
+	if {![dict exists $names [dict get $o arc]]} {
+	    ::clash::error [list CHECK ARC [dict get $o arc]] \
+		"cell $cell has no arc \"[dict get $o arc]\" (has [dict keys $names])"
+	}
+	dict set o arc [dict get $names [dict get $o arc]]
+    }
+    set arc [Arc $o]
     libThresholds $lib
+    libCells $lib [list $cell]
     set pts [offGrid [dict get $o points] $grid]
     set corner [::clash::deck::corner [dict get $o corner]]
-    set sta [parseDcalc [staUnseen $lib $cell $pts $o] $pts [dict get $o clock] \
-	[dict get $o out] [expr {[dict get $o edge] eq "rise" ? "^" : "v"}] $corner]
+    set sta [parseDcalc [staUnseen $lib $cell $pts $o] $pts [dict get $arc pin] \
+	[dict get $o out] [DcalcEdge $arc [dict get $o invert]] $corner]
     set net [expr {[dict get $o netlist] ne "" ? [dict get $o netlist] : [KitNetlist $cell]}]
     set sub [CellSubckt $net $cell]
     set decks [lmap p $pts {pointDeck $sub $corner {*}$p $o}]
@@ -731,7 +915,21 @@ proc ::clash::check::unseen {lib cell args} {
     }
     set v [verdict $rows $unseenRel $unseenAbs]
     return [dict merge $v [dict create limit [dict create rel $unseenRel abs $unseenAbs] \
-	points $pointList]]
+	arc $arc points $pointList]]
+}
+
+# ::clash::check::DcalcEdge --
+#	The edge argument of parseDcalc for an arc: the clock's ^ or v, or
+#	for a data arc the input edge of each output edge (the same one where
+#	the output is not inverted).
+proc ::clash::check::DcalcEdge {arc invert} {
+    switch -- [dict get $arc edge] {
+	rise {return ^}
+	fall {return v}
+	default {
+	    return [expr {$invert ? {rise v fall ^} : {rise ^ fall v}}]
+	}
+    }
 }
 
 # ::clash::check::SdcSpec --
@@ -804,6 +1002,178 @@ proc ::clash::check::path {lib args} {
 	dict set s slew [lindex [dict get $s pins [dict get $o end]] 1]
 	dict set edges $e [dict create sta [dict remove $s pins] spice $spice]
 	lappend rows [list arrival_$e [dict get $s arrival] [dict get $spice arrival]]
+    }
+    set v [verdict $rows $pathRel $pathAbs]
+    return [dict merge $v [dict create limit [dict create rel $pathRel abs $pathAbs] \
+	sdc $sdc waves $w edges $edges capture [expr {[dict get $r capture] * 1e12}]]]
+}
+
+# ::clash::check::staLatchPath --
+#	Time the flop -> latch -> flop path of the Verilog and SDC with
+#	OpenSTA (templates/sta/latch_path.tcl).  o is the option dict of
+#	::clash::check::latchPath; ld the latch's data pin (instance/pin).
+# Returns the output text (also in dir/latch_path.log).
+proc ::clash::check::staLatchPath {lib o ld} {
+    foreach k {verilog sdc} {ReadFile [dict get $o $k]}
+    set script [FillSta latch_path [dict create LIB [file normalize $lib] \
+	VERILOG [file normalize [dict get $o verilog]] TOP [dict get $o top] \
+	SDC [file normalize [dict get $o sdc]] END [dict get $o end] LATCH_D $ld]]
+    return [StaRun $script [dict get $o dir] latch_path]
+}
+
+# ::clash::check::parseLatchChecks --
+#	Read the output of templates/sta/latch_path.tcl strictly (as
+#	parseChecks, plus the time borrowing report): sections rise and fall
+#	hold the path from the latch instance to the pin end, borrow_rise and
+#	borrow_fall the path from the instance launch into the latch's data
+#	pin ld.  Then test that OpenSTA timed through the latch's D -> Q arc
+#	(LatchThrough): ld's row followed at once by the latch's output pin
+#	lq, time given to the latch equal to the time borrowed by the path
+#	into it, and that borrow more than zero and at most the maximum.
+# Returns the ChecksResult dict of the four sections.
+proc ::clash::check::parseLatchChecks {text launch ld lq end} {
+    set patterns [concat [ChecksPatterns] {
+	borrowHead {^Time Borrowing Information$}
+	borrowInfo {^(\S+ nominal pulse width|library setup time|max time borrow|actual time borrow)\s+%N$}
+    }]
+    set st [ParseLines $text $patterns [dict create section {} end 0 units {} res {} \
+	sections {rise fall borrow_rise borrow_fall}] ::clash::check::ChecksLine]
+    set latch [lindex [split $ld /] 0]
+    set r [ChecksResult $st [dict create rise [list $latch $end] fall [list $latch $end] \
+	borrow_rise [list $launch $ld] borrow_fall [list $launch $ld]]]
+    foreach e {rise fall} {
+	LatchThrough $r $e $ld $lq
+    }
+    return $r
+}
+
+# ::clash::check::LatchThrough --
+#	Test, for one edge of a parseLatchChecks result, that the path into
+#	the end went through the latch's D -> Q arc with the time the path
+#	into D borrowed (see parseLatchChecks).  An error names what is not so.
+proc ::clash::check::LatchThrough {r e ld lq} {
+    set bad [list ::clash::error [list CHECK LATCH $e $ld]]
+    set s [dict get $r $e]
+    set b [dict get $r borrow_$e]
+    set pins [dict keys [dict get $s pins]]
+    set i [lsearch -exact $pins $ld]
+    if {$i < 0 || [lindex $pins [expr {$i + 1}]] ne $lq} {
+	{*}$bad "OpenSTA $e path does not go through $ld -> $lq (pins: $pins): not the latch's D -> Q arc"
+    }
+    if {![dict exists $s given] || ![dict exists $b borrowed]} {
+	{*}$bad "OpenSTA $e path: no time given to the latch or borrowed by the path into $ld (the data does not arrive while the latch is open)"
+    }
+    if {![dict exists $b borrowInfo actual] || ![dict exists $b borrowInfo max]} {
+	{*}$bad "OpenSTA $e path into $ld: no time borrowing report"
+    }
+    set given [dict get $s given]
+    set borrowed [dict get $b borrowed]
+    if {$borrowed <= 0 || ![Near $given $borrowed 1e-3]
+	    || ![Near [dict get $b borrowInfo actual] $borrowed 1e-3]
+	    || $borrowed > [dict get $b borrowInfo max]} {
+	{*}$bad "OpenSTA $e path: time given $given, borrowed $borrowed, actual [dict get $b borrowInfo actual], max [dict get $b borrowInfo max]: not a borrow within the latch's open time"
+    }
+    return
+}
+
+# ::clash::check::latchPathDeck --
+#	The deck (templates/deck/latch_path.sp) of the flop -> latch -> flop
+#	path: sub and lsub are the flop's and the latch's CellSubckt dicts, o
+#	and lo their pin options, w a dict {period transition load} (ps, ps,
+#	fF) from the path's SDC.  The latch must open at the flop's active
+#	edge and not invert; else a CLASH CHECK LATCH error.
+# Returns the deck text.
+proc ::clash::check::latchPathDeck {sub lsub corner w o lo} {
+    if {[dict get $lo edge] ne [dict get $o edge] || [dict get $lo invert]} {
+	::clash::error [list CHECK LATCH [dict get $lsub name]] \
+	    "latch [dict get $lsub name] opens on its clock's [dict get $lo edge] edge (invert [dict get $lo invert]); the deck needs a non-inverting latch open from the flop's [dict get $o edge] edge"
+    }
+    set map [DeckCommon $sub $corner [dict get $w transition] \
+	[expr {[dict get $w period] * 1e-12}] $o]
+    set base [dict create vss vss vdd vdd [string tolower [dict get $o clock]] clk]
+    set d [string tolower [dict get $o data]]
+    set q [string tolower [dict get $o out]]
+    set lbase [dict create vss vss vdd vdd [string tolower [dict get $lo clock]] clk]
+    dict set map PINS1 [Pins [dict get $sub ports] [dict merge $base [dict create $d d $q mid]]]
+    dict set map PINSL [Pins [dict get $lsub ports] [dict merge $lbase \
+	[dict create [string tolower [dict get $lo data]] mid [string tolower [dict get $lo out]] mid2]]]
+    dict set map PINS2 [Pins [dict get $sub ports] [dict merge $base [dict create $d mid2 $q q2]]]
+    dict set map LATCH_SUBCKT [dict get $lsub text]
+    dict set map LATCH_NAME [dict get $lsub name]
+    dict set map LOAD [Num [expr {[dict get $w load] * 1e-15}]]
+    dict set map CAP_DIR [expr {[dict get $o invert] ? "FALL" : "RISE"}]
+    return [::clash::deck::fill latch_path $map]
+}
+
+# ::clash::check::latchPath --
+#	Gate e through a latch: the arrival time at the second flop's data
+#	pin of a flop -> transparent latch -> flop path as OpenSTA times it
+#	with lib (report_checks, setup, rising and falling data; OpenSTA
+#	starts that path at the latch, with the time the path into the
+#	latch's D borrowed, through the latch's D -> Q arc: parseLatchChecks
+#	tests that it did) against one ngspice run of the three cells.
+#	Options: -verilog -sdc -top -cell (the flops) -latch (the latch's
+#	cell) -start (launching instance) -inst (latch instance) -end (pin),
+#	-netlist, -corner, -dir, and the flop's pin options of unseen.
+# Returns a dict {pass worst worstRatio limit {rel abs} sdc {...} waves
+#	{...} edges {rise {sta {...} spice {...}} fall ...} capture t items
+#	{...}}: sta holds arrival required slack met slew given (the time
+#	given to the latch) borrowed dq (arrival - given: the D -> Q arc and
+#	the wire), spice arrival slew atLatch (ps); rows arrival_rise and
+#	arrival_fall.
+proc ::clash::check::latchPath {lib args} {
+    variable pathRel
+    variable pathAbs
+    set cases [file join [::clash::root] tests cases]
+    set o [Opts [dict merge [CellOptions] [dict create verilog [file join $cases latch_path.v] \
+	sdc [file join $cases latch_path.sdc] top latch_path cell DFFHQNx1_ASAP7_75t_R \
+	latch DHLx1_ASAP7_75t_R start ff1 inst lat end ff2/D \
+	dir [file join [::clash::root] build check latch_path]]] {*}$args]
+    set lo [CellOptions [dict get $o latch]]
+    set ld [dict get $o inst]/[dict get $lo data]
+    libThresholds $lib
+    libCells $lib [list [dict get $o cell] [dict get $o latch]]
+    set sdc [SdcSpec [readSdc [dict get $o sdc]] [dict get $o sdc]]
+    set corner [::clash::deck::corner [dict get $o corner]]
+    set sta [parseLatchChecks [staLatchPath $lib $o $ld] [dict get $o start] $ld \
+	[dict get $o inst]/[dict get $lo out] [dict get $o end]]
+    set sdcT [dict get $sdc transition [dict get $sdc clock port]]
+    set w [dict create period [dict get $sdc clock period] transition $sdcT \
+	load [lindex [dict get $sdc load] 1]]
+    set subs {}
+    foreach c [list [dict get $o cell] [dict get $o latch]] {
+	set net [expr {[dict get $o netlist] ne "" ? [dict get $o netlist] : [KitNetlist $c]}]
+	lappend subs [CellSubckt $net $c]
+    }
+    set deck [latchPathDeck {*}$subs $corner $w $o $lo]
+    set r [lindex [::clash::sim::runMany [list $deck] -label check-latch-path] 0]
+    return [LatchPathResult $sta $r $o $sdc $w]
+}
+
+# ::clash::check::LatchPathResult --
+#	The latchPath dict from the parsed OpenSTA paths and the ngspice
+#	measurements r; a launch slew that is not the SDC's is an error.
+proc ::clash::check::LatchPathResult {sta r o sdc w} {
+    variable pathRel
+    variable pathAbs
+    set launch [dict get $o start]/[dict get $o clock]
+    set rows {}
+    set edges {}
+    foreach e {rise fall} {
+	set b [dict get $sta borrow_$e]
+	if {![dict exists $b pins $launch] || ![Near [lindex [dict get $b pins $launch] 1] [dict get $w transition] 1e-3]} {
+	    ::clash::error [list CHECK PARSE OpenSTA SLEW $launch] \
+		"OpenSTA $e path: slew at $launch is not the SDC's input transition [dict get $w transition]"
+	}
+	set s [dict get $sta $e]
+	set figs [dict create arrival [dict get $s arrival] required [dict get $s required] \
+	    slack [dict get $s slack] met [dict get $s met] given [dict get $s given] \
+	    borrowed [dict get $b borrowed] dq [expr {[dict get $s arrival] - [dict get $s given]}] \
+	    slew [lindex [dict get $s pins [dict get $o end]] 1]]
+	set spice [dict create arrival [expr {[dict get $r arrival_$e] * 1e12}] \
+	    slew [expr {[dict get $r tran_$e] * 1e12}] atLatch [expr {[dict get $r at_latch_$e] * 1e12}]]
+	dict set edges $e [dict create sta $figs spice $spice]
+	lappend rows [list arrival_$e [dict get $figs arrival] [dict get $spice arrival]]
     }
     set v [verdict $rows $pathRel $pathAbs]
     return [dict merge $v [dict create limit [dict create rel $pathRel abs $pathAbs] \
