@@ -25,7 +25,7 @@ test char-1.3 {pin capacitance: rise and fall each the greatest state, capacitan
 test char-1.4 {the written max_capacitance and max_transition are the greatest index, not the last} -body {
     set t [::clash::char::Templates {40 10 160} {5.76 23.04 1.44}]
     list [::clash::char::Greatest {40 10 160}] [::clash::char::Greatest {5.76 23.04 1.44}] [llength $t]
-} -result {160 23.04 4}
+} -result {160 23.04 5}
 
 # A two-table library of one cell for the leave-out test.
 proc minilib {} {

@@ -80,7 +80,8 @@ proc ::clashtest::measure::Spec {} {
 	# its cache.
 	set loaded [::clash::char::load DFFHQNx1_ASAP7_75t_R R extracted]
 	set cell [dict get $loaded cell]
-	set disc [dict create func [::clash::func::discover $cell] \
+	set func [::clash::func::discover $cell]
+	set disc [dict create func $func arcs [::clash::arcs::discover $func] \
 	    plan [::clash::power::plan [dict get $loaded flat]]]
 	set spec [::clash::char::Spec $loaded $disc [::clash::deck::corner TT] \
 	    {slews {10 40 160} loads {1.44 5.76 23.04}}]
@@ -88,12 +89,36 @@ proc ::clashtest::measure::Spec {} {
     return $spec
 }
 
-# A made-up spec for the deck-text tests (no ngspice run).
+# A made-up spec for the deck-text tests (no ngspice run): a rising-edge
+# flop whose output QN is the inverse of the stored bit.
 set ::clashtest::measure::fake [dict create \
     cell ".subckt FAKE vss vdd clk d qn\n.ends FAKE" cellName FAKE \
-    ports {VSS VDD CLK D QN} clock CLK edge rising data D output QN invert 1 \
+    ports {VSS VDD CLK D QN} \
+    func {kind ff clock CLK edge rising next_state D state {IQ IQN} inputs D
+	outputs {QN {function IQN}} clear {} preset {}} \
     corner {vdd 0.7 temp 25 model /nonexistent/model.pm} \
-    slews {10 40} loads {1 2} dataSlews {10} clockSlews {10} load 1.44 outputRise 1]
+    slews {10 40} loads {1 2} dataSlews {10} clockSlews {10} load 1.44]
+set ::clashtest::measure::arc {group timing pin QN related_pin CLK
+    timing_type rising_edge timing_sense non_unate when {} measure edge}
+dict set ::clashtest::measure::fake arc $::clashtest::measure::arc
+proc ::clashtest::measure::Carc {kind} {
+    return [dict create group timing pin D related_pin CLK \
+	timing_type ${kind}_rising timing_sense {} when {} measure constraint]
+}
+
+# ::clashtest::measure::Levels --
+#	The levels (volts) a PWL source line of a deck steps through, and its
+#	times (s): {levels times}.
+proc ::clashtest::measure::Levels {deck src} {
+    regexp -line "^$src \\S+ 0 PWL\\((.*)\\)\$" $deck - pts
+    set lv {}
+    set ts {}
+    foreach {t v} $pts {
+	if {![llength $lv] || [lindex $lv end] != $v} {lappend lv $v}
+	lappend ts $t
+    }
+    return [list $lv $ts]
+}
 
 # ---------------------------------------------------------------- bisection
 
@@ -148,76 +173,85 @@ test measure-1.6 {bisect: a crossing at a non-grid value, found from above} -bod
 
 test measure-2.1 {a template with an unfilled placeholder is an error} -body {
     # The shared values alone leave the edge deck's times unfilled.
-    ::clash::deck::fill edge [::clash::measure::Common $::clashtest::measure::fake 1]
+    ::clash::deck::fill edge [::clash::measure::Common $::clashtest::measure::fake \
+	[::clash::stim::model [dict get $::clashtest::measure::fake func]] {CLK 0 D 1} {}]
 } -returnCodes error -errorCode {CLASH DECK UNFILLED edge *} -match glob -result {deck template edge: @*@ is not filled}
 
 test measure-2.2 {power text with an unknown placeholder is left unfilled: error} -body {
     ::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
-	power "Bp p 0 V = 0\n.meas tran e INTEG i(VVDD) FROM=@T_EDGE@ TO=@T_NOPE@"] 10 1
+	power "Bp p 0 V = 0\n.meas tran e INTEG i(VVDD) FROM=@T_EDGE@ TO=@T_NOPE@"] \
+	$::clashtest::measure::arc 1 10 1
 } -returnCodes error -errorCode {CLASH DECK UNFILLED edge @T_NOPE@} -match glob -result {deck template edge: @T_NOPE@ is not filled}
 
-test measure-2.3 {edge deck for QN rising: data 1 then 0, RISE, load, power times} -body {
+test measure-2.3 {edge deck for QN rising: the walk stores 1 (data 1, a clock pulse), data to 0, the measured clock edge} -body {
     set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
-	power ".meas tran e INTEG i(VVDD) FROM=@T_EDGE@ TO=@T_STOP@"] 40 5.76]
-    list [regexp -line {^VD d 0 PWL\(0 0.7 \S+ 0.7 \S+ 0\)$} $d] \
-	[regexp -line {^Cload out 0 5.760000e-15$} $d] \
-	[regexp -line {^Xdut vss vdd clk d out FAKE$} $d] \
-	[regexp -line {VAL=0.07 TD=1.100000000e-09 RISE=1 TARG v\(out\) VAL=0.63} $d] \
-	[regexp -line {^VCLK .* 1.100000000e-09 0 1.150000000e-09 0.7\)$} $d] \
+	power ".meas tran e INTEG i(VVDD) FROM=@T_EDGE@ TO=@T_STOP@"] $::clashtest::measure::arc 1 40 5.76]
+    list [regexp -line {^Vd d 0 PWL\(0 0.7 7.000000000e-10 0.7 7.250000000e-10 0\)$} $d] \
+	[regexp -line {^Vclk clk 0 PWL\(0 0 1.000000000e-10 0 1.250000000e-10 0.7 4.000000000e-10 0.7 4.250000000e-10 0 1.100000000e-09 0 1.150000000e-09 0.7\)$} $d] \
+	[regexp -line {^Cload qn 0 5.760000e-15$} $d] \
+	[regexp -line {^Xdut vss vdd clk d qn FAKE$} $d] \
+	[regexp -line {^.meas tran delay TRIG v\(clk\) VAL=0.35 TD=1.100000000e-09 RISE=1 TARG v\(qn\) VAL=0.35 TD=1.100000000e-09 RISE=1$} $d] \
+	[regexp -line {VAL=0.07 TD=1.100000000e-09 RISE=1 TARG v\(qn\) VAL=0.63} $d] \
 	[regexp -line {^.meas tran e INTEG i\(VVDD\) FROM=1.100000000e-09 TO=\S+$} $d] \
 	[regexp {@} $d]
-} -result {1 1 1 1 1 1 0}
+} -result {1 1 1 1 1 1 1 0}
 
 test measure-2.4 {edge deck for QN falling: data 0 then 1, 90%-10% transition} -body {
-    set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake outputRise 0] 10 1]
-    list [regexp -line {^VD d 0 PWL\(0 0 \S+ 0 \S+ 0.7\)$} $d] \
-	[regexp -line {TRIG v\(out\) VAL=0.63 \S+ FALL=1 TARG v\(out\) VAL=0.07} $d] \
+    set d [::clash::measure::edgeDeck $::clashtest::measure::fake $::clashtest::measure::arc 0 10 1]
+    list [lindex [::clashtest::measure::Levels $d Vd] 0] \
+	[regexp -line {TRIG v\(qn\) VAL=0.63 \S+ FALL=1 TARG v\(qn\) VAL=0.07} $d] \
 	[regexp {no power measurement} $d]
-} -result {1 1 1}
+} -result {{0 0.7} 1 1}
 
 test measure-2.5 {edgeDecks: slews outer, loads inner} -body {
-    lmap d [::clash::measure::edgeDecks $::clashtest::measure::fake] {
-	regexp -line {^Cload out 0 (\S+)$} $d - c
-	regexp -line {^VCLK .* (\S+) 0.7\)$} $d - e
+    lmap d [::clash::measure::edgeDecks $::clashtest::measure::fake 1] {
+	regexp -line {^Cload qn 0 (\S+)$} $d - c
+	regexp -line {^Vclk .* (\S+) 0.7\)$} $d - e
 	list [format %.4g [expr {($e - 1.1e-9) * 0.8e12}]] [format %.3g [expr {$c * 1e15}]]
     }
 } -result {{10 1} {10 2} {40 1} {40 2}}
 
-test measure-2.6 {constraint decks: data levels per kind and data edge} -body {
+test measure-2.6 {constraint decks: data levels per kind and data edge, the output's expected edge} -body {
     lmap k {{setup 1} {setup 0} {hold 1} {hold 0}} {
-	set d [::clash::measure::constraintDeck $::clashtest::measure::fake {*}$k 10 10 5]
-	regexp -line {^VD d 0 PWL\(0 (\S+) \S+ \S+ \S+ (\S+) \S+ \S+ \S+ (\S+)\)$} $d - a b c
+	lassign $k kind rise
+	set d [::clash::measure::constraintDeck $::clashtest::measure::fake \
+	    [::clashtest::measure::Carc $kind] $rise 10 10 5]
 	regexp -line {TARG v\(qx\) \S+ \S+ (\w+)=1} $d - dir
-	list $a $b $c $dir
+	list [lindex [::clashtest::measure::Levels $d Vd] 0] $dir
     }
-} -result {{0 0 0.7 FALL} {0.7 0.7 0 RISE} {0.7 0 0.7 RISE} {0 0.7 0 FALL}}
+} -result {{{0 0.7} FALL} {{0.7 0} RISE} {{0.7 0 0.7} RISE} {{0 0.7 0} FALL}}
 
 test measure-2.7 {constraint deck: data 50% at the offset before / after the clock 50%} -body {
     set out {}
     foreach kind {setup hold} {
-	set d [::clash::measure::constraintDeck $::clashtest::measure::fake $kind 1 40 80 12]
-	regexp -line {^VD d 0 PWL\(.* (\S+) \S+ (\S+) \S+\)$} $d - d0 d1
-	regexp -line {^VCLK .* (\S+) 0 (\S+) 0.7\)$} $d - c0 c1
+	set d [::clash::measure::constraintDeck $::clashtest::measure::fake \
+	    [::clashtest::measure::Carc $kind] 1 40 80 12]
+	lassign [lrange [lindex [::clashtest::measure::Levels $d Vd] 1] end-1 end] d0 d1
+	lassign [lrange [lindex [::clashtest::measure::Levels $d Vclk] 1] end-1 end] c0 c1
 	lappend out [format %.3f [expr {(($c0 + $c1) - ($d0 + $d1)) / 2 * 1e12}]]
     }
     set out
 } -result {12.000 -12.000}
 
-test measure-2.8 {a port with no role, tie or open entry is an error} -body {
+test measure-2.8 {a port that is neither a supply nor a pin of the function is an error} -body {
     ::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
-	ports {VSS VDD CLK D QN SE}] 10 1
-} -returnCodes error -errorCode {CLASH MEASURE PORT SE} -match glob -result {port SE is neither a role, a tie nor open}
+	ports {VSS VDD CLK D QN SE}] $::clashtest::measure::arc 1 10 1
+} -returnCodes error -errorCode {CLASH MEASURE PORT SE} -match glob -result {port SE of FAKE is neither a supply nor a pin of its function}
 
-test measure-2.9 {tied and open ports} -body {
-    set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
-	ports {VSS VDD SE CLK D QN Q} ties {SE 1} open {Q}] 10 1]
-    list [regexp -line {^Vtie_se tie_se 0 0.7$} $d] \
-	[regexp -line {^Xdut vss vdd tie_se clk d out open_q FAKE$} $d]
-} -result {1 1}
+test measure-2.9 {pulse deck: a high pulse narrower than its ramps peaks short of the rail, width between the 50% points} -body {
+    set arc {group timing pin CLK related_pin CLK timing_type min_pulse_width when D
+	measure pulse levels {1 0} vals {D 1}}
+    set d [::clash::measure::pulseDeck $::clashtest::measure::fake $arc 1 40 40]
+    lassign [::clashtest::measure::Levels $d Vclk] lv ts
+    # the walk: clock up and down with D 0 stores 0, D to 1; the pulse
+    # from 1100 ps: 50 ps ramps meet at 1145 ps, 0.9 of the supply.
+    list $lv [lrange $ts end-2 end] [regexp -line {^Vd d 0 PWL\(0 0 7.000000000e-10 0 7.250000000e-10 0.7\)$} $d]
+} -result {{0 0.7 0 0.63 0} {1.100000000e-09 1.145000000e-09 1.190000000e-09} 1}
 
 test measure-2.10 {a spec without a needed key is an error} -body {
-    ::clash::measure::edgeDeck [dict remove $::clashtest::measure::fake outputRise] 10 1
-} -returnCodes error -errorCode {CLASH MEASURE SPEC outputRise} -match glob -result {measure spec lacks "outputRise"}
+    ::clash::measure::edgeDeck [dict remove $::clashtest::measure::fake func] \
+	$::clashtest::measure::arc 1 10 1
+} -returnCodes error -errorCode {CLASH MEASURE SPEC func} -match glob -result {measure spec lacks "func"}
 
 test measure-2.11 {edge result: an output that did not change state is an error} -body {
     ::clash::measure::EdgeResult {delay 5e-11 transition 2e-11 out_before 0.7 out_after 0.7} \
@@ -241,37 +275,58 @@ test measure-2.13 {pushout criterion: 10% passes, just past it fails, either ord
 	{delay 55.06e-12 out_before 0 out_after 0.7}
 	{delay 45.0e-12 out_before 0 out_after 0.7}
 	{delay 50.0e-12 out_before 0 out_after 0.62}
-    } {dict get [::clash::measure::Trial $s $r 1 50.0 t] pass}
+    } {dict get [::clash::measure::Trial $s {criterion pushout final 1} $r 50.0 t] pass}
 } -result {1 0 1 0}
 
 test measure-2.14 {pushout criterion for a falling output; reference run has no limit} -body {
     set s $::clashtest::measure::fake
-    list [dict get [::clash::measure::Trial $s \
-	    {delay 70e-12 out_before 0.7 out_after 0.0} 0 {} t] pass] \
-	[dict get [::clash::measure::Trial $s \
-	    {delay 70e-12 out_before 0.7 out_after 0.0} 0 60.0 t] pass] \
-	[dict get [::clash::measure::Trial $s \
-	    {delay 70e-12 out_before 0.7 out_after 0.06} 0 {} t] pass]
+    set p {criterion pushout final 0}
+    list [dict get [::clash::measure::Trial $s $p \
+	    {delay 70e-12 out_before 0.7 out_after 0.0} {} t] pass] \
+	[dict get [::clash::measure::Trial $s $p \
+	    {delay 70e-12 out_before 0.7 out_after 0.0} 60.0 t] pass] \
+	[dict get [::clash::measure::Trial $s $p \
+	    {delay 70e-12 out_before 0.7 out_after 0.06} {} t] pass]
 } -result {1 0 1}
 
-test measure-2.15 {a trial whose output is not at the other rail before the edge is an error} -body {
-    ::clash::measure::Trial $::clashtest::measure::fake \
-	{delay 50e-12 out_before 0.4 out_after 0.7} 1 50.0 here
+test measure-2.15 {a trial whose output is not at the other rail before the events is an error} -body {
+    ::clash::measure::Trial $::clashtest::measure::fake {criterion pushout final 1} \
+	{delay 50e-12 out_before 0.4 out_after 0.7} 50.0 here
 } -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
 
-test measure-2.17 {powerCmd gets the point dict (times in s, the instance's nodes) and fills @POWER@, @SAVE@, @CONTROL@} -body {
+test measure-2.19 {hold-still criterion: 10% of the supply from the rail, just past it fails, on each rail} -body {
+    set s $::clashtest::measure::fake
+    lmap x {
+	{1 {out_before 0.7 out_after 0.7 out_min 0.63 out_max 0.7}}
+	{1 {out_before 0.7 out_after 0.7 out_min 0.6299 out_max 0.7}}
+	{0 {out_before 0 out_after 0 out_min 0 out_max 0.0699}}
+	{0 {out_before 0 out_after 0 out_min 0 out_max 0.0701}}
+	{0 {out_before 0 out_after 0.08 out_min 0 out_max 0.05}}
+    } {
+	lassign $x final r
+	dict get [::clash::measure::Trial $s [dict create criterion still final $final] $r {} t] pass
+    }
+} -result {1 0 1 0 0}
+
+test measure-2.20 {a hold-still trial whose output is not at its rail before the events is an error} -body {
+    ::clash::measure::Trial $::clashtest::measure::fake {criterion still final 1} \
+	{out_before 0.5 out_after 0.7 out_min 0.5 out_max 0.7} {} here
+} -returnCodes error -errorCode {CLASH MEASURE STATE here} -match glob -result {here: *}
+
+test measure-2.17 {powerCmd gets the point dict (times in s, the instance's nodes, the input sources) and fills @POWER@, @SAVE@, @CONTROL@} -body {
     set d [::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
 	powerCmd [list apply {{pt} {
 	    return [dict create save "@n.xdut.nm1\[ids\]" control "let cbx = 0 * time" \
-		body "* power [dict get $pt slew] [dict get $pt load] [dict get $pt outputRise] [dict get $pt tEdge] [dict get $pt tEdgeEnd] [dict get $pt nodes]"]
-	}}]] 40 2]
+		body "* power [dict get $pt slew] [dict get $pt load] [dict get $pt outputRise] [dict get $pt tEdge] [dict get $pt tEdgeEnd] [dict get $pt nodes] / [dict get $pt sources]"]
+	}}]] $::clashtest::measure::arc 1 40 2]
     list [regexp -line -inline {^\* power [0-9].*$} $d] [regexp -line -inline {^save all .*$} $d] \
 	[regexp -line -inline {^let cbx .*$} $d]
-} -result {{{* power 40 2 1 1.100000000e-09 1.150000000e-09 vss vdd clk d out}} {{save all @n.xdut.nm1[ids]}} {{let cbx = 0 * time}}}
+} -result {{{* power 40 2 1 1.100000000e-09 1.150000000e-09 vss vdd clk d qn / Vclk Vd}} {{save all @n.xdut.nm1[ids]}} {{let cbx = 0 * time}}}
 
 test measure-2.18 {a powerCmd that leaves out one of body, save, control is an error} -body {
     ::clash::measure::edgeDeck [dict replace $::clashtest::measure::fake \
-	powerCmd [list apply {{pt} {return [dict create body {} save {}]}}]] 40 2
+	powerCmd [list apply {{pt} {return [dict create body {} save {}]}}]] \
+	$::clashtest::measure::arc 1 40 2
 } -returnCodes error -errorCode {CLASH MEASURE SPEC powerCmd control} -match glob -result *
 
 # ---------------------------------------------------------------- ngspice runs
@@ -301,7 +356,10 @@ test measure-3.2 {setup and hold of DFFHQNx1 (extracted, TT) against the kit: me
     set spec [dict replace [::clashtest::measure::Spec] clockSlews {40}]
     set before [dict get [::clash::sim::stats] runs]
     set t0 [clock milliseconds]
-    set tabs [::clash::measure::constraint $spec]
+    set tabs {}
+    foreach ttype {setup_rising hold_rising} {
+	dict set tabs $ttype [::clash::measure::constraint $spec [::clashtest::measure::Carc [lindex [split $ttype _] 0]]]
+    }
     puts [format "measure-3.2: setup/hold, 4 arcs x 3 points: %d ngspice runs, %.1f s (-jobs 2)" \
 	[expr {[dict get [::clash::sim::stats] runs] - $before}] \
 	[expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -319,8 +377,10 @@ test measure-3.2 {setup and hold of DFFHQNx1 (extracted, TT) against the kit: me
 } -result {}
 
 test measure-3.3 {an output that makes the other edge fails the run, no value} -body {
-    # invert 0 on QN: the deck expects QN to rise where it falls.
-    set spec [dict replace [::clashtest::measure::Spec] invert 0 slews {40} loads {1.44}]
+    # QN taken as IQ, not IQN: the deck expects QN to rise where it falls.
+    set spec [::clashtest::measure::Spec]
+    set func [dict replace [dict get $spec func] outputs {QN {function IQ}}]
+    set spec [dict replace $spec func $func slews {40} loads {1.44}]
     ::clash::measure::edgeRun $spec 1
 } -returnCodes error -errorCode {CLASH SIM FAIL *} -match glob -result {ngspice run failed*}
 

@@ -5,13 +5,21 @@
 #	  group        timing | internal_power
 #	  pin          the pin the group sits on (Liberty case)
 #	  related_pin  the pin whose edge starts the arc ({} for none)
-#	  timing_type  rising_edge, setup_rising, hold_rising, ... (timing)
-#	  timing_sense non_unate, ... (timing; {} where Liberty has none)
+#	  timing_type  rising_edge, combinational, setup_rising, hold_falling,
+#	               min_pulse_width, ... (timing)
+#	  timing_sense non_unate, positive_unate, ... (timing; {} where Liberty
+#	               has none)
 #	  when         a Liberty boolean expression ({} for none)
 #	  measure      what the characterisation measures for it:
-#	               edge, constraint, edge_power, hidden_clock, hidden_data
+#	               edge, constraint, pulse, edge_power, hidden_clock,
+#	               hidden_data
 #	  rise, fall   for hidden power: 1 where that edge is hidden energy,
-#	               0 where that edge belongs to another arc (written 0)
+#	               0 where that edge belongs to another arc or never
+#	               happens in that state (written 0)
+#	  levels, vals for min_pulse_width: the pulses measured (1 high,
+#	               0 low) and the data levels of its when
+#	The rules are the cell's behavioural model's (::clash::stim): the
+#	same rules give a flop's and a latch's arcs.
 #	Arcs that this release does not build stand on the unmet list; see
 #	::clash::arcs::unbuilt.
 
@@ -20,80 +28,184 @@ namespace eval ::clash::arcs {
 }
 
 # ::clash::arcs::discover --
-#	Arcs of a flip-flop or latch from its function dict.
+#	Arcs of a flip-flop or latch from its function dict, by the rules of
+#	its behavioural model (::clash::stim::model): which edges change the
+#	output, which states a walk reaches.
 # Returns a list of arc dicts.
 proc ::clash::arcs::discover {func} {
-    switch -- [dict get $func kind] {
-	ff {return [FlopArcs $func]}
-	default {
-	    ::clash::error [list ARCS KIND [dict get $func kind]] \
-		"arcs of a [dict get $func kind] are not built in this release"
-	}
-    }
-}
-
-# ::clash::arcs::FlopArcs --
-#	Arcs of an edge-triggered flop: clock-to-output edge arcs with their
-#	internal power, setup and hold on each data input, and the hidden
-#	power of the clock (data held) and of each data input (clock held).
-proc ::clash::arcs::FlopArcs {func} {
+    set m [::clash::stim::model $func]
     set clk [dict get $func clock]
-    set edge [dict get $func edge]
     set arcs {}
     foreach {out ofunc} [dict get $func outputs] {
-	lappend arcs [dict create group timing pin $out related_pin $clk \
-	    timing_type ${edge}_edge timing_sense non_unate when {} measure edge]
-	lappend arcs [dict create group internal_power pin $out related_pin $clk \
-	    when {} measure edge_power]
+	lappend arcs {*}[OutputArcs $m $func $out]
     }
+    set cedge [ConstrainedEdge $m]
     foreach d [dict get $func inputs] {
 	foreach kind {setup hold} {
 	    lappend arcs [dict create group timing pin $d related_pin $clk \
-		timing_type ${kind}_$edge timing_sense {} when {} measure constraint]
+		timing_type ${kind}_$cedge timing_sense {} when {} measure constraint]
 	}
     }
-    lappend arcs {*}[HiddenClock $func]
-    foreach d [dict get $func inputs] {
+    lappend arcs {*}[PulseArcs $m]
+    lappend arcs {*}[HiddenClock $m $func]
+    lappend arcs {*}[HiddenData $m]
+    return $arcs
+}
+
+# ::clash::arcs::OutputArcs --
+#	The timing arcs of an output and their internal power: the clock's
+#	edge that changes it (a flop's active edge, a latch's opening edge;
+#	non_unate, as either output edge follows it) and, for a latch, each
+#	data pin -> output while the latch is transparent (combinational,
+#	its sense from next_state).
+proc ::clash::arcs::OutputArcs {m func out} {
+    set clk [dict get $m clock]
+    set edge [expr {[dict get $m active] ? "rising" : "falling"}]
+    set arcs [list [dict create group timing pin $out related_pin $clk \
+	timing_type ${edge}_edge timing_sense non_unate when {} measure edge] \
+	[dict create group internal_power pin $out related_pin $clk when {} measure edge_power]]
+    if {[dict get $m kind] ne "latch"} {return $arcs}
+    foreach d [dict get $m data] {
+	set sense [Sense $m $d $out]
+	if {$sense eq ""} continue
+	lappend arcs [dict create group timing pin $out related_pin $d \
+	    timing_type combinational timing_sense $sense when {} measure edge] \
+	    [dict create group internal_power pin $out related_pin $d when {} measure edge_power]
+    }
+    return $arcs
+}
+
+# ::clash::arcs::Sense --
+#	The sense of a transparent latch's data pin -> output: over every
+#	level of the other data pins, how the output follows the pin with
+#	the stored bit = next_state.
+# Returns positive_unate, negative_unate, non_unate, or {} where the
+#	output never depends on the pin.
+proc ::clash::arcs::Sense {m pin out} {
+    set up 0
+    set down 0
+    set others [lsearch -all -inline -exact -not [dict get $m data] $pin]
+    set clk [dict get $m clock]
+    foreach vec [::clash::stim::Vectors $others] {
+	set o {}
+	foreach v {0 1} {
+	    set lv [dict merge $vec [dict create $pin $v $clk [dict get $m active]]]
+	    set st [::clash::stim::step $m [dict create levels $lv iq X] $clk [dict get $m active]]
+	    lappend o [::clash::stim::output $m $st $out]
+	}
+	lassign $o o0 o1
+	if {$o1 > $o0} {set up 1}
+	if {$o1 < $o0} {set down 1}
+    }
+    if {$up && $down} {return non_unate}
+    if {$up} {return positive_unate}
+    if {$down} {return negative_unate}
+    return {}
+}
+
+# ::clash::arcs::ConstrainedEdge --
+#	The clock edge setup and hold refer to: a flop's active edge, a
+#	latch's closing edge.
+proc ::clash::arcs::ConstrainedEdge {m} {
+    set a [dict get $m active]
+    if {[dict get $m kind] eq "latch"} {set a [expr {!$a}]}
+    return [expr {$a ? "rising" : "falling"}]
+}
+
+# ::clash::arcs::PulseArcs --
+#	min_pulse_width of the clock, one group per level of the data pins
+#	(its when): rise_constraint for the high pulse and fall_constraint
+#	for the low one, each where a pulse of that level can store a new
+#	value (::clash::stim::pulsePlan; a latch's inactive level can't).
+#	levels lists the pulses measured, vals the data levels.
+proc ::clash::arcs::PulseArcs {m} {
+    set clk [dict get $m clock]
+    set arcs {}
+    foreach vals [::clash::stim::Vectors [dict get $m data]] {
+	set levels {}
 	foreach level {1 0} {
-	    set when [expr {$level ? $clk : "!$clk"}]
-	    lappend arcs [dict create group internal_power pin $d related_pin {} \
-		when $when measure hidden_data level $level rise 1 fall 1]
+	    if {[::clash::stim::pulsePlan $m $level $vals] ne ""} {lappend levels $level}
+	}
+	if {![llength $levels]} continue
+	set terms {}
+	dict for {p v} $vals {lappend terms [expr {$v ? $p : "!$p"}]}
+	set when [join $terms { * }]
+	if {[llength $terms] > 1} {set when "($when)"}
+	lappend arcs [dict create group timing pin $clk related_pin $clk \
+	    timing_type min_pulse_width timing_sense {} when $when measure pulse \
+	    levels $levels vals $vals]
+    }
+    return $arcs
+}
+
+# ::clash::arcs::Hidden --
+#	Whether the edge (rise|fall) of pin is hidden energy in the state of
+#	levels (a dict of pins) and stored bit iq ({} for any): some walk
+#	reaches that state with the pin before its edge, and the edge leaves
+#	every output as it is.
+proc ::clash::arcs::Hidden {m pin edge levels iq} {
+    set b [expr {$edge eq "rise"}]
+    set target [dict create levels [dict merge $levels [dict create $pin [expr {!$b}]]]]
+    foreach q [expr {$iq eq "" ? {0 1} : [list $iq]}] {
+	dict set target iq $q
+	set w [::clash::stim::goto $m {} $target]
+	if {$w eq ""} continue
+	set st [dict get $w state]
+	set nx [::clash::stim::step $m $st $pin $b]
+	set same 1
+	foreach o [dict keys [dict get $m outputs]] {
+	    if {[::clash::stim::output $m $nx $o] ne [::clash::stim::output $m $st $o]} {set same 0}
+	}
+	if {$same} {return 1}
+    }
+    return 0
+}
+
+# ::clash::arcs::HiddenClock --
+#	Hidden power of the clock pin: one group per state of the data inputs
+#	and of the first output.  An edge is hidden where a walk reaches that
+#	state and the edge leaves the output as it is; where it changes the
+#	output its energy belongs to the output's arc, and where no walk
+#	reaches the state before it (an open latch always shows its data)
+#	there is none: both write 0.  A group with neither edge hidden is
+#	not written.
+proc ::clash::arcs::HiddenClock {m func} {
+    set clk [dict get $func clock]
+    set inputs [dict get $func inputs]
+    lassign [dict get $func outputs] out ofunc
+    set arcs {}
+    foreach vals [::clash::stim::Vectors $inputs] {
+	foreach outv {1 0} {
+	    set iq [StateFor [dict get $ofunc function] $outv]
+	    set terms {}
+	    dict for {pin v} $vals {lappend terms [expr {$v ? $pin : "!$pin"}]}
+	    lappend terms [expr {$outv ? $out : "!$out"}]
+	    set r [Hidden $m $clk rise $vals $iq]
+	    set f [Hidden $m $clk fall $vals $iq]
+	    if {!$r && !$f} continue
+	    lappend arcs [dict create group internal_power pin $clk related_pin {} \
+		when "([join $terms { * }])" measure hidden_clock state $vals iq $iq rise $r fall $f]
 	}
     }
     return $arcs
 }
 
-# ::clash::arcs::HiddenClock --
-#	Hidden power of the clock pin: one group per state of the data inputs
-#	and of the first output.  The active edge is hidden only where it
-#	leaves the output as it is (next state equals the present one); where
-#	it changes the output its energy belongs to the output's arc and the
-#	group writes 0 for that edge.  The inactive edge of a flop never
-#	changes the output.
-proc ::clash::arcs::HiddenClock {func} {
-    set clk [dict get $func clock]
-    set inputs [dict get $func inputs]
-    lassign [dict get $func outputs] out ofunc
+# ::clash::arcs::HiddenData --
+#	Hidden power of each data pin with the clock held at each level: a
+#	group where one of the pin's edges is hidden in some state a walk
+#	reaches with the clock at that level (an open latch's data edges
+#	change its output and have none).
+proc ::clash::arcs::HiddenData {m} {
+    set clk [dict get $m clock]
     set arcs {}
-    set n [llength $inputs]
-    for {set code 0} {$code < (1 << $n)} {incr code} {
-	set vals {}
-	for {set i 0} {$i < $n} {incr i} {
-	    dict set vals [lindex $inputs $i] [expr {($code >> ($n - 1 - $i)) & 1}]
-	}
-	set next [::clash::arcs::Eval [dict get $func next_state] $vals]
-	foreach outv {1 0} {
-	    # The present state that shows outv on the output.
-	    set iq [StateFor [dict get $ofunc function] $outv]
-	    set terms {}
-	    dict for {pin v} $vals {lappend terms [expr {$v ? $pin : "!$pin"}]}
-	    lappend terms [expr {$outv ? $out : "!$out"}]
-	    set when "([join $terms { * }])"
-	    set active [expr {$next == $iq}]
-	    set r [expr {[dict get $func edge] eq "rising" ? $active : 1}]
-	    set f [expr {[dict get $func edge] eq "rising" ? 1 : $active}]
-	    lappend arcs [dict create group internal_power pin $clk related_pin {} \
-		when $when measure hidden_clock state $vals iq $iq rise $r fall $f]
+    foreach d [dict get $m data] {
+	foreach level {1 0} {
+	    set lv [dict create $clk $level]
+	    set r [Hidden $m $d rise $lv {}]
+	    set f [Hidden $m $d fall $lv {}]
+	    if {!$r && !$f} continue
+	    lappend arcs [dict create group internal_power pin $d related_pin {} \
+		when [expr {$level ? $clk : "!$clk"}] measure hidden_data level $level rise $r fall $f]
 	}
     }
     return $arcs
@@ -174,10 +286,7 @@ proc ::clash::arcs::compare {a b} {
 #	this release does not build; they stand on the unmet list.
 # Returns a list of {what reason} pairs.
 proc ::clash::arcs::unbuilt {func} {
-    set clk [dict get $func clock]
-    return [list \
-	[list "$clk min_pulse_width" "min_pulse_width search is not built yet"] \
-	[list "leakage_power" "state-dependent leakage tables are not built yet"]]
+    return [list [list "leakage_power" "state-dependent leakage tables are not built yet"]]
 }
 
 # ::clash::arcs::fromLiberty --

@@ -57,26 +57,26 @@ proc ::clash::char::Discover {loaded corner} {
 }
 
 # ::clash::char::Spec --
-#	The measure/power spec of a flop from its function.
+#	The measure/power spec of a flop or latch from its function; arc is
+#	its first output's clock arc (the one the study and the figures run).
 proc ::clash::char::Spec {loaded disc cornerDict opts} {
     set func [dict get $disc func]
     set flat [dict get $loaded flat]
     set ports [dict values [::clash::func::PinNames [dict get $loaded cell]]]
     lassign [dict get $func outputs] out ofunc
-    set data [dict get $func inputs]
-    if {[llength $data] != 1 || [llength [dict get $func outputs]] != 2} {
+    if {[llength [dict get $func outputs]] != 2} {
 	::clash::error [list CHAR SHAPE [dict get $flat name]] \
-	    "[dict get $flat name]: only flops with one data input and one output are characterised in this release"
+	    "[dict get $flat name]: only cells with one output are characterised in this release"
     }
     return [dict create cell [::clash::netlist::writeNgspice $flat] \
-	cellName [dict get $flat name] ports $ports flat $flat \
-	clock [dict get $func clock] edge [dict get $func edge] data $data output $out \
-	invert [expr {[dict get $ofunc function] ne "IQ"}] corner $cornerDict \
-	cornerName [dict get $cornerDict name] \
+	cellName [dict get $flat name] ports $ports flat $flat func $func \
+	arc [EdgeArc [dict get $disc arcs] $out [dict get $func clock]] \
+	clock [dict get $func clock] data [dict get $func inputs] output $out \
+	corner $cornerDict cornerName [dict get $cornerDict name] \
 	slews [dict get $opts slews] loads [dict get $opts loads] \
 	dataSlews [dict get $opts slews] clockSlews [dict get $opts slews] \
 	load [Least [dict get $opts loads]] \
-	plan [dict get $disc plan] \
+	plan [dict get $disc plan] arcs [dict get $disc arcs] \
 	powerCmd [list ::clash::power::edgeLines [dict get $disc plan]]]
 }
 
@@ -109,31 +109,53 @@ proc ::clash::char::characterise {opts} {
 }
 
 # ::clash::char::Run --
-#	All the ngspice work of a flop: edge tables with their power, the
-#	constraint search, hidden power and pin capacitance.
+#	All the ngspice work of a cell, arc by arc: each timing arc's edge
+#	tables with their power, the constraint searches (setup, hold and
+#	min_pulse_width), hidden power and pin capacitance.
 #	tables: which of edge, constraint, hidden to run (pin capacitance and
 #	the edge tables are always run: every library needs them).
-# Returns a dict {edge constraint hidden caps vdd slews}.
+# Returns a dict {edge points arcs {{arc points} ..} constraint {{pin
+#	timing_type} tables} pulse {when tables} hidden caps vdd slews};
+#	edge is the first output's clock arc's points.
 proc ::clash::char::Run {spec tables} {
     foreach t $tables {
 	if {$t ni {edge constraint hidden}} {
 	    ::clash::error [list CLI VALUE -tables] "-tables takes edge, constraint and hidden, not \"$t\""
 	}
     }
-    return [dict create edge [::clash::measure::edgeRun $spec] \
-	constraint [expr {"constraint" in $tables ? [::clash::measure::constraint $spec] : {}}] \
+    set arcs {}
+    set cons {}
+    set pulse {}
+    foreach arc [dict get $spec arcs] {
+	if {[dict get $arc group] ne "timing"} continue
+	switch -- [dict get $arc measure] {
+	    edge {
+		lappend arcs [list $arc [::clash::measure::edgeRun [dict replace $spec arc $arc]]]
+	    }
+	    constraint {
+		if {"constraint" ni $tables} continue
+		dict set cons [list [dict get $arc pin] [dict get $arc timing_type]] \
+		    [::clash::measure::constraint $spec $arc]
+	    }
+	    pulse {
+		if {"constraint" ni $tables} continue
+		dict set pulse [dict get $arc when] [::clash::measure::pulse $spec $arc]
+	    }
+	}
+    }
+    set edge [lindex [lsearch -inline -index 0 -exact $arcs [dict get $spec arc]] 1]
+    return [dict create edge $edge arcs $arcs constraint $cons pulse $pulse \
 	hidden [expr {"hidden" in $tables ? [::clash::power::hiddenTables [HiddenSpec $spec]] : {}}] \
 	caps [PinCaps $spec] vdd [dict get $spec corner vdd] slews [dict get $spec slews]]
 }
 
 # ::clash::char::HiddenSpec --
-#	The power::hiddenTables spec of a flop's measure spec (Spec).
+#	The power::hiddenTables spec of a cell's measure spec (Spec).
 proc ::clash::char::HiddenSpec {spec} {
     return [dict create cell [dict get $spec flat] cellName [dict get $spec cellName] \
-	ports [string tolower [dict get $spec ports]] clock [dict get $spec clock] \
-	data [dict get $spec data] output [dict get $spec output] \
-	corner [dict get $spec cornerName] slews [dict get $spec slews] \
-	plan [dict get $spec plan] invert [dict get $spec invert]]
+	ports [string tolower [dict get $spec ports]] func [dict get $spec func] \
+	arcs [dict get $spec arcs] corner [dict get $spec cornerName] \
+	slews [dict get $spec slews] plan [dict get $spec plan]]
 }
 
 # ::clash::char::Templates --
@@ -155,6 +177,8 @@ proc ::clash::char::Templates {slews loads} {
 	[${L}::group power_lut_template [list power_template_${n}x$m] [list \
 	    [${L}::attr variable_1 input_transition_time] \
 	    [${L}::attr variable_2 total_output_net_capacitance] $sl $ld]] \
+	[${L}::group lu_table_template [list mpw_constraint_template_${n}x1] [list \
+	    [${L}::attr variable_1 constrained_pin_transition] $sl]] \
 	[${L}::group power_lut_template [list passive_power_template_${n}x1] [list \
 	    [${L}::attr variable_1 input_transition_time] $sl]]]
 }
@@ -165,7 +189,8 @@ proc ::clash::char::TemplateNames {slews loads} {
     set n [llength $slews]
     set m [llength $loads]
     return [dict create delay delay_template_${n}x$m constraint constraint_template_${n}x$n \
-	power power_template_${n}x$m passive passive_power_template_${n}x1]
+	power power_template_${n}x$m passive passive_power_template_${n}x1 \
+	pulse mpw_constraint_template_${n}x1]
 }
 
 # ::clash::char::Table --
@@ -202,10 +227,10 @@ proc ::clash::char::EdgePower {spec edge} {
 
 # ::clash::char::EdgeArc --
 #	The discovered clock -> output edge arc of an output pin.
-proc ::clash::char::EdgeArc {arcs out} {
+proc ::clash::char::EdgeArc {arcs out clock} {
     foreach a $arcs {
 	if {[dict get $a group] eq "timing" && [dict get $a pin] eq $out
-		&& [dict get $a measure] eq "edge"} {
+		&& [dict get $a measure] eq "edge" && [dict get $a related_pin] eq $clock} {
 	    return $a
 	}
     }
@@ -213,30 +238,35 @@ proc ::clash::char::EdgeArc {arcs out} {
 }
 
 # ::clash::char::OutputPin --
-#	The output pin group: function, the clock -> output timing arc and its
-#	internal power per pg pin.
-proc ::clash::char::OutputPin {spec func arcs res tn} {
+#	The output pin group: function, each timing arc that ends on it
+#	(res arcs) with its tables, and each arc's internal power per pg pin.
+proc ::clash::char::OutputPin {spec func res tn} {
     set L ::clash::liberty
     lassign [dict get $func outputs] out ofunc
-    set clk [dict get $func clock]
-    set t [dict get $res tables]
-    set arc [EdgeArc $arcs $out]
-    set timing [${L}::group timing {} [list [${L}::attr related_pin $clk] \
-	[${L}::attr timing_sense [dict get $arc timing_sense]] \
-	[${L}::attr timing_type [dict get $arc timing_type]]] \
-	[lmap k {cell_rise rise_transition cell_fall fall_transition} {
-	    Table $k [dict get $tn delay] [dict get $t $k]
-	}]]
-    set children [list $timing]
-    dict for {g tabs} [EdgePower $spec [dict get $res edge]] {
-	lappend children [${L}::group internal_power {} [list \
-	    [${L}::attr related_pin $clk] [${L}::attr related_pg_pin $g]] \
-	    [lmap k {rise_power fall_power} {Table $k [dict get $tn power] [dict get $tabs $k]}]]
+    set timing {}
+    set power {}
+    foreach ap [dict get $res arcs] {
+	lassign $ap arc pts
+	if {[dict get $arc pin] ne $out} continue
+	set t [EdgeGrids $spec $pts]
+	set rel [dict get $arc related_pin]
+	lappend timing [${L}::group timing {} [list [${L}::attr related_pin $rel] \
+	    [${L}::attr timing_sense [dict get $arc timing_sense]] \
+	    [${L}::attr timing_type [dict get $arc timing_type]]] \
+	    [lmap k {cell_rise rise_transition cell_fall fall_transition} {
+		Table $k [dict get $tn delay] [dict get $t $k]
+	    }]]
+	dict for {g tabs} [EdgePower $spec $pts] {
+	    lappend power [${L}::group internal_power {} [list \
+		[${L}::attr related_pin $rel] [${L}::attr related_pg_pin $g]] \
+		[lmap k {rise_power fall_power} {Table $k [dict get $tn power] [dict get $tabs $k]}]]
+	}
     }
     return [${L}::group pin [list $out] [list [${L}::attr direction output] \
 	[${L}::attr function [dict get $ofunc function]] \
 	[${L}::attr related_power_pin VDD] [${L}::attr related_ground_pin VSS] \
-	[${L}::attr max_capacitance [${L}::num [Greatest [dict get $spec loads]]]]] $children]
+	[${L}::attr max_capacitance [${L}::num [Greatest [dict get $spec loads]]]]] \
+	[concat $timing $power]]
 }
 
 # ::clash::char::HiddenGroups --
@@ -295,13 +325,25 @@ proc ::clash::char::InputPin {pin spec arcs res tn} {
 	    constraint {
 		set type [dict get $arc timing_type]
 		# Left out where -tables did not ask for constraints.
-		if {![dict exists $res constraint $type]} continue
-		set c [dict get $res constraint $type]
+		if {![dict exists $res constraint [list $pin $type]]} continue
+		set c [dict get $res constraint [list $pin $type]]
 		lappend children [${L}::group timing {} [list \
 		    [${L}::attr related_pin [dict get $arc related_pin]] \
 		    [${L}::attr timing_type $type]] \
 		    [lmap k {rise_constraint fall_constraint} {
 			Table $k [dict get $tn constraint] [dict get $c $k]
+		    }]]
+	    }
+	    pulse {
+		set when [dict get $arc when]
+		if {![dict exists $res pulse $when]} continue
+		set c [dict get $res pulse $when]
+		lappend children [${L}::group timing {} [list \
+		    [${L}::attr related_pin [dict get $arc related_pin]] \
+		    [${L}::attr timing_type min_pulse_width] [${L}::attr when $when]] \
+		    [lmap k [dict keys $c] {
+			${L}::tableGroup $k [dict get $tn pulse] [dict get $c $k index_1] {} \
+			    [dict get $c $k values]
 		    }]]
 	    }
 	    hidden_clock - hidden_data {
@@ -324,13 +366,9 @@ proc ::clash::char::Assemble {spec disc res kit kitFile} {
     set head [${L}::headerOf $kit $kitFile]
     set tn [TemplateNames [dict get $spec slews] [dict get $spec loads]]
     dict set tn slews [dict get $spec slews]
-    dict set res tables [EdgeGrids $spec [dict get $res edge]]
     set children [dict get $head pg_pins]
-    lassign [dict get $func state] iq iqn
-    lappend children [${L}::group ff [list $iq $iqn] [list \
-	[${L}::attr clocked_on [expr {[dict get $func edge] eq "rising" ? [dict get $func clock] : "!([dict get $func clock])"}]] \
-	[${L}::attr next_state [dict get $func next_state]]]]
-    lappend children [OutputPin $spec $func $arcs $res $tn]
+    lappend children [Storage $func]
+    lappend children [OutputPin $spec $func $res $tn]
     foreach pin [list [dict get $func clock] {*}[dict get $func inputs]] {
 	lappend children [InputPin $pin $spec $arcs $res $tn]
     }
@@ -339,6 +377,27 @@ proc ::clash::char::Assemble {spec disc res kit kitFile} {
     set libName clash_[dict get $spec cellName]_[dict get $spec cornerName]
     return [${L}::group library [list $libName] $attrs \
 	[concat $hchildren [Templates [dict get $spec slews] [dict get $spec loads]] [list $cell]]]
+}
+
+# ::clash::char::Storage --
+#	The ff or latch group of a discovered function.
+proc ::clash::char::Storage {func} {
+    set L ::clash::liberty
+    set clk [dict get $func clock]
+    lassign [dict get $func state] iq iqn
+    switch -- [dict get $func kind] {
+	ff {
+	    return [${L}::group ff [list $iq $iqn] [list \
+		[${L}::attr clocked_on [expr {[dict get $func edge] eq "rising" ? $clk : "!($clk)"}]] \
+		[${L}::attr next_state [dict get $func next_state]]]]
+	}
+	latch {
+	    return [${L}::group latch [list $iq $iqn] [list \
+		[${L}::attr enable [expr {[dict get $func enable_level] eq "high" ? $clk : "!$clk"}]] \
+		[${L}::attr data_in [dict get $func next_state]]]]
+	}
+    }
+    ::clash::error [list CHAR KIND [dict get $func kind]] "no storage group for a [dict get $func kind]"
 }
 
 # ::clash::char::EdgeGrids --
@@ -379,9 +438,11 @@ proc ::clash::char::TableIndex {cellNode} {
 
 # ::clash::char::Class --
 #	The comparison class of a table: delay, transition, constraint,
-#	power (an arc's internal power) or hidden (pin-level power).
+#	pulse (min_pulse_width), power (an arc's internal power) or hidden
+#	(pin-level power).
 proc ::clash::char::Class {key} {
     lassign $key pin group rel type when pg table
+    if {$type eq "min_pulse_width"} {return pulse}
     switch -glob -- $table {
 	cell_* {return delay}
 	*_transition {return transition}
@@ -414,7 +475,7 @@ proc ::clash::char::Compare {lib kit cellName} {
 	set k [${L}::table [dict get $theirs $key] $kit]
 	foreach {x1 x2 v} [Points $t] {
 		set kv [${L}::interp $k $x1 {*}$x2]
-		set err [expr {$class eq "constraint" ? $v - $kv
+		set err [expr {$class in {constraint pulse} ? $v - $kv
 			       : ($kv == 0 ? "inf" : ($v - $kv) / abs($kv))}]
 		lappend rows [list $key $class $x1 $x2 $v $kv $err]
 	}
@@ -464,9 +525,11 @@ namespace eval ::clash::char {
     #     terms for timing points.
     variable bounds {
 	extracted {delay {rel 0.10} transition {rel 0.10} power {rel 0.25}
-	           hidden {rel 0.25} constraint {rel 0.10 abs 2.0}}
+	           hidden {rel 0.25} constraint {rel 0.10 abs 2.0}
+	           pulse {rel 0.10 abs 2.0}}
 	plain     {delay {rel 0.25} transition {rel 0.25} power {rel 0.50}
-	           hidden {rel 0.50} constraint {rel 0.10 abs 2.0}}
+	           hidden {rel 0.50} constraint {rel 0.10 abs 2.0}
+	           pulse {rel 0.10 abs 2.0}}
     }
 }
 
@@ -483,7 +546,7 @@ proc ::clash::char::Bounds {netlist} {
 #	(relative, or ps for constraints), kit the kit's value.
 proc ::clash::char::Normalised {bounds class err kit} {
     set b [dict get $bounds $class]
-    if {$class eq "constraint"} {
+    if {$class in {constraint pulse}} {
 	set lim [expr {max([dict get $b rel] * abs($kit), [dict get $b abs])}]
 	return [expr {abs($err) / $lim}]
     }
@@ -542,7 +605,7 @@ proc ::clash::char::Misses {cmp cellName flavour netlist} {
 	    lappend out [dict create id miss-nokit item $what key $key \
 		reason "the kit's Liberty has no such table to compare with" error "not compared"]
 	} elseif {[dict get $v med] > 1} {
-	    set unit [expr {$class eq "constraint" ? "ps" : "%"}]
+	    set unit [expr {$class in {constraint pulse} ? "ps" : "%"}]
 	    set e [dict get $v medErr]
 	    lappend out [dict create id miss-kit-$class item $what key $key \
 		reason "median error against the kit's table past the $class bound ([dict get [Bounds $netlist] $class]); left out of the written library" \
@@ -636,6 +699,23 @@ proc ::clash::char::KitTsv {cmp} {
     return $out
 }
 
+# ::clash::char::ArcPoints --
+#	Every edge point of every timing arc of a run, each with its arc's
+#	label in the reports: clock_to_output for a clock arc (related_pin
+#	the clock: its edge starts it), <pin>_to_output for a data pin's
+#	transparent arc.
+# Returns a flat list label point ...
+proc ::clash::char::ArcPoints {res} {
+    set out {}
+    foreach ap [dict get $res arcs] {
+	lassign $ap arc pts
+	set label [expr {[dict get $arc timing_type] eq "combinational"
+			 ? "[dict get $arc related_pin]_to_output" : "clock_to_output"}]
+	foreach p $pts {lappend out $label $p}
+    }
+    return $out
+}
+
 # ::clash::char::PowerTsv --
 #	Pa, Ps (leakage term included and removed), Ps/Pa and the second Ps
 #	figure per point of the clock -> output arc and per hidden edge (fJ,
@@ -643,11 +723,11 @@ proc ::clash::char::KitTsv {cmp} {
 proc ::clash::char::PowerTsv {res} {
     set out "arc\tedge\tslew_ps\tload_fF\ttau_ps\tPa_fJ\tPs_fJ\tPs_over_Pa\tPa_noleak_fJ\tPs_noleak_fJ\tPs_over_Pa_noleak\tPs2_fJ\n"
     set vdd [dict get $res vdd]
-    foreach p [dict get $res edge] {
+    foreach {label p} [ArcPoints $res] {
 	set m [dict get $p meas]
 	set r [::clash::power::results $m $vdd {} -prefix pw]
 	set c [::clash::power::check2 $m $vdd -prefix pw]
-	append out [join [list clock_to_output [expr {[dict get $p outputRise] ? "rise" : "fall"}] \
+	append out [join [list $label [expr {[dict get $p outputRise] ? "rise" : "fall"}] \
 	    [dict get $p slew] [dict get $p load] [F [expr {[dict get $r tau] * 1e12}]] \
 	    [F [expr {[dict get $r Pa] * 1e15}]] [F [expr {[dict get $r Ps] * 1e15}]] [F [dict get $r ratio]] \
 	    [F [expr {[dict get $r Pa_noleak] * 1e15}]] [F [expr {[dict get $r Ps_noleak] * 1e15}]] \
@@ -670,12 +750,12 @@ proc ::clash::char::PowerTsv {res} {
 proc ::clash::char::Check2Rows {res} {
     set vdd [dict get $res vdd]
     set rows {}
-    foreach p [dict get $res edge] {
+    foreach {label p} [ArcPoints $res] {
 	set m [dict get $p meas]
 	set e [expr {[dict get $p outputRise] ? "rise" : "fall"}]
 	lappend rows [list edge [expr {[dict get [::clash::power::results $m $vdd {}] Ps] * 1e15}] \
 	    [expr {[dict get [::clash::power::check2 $m $vdd] Ps2] * 1e15}] \
-	    "clock_to_output $e [dict get $p slew] ps [dict get $p load] fF"]
+	    "$label $e [dict get $p slew] ps [dict get $p load] fF"]
     }
     foreach pt [::clash::power::hiddenPoints [dict get $res hidden] [dict get $res slews]] {
 	dict with pt {

@@ -47,7 +47,7 @@ proc ::clash::options {code defaults argl} {
 
 # A module is a file <module>.tcl, or a folder <module>/ whose files share
 # one namespace (sourced in name order).
-foreach ::clash::module {netlist ccc func arcs deck sim measure power liberty check playback unmet char study} {
+foreach ::clash::module {netlist ccc func stim arcs deck sim measure power liberty check playback unmet char study} {
     set ::clash::file [file join [file dirname [info script]] $::clash::module]
     if {[file exists $::clash::file.tcl]} {
 	source $::clash::file.tcl

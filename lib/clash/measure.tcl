@@ -1,56 +1,82 @@
 # measure.tcl --
 #
-#	::clash::measure turns a flip-flop's timing arcs into ngspice decks
-#	(templates/deck/edge.sp and constraint.sp) and their .meas results
-#	into Liberty-shaped tables in ps:
-#	  - edge tables: clock edge -> output delay (50% to 50%) and output
-#	    transition (10%-90% rising, 90%-10% falling) over input slew x load;
-#	  - constraint tables: setup and hold of the data pin over data slew x
-#	    clock slew, found by bisection.
+#	::clash::measure turns a cell's timing arcs (::clash::arcs) into
+#	ngspice decks (templates/deck/edge.sp, constraint.sp, pulse.sp) whose
+#	input waveforms come from the cell's discovered function
+#	(::clash::stim), and their .meas results into Liberty-shaped tables
+#	in ps:
+#	  - edge tables: related pin edge -> output delay (50% to 50%) and
+#	    output transition (10%-90% rising, 90%-10% falling) over input
+#	    slew x load, for a flop's or latch's clock arc and a latch's
+#	    transparent data -> output arc alike;
+#	  - constraint tables: setup and hold of a data pin over data slew x
+#	    clock slew, found by bisection;
+#	  - min_pulse_width of the clock over its slew, found by bisection.
 #	Input slews are 10%-90% times; the decks drive linear ramps whose full
 #	0-100% time is slew/0.8 (the kit's slew_derate_from_library is 1).
 #
-#	Constraint criterion (pushout): with the data change at offset t from
-#	the clock edge (t = clock 50% - data 50% for setup, data 50% - clock 50%
-#	for hold), the point passes when the flop takes the intended value and
-#	its clock-to-output delay is at most 1.10 times the delay with the data
-#	change far from the edge (at the window's far end).  The setup (hold)
-#	time is the smallest offset that passes, found by bisection over the
-#	window -200..300 ps to a resolution of 0.5 ps within at most 12
-#	steps (config; a spec may set window, resolution, iterations); the
-#	result is the upper end of the final bracket, so it passes.  A window
-#	whose far end does not pass or whose near end passes is an error, as
-#	is a bracket still wider than the resolution after the steps; no
-#	value is defaulted.  All points of one arc run in one runMany a step.
+#	Constraint criteria.  With the data change at offset t from the clock
+#	edge (t = clock 50% - data 50% for setup, data 50% - clock 50% for
+#	hold), the cell's function says where the output changes
+#	(::clash::stim::constraintPlan):
+#	  - pushout, where the output changes in the trial (a flop's setup and
+#	    hold at its active edge, a latch's setup to its closing edge: the
+#	    output follows the data while the latch is open): the trial
+#	    passes when the output ends at the expected rail and the delay
+#	    from the event that changes it (the clock edge; a latch's data
+#	    change) is at most 1.10 times the delay with the data change far
+#	    from the edge (at the window's far end);
+#	  - hold still, where the output must keep its value (a latch's hold
+#	    to its closing edge): the trial passes when the output stays
+#	    within 10% of the supply of its rail from the first event to the
+#	    read time.
+#	The setup (hold) time is the smallest offset that passes, found by
+#	bisection over the window -200..300 ps to a resolution of 0.5 ps
+#	within at most 12 steps (config; a spec may set window, resolution,
+#	iterations); the result is the upper end of the final bracket, so it
+#	passes.  A window whose far end does not pass or whose near end
+#	passes is an error, as is a bracket still wider than the resolution
+#	after the steps; no value is defaulted.  All points of one arc run in
+#	one runMany a step.
 #
-#	Spec dict keys (edge and constraint):
+#	min_pulse_width criterion.  From a state where a pulse of the clock
+#	must store a new value (::clash::stim::pulsePlan: the data at the
+#	levels of the arc's when), a pulse of width w between its 50% points,
+#	both ramps of the clock's slew: the trial passes when the output,
+#	read 300 ps (plus 20 ps a fF of load) after the pulse, is past 90%
+#	(below 10%) of the supply at the new value.  The narrowest pulse
+#	tried is the slew itself, the narrowest whose ramps cross the 10% and
+#	90% thresholds (a pulse of width w < slew/0.8 is a triangle that
+#	peaks at (slew/0.8 + w) / (2 slew/0.8) of the supply); where it
+#	passes, the slew is the value.  Otherwise bisection over slew ..
+#	slew + 250 ps to 0.5 ps in at most 12 steps, as for constraints.
+#	rise_constraint is the high pulse, fall_constraint the low one.
+#
+#	Spec dict keys:
 #	  cell       subckt text (::clash::netlist::writeNgspice)
 #	  cellName   the subckt's name
-#	  ports      port order of the subckt (original case)
-#	  clock      clock pin, edge rising|falling
-#	  data       data pin, output output pin
-#	  invert     1 when the output is the inverse of the stored data (QN)
+#	  ports      port order of the subckt (original case); each port's
+#	             node is its lower-case name, the supplies vdd and vss
+#	  func       the discovered function (::clash::func::discover)
+#	  arc        the timing arc edgeRun runs (an ::clash::arcs dict)
 #	  corner     ::clash::deck::corner dict
-#	  supplies   {power ground} pin names (default {VDD VSS})
-#	  ties       optional dict pin -> 0|1 for other inputs
-#	  open       optional list of other output pins left open
-#	Edge only: slews {ps}, loads {fF}, outputRise 1|0 (edgeDecks),
-#	  power (SPICE text for @POWER@, may hold @T_EDGE@ @T_EDGE_END@
-#	  @T_STOP@ @VDD@) or powerCmd (command prefix called with the point
-#	  dict, which holds nodes, the instance's nodes in port order; it
+#	Edge: slews {ps}, loads {fF}, and optionally power (SPICE text for
+#	  @POWER@, may hold @T_EDGE@ @T_EDGE_END@ @T_STOP@ @VDD@) or powerCmd
+#	  (command prefix called with the point dict, which holds nodes, the
+#	  instance's nodes in port order, and sources, the input sources; it
 #	  returns a dict {body save control} for @POWER@, @SAVE@ and
-#	  @CONTROL@); both optional.
-#	Constraint only: dataSlews {ps}, clockSlews {ps}, load fF, and
+#	  @CONTROL@).
+#	Constraint and pulse: dataSlews {ps}, clockSlews {ps}, load fF, and
 #	  optional window {lo hi} ps, iterations, resolution ps.
 
 namespace eval ::clash::measure {
     namespace export edgeDeck edgeDecks edgeRun edgeTables constraintDeck \
-	constraint bisect config
-    # Fixed parts of the timelines (ps) and the search settings.
-    variable cfg [dict create \
-	tInit 100 tBack 400 tData 700 tEdge 1100 setRamp 25 settle 300 \
+	constraint pulseDeck pulse bisect config
+    # Fixed parts of the timelines (ps) and the search settings; the
+    # set-up walk's timeline is ::clash::stim's.
+    variable cfg [dict create setRamp 25 settle 300 \
 	settlePerFf 20 step 1 pushout 0.10 window {-200 300} \
-	iterations 12 resolution 0.5]
+	iterations 12 resolution 0.5 still 0.10 pulseReach 250]
 }
 
 # ::clash::measure::config --
@@ -76,76 +102,41 @@ proc ::clash::measure::Sec {ps} {
     return [format %.9e [expr {$ps * 1e-12}]]
 }
 
-# ::clash::measure::Pins --
-#	Nodes of the cell instance in port order, and the tie sources.
-# Returns {pins tieLines}.  A port with no role, tie or open entry is an
-#	error.
-proc ::clash::measure::Pins {spec} {
-    lassign [expr {[dict exists $spec supplies] ? [dict get $spec supplies] : {VDD VSS}}] pwr gnd
-    set role [dict create]
-    foreach {pin node} [list $pwr vdd $gnd vss [dict get $spec clock] clk \
-	    [dict get $spec data] d [dict get $spec output] out] {
-	dict set role [string tolower $pin] $node
-    }
-    set ties [expr {[dict exists $spec ties] ? [dict get $spec ties] : {}}]
-    set open [expr {[dict exists $spec open] ? [dict get $spec open] : {}}]
-    set vdd [dict get $spec corner vdd]
-    set pins {}
-    set lines {}
-    foreach p [dict get $spec ports] {
-	set lp [string tolower $p]
-	if {[dict exists $role $lp]} {
-	    lappend pins [dict get $role $lp]
-	    dict unset role $lp
-	} elseif {[dict exists $ties $p]} {
-	    lappend pins tie_$lp
-	    lappend lines "Vtie_$lp tie_$lp 0 [expr {[dict get $ties $p] ? $vdd : 0}]"
-	} elseif {$p in $open} {
-	    lappend pins open_$lp
-	} else {
-	    ::clash::error [list MEASURE PORT $p] "port $p is neither a role, a tie nor open"
-	}
-    }
-    if {[dict size $role]} {
-	::clash::error [list MEASURE PORT [dict keys $role]] \
-	    "pins [dict keys $role] are not ports of [dict get $spec cellName]"
-    }
-    if {![llength $lines]} {set lines {{* no tied pins}}}
-    return [list [join $pins] [join $lines \n]]
+# ::clash::measure::Model --
+#	The behavioural model of a spec's function.
+proc ::clash::measure::Model {spec} {
+    Need $spec {func}
+    return [::clash::stim::model [dict get $spec func]]
 }
 
 # ::clash::measure::Common --
-#	Placeholder values shared by the edge and constraint decks: model,
-#	cell, supply, clock levels and thresholds.
+#	Placeholder values every deck shares: model, cell, supply, the
+#	instance's nodes and the stimulus.  start, edges: the stimulus
+#	(::clash::stim::pwl).
 # Returns a dict NAME -> text.
-proc ::clash::measure::Common {spec outRise} {
+proc ::clash::measure::Common {spec m start edges} {
     variable cfg
-    Need $spec {cell cellName ports clock edge data output invert corner}
-    set vdd [dict get $spec corner vdd]
-    lassign [Pins $spec] pins ties
-    set rise [expr {[dict get $spec edge] eq "rising"}]
-    if {[dict get $spec edge] ni {rising falling}} {
-	::clash::error [list MEASURE SPEC edge] "edge must be rising or falling"
+    Need $spec {cell cellName ports corner}
+    set known [concat VDD VSS [dict get $m pins] [dict keys [dict get $m outputs]]]
+    foreach p [dict get $spec ports] {
+	if {[string toupper $p] ni [string toupper $known]} {
+	    ::clash::error [list MEASURE PORT $p] \
+		"port $p of [dict get $spec cellName] is neither a supply nor a pin of its function"
+	}
     }
+    set vdd [dict get $spec corner vdd]
     return [dict create MODEL [dict get $spec corner model] \
 	TEMP [dict get $spec corner temp] CELL [dict get $spec cell] \
-	CELL_NAME [dict get $spec cellName] VDD $vdd PINS $pins TIES $ties \
-	C0 [expr {$rise ? 0 : $vdd}] C1 [expr {$rise ? $vdd : 0}] \
-	CLK_DIR [expr {$rise ? "RISE" : "FALL"}] \
-	OUT_DIR [expr {$outRise ? "RISE" : "FALL"}] \
+	CELL_NAME [dict get $spec cellName] VDD $vdd \
+	PINS [string tolower [join [dict get $spec ports]]] \
+	STIMULUS [::clash::stim::pwl [dict get $m pins] $start $edges $vdd] \
 	V50 [format %.6g [expr {0.5 * $vdd}]] T_STEP [Sec [dict get $cfg step]]]
 }
 
-# ::clash::measure::EdgePoint --
-#	The timeline of one edge deck (times in ps) for slew (ps) and load (fF).
-# Returns a dict {slew load ramp tInit tBack tData tEdge tStop}.
-proc ::clash::measure::EdgePoint {slew load} {
-    variable cfg
-    set ramp [expr {$slew / 0.8}]
-    set tEdge [dict get $cfg tEdge]
-    set tStop [expr {$tEdge + $ramp + [dict get $cfg settle] + [dict get $cfg settlePerFf] * $load}]
-    return [dict create slew $slew load $load ramp $ramp tInit [dict get $cfg tInit] \
-	tBack [dict get $cfg tBack] tData [dict get $cfg tData] tEdge $tEdge tStop $tStop]
+# ::clash::measure::Dir --
+#	RISE or FALL for a level moved to.
+proc ::clash::measure::Dir {level} {
+    return [expr {$level ? "RISE" : "FALL"}]
 }
 
 # ::clash::measure::PowerText --
@@ -175,48 +166,50 @@ proc ::clash::measure::PowerText {spec pt} {
 }
 
 # ::clash::measure::edgeDeck --
-#	The deck of one edge point: spec (see the file header; outputRise
-#	picks the output edge), slew in ps, load in fF.
+#	The deck of one point of a timing arc: spec (file header), arc (a
+#	timing arc with measure edge), outRise 1|0 the output edge, slew in
+#	ps, load in fF.
 # Returns the deck text.
-proc ::clash::measure::edgeDeck {spec slew load} {
+proc ::clash::measure::edgeDeck {spec arc outRise slew load} {
     variable cfg
-    Need $spec {outputRise}
-    set outRise [dict get $spec outputRise]
-    set map [Common $spec $outRise]
-    set p [EdgePoint $slew $load]
+    set m [Model $spec]
+    set plan [::clash::stim::edgePlan $m $arc $outRise]
+    set sch [::clash::stim::schedule [dict get $plan start levels] [dict get $plan moves]]
+    set tEdge [dict get $sch tEvent]
+    set ramp [expr {$slew / 0.8}]
+    set tStop [expr {$tEdge + $ramp + [dict get $cfg settle] + [dict get $cfg settlePerFf] * $load}]
+    lassign [dict get $plan event] rel level
+    set edges [linsert [dict get $sch edges] end [list $tEdge $rel $level $ramp]]
+    set map [Common $spec $m [dict get $sch start] $edges]
     set vdd [dict get $spec corner vdd]
-    # The value stored by the measured edge gives the output edge wanted.
-    set d1 [expr {$outRise != [dict get $spec invert]}]
-    set r0 [dict get $cfg setRamp]
-    dict with p {
-	set times [dict create T_INIT $tInit T_INIT_END [expr {$tInit + $r0}] \
-	    T_BACK $tBack T_BACK_END [expr {$tBack + $r0}] T_D $tData \
-	    T_D_END [expr {$tData + $r0}] T_EDGE $tEdge \
-	    T_EDGE_END [expr {$tEdge + $ramp}] T_READ [expr {$tStop - 10}] \
-	    T_STOP $tStop]
+    foreach {k v} [list T_EDGE $tEdge T_READ [expr {$tStop - 10}] T_STOP $tStop] {
+	dict set map $k [Sec $v]
     }
-    dict for {k v} $times {dict set map $k [Sec $v]}
+    dict set map REL [string tolower $rel]
+    dict set map OUT [string tolower [dict get $arc pin]]
+    dict set map REL_DIR [Dir $level]
+    dict set map OUT_DIR [Dir $outRise]
     dict set map V_TR_FROM [format %.6g [expr {$outRise ? 0.1 * $vdd : 0.9 * $vdd}]]
     dict set map V_TR_TO [format %.6g [expr {$outRise ? 0.9 * $vdd : 0.1 * $vdd}]]
-    dict set map D0 [expr {$d1 ? 0 : $vdd}]
-    dict set map D1 [expr {$d1 ? $vdd : 0}]
     dict set map LOAD [format %.6e [expr {$load * 1e-15}]]
     set pt [dict create slew $slew load $load outputRise $outRise vdd $vdd \
-	tEdge [dict get $map T_EDGE] tEdgeEnd [dict get $map T_EDGE_END] \
-	tStop [dict get $map T_STOP] nodes [dict get $map PINS]]
+	tEdge [dict get $map T_EDGE] tEdgeEnd [Sec [expr {$tEdge + $ramp}]] \
+	tStop [dict get $map T_STOP] nodes [dict get $map PINS] \
+	sources [lmap p [dict get $m pins] {string cat V [string tolower $p]}]]
     set map [dict merge $map [PowerText $spec $pt]]
     return [::clash::deck::fill edge $map]
 }
 
 # ::clash::measure::edgeDecks --
-#	The decks of a grid: every slew (outer) by every load (inner).
+#	The decks of the spec's arc over the grid for output edge outRise:
+#	every slew (outer) by every load (inner).
 # Returns the list of deck texts.
-proc ::clash::measure::edgeDecks {spec} {
-    Need $spec {slews loads}
+proc ::clash::measure::edgeDecks {spec outRise} {
+    Need $spec {slews loads arc}
     set decks {}
     foreach s [dict get $spec slews] {
 	foreach l [dict get $spec loads] {
-	    lappend decks [edgeDeck $spec $s $l]
+	    lappend decks [edgeDeck $spec [dict get $spec arc] $outRise $s $l]
 	}
     }
     return $decks
@@ -225,7 +218,8 @@ proc ::clash::measure::edgeDecks {spec} {
 # ::clash::measure::EdgeResult --
 #	Check one edge run (the output started at the other rail and ended at
 #	the wanted one) and convert to ps.
-# Returns {delay ps transition ps}; a flop that did not switch is an error.
+# Returns {delay ps transition ps}; an output that did not make the edge
+#	is an error.
 proc ::clash::measure::EdgeResult {res outRise vdd what} {
     set before [dict get $res out_before]
     set after [dict get $res out_after]
@@ -239,28 +233,37 @@ proc ::clash::measure::EdgeResult {res outRise vdd what} {
 	transition [format %.6g [expr {[dict get $res transition] * 1e12}]]]
 }
 
+# ::clash::measure::ArcName --
+#	A short name of an arc for labels and messages.
+proc ::clash::measure::ArcName {arc} {
+    set n "[dict get $arc related_pin]-[dict get $arc pin]"
+    if {[dict exists $arc when] && [dict get $arc when] ne ""} {
+	append n "-[regsub -all {[^A-Za-z0-9!]} [dict get $arc when] {}]"
+    }
+    return $n
+}
+
 # ::clash::measure::edgeRun --
-#	Run the grid for each output edge in dirs (1 rise, 0 fall) with one
-#	runMany.
+#	Run the grid of the spec's arc for each output edge in dirs (1 rise,
+#	0 fall) with one runMany.
 # Returns a list of dicts {outputRise slew load delay transition meas}
 #	(delay and transition in ps; meas is the deck's whole .meas dict).
 proc ::clash::measure::edgeRun {spec {dirs {1 0}}} {
-    Need $spec {slews loads cellName}
+    Need $spec {slews loads cellName arc}
     set decks {}
     set pts {}
     foreach dir $dirs {
-	set s [dict replace $spec outputRise $dir]
-	lappend decks {*}[edgeDecks $s]
+	lappend decks {*}[edgeDecks $spec $dir]
 	foreach sl [dict get $spec slews] {
 	    foreach ld [dict get $spec loads] {lappend pts [list $dir $sl $ld]}
 	}
     }
-    set res [::clash::sim::runMany $decks -label [dict get $spec cellName]-edge]
+    set name "[dict get $spec cellName] [ArcName [dict get $spec arc]]"
+    set res [::clash::sim::runMany $decks -label [string map {" " -} $name]-edge]
     set out {}
     foreach pt $pts r $res {
 	lassign $pt dir sl ld
-	set v [EdgeResult $r $dir [dict get $spec corner vdd] \
-	    "[dict get $spec cellName] edge slew $sl ps load $ld fF"]
+	set v [EdgeResult $r $dir [dict get $spec corner vdd] "$name edge slew $sl ps load $ld fF"]
 	lappend out [dict merge [dict create outputRise $dir slew $sl load $ld meas $r] $v]
     }
     return $out
@@ -291,8 +294,7 @@ proc ::clash::measure::Matches {p filter} {
 }
 
 # ::clash::measure::edgeTables --
-#	Delay and transition tables of a clock -> output arc, both output
-#	edges (for QN of a rising-edge flop, both come from the rising edge).
+#	Delay and transition tables of the spec's arc, both output edges.
 # Returns a dict {cell_rise T rise_transition T cell_fall T fall_transition T},
 #	each T = {index_1 slews index_2 loads values rows} in ps.
 proc ::clash::measure::edgeTables {spec} {
@@ -399,85 +401,103 @@ proc ::clash::measure::Window {spec} {
     return $out
 }
 
+# ::clash::measure::ConstraintPlan --
+#	The stimulus plan of a constraint arc's trials (::clash::stim::
+#	constraintPlan) with its kind (setup|hold) and criterion (pushout
+#	where the output changes in the trial, still where it must hold).
+proc ::clash::measure::ConstraintPlan {spec arc dataRise} {
+    set plan [::clash::stim::constraintPlan [Model $spec] $arc $dataRise]
+    dict set plan kind [lindex [split [dict get $arc timing_type] _] 0]
+    dict set plan criterion [expr {[dict get $plan trigger] eq "" ? "still" : "pushout"}]
+    return $plan
+}
+
 # ::clash::measure::ConstraintTimes --
-#	The timeline (ps) of a constraint trial: kind setup|hold, data and
-#	clock slews (ps), load (fF), offset t (ps).
-# Returns a dict of placeholder -> time in ps.
-proc ::clash::measure::ConstraintTimes {spec kind dSlew cSlew t} {
+#	The timeline (ps) of a constraint trial: plan (ConstraintPlan), data
+#	and clock slews (ps), offset t (ps).
+# Returns a dict {sch tData tEdge tCut tStop dRamp cRamp}.
+proc ::clash::measure::ConstraintTimes {spec plan dSlew cSlew t} {
     variable cfg
     lassign [Window $spec] lo hi
     set reach [expr {max(abs($lo), abs($hi))}]
     set dRamp [expr {$dSlew / 0.8}]
     set cRamp [expr {$cSlew / 0.8}]
-    set r0 [dict get $cfg setRamp]
-    set tEdge [expr {[dict get $cfg tEdge] + $reach + $dRamp}]
+    set sch [::clash::stim::schedule [dict get $plan start levels] [dict get $plan moves]]
+    set tEdge [expr {[dict get $sch tEvent] + $reach + $dRamp}]
     set clk50 [expr {$tEdge + $cRamp / 2.0}]
-    set d50 [expr {$kind eq "setup" ? $clk50 - $t : $clk50 + $t}]
+    set d50 [expr {[dict get $plan kind] eq "setup" ? $clk50 - $t : $clk50 + $t}]
     set tCut [expr {$tEdge + $cRamp + $reach + $dRamp + [dict get $cfg settle]
 		    + [dict get $cfg settlePerFf] * [dict get $spec load]}]
-    set tInit [dict get $cfg tInit]
-    set tBack [dict get $cfg tBack]
-    set tPre [dict get $cfg tData]
-    return [dict create T_INIT $tInit T_INIT_END [expr {$tInit + $r0}] \
-	T_BACK $tBack T_BACK_END [expr {$tBack + $r0}] T_PRE $tPre \
-	T_PRE_END [expr {$tPre + $r0}] T_D [expr {$d50 - $dRamp / 2.0}] \
-	T_D_END [expr {$d50 + $dRamp / 2.0}] T_EDGE $tEdge \
-	T_EDGE_END [expr {$tEdge + $cRamp}] T_CUT $tCut T_STOP [expr {$tCut + 20}]]
-}
-
-# ::clash::measure::ConstraintSense --
-#	Data levels and the expected output edge of a trial.
-# Returns {dInit dPre dFinal outRise} (levels 0|1).
-proc ::clash::measure::ConstraintSense {spec kind dataRise} {
-    set new [expr {$dataRise ? 1 : 0}]
-    set old [expr {!$new}]
-    if {$kind eq "setup"} {
-	# The edge must take the new value; the flop holds the old one.
-	lassign [list $old $old $new] dInit dPre stored
-    } elseif {$kind eq "hold"} {
-	# The edge must take the old value; the flop holds the new one.
-	lassign [list $new $old $old] dInit dPre stored
-    } else {
-	::clash::error [list MEASURE SPEC $kind] "constraint kind must be setup or hold"
-    }
-    return [list $dInit $dPre $new [expr {$stored != [dict get $spec invert]}]]
+    return [dict create sch $sch tData [expr {$d50 - $dRamp / 2.0}] tEdge $tEdge \
+	tCut $tCut tStop [expr {$tCut + 20}] dRamp $dRamp cRamp $cRamp]
 }
 
 # ::clash::measure::constraintDeck --
-#	The deck of one constraint trial: kind setup|hold, dataRise 1|0, data
-#	and clock slews in ps, offset in ps (see the file header).
+#	The deck of one constraint trial: arc (measure constraint), dataRise
+#	1|0, data and clock slews in ps, offset in ps (see the file header).
 # Returns the deck text.
-proc ::clash::measure::constraintDeck {spec kind dataRise dSlew cSlew offset} {
+proc ::clash::measure::constraintDeck {spec arc dataRise dSlew cSlew offset} {
     Need $spec {load}
-    lassign [ConstraintSense $spec $kind $dataRise] dInit dPre dFinal outRise
-    set map [Common $spec $outRise]
+    set m [Model $spec]
+    set plan [ConstraintPlan $spec $arc $dataRise]
+    set tm [ConstraintTimes $spec $plan $dSlew $cSlew $offset]
     set vdd [dict get $spec corner vdd]
-    dict for {k v} [ConstraintTimes $spec $kind $dSlew $cSlew $offset] {
+    set edges [dict get $tm sch edges]
+    set at {}
+    foreach ev [dict get $plan events] {
+	lassign $ev pin level
+	set isClock [expr {$pin eq [dict get $arc related_pin]}]
+	set t [dict get $tm [expr {$isClock ? "tEdge" : "tData"}]]
+	lappend at $t
+	lappend edges [list $t $pin $level [dict get $tm [expr {$isClock ? "cRamp" : "dRamp"}]]]
+    }
+    set map [Common $spec $m [dict get $tm sch start] $edges]
+    set final [dict get $plan final]
+    set out [string tolower [dict get $plan out]]
+    set first [::tcl::mathfunc::min {*}$at]
+    if {[dict get $plan criterion] eq "pushout"} {
+	lassign [lindex [dict get $plan events] [dict get $plan trigger]] tpin tlevel
+	set tt [Sec [lindex $at [dict get $plan trigger]]]
+	dict set map DELAY ".meas tran delay TRIG v([string tolower $tpin]) VAL=[dict get $map V50] TD=$tt [Dir $tlevel]=1 TARG v(qx) VAL=[dict get $map V50] TD=$tt [Dir $final]=1"
+    } else {
+	dict set map DELAY "* the output must hold in this trial: no delay is measured"
+    }
+    dict unset map V50
+    foreach {k v} [list T_BEFORE $first T_FIRST $first T_CUT [dict get $tm tCut] \
+	    T_STOP [dict get $tm tStop]] {
 	dict set map $k [Sec $v]
     }
-    foreach {k v} [list D_INIT $dInit D_PRE $dPre D_FINAL $dFinal V_EXPECT $outRise] {
-	dict set map $k [expr {$v ? $vdd : 0}]
-    }
+    dict set map OUT $out
+    dict set map V_EXPECT [expr {$final ? $vdd : 0}]
     dict set map LOAD [format %.6e [expr {[dict get $spec load] * 1e-15}]]
     return [::clash::deck::fill constraint $map]
 }
 
 # ::clash::measure::Trial --
-#	Judge one constraint run against the reference delay (ps; "" for the
-#	reference run itself).
-# Returns {delay ps pass 0|1}; an output that was not at the other rail
-#	before the edge is an error (the deck did not set the flop up).
-proc ::clash::measure::Trial {spec res outRise ref what} {
+#	Judge one constraint run (plan: ConstraintPlan) against the
+#	reference delay (ps; "" for the reference run itself).
+# Returns {delay ps|{} pass 0|1}; an output that was not where the plan
+#	puts it before the first event is an error (the deck did not set the
+#	cell up).
+proc ::clash::measure::Trial {spec plan res ref what} {
     variable cfg
     set vdd [dict get $spec corner vdd]
+    set final [dict get $plan final]
+    set start [expr {[dict get $plan criterion] eq "still" ? $final : !$final}]
     set before [dict get $res out_before]
-    set after [dict get $res out_after]
-    if {$outRise ? $before > 0.1 * $vdd : $before < 0.9 * $vdd} {
-	::clash::error [list MEASURE STATE $what] "$what: output at $before V before the edge"
+    if {$start ? $before < 0.9 * $vdd : $before > 0.1 * $vdd} {
+	::clash::error [list MEASURE STATE $what] "$what: output at $before V before the trial's events"
     }
-    set switched [expr {$outRise ? $after > 0.9 * $vdd : $after < 0.1 * $vdd}]
+    set after [dict get $res out_after]
+    set ends [expr {$final ? $after > 0.9 * $vdd : $after < 0.1 * $vdd}]
+    if {[dict get $plan criterion] eq "still"} {
+	set lim [dict get $cfg still]
+	set kept [expr {$final ? [dict get $res out_min] >= (1.0 - $lim) * $vdd
+			: [dict get $res out_max] <= $lim * $vdd}]
+	return [dict create delay {} pass [expr {$ends && $kept}]]
+    }
     set delay [expr {[dict get $res delay] * 1e12}]
-    set pass [expr {$switched && ($ref eq "" || $delay <= (1.0 + [dict get $cfg pushout]) * $ref)}]
+    set pass [expr {$ends && ($ref eq "" || $delay <= (1.0 + [dict get $cfg pushout]) * $ref)}]
     return [dict create delay $delay pass $pass]
 }
 
@@ -485,70 +505,176 @@ proc ::clash::measure::Trial {spec res outRise ref what} {
 #	Run trials (one runMany): jobs {index offset}, points {dSlew cSlew}.
 #	refs is the reference delay per point, or {} for the reference runs.
 # Returns a list of Trial dicts.
-proc ::clash::measure::ConstraintRun {spec kind dataRise points refs jobs} {
-    set outRise [lindex [ConstraintSense $spec $kind $dataRise] 3]
+proc ::clash::measure::ConstraintRun {spec arc dataRise points refs jobs} {
+    set plan [ConstraintPlan $spec $arc $dataRise]
     set decks [lmap j $jobs {
 	lassign $j i t
-	constraintDeck $spec $kind $dataRise {*}[lindex $points $i] $t
+	constraintDeck $spec $arc $dataRise {*}[lindex $points $i] $t
     }]
-    set tag [dict get $spec cellName]-$kind-[expr {$dataRise ? "rise" : "fall"}]
+    set tag [dict get $spec cellName]-[dict get $arc pin]-[dict get $arc timing_type]-[expr {$dataRise ? "rise" : "fall"}]
     set out {}
     foreach j $jobs r [::clash::sim::runMany $decks -label $tag] {
 	lassign $j i t
 	set ref [expr {[llength $refs] ? [lindex $refs $i] : ""}]
-	lappend out [Trial $spec $r $outRise $ref "$tag [lindex $points $i] offset $t ps"]
+	lappend out [Trial $spec $plan $r $ref "$tag [lindex $points $i] offset $t ps"]
     }
     return $out
 }
 
 # ::clash::measure::ConstraintEval --
 #	The bisection test of a constraint arc: 1 where the trial passes.
-proc ::clash::measure::ConstraintEval {spec kind dataRise points refs jobs} {
-    return [lmap r [ConstraintRun $spec $kind $dataRise $points $refs $jobs] {dict get $r pass}]
+proc ::clash::measure::ConstraintEval {spec arc dataRise points refs jobs} {
+    return [lmap r [ConstraintRun $spec $arc $dataRise $points $refs $jobs] {dict get $r pass}]
 }
 
 # ::clash::measure::ConstraintTable --
 #	Search one constraint arc over data slew (rows) x clock slew (columns).
 # Returns {index_1 dataSlews index_2 clockSlews values rows} in ps.
-proc ::clash::measure::ConstraintTable {spec kind dataRise} {
+proc ::clash::measure::ConstraintTable {spec arc dataRise} {
     lassign [Window $spec] lo hi iters res
     set points {}
     foreach ds [dict get $spec dataSlews] {
 	foreach cs [dict get $spec clockSlews] {lappend points [list $ds $cs]}
     }
-    # Reference: the data change at the window's far end.
-    set jobs {}
-    for {set i 0} {$i < [llength $points]} {incr i} {lappend jobs [list $i $hi]}
+    # Reference: the data change at the window's far end (pushout only).
     set refs {}
-    foreach r [ConstraintRun $spec $kind $dataRise $points {} $jobs] {
-	lappend refs [dict get $r delay]
+    if {[dict get [ConstraintPlan $spec $arc $dataRise] criterion] eq "pushout"} {
+	set jobs {}
+	for {set i 0} {$i < [llength $points]} {incr i} {lappend jobs [list $i $hi]}
+	foreach r [ConstraintRun $spec $arc $dataRise $points {} $jobs] {
+	    lappend refs [dict get $r delay]
+	}
     }
-    set cmd [list ::clash::measure::ConstraintEval $spec $kind $dataRise $points $refs]
+    set cmd [list ::clash::measure::ConstraintEval $spec $arc $dataRise $points $refs]
     set found [bisect $cmd [lrepeat [llength $points] [list $lo $hi]] \
 	-iterations $iters -resolution $res]
-    set n [llength [dict get $spec clockSlews]]
+    return [Rows $found [dict get $spec dataSlews] [dict get $spec clockSlews]]
+}
+
+# ::clash::measure::Rows --
+#	A table dict of values found point by point (index_1 outer).
+proc ::clash::measure::Rows {found idx1 idx2} {
+    set n [llength $idx2]
     set rows {}
     for {set i 0} {$i < [llength $found]} {incr i $n} {
 	lappend rows [lmap v [lrange $found $i [expr {$i + $n - 1}]] {format %.3f $v}]
     }
-    return [dict create index_1 [dict get $spec dataSlews] \
-	index_2 [dict get $spec clockSlews] values $rows]
+    return [dict create index_1 $idx1 index_2 $idx2 values $rows]
 }
 
 # ::clash::measure::constraint --
-#	Setup and hold of the data pin against the clock edge, for the data
-#	rising (rise_constraint) and falling (fall_constraint), by the
-#	pushout criterion in the file header.
-# Returns {setup_<edge> {rise_constraint T fall_constraint T}
-#	hold_<edge> {...}}, T as from ConstraintTable (ps).
-proc ::clash::measure::constraint {spec} {
-    Need $spec {dataSlews clockSlews load edge}
+#	Setup or hold of a constraint arc (measure constraint: pin the data
+#	pin, related_pin the clock, timing_type), for the data rising
+#	(rise_constraint) and falling (fall_constraint), by the criteria in
+#	the file header.
+# Returns {rise_constraint T fall_constraint T}, T as from ConstraintTable.
+proc ::clash::measure::constraint {spec arc} {
+    Need $spec {dataSlews clockSlews load}
     set out {}
-    foreach kind {setup hold} {
-	foreach {dataRise name} {1 rise_constraint 0 fall_constraint} {
-	    dict set out ${kind}_[dict get $spec edge] $name \
-		[ConstraintTable $spec $kind $dataRise]
-	}
+    foreach {dataRise name} {1 rise_constraint 0 fall_constraint} {
+	dict set out $name [ConstraintTable $spec $arc $dataRise]
     }
     return $out
+}
+
+# ::clash::measure::pulseDeck --
+#	The deck of one min_pulse_width trial: arc (measure pulse; its vals
+#	are the data levels), level 1 (high pulse) or 0 (low), the clock's
+#	slew and the pulse's width w in ps.
+# Returns the deck text.
+proc ::clash::measure::pulseDeck {spec arc level slew w} {
+    variable cfg
+    Need $spec {load}
+    set m [Model $spec]
+    set plan [::clash::stim::pulsePlan $m $level [dict get $arc vals]]
+    if {$plan eq ""} {
+	::clash::error [list MEASURE PULSE [dict get $arc when] $level] \
+	    "no state lets a [expr {$level ? "high" : "low"}] pulse store a new value when [dict get $arc when]"
+    }
+    set sch [::clash::stim::schedule [dict get $plan start levels] [dict get $plan moves]]
+    set t0 [dict get $sch tEvent]
+    set ramp [expr {$slew / 0.8}]
+    set clk [dict get $m clock]
+    set edges [dict get $sch edges]
+    lappend edges [list $t0 $clk $level $ramp] [list [expr {$t0 + $w}] $clk [expr {!$level}] $ramp]
+    set map [dict remove [Common $spec $m [dict get $sch start] $edges] V50]
+    set tRead [expr {$t0 + $w + $ramp + [dict get $cfg settle] + [dict get $cfg settlePerFf] * [dict get $spec load]}]
+    foreach {k v} [list T_EDGE $t0 T_READ $tRead T_STOP [expr {$tRead + 10}]] {
+	dict set map $k [Sec $v]
+    }
+    dict set map OUT [string tolower [dict get $plan out]]
+    dict set map LOAD [format %.6e [expr {[dict get $spec load] * 1e-15}]]
+    return [::clash::deck::fill pulse $map]
+}
+
+# ::clash::measure::PulseEval --
+#	The bisection test of a pulse arc: jobs {index width}, slews one per
+#	point.  1 where the output ends at the new value; an output not at
+#	the old value as the pulse starts is an error.
+proc ::clash::measure::PulseEval {spec arc level slews jobs} {
+    set plan [::clash::stim::pulsePlan [Model $spec] $level [dict get $arc vals]]
+    set final [dict get $plan final]
+    set vdd [dict get $spec corner vdd]
+    set decks [lmap j $jobs {
+	lassign $j i w
+	pulseDeck $spec $arc $level [lindex $slews $i] $w
+    }]
+    set tag [dict get $spec cellName]-mpw-[expr {$level ? "high" : "low"}]-[ArcName $arc]
+    set out {}
+    foreach j $jobs r [::clash::sim::runMany $decks -label $tag] {
+	lassign $j i w
+	set before [dict get $r out_before]
+	if {$final ? $before > 0.1 * $vdd : $before < 0.9 * $vdd} {
+	    ::clash::error [list MEASURE STATE $tag $w] \
+		"$tag slew [lindex $slews $i] ps width $w ps: output at $before V as the pulse starts"
+	}
+	set after [dict get $r out_after]
+	lappend out [expr {$final ? $after > 0.9 * $vdd : $after < 0.1 * $vdd}]
+    }
+    return $out
+}
+
+# ::clash::measure::pulse --
+#	min_pulse_width of a pulse arc (measure pulse) over the clock slews,
+#	for each pulse level of the arc (file header).
+# Returns a dict rise_constraint|fall_constraint -> {index_1 slews values
+#	{row}} in ps (a 1-D table: one row along index_1).
+proc ::clash::measure::pulse {spec arc} {
+    variable cfg
+    Need $spec {clockSlews}
+    lassign [Window $spec] - - iters res
+    set slews [dict get $spec clockSlews]
+    set out {}
+    foreach level [dict get $arc levels] {
+	set cmd [list ::clash::measure::PulseEval $spec $arc $level $slews]
+	# The narrowest pulse: where it passes, it is the value.
+	set jobs {}
+	for {set i 0} {$i < [llength $slews]} {incr i} {lappend jobs [list $i [lindex $slews $i]]}
+	set floor [Eval $cmd $jobs]
+	set idx {}
+	set brackets {}
+	set found $slews
+	for {set i 0} {$i < [llength $slews]} {incr i} {
+	    if {[lindex $floor $i]} continue
+	    set s [lindex $slews $i]
+	    lappend idx $i
+	    lappend brackets [list $s [expr {$s + [dict get $cfg pulseReach]}]]
+	}
+	if {[llength $idx]} {
+	    set sub [list ::clash::measure::PulseSub $cmd $idx]
+	    foreach i $idx v [bisect $sub $brackets -iterations $iters -resolution $res] {
+		lset found $i $v
+	    }
+	}
+	dict set out [expr {$level ? "rise_constraint" : "fall_constraint"}] \
+	    [dict create index_1 $slews values [list [lmap v $found {format %.3f $v}]]]
+    }
+    return $out
+}
+
+# ::clash::measure::PulseSub --
+#	A bisection test over a subset of the points: maps the subset's job
+#	indexes (into idx) back to the points' own.
+proc ::clash::measure::PulseSub {cmd idx jobs} {
+    return [{*}$cmd [lmap j $jobs {list [lindex $idx [lindex $j 0]] [lindex $j 1]}]]
 }

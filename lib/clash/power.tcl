@@ -488,53 +488,61 @@ proc ::clash::power::internalEnergy {meas vdd out cload args} {
     return [dict create VDD $v VSS $s total [expr {$v + $s}]]
 }
 
-# ::clash::power::HiddenEvents --
-#	The hidden-power edge sequence of a positive-edge flop (one deck per
-#	slew), starting from clock 0 and data 1.  inv: 1 where the output is
-#	the inverse of the data.  Each entry is {pin level when}; pin is clock
-#	or data, level the new level, when {} for an edge that is not measured
-#	(the warm-up pulse that settles the stack nodes, the captures, and
-#	repeats).  Data edges under a high clock are measured with the output
-#	low, as are data edges under a low clock.
-proc ::clash::power::HiddenEvents {c d q inv} {
-    # Output expression after capturing data 1 (o1) and data 0 (o0).
-    set o1 [expr {$inv ? "!$q" : $q}]
-    set o0 [expr {$inv ? $q : "!$q"}]
-    return [list \
-	[list clock 1 {}] [list clock 0 {}] [list clock 1 {}] \
-	[list data 0 $c] [list data 1 $c] \
-	[list clock 0 "($d * $o1)"] [list clock 1 "($d * $o1)"] \
-	[list data 0 {}] [list clock 0 "(!$d * $o1)"] \
-	[list data 1 "!$c"] [list data 0 "!$c"] \
-	[list clock 1 {}] [list clock 0 "(!$d * $o0)"] [list clock 1 "(!$d * $o0)"] \
-	[list data 1 {}] [list clock 0 "($d * $o0)"]]
+# ::clash::power::HiddenTargets --
+#	The hidden edges to measure, from the cell's hidden-power arcs
+#	(::clash::arcs, measure hidden_clock or hidden_data): {pin edge when
+#	state} for each edge an arc flags as hidden, in the arcs' order; the
+#	walk reaches a state where state holds.  A data pin's when leaves the
+#	stored bit free; its edges are measured with the stored bit at 1
+#	(one1: the output's literal that says so, Q or !QN), the state the
+#	cell is in once it has taken the pin at 1.  Runs of the R TT
+#	extracted netlists: with it the kit's D tables agree within 13% on
+#	DFFHQNx1; with the stored bit at 0 the D rise under a holding clock
+#	(the master latch of the flop, DHLx1's only latch) is 41% (DFFHQNx1)
+#	and 44% (DHLx1) off the kit's.
+proc ::clash::power::HiddenTargets {arcs one1} {
+    set res {}
+    foreach a $arcs {
+	if {[dict get $a measure] ni {hidden_clock hidden_data}} continue
+	set state [dict get $a when]
+	if {[dict get $a measure] eq "hidden_data"} {set state "($state) * $one1"}
+	foreach edge {rise fall} {
+	    if {[dict get $a $edge]} {
+		lappend res [list [dict get $a pin] $edge [dict get $a when] $state]
+	    }
+	}
+    }
+    return $res
 }
 
-# ::clash::power::Pwl --
-#	PWL source text: level 0 at time 0 then ramps of r seconds at the
-#	given times to the given levels (0/1 times vdd).
-proc ::clash::power::Pwl {name node v0 edges r vdd} {
-    set pts [list 0 [expr {$v0 * $vdd}]]
-    set v [expr {$v0 * $vdd}]
-    foreach {t lv} $edges {
-	lappend pts [format %.6g $t] $v [format %.6g [expr {$t + $r}]] [expr {$lv * $vdd}]
-	set v [expr {$lv * $vdd}]
-    }
-    return "$name $node 0 pwl([join $pts])"
+# ::clash::power::One1 --
+#	The literal of a model's first output that holds where the stored
+#	bit is 1: Q for an IQ output, !QN for an IQN one.
+proc ::clash::power::One1 {m} {
+    set q [lindex [dict keys [dict get $m outputs]] 0]
+    return [expr {[dict get $m outputs $q] eq "IQ" ? $q : "!$q"}]
 }
 
 # ::clash::power::hiddenDecks --
-#	Hidden-power decks of a positive-edge flop, one per slew.
+#	Hidden-power decks of a flop or latch, one per slew: one walk
+#	(::clash::stim::hiddenWalk) from the cell's function through every
+#	hidden edge of its arcs, each measured edge in its own window.
 #	spec: dict {cell flat cellName name ports {subckt ports, lower case}
-#	clock pin data pin output pin corner TT slews {ps ..}} and optionally
-#	plan (default plan of the cell), load (fF, default 0), invert (output
-#	= !data; default 1), settle (ps after each ramp, default 400).
+#	corner TT slews {ps ..}} and optionally func and arcs (default: found
+#	from the cell), plan (default plan of the cell), load (fF, default
+#	0), settle (ps after each ramp, default 400).
 # Returns a list of {slew deck events}, events a list of dicts {pin when
 #	edge prefix window} (edge rise|fall of that pin).
 proc ::clash::power::hiddenDecks {spec} {
-    set spec [dict merge {load 0 invert 1 settle 400} $spec]
+    set spec [dict merge {load 0 settle 400} $spec]
     if {![dict exists $spec plan]} {
 	dict set spec plan [plan [dict get $spec cell]]
+    }
+    if {![dict exists $spec func]} {
+	dict set spec func [::clash::func::discover [::clash::netlist::collapse [dict get $spec cell]]]
+    }
+    if {![dict exists $spec arcs]} {
+	dict set spec arcs [::clash::arcs::discover [dict get $spec func]]
     }
     set corner [::clash::deck::corner [dict get $spec corner]]
     set vdd [dict get $corner vdd]
@@ -542,20 +550,24 @@ proc ::clash::power::hiddenDecks {spec} {
     set sub [::clash::netlist::writeNgspice [dict get $spec cell] [dict get $spec cellName]]
     set ports [dict get $spec ports]
     set pr [probes $pl x1 [portMap [dict get $pl ports] $ports]]
-    lassign [lmap k {clock data output} {dict get $spec $k}] c d q
-    set seq [HiddenEvents $c $d $q [dict get $spec invert]]
+    set m [::clash::stim::model [dict get $spec func]]
+    set walk [::clash::stim::hiddenWalk $m [lmap t [HiddenTargets [dict get $spec arcs] [One1 $m]] {
+	list {*}[lrange $t 0 1] [lindex $t 3]
+    }]]
     set out {}
     foreach slew [dict get $spec slews] {
 	# Ramp 0-100% for a 10-90% transition time of slew.
 	set r [expr {$slew * 1e-12 / 0.8}]
 	set gap [expr {$r + [dict get $spec settle] * 1e-12 + 100e-12}]
-	lassign [HiddenDeck $spec $pl $seq $r $gap $vdd $c $d] stim body ctl events tstop
+	lassign [HiddenDeck $spec $pl $m $walk $r $gap $vdd] stim body ctl events tstop
 	set deck [::clash::deck::fill hidden [dict create \
 	    TITLE "[dict get $spec cellName] hidden power, slew $slew ps" \
 	    MODEL [dict get $corner model] TEMP [dict get $corner temp] VDD $vdd \
 	    SUBCKT $sub STIMULUS $stim PINS [join $ports] \
 	    CELL [dict get $spec cellName] \
-	    LOAD "cload [string tolower $q] 0 [dict get $spec load]f" \
+	    LOAD [join [lmap o [dict keys [dict get $m outputs]] {
+		format "cload_%s %s 0 %sf" [string tolower $o] [string tolower $o] [dict get $spec load]
+	    }] \n] \
 	    STEP 0.5p STOP [format %.6g $tstop] POWER $body \
 	    SAVE [join [dict get $pr save]] \
 	    CONTROL "[join [dict get $pr lets] \n]\n$ctl"]]
@@ -565,35 +577,36 @@ proc ::clash::power::hiddenDecks {spec} {
 }
 
 # ::clash::power::HiddenDeck --
-#	Stimulus, measurement lines and events of one hidden deck.
+#	Stimulus, measurement lines and events of one hidden deck: walk is
+#	{start moves} of ::clash::stim::hiddenWalk, one move every gap
+#	seconds from gap on, each a ramp of r seconds.
 # Returns {stimulus bodyLines controlLines events tstop}.
-proc ::clash::power::HiddenDeck {spec pl seq r gap vdd c d} {
-    set lvl [dict create clock 0 data 1]
-    set edges [dict create clock {} data {}]
+proc ::clash::power::HiddenDeck {spec pl m walk r gap vdd} {
+    lassign $walk start moves
+    set targets [HiddenTargets [dict get $spec arcs] [One1 $m]]
+    set sources [lmap p [dict get $m pins] {string cat v [string tolower $p]}]
+    set edges {}
     set body {}
     set ctl {}
     set events {}
     set t $gap
     set i 0
-    foreach ev $seq {
-	lassign $ev pin level when
-	set edge [expr {$level ? "rise" : "fall"}]
-	dict lappend edges $pin $t $level
-	if {$when ne ""} {
+    foreach mv $moves {
+	lassign $mv pin level idx
+	lappend edges [list [expr {$t * 1e12}] $pin $level [expr {$r * 1e12}]]
+	if {$idx ne ""} {
+	    lassign [lindex $targets $idx] - edge when
 	    set w [list $t [expr {$t + $r + [dict get $spec settle] * 1e-12}]]
 	    set qw [list [expr {$t - 90e-12}] [expr {$t - 5e-12}]]
-	    set m [measLines $pl $w $qw $vdd -prefix h$i \
-		-inputs [list v[string tolower $c] v[string tolower $d]]]
-	    append body [dict get $m body]
-	    append ctl [dict get $m control]
-	    lappend events [dict create pin [dict get $spec $pin] when $when \
-		edge $edge prefix h$i window $w]
+	    set ms [measLines $pl $w $qw $vdd -prefix h$i -inputs $sources]
+	    append body [dict get $ms body]
+	    append ctl [dict get $ms control]
+	    lappend events [dict create pin $pin when $when edge $edge prefix h$i window $w]
 	}
 	incr i
 	set t [expr {$t + $gap}]
     }
-    set stim [Pwl v[string tolower $c] [string tolower $c] 0 [dict get $edges clock] $r $vdd]
-    append stim \n [Pwl v[string tolower $d] [string tolower $d] 1 [dict get $edges data] $r $vdd]
+    set stim [::clash::stim::pwl [dict get $m pins] $start $edges $vdd]
     return [list $stim $body $ctl $events $t]
 }
 
@@ -686,14 +699,14 @@ proc ::clash::power::hiddenTables {spec} {
 }
 
 # ::clash::power::edgeLines --
-#	The power measurements of a clock-to-output edge deck (templates/
-#	deck/edge.sp, instance Xdut, supplies VVDD and VVSS, inputs VCLK and
-#	VD), for use as the measure spec's powerCmd: {::clash::power::
-#	edgeLines $plan}.  pt: measure's point dict (tEdge, tStop in seconds
-#	as text, nodes the instance line's nodes in port order).
-#	The window runs from the start of the clock ramp to the end of the
-#	run; the quiet window is the 150 ps before the ramp (the data edge
-#	lies 400 ps before it).
+#	The power measurements of an edge deck (templates/deck/edge.sp,
+#	instance Xdut, supplies VVDD and VVSS, input sources V<pin>), for use
+#	as the measure spec's powerCmd: {::clash::power::edgeLines $plan}.
+#	pt: measure's point dict (tEdge, tStop in seconds as text, nodes the
+#	instance line's nodes in port order, sources the input sources).
+#	The window runs from the start of the related pin's ramp to the end
+#	of the run; the quiet window is the 150 ps before the ramp (the last
+#	set-up move lies at least 400 ps before it).
 # Returns a dict {body save control} for the deck's @POWER@, @SAVE@ and
 #	@CONTROL@.
 proc ::clash::power::edgeLines {plan pt} {
@@ -702,7 +715,7 @@ proc ::clash::power::edgeLines {plan pt} {
     set pr [probes $plan xdut [portMap [dict get $plan ports] [dict get $pt nodes]]]
     set m [measLines $plan [list $t0 $t1] \
 	[list [expr {$t0 - 150e-12}] [expr {$t0 - 5e-12}]] [dict get $pt vdd] \
-	-vddsrc VVDD -vsssrc VVSS -inputs {VCLK VD}]
+	-vddsrc VVDD -vsssrc VVSS -inputs [dict get $pt sources]]
     return [dict create body [dict get $m body] save [join [dict get $pr save]] \
 	control "[join [dict get $pr lets] \n]\n[dict get $m control]"]
 }

@@ -1,32 +1,31 @@
 * constraint.sp -- CLASH deck: one trial of a setup or hold search of a
-* flip-flop's data pin against its clock edge.  Filled by
+* data pin against a clock edge, of a flip-flop or latch.  Filled by
 * ::clash::measure::constraintDeck; every placeholder is filled.
 *
-* Timeline (::clash::measure::config gives the fixed times in ps; every
-* "ramp" is linear, its 0-100% time being the 10-90% slew over 0.8):
-*   0 .. T_INIT       clock at its inactive level C0, data at D_INIT
-*   T_INIT            setting edge: the clock ramps to C1 (ramp T_R0); the
-*                     flop stores D_INIT, so the output settles at the
-*                     level opposite to the one the trial expects
-*   T_BACK            the clock ramps back to C0
-*   T_PRE             data ramps from D_INIT to D_PRE (ramp T_R0); for a
-*                     setup trial D_PRE = D_INIT (no change), for a hold
-*                     trial D_PRE is the value the measured edge must take
-*   T_D .. T_D_END    the data change under test, D_PRE to D_FINAL (ramp
-*                     = data slew / 0.8); its 50% point sits at the trial
-*                     offset before (setup) or after (hold) the clock's 50%
-*   T_EDGE            measured edge: the clock ramps from C0 to C1 in the
-*                     clock slew / 0.8, ending at T_EDGE_END
-*   T_CUT             the output is read (out_after); from here on the
-*                     node qx is forced to the expected level, so the delay
-*                     measurement always finds a crossing: a flop that did
-*                     not switch reads as a delay of about T_CUT - T_EDGE
+* Stimulus (::clash::stim, from the cell's discovered function and the
+* arc): each input pin is driven by a PWL source V<pin> from node <pin>.
+* The walk's moves (25 ps ramps from 100 ps, one every 300 ps) bring the
+* cell into the trial's state: the data pin at its old level, the other
+* data pins at levels under which the next state depends on it, the
+* stored bit as the trial needs it.  Then the two events under test: the
+* data pin's change (ramp = data slew / 0.8) and the clock edge at T_EDGE
+* (ramp = clock slew / 0.8), the data change's 50% point at the trial
+* offset before (setup) or after (hold) the clock's 50% point.  The
+* stimulus of each deck is written out below.
+*   T_BEFORE          the output is read (out_before) before either event
+*   T_CUT             the output is read (out_after); from here on the node
+*                     qx is forced to the expected level, so a delay
+*                     measurement always finds a crossing: a cell that did
+*                     not switch reads as a delay of about T_CUT - T_TRIG
 *                     and out_after at the wrong rail, never as a failed run
 *   T_STOP            end of the run
-* delay: the clock's 50% crossing after T_EDGE to qx's 50% crossing in the
-* expected direction OUT_DIR.  The trial passes (decided by the caller)
-* when out_after is at the expected rail and delay is within the pushout
-* limit of the delay with the data change far from the edge.
+* Where the output changes in the trial (at the clock edge of a flop, at
+* the data change of a latch's setup), delay runs from that event's 50%
+* crossing (TRIG, after T_TRIG) to qx's 50% crossing in the expected
+* direction OUT_DIR.  out_max and out_min are the output's extremes from
+* the first event to T_CUT (a latch's hold trial, where the output must
+* hold, is judged on them).  The caller decides the trial (see
+* ::clash::measure's header).
 
 .include "@MODEL@"
 .temp @TEMP@
@@ -41,16 +40,16 @@
 
 VVDD vdd 0 @VDD@
 VVSS vss 0 0
-VCLK clk 0 PWL(0 @C0@ @T_INIT@ @C0@ @T_INIT_END@ @C1@ @T_BACK@ @C1@ @T_BACK_END@ @C0@ @T_EDGE@ @C0@ @T_EDGE_END@ @C1@)
-VD d 0 PWL(0 @D_INIT@ @T_PRE@ @D_INIT@ @T_PRE_END@ @D_PRE@ @T_D@ @D_PRE@ @T_D_END@ @D_FINAL@)
-@TIES@
+@STIMULUS@
 Xdut @PINS@ @CELL_NAME@
-Cload out 0 @LOAD@
-Bqx qx 0 V = time < @T_CUT@ ? v(out) : @V_EXPECT@
+Cload @OUT@ 0 @LOAD@
+Bqx qx 0 V = time < @T_CUT@ ? v(@OUT@) : @V_EXPECT@
 
-.meas tran delay TRIG v(clk) VAL=@V50@ TD=@T_EDGE@ @CLK_DIR@=1 TARG v(qx) VAL=@V50@ TD=@T_EDGE@ @OUT_DIR@=1
-.meas tran out_before FIND v(out) AT=@T_EDGE@
-.meas tran out_after FIND v(out) AT=@T_CUT@
+@DELAY@
+.meas tran out_before FIND v(@OUT@) AT=@T_BEFORE@
+.meas tran out_after FIND v(@OUT@) AT=@T_CUT@
+.meas tran out_max MAX v(@OUT@) FROM=@T_FIRST@ TO=@T_CUT@
+.meas tran out_min MIN v(@OUT@) FROM=@T_FIRST@ TO=@T_CUT@
 
 .tran @T_STEP@ @T_STOP@
 .end

@@ -253,14 +253,14 @@ proc ::clash::playback::clashFigures {points args} {
     set plan [::clash::power::plan $flat]
     set corner [::clash::deck::corner [dict get $o corner]]
     set vdd [dict get $corner vdd]
+    set func [::clash::func::discover [::clash::netlist::collapse $flat]]
+    set arc [::clash::char::EdgeArc [::clash::arcs::discover $func] [dict get $o out] [dict get $o clock]]
     set out {}
     foreach p $points {
 	lassign $p sl ld
 	set spec [dict create cell [::clash::netlist::writeNgspice $flat] \
 	    cellName [dict get $o cell] ports [dict get $flat ports] \
-	    clock [dict get $o clock] edge rising data [dict get $o data] \
-	    output [dict get $o out] invert [dict get $o invert] corner $corner \
-	    slews [list $sl] loads [list $ld] \
+	    func $func arc $arc corner $corner slews [list $sl] loads [list $ld] \
 	    powerCmd [list ::clash::power::edgeLines $plan]]
 	foreach pt [::clash::measure::edgeRun $spec] {
 	    set r [::clash::power::results [dict get $pt meas] $vdd {}]
@@ -289,8 +289,7 @@ proc ::clash::playback::Dash {x} {
 #	slews, load 0.
 proc ::clash::playback::ClashHidden {o flat plan corner} {
     set spec [dict create cell $flat cellName [dict get $o cell] \
-	ports [dict get $flat ports] clock [dict get $o clock] data [dict get $o data] \
-	output [dict get $o out] invert [dict get $o invert] corner [dict get $corner name] \
+	ports [dict get $flat ports] corner [dict get $corner name] \
 	slews [dict get $o hidden] plan $plan]
     set out {}
     foreach pt [::clash::power::hiddenPoints [::clash::power::hiddenTables $spec] [dict get $o hidden]] {
