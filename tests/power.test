@@ -57,8 +57,10 @@ proc ::powertest::plan {} {
 proc ::powertest::spec {power} {
     variable cell
     ::clashtest::simSetup power
+    set func [::clash::func::discover [::clash::netlist::collapse [flat]]]
     set s [dict create cell [::clash::netlist::writeNgspice [flat]] cellName $cell \
-	ports {VSS VDD CLK D QN} clock CLK edge rising data D output QN invert 1 \
+	ports {VSS VDD CLK D QN} func $func \
+	arc [::clash::char::EdgeArc [::clash::arcs::discover $func] QN CLK] \
 	corner [::clash::deck::corner TT] slews {20 160} loads {2.88}]
     return [dict merge $s $power]
 }

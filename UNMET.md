@@ -14,40 +14,35 @@ where one was measured.
 |---|---|---|---|
 | cell-DFFHQNx1-L | cell DFFHQNx1_ASAP7_75t_L, TT: setup/hold, hidden power and pin-level tables | the L flavour's clock-to-output tables (timing and internal power) and its Ps/Pa study are built and pass the kit gate (make test, build/L); its constraints and hidden-power tables are not characterised yet | not measured |
 | cell-DFFHQNx1-SL | cell DFFHQNx1_ASAP7_75t_SL, TT: setup/hold, hidden power and pin-level tables | the SL flavour's clock-to-output tables (timing and internal power) and its Ps/Pa study are built and pass the kit gate (make test, build/SL); its constraints and hidden-power tables are not characterised yet | not measured |
-| cell-DFFHQNx3-R | cell DFFHQNx3_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DFFHQNx3-L | cell DFFHQNx3_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DFFHQNx3-SL | cell DFFHQNx3_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DFFLQNx1-R | cell DFFLQNx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DFFLQNx1-L | cell DFFLQNx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DFFLQNx1-SL | cell DFFLQNx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DHLx1-R | cell DHLx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DHLx1-L | cell DHLx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DHLx1-SL | cell DHLx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DLLx1-R | cell DLLx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DLLx1-L | cell DLLx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-DLLx1-SL | cell DLLx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-ICGx2-R | cell ICGx2_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-ICGx2-L | cell ICGx2_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-ICGx2-SL | cell ICGx2_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-SDFHx1-R | cell SDFHx1_ASAP7_75t_R, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-SDFHx1-L | cell SDFHx1_ASAP7_75t_L, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
-| cell-SDFHx1-SL | cell SDFHx1_ASAP7_75t_SL, TT | not characterised yet: this release takes one cell, DFFHQNx1_ASAP7_75t_R, through the whole flow | not measured |
+| cell-DFFHQNx3-R | cell DFFHQNx3_ASAP7_75t_R, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DFFHQNx3-L | cell DFFHQNx3_ASAP7_75t_L, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DFFHQNx3-SL | cell DFFHQNx3_ASAP7_75t_SL, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DFFLQNx1-R | cell DFFLQNx1_ASAP7_75t_R, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DFFLQNx1-L | cell DFFLQNx1_ASAP7_75t_L, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DFFLQNx1-SL | cell DFFLQNx1_ASAP7_75t_SL, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DHLx1-L | cell DHLx1_ASAP7_75t_L, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DHLx1-SL | cell DHLx1_ASAP7_75t_SL, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DLLx1-L | cell DLLx1_ASAP7_75t_L, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-DLLx1-SL | cell DLLx1_ASAP7_75t_SL, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-ICGx2-R | cell ICGx2_ASAP7_75t_R, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-ICGx2-L | cell ICGx2_ASAP7_75t_L, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-ICGx2-SL | cell ICGx2_ASAP7_75t_SL, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-SDFHx1-R | cell SDFHx1_ASAP7_75t_R, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-SDFHx1-L | cell SDFHx1_ASAP7_75t_L, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
+| cell-SDFHx1-SL | cell SDFHx1_ASAP7_75t_SL, TT | not characterised yet: this release takes DFFHQNx1, DHLx1 and DLLx1 (R flavour) through the whole flow | not measured |
 | cell-DFFASRHQNx1-R | cell DFFASRHQNx1_ASAP7_75t_R, TT | requested as ASYNC_DFFHx1, a name in none of the kit's netlists; the kit's asynchronous set/reset flop is DFFASRHQNx1 (README); not characterised yet | not measured |
 | cell-DFFASRHQNx1-L | cell DFFASRHQNx1_ASAP7_75t_L, TT | requested as ASYNC_DFFHx1, a name in none of the kit's netlists; the kit's asynchronous set/reset flop is DFFASRHQNx1 (README); not characterised yet | not measured |
 | cell-DFFASRHQNx1-SL | cell DFFASRHQNx1_ASAP7_75t_SL, TT | requested as ASYNC_DFFHx1, a name in none of the kit's netlists; the kit's asynchronous set/reset flop is DFFASRHQNx1 (README); not characterised yet | not measured |
 | corner-FF | FF corner (7nm_FF.pm) decks and library | corner not built: this release is TT only (deck::corner refuses other names) | not measured |
 | corner-SS | SS corner (7nm_SS.pm) decks and library | corner not built: this release is TT only | not measured |
 | arc-recovery-removal | recovery_rising / removal_rising on asynchronous set and reset pins | no cell with asynchronous pins is characterised yet; arc discovery for them is not built | not measured |
-| arc-min-pulse-width | min_pulse_width on clock pins (the kit writes it for DFFHQNx1 with when D / !D) | pulse-width search is not built; the arc comparison prints it as a kit-only arc | not measured |
 | func-clear-preset | clear and preset in the ff group | discovery of asynchronous set/reset is not built | not measured |
-| arc-latch | latch arcs: enable-to-Q, D-to-Q (transparent), setup/hold to the closing edge | latch function is discovered by func.tcl but latch arcs and decks are not built | not measured |
 | arc-scan | scan arcs of SDFHx1 (SE, SI setup/hold, scan path) | not built | not measured |
 | arc-icg | ICG gated-clock arc (CLK->GCLK, ENA/SE setup and hold to the clock) | not built | not measured |
 | power-leakage | leakage_power per state (cell_leakage_power and when-groups) | not built: the leakage current is measured inside each power run for the Vcc*Ileak*tau term, but no leakage table is written | not measured |
 | proof-charlib | arc-set comparison with CharLib run on the same cells | not run: CharLib is not installed here and no run of it is part of CI yet | not measured |
 | report-histograms | internal-power error histograms per flavour | not built: R, L and SL clock-to-output internal power are compared with the kit entry by entry (reports/<cell>.kit.tsv), but no histogram is written | not measured |
-| report-misses-flavour | misses report by cell, arc and flavour | built for one cell and one flavour only (build/reports/misses.tsv); the other flavours are not characterised | not measured |
-| fault-latch-polarity | planted fault: latch enable polarity inverted in discovery | not planted: no latch is characterised in this release | not measured |
+| report-misses-flavour | misses report by cell, arc and flavour | built for the R flavour's cells (build/reports/<cell>.misses.tsv) and DFFHQNx1's L and SL clock-to-output tables; the other flavours' cells are not characterised | not measured |
 | next-excess-cv2f | the paper's excess-over-a*CV^2*f check with a = 1.1 | next release | not measured |
 | next-gate-rc-bench | inverter-chain bench: the paper's gate-RC short-circuit model (alpha = 1/6) against a distributed gate-resistance ladder | next release | not measured |
 | next-ff-ss-decks | FF and SS decks (next release item) | next release; see corner-FF and corner-SS | not measured |

@@ -10,10 +10,11 @@ netlist -> channel-connected components -> function and state -> arcs -> decks -
 | lib/clash/netlist.tcl | ::clash::netlist | SPICE/CDL -> dicts; flatten; collapse R networks; write for ngspice |
 | lib/clash/ccc.tcl | ::clash::ccc | channel-connected components, inverters, TGs, clocked inverters, storage loops, clocks |
 | lib/clash/func.tcl | ::clash::func | ff/latch recognition by switch-level simulation; function strings; ngspice proof |
-| lib/clash/arcs.tcl | ::clash::arcs | timing and power arcs with `when` -> list of arc dicts |
+| lib/clash/stim.tcl | ::clash::stim | the function's behavioural model; the shortest walk into the state an arc needs; the stimulus of edge, constraint, pulse and hidden decks as PWL sources |
+| lib/clash/arcs.tcl | ::clash::arcs | timing and power arcs with `when` (rules from the behavioural model) -> list of arc dicts |
 | lib/clash/deck.tcl | ::clash::deck | fill templates/deck/*.sp (`@NAME@` placeholders) |
 | lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker), cache by deck hash (a deck's raw file too, where it writes one), process pool |
-| lib/clash/measure.tcl | ::clash::measure | delay/transition tables, constraint search |
+| lib/clash/measure.tcl | ::clash::measure | delay/transition tables of any timing arc, setup/hold search (pushout or hold-still criterion), min_pulse_width search |
 | lib/clash/power.tcl | ::clash::power | Pa, Ps (channel currents, least cut per channel-connected component), leakage term, hidden power, the second Ps check |
 | lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
 | lib/clash/check.tcl | ::clash::check | gates d and e: unseen points and a timed path, OpenSTA against ngspice |
@@ -54,7 +55,12 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `sim::runMany decks` -> list of result dicts, in parallel (`sim::configure -jobs N`).
 - `liberty::` tree node = `{name args attrs children}`; `attrs` is a list of `{key value}` pairs
   (simple attributes) and complex attributes (`index_1`, `values`, `voltage_map`) as `{key {v1 v2 ...} complex}`.
-- `measure::edgeRun spec` -> points `{outputRise slew load delay transition meas}` (ps); `measure::constraint spec` -> setup/hold grids (ps).
+- `stim::model func` -> `{kind clock active data pins next outputs}`; a state is `{levels {pin 0|1 ..} iq 0|1|X}`;
+  `stim::step`, `stim::goto model from target` -> `{start moves state}`, `stim::edgePlan`, `stim::constraintPlan`,
+  `stim::pulsePlan`, `stim::hiddenWalk`, `stim::schedule`, `stim::pwl pins start edges vdd` -> the PWL sources.
+- `measure::edgeRun spec` (spec `arc` the timing arc) -> points `{outputRise slew load delay transition meas}` (ps);
+  `measure::constraint spec arc` -> `{rise_constraint T fall_constraint T}` (ps); `measure::pulse spec arc` ->
+  `{rise_constraint|fall_constraint {index_1 slews values {row}}}` (ps).
 - `power::plan flat` -> `{name ports devices comps}`; `power::probes plan inst portMap` -> `{save lets}` (the ids vectors
   to save, the .control `let` lines of channel currents, least cuts and their sum); `power::measLines plan window quiet vdd`
   -> `{body control}` (.meas lines of the supplies, .control `meas` lines of the crowbar); `power::edgeLines plan pt` (the

@@ -28,33 +28,95 @@ its header holds the same definition in full.
   data value, the active edge, the inactive edge and data changing with the
   clock held; each sample is compared with the switch-level prediction
   (above 0.9 Vdd is 1, below 0.1 Vdd is 0, anything between fails).
-- Arcs of a flop: the clock -> output edge arc (`rising_edge`,
-  `non_unate`) with its internal power; `setup_rising` and `hold_rising`
-  on each data pin; hidden power of the clock per state of data and output
-  (`when`), the active edge written 0 where it changes the output, and of
-  each data pin with the clock held high and low.
+- Arcs come from the function's behavioural model (stim.tcl: a flop
+  stores next_state at its clock's active edge, a latch while its enable
+  is at the active level), the same rules for both kinds:
+  - each output's clock arc: the edge that changes it (a flop's active
+    edge, a latch's opening edge; `rising_edge` / `falling_edge`,
+    `non_unate`) with its internal power;
+  - a latch's data pin -> output while transparent (`combinational`, its
+    sense from next_state: `positive_unate` for Q = D) with its internal
+    power;
+  - setup and hold of each data pin to the clock edge that decides what
+    is stored (a flop's active edge, a latch's closing edge:
+    `setup_rising` / `hold_rising` on DFFHQNx1, `setup_falling` /
+    `hold_falling` on DHLx1, `_rising` on DLLx1);
+  - `min_pulse_width` of the clock per level of the data (`when` D, !D):
+    `rise_constraint` for the high pulse, `fall_constraint` for the low
+    one, each where a pulse of that level can store a new value (both on
+    a flop; a latch's active level only);
+  - hidden power of the clock per state of data and output (`when`) and of
+    each data pin with the clock held high and low.  An edge is hidden
+    where some walk reaches that state and the edge leaves the output as it
+    is; an edge that changes the output (its energy is the output arc's)
+    or that never happens in that state (an open latch always shows its
+    data) is written 0, and a group with no hidden edge is not written.
+  The discovered set equals the kit's for DFFHQNx1, DHLx1 and DLLx1
+  (`bin/clash arcs`).
+
+## Stimulus (stim.tcl)
+Every deck's input waveforms come from the function, not from a deck
+shape per cell kind: the state an arc needs (the related pin before its
+edge, the stored bit that the edge changes, the other pins at levels that
+let it through, the arc's `when`) is reached by the shortest walk of
+single-pin moves from a start the walk may choose (breadth first, the
+clock's moves tried first, so the same walk on every run).  The moves are
+25 ps ramps from 100 ps, one every 300 ps; the measured event follows at
+least 400 ps after the last (at 1100 ps for three moves or fewer).  For
+DFFHQNx1 the walk is the stimulus CLASH has used since the first release
+(data at the old value, a clock pulse, data to the new value): every edge
+table and internal-power table is unchanged within 1e-5.  Each deck in the
+run folder holds its PWL sources (V<pin> on node <pin>).
 
 ## Thresholds and waveforms
 From the kit's Liberty header: delay at 50% of Vdd in and out, slew 10%-90%,
 `slew_derate_from_library` 1. An input slew s ps is a linear ramp of
 s/0.8 ps from rail to rail.
 
-## Clock -> output tables (measure.tcl, templates/deck/edge.sp)
-One deck per (slew, load, output edge): a setting clock edge stores the
-opposite value, data changes 400 ps before the measured edge, the measured
-clock edge has the table's slew and the output drives the table's load.
-Delay is clock 50% to output 50%; transition is the output's 10-90% (rise)
-or 90-10% (fall) time. The run checks that the output did change.
+## Edge tables (measure.tcl, templates/deck/edge.sp)
+One deck per (arc, slew, load, output edge): the walk stores the value the
+measured edge changes, the related pin's edge (the clock's, or a latch's
+data pin's with the enable held open) has the table's slew and the output
+drives the table's load.  Delay is the related pin's 50% to the output's
+50%; transition is the output's 10-90% (rise) or 90-10% (fall) time. The
+run checks that the output did change.
 
 ## Setup and hold (measure.tcl, templates/deck/constraint.sp)
-Pushout criterion: a trial passes when the flop stores the intended value
-and its clock-to-output delay is at most 1.10 times the delay with the data
-change 300 ps away from the edge. The setup (hold) time is the smallest
-offset that passes, found by bisection over -200 to 300 ps to 0.5 ps in at
-most 12 steps; a window that does not bracket, or a bracket wider than the
-resolution after the steps, is an error, never a default. The table's
-index_1 is the data slew, index_2 the clock slew; the output load is the
-grid's smallest.
+The function says where the output changes in a trial (stim.tcl
+constraintPlan), which picks the criterion:
+- pushout, where the output changes (a flop's setup and hold at its
+  active edge; a latch's setup to its closing edge, where the output
+  follows the data while the latch is open): a trial passes when the
+  output ends at the expected value and the delay from the event that
+  changes it (the clock edge; a latch's data change) is at most 1.10
+  times the delay with the data change 300 ps away from the edge;
+- hold still, where the output must keep its value (a latch's hold to its
+  closing edge): a trial passes when the output stays within 10% of the
+  supply of its rail from the first event to the read time.
+The setup (hold) time is the smallest offset that passes, found by
+bisection over -200 to 300 ps to 0.5 ps in at most 12 steps; a window
+that does not bracket, or a bracket wider than the resolution after the
+steps, is an error, never a default. The table's index_1 is the data
+slew, index_2 the clock slew; the output load is the grid's smallest.
+Against the kit, the hold-still criterion gives hold times 1 to 9 ps
+below the kit's on DHLx1 and DLLx1 (runs of `bin/clash characterise`;
+the tables whose median misses 10% or 2 ps are listed and left out): on
+DHLx1 at 10/10 ps the output's excursion falls from 16% of the supply at
+2 ps to 1.1% at 4 ps and 0.6% from 5 ps on, while the kit's value is
+7.0 ps, so no glitch threshold on the output reproduces it.
+
+## min_pulse_width (measure.tcl, templates/deck/pulse.sp)
+From a state where a pulse of the clock must store a new value (the data
+at the levels of the arc's `when`, the stored bit the other value), a
+pulse of width w between its 50% points, both ramps of the clock's slew.
+A trial passes when the output, read 300 ps (plus 20 ps a fF of load)
+after the pulse, is past 90% (below 10%) of the supply at the new value.
+The narrowest pulse tried is the slew itself, the narrowest whose ramps
+cross the 10% and 90% thresholds (a narrower one is a triangle that peaks
+short of 90%); where it passes, the slew is the value.  Otherwise
+bisection over slew .. slew + 250 ps to 0.5 ps in at most 12 steps.  The
+load is the grid's smallest; compared with the kit in ps (class `pulse`,
+10% of the kit's value or 2 ps).
 
 ## Power (power.tcl)
 Following *An Investigation of the Impact of Technology Scaling on Power
@@ -132,9 +194,14 @@ section 2:
   or discharges (VSS, output falling) the load; two `internal_power` groups
   per arc (`related_pg_pin` VDD and VSS). Energies in fJ.  They come from
   the supply charges only, never from Ps.
-- Hidden power (templates/deck/hidden.sp): one deck per slew with a warm-up
-  clock pulse, then the sequence of hidden clock and data edges, each edge's
-  energy over its own window.
+- Hidden power (templates/deck/hidden.sp): one deck per slew, one walk
+  (stim.tcl hiddenWalk) with a warm-up clock pulse, then every hidden
+  clock and data edge of the arcs, each reached by the shortest walk from
+  where the last left off and measured over its own window.  A data pin's
+  `when` leaves the stored bit free; its edges are measured with the
+  stored bit at 1 (the state once the cell has taken the pin at 1): with
+  the stored bit at 0 the D rise under a holding clock was 41% (DFFHQNx1)
+  and 44% (DHLx1) off the kit's tables, with it at 1 within 13%.
 
 ## Known-answer cases (tests/crowbar.test)
 Ps is checked on circuits whose crowbar follows from first principles:
@@ -173,7 +240,7 @@ states is written.
 Each written table entry is compared with the kit's shipped table read at
 the same index values. Class bounds (median over a table, and over a class
 in the kit gate): delay and transition 10% (extracted) / 25% (plain), the
-specification's; internal and hidden power 25% / 50%; constraints in ps,
-10% of the kit's value or 2 ps, whichever is larger. A table whose median
+specification's; internal and hidden power 25% / 50%; constraints and
+min_pulse_width in ps, 10% of the kit's value or 2 ps, whichever is larger. A table whose median
 misses its bound is left out of the written library (its whole timing or
 internal_power group) and listed as a measured miss.
