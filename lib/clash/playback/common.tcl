@@ -17,10 +17,27 @@
 #	                   drain-terminal current (ideff) from the raw file,
 #	                   the greatest VDD -> VSS flow by augmenting paths,
 #	                   the trapezoid rule over the samples
+#	  delay.tcl        a latch's transparent data -> output arc:
+#	                   cell_rise, rise_transition, cell_fall,
+#	                   fall_transition at table points (pb_ldelay.sp)
 #	  figures.tcl      Pa, Ps and Ps/Pa (leakage term included and
 #	                   removed) of the clock -> output edges and of the
 #	                   hidden edges, from CLASH's power report
+#	  latch.tcl        the cell's pins from its Liberty ff or latch
+#	                   group (cellPins, LibSetup); a latch's timing_sense
+#	                   and timing_type of the enable -> output and data ->
+#	                   output arcs from one run (pb_lsense.sp)
+#	  lcons.tcl        a latch's setup and hold to the closing edge at
+#	                   table points (pb_lconstraint.sp): the data edge at
+#	                   the written value plus a margin must pass CLASH's
+#	                   latch criterion, at the value minus it must fail
 #	  pincap.tcl       rise_capacitance, fall_capacitance, capacitance
+#	  pulse.tcl        min_pulse_width of the clock pin (flop: high and
+#	                   low pulse; latch: the enable's active pulse) per
+#	                   when at table points (pb_pulse.sp): a pulse of the
+#	                   written width plus a margin must store the new
+#	                   value, one of the width minus the margin must not
+#	                   (unless the width is the transition floor)
 #	  power.tcl        rise_power / fall_power of the output related to
 #	                   the clock and the hidden power of the clock and data
 #	                   pins, per pg group and per when
@@ -48,12 +65,37 @@ namespace eval ::clash::playback {
 	tableVerdict worst senseDeck constraintDeck powerDeck hiddenDeck \
 	pinCapDeck whenTrue tol indistinct channelGroups maxFlow integrate \
 	crowbarPlan crowbar
-    # The cell and its pins (DFFHQNx1: rising edge, QN = !stored D).
-    variable cellOpts [dict create cell DFFHQNx1_ASAP7_75t_R netlist {} \
-	corner TT clock CLK data D out QN invert 1]
+    # The cell (an option of every check; the netlist empty names the
+    # kit's extracted netlist).  Its pins come from the Liberty's ff or
+    # latch group and pin directions (cellPins, LibSetup): kind ff|latch,
+    # clock, active 1 (rising edge, or enable high) | 0, data, out, invert
+    # (1 where out is the inverse of the stored data).  A check may be
+    # given any of them as an option.
+    variable cellOpts [dict create cell DFFHQNx1_ASAP7_75t_R netlist {} corner TT]
+    # The figures check (figures.tcl) reads CLASH's power report, not a
+    # Liberty file: the pins of the cell that report is made for.
+    variable figurePins [dict create kind ff clock CLK active 1 data D out QN invert 1]
     # Tolerances, one per class; see tol and tests/playback.test for the
     # measured reasons.  rel is a fraction of |reference|, abs in the
     # class's unit; the bound of an item is max(rel*|ref|, abs).
+    # delay, transition (delay.tcl, a latch's data -> output tables): the
+    # playback's own pb_ldelay decks, DHLx1 and DLLx1 R TT at the 9 points
+    # of 10, 40, 160 ps x 1.44, 5.76, 23.04 fF, run at a 1 ps largest time
+    # step (CLASH's decks' step) against the check's 0.25 ps: delays
+    # differ by at most 0.07% (DLLx1 cell_rise 40/1.44, 0.022 ps),
+    # transitions by 0.59% (DLLx1 fall_transition 40/1.44, 0.10 ps); at a
+    # 2 ps step by 0.32% and 2.42%.  Bounds 1% and 2%: under the
+    # specification's 5%, tight enough that a factor of 2 fails
+    # everywhere and a swapped rise/fall wherever the two differ by more
+    # (latchDelays' indistinct lists the items where they do not).
+    # latchConstraint, pulse (lcons.tcl, pulse.tcl): the margin in ps.
+    # CLASH's searches stop at a 0.5 ps bracket and write its passing end;
+    # the playback's own boundary (sweeps of 0.125 ps) moved by at most
+    # 0.125 ps between a 1 ps and a 0.25 ps step: DHLx1 setup_falling
+    # rise_constraint 10/10 0.875 and 0.75 ps, 160/40 16.375 both,
+    # fall_constraint 10/10 14.25 and 14.125; the high pulse when D at
+    # 10 ps 18.375 both.  The margin 1.5 ps (the flop's) covers the two
+    # with 0.875 ps to spare for the two timelines' other differences.
     # pinCap: the step through 50 kohm and CLASH's ideal ramp agree within
     # 1.0% on DFFHQNx1 (CLK 0.3%, D 0.3% rise and 1.0% fall).
     # The figures (figures.tcl), Pa, Ps and ratio (Ps/Pa), in fJ:
@@ -86,7 +128,11 @@ namespace eval ::clash::playback {
 	Pa {abs 0.021 rel 0.01} \
 	Ps {abs 0.00003 rel 0.05} \
 	ratio {abs 0.00026 rel 0.05} \
-	pinCap {abs 0.0 rel 0.015}]
+	pinCap {abs 0.0 rel 0.015} \
+	delay {abs 0.0 rel 0.01} \
+	transition {abs 0.0 rel 0.02} \
+	latchConstraint {abs 1.5 rel 0.0} \
+	pulse {abs 1.5 rel 0.0}]
     # CLASH's pushout criterion (measure.tcl): clock-to-output delay within
     # this factor of its far-from-edge value.
     variable pushout 1.10

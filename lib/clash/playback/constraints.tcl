@@ -222,10 +222,8 @@ proc ::clash::playback::indistinct {w m others} {
 # Returns the constraintVerdict dict plus margin, runs, and indistinct
 #	(item -> wrong values the margin cannot tell apart).
 proc ::clash::playback::constraints {lib args} {
-    variable cellOpts
-    set o [Opts [dict merge $cellOpts [dict create points {{10 10} {160 40}} \
-	margin [dict get [tol constraint] abs] load 1.44 far 400]] $args]
-    lassign [ReadLib $lib [dict get $o cell]] tree cellNode
+    lassign [LibSetup $lib [dict create points {{10 10} {160 40}} \
+	margin [dict get [tol constraint] abs] load 1.44 far 400] $args {ff 1}] o tree cellNode
     set groups [ConstraintGroups $o $cellNode]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]

@@ -91,7 +91,8 @@ proc ::clash::playback::CheckFigure {name f} {
 #	the figures of each occurrence played: PlayFigures dicts).
 proc ::clash::playback::figures {figs args} {
     variable cellOpts
-    set o [Opts $cellOpts $args]
+    variable figurePins
+    set o [Opts [dict merge $cellOpts $figurePins] $args]
     if {![dict size $figs]} {
 	::clash::error {PLAYBACK INPUT figures} "no figures to play back"
     }
@@ -248,7 +249,8 @@ proc ::clash::playback::Noise {items} {
 # Returns the figures dict, names as readFigures gives them.
 proc ::clash::playback::clashFigures {points args} {
     variable cellOpts
-    set o [Opts [dict merge $cellOpts {hidden {}}] $args]
+    variable figurePins
+    set o [Opts [dict merge $cellOpts $figurePins {hidden {}}] $args]
     set flat [Flat [dict get $o netlist] [dict get $o cell]]
     set plan [::clash::power::plan $flat]
     set corner [::clash::deck::corner [dict get $o corner]]

@@ -39,11 +39,9 @@ proc ::clash::playback::pinCapDeck {o cell pin held} {
 # Returns the tableVerdict dict plus runs and states (pin -> {state ->
 #	{rise fF fall fF}}).
 proc ::clash::playback::pinCaps {lib args} {
-    variable cellOpts
-    set o [Opts [dict merge $cellOpts {pins {}}] $args]
+    lassign [LibSetup $lib {pins {}} $args] o tree cellNode
     set pins [expr {[llength [dict get $o pins]] ? [dict get $o pins]
 		    : [list [dict get $o clock] [dict get $o data]]}]
-    set cellNode [::clash::liberty::cell [::clash::liberty::read $lib] [dict get $o cell]]
     set cell [Cell $o]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set decks {}

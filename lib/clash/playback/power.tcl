@@ -121,9 +121,7 @@ proc ::clash::playback::HiddenRows {o tree cellNode evs slew vdd load} {
 #	check's hidden decks are these same runs).
 # Returns the tableVerdict dict plus runs (decks run).
 proc ::clash::playback::power {lib args} {
-    variable cellOpts
-    set o [Opts [dict merge $cellOpts {points {{10 1.44} {160 23.04}} slews {10 160} load 0}] $args]
-    lassign [ReadLib $lib [dict get $o cell]] tree cellNode
+    lassign [LibSetup $lib {points {{10 1.44} {160 23.04}} slews {10 160} load 0} $args {ff 1}] o tree cellNode
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set cell [Cell $o]
     set decks {}

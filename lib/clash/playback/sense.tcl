@@ -140,9 +140,7 @@ proc ::clash::playback::senseVerdict {observed written} {
 #	1.44).
 # Returns the senseVerdict dict plus observed and written.
 proc ::clash::playback::sense {lib args} {
-    variable cellOpts
-    set o [Opts [dict merge $cellOpts {period 1000 slew 20 load 1.44}] $args]
-    lassign [ReadLib $lib [dict get $o cell]] tree cellNode
+    lassign [LibSetup $lib {period 1000 slew 20 load 1.44} $args {ff 1}] o tree cellNode
     set t [ArcGroup $cellNode [dict get $o out] [dict get $o clock]]
     set written [dict create timing_sense [::clash::liberty::get $t timing_sense {}] \
 	timing_type [::clash::liberty::get $t timing_type {}]]
