@@ -141,18 +141,8 @@ proc ::clash::playback::latchConstraintDeck {o cell kind dataRise dSlew cSlew of
 	    set tf [expr {$tl + [dict get $w force]}]
 	    lappend clk [list $tf $cr $a] [list [expr {$tf + [dict get $w forceOpen]}] $cr [expr {!$a}]]
 	    set back [expr {$tf + [dict get $w forceOpen] + $cr + 100.0}]
-	    set dir [expr {$new ^ $inv ? "RISE" : "FALL"}]
-	    lappend meas [format ".meas tran dq_%d TRIG v(%s) VAL=%s TD=%s %s=1 TARG v(%s) VAL=%s TD=%s %s=1" \
-		$j $d $v50 [Num [expr {($tb) * 1e-12}]] [expr {$new ? "RISE" : "FALL"}] \
-		$out $v50 [Num [expr {($tb) * 1e-12}]] $dir]
-	    lappend meas [format ".meas tran f_%d FIND v(%s) AT=%s" $j $out [Num [expr {$tl * 1e-12}]]]
-	} else {
-	    foreach {k f} {hx MAX hn MIN} {
-		lappend meas [format ".meas tran %s_%d %s v(%s) FROM=%s TO=%s" $k $j $f $out \
-		    [Num [expr {$c50 * 1e-12}]] [Num [expr {$tl * 1e-12}]]]
-	    }
 	}
-	lappend meas [format ".meas tran b_%d FIND v(%s) AT=%s" $j $out [Num [expr {$tb * 1e-12}]]]
+	lappend meas {*}[LatchMeas $kind $j $d $out $v50 $new [expr {$new ^ $inv}] $tb $c50 $tl]
 	lappend dat [list $back 25.0 $old]
 	lappend trials [list $off $c50]
 	incr j
@@ -171,6 +161,28 @@ proc ::clash::playback::latchConstraintDeck {o cell kind dataRise dSlew cSlew of
     dict set map T_MAX [Num [expr {[dict get $o tmax] * 1e-12}]]
     return [list [::clash::deck::fill pb_lconstraint $map] \
 	[list $kind [expr {$new ^ $inv}] [expr {$old ^ $inv}] $trials]]
+}
+
+# ::clash::playback::LatchMeas --
+#	The .meas lines of latch constraint trial j: data node d, output
+#	node out, v50 volts, new data level and the output's new level qnew,
+#	times (ps) tb (the read before the data edge, and where the setup
+#	delay's search starts), c50 (closing edge 50%), tl (late read).
+proc ::clash::playback::LatchMeas {kind j d out v50 new qnew tb c50 tl} {
+    set meas {}
+    if {$kind eq "setup"} {
+	lappend meas [format ".meas tran dq_%d TRIG v(%s) VAL=%s TD=%s %s=1 TARG v(%s) VAL=%s TD=%s %s=1" \
+	    $j $d $v50 [Num [expr {($tb) * 1e-12}]] [expr {$new ? "RISE" : "FALL"}] \
+	    $out $v50 [Num [expr {($tb) * 1e-12}]] [expr {$qnew ? "RISE" : "FALL"}]]
+	lappend meas [format ".meas tran f_%d FIND v(%s) AT=%s" $j $out [Num [expr {$tl * 1e-12}]]]
+    } else {
+	foreach {k f} {hx MAX hn MIN} {
+	    lappend meas [format ".meas tran %s_%d %s v(%s) FROM=%s TO=%s" $k $j $f $out \
+		[Num [expr {$c50 * 1e-12}]] [Num [expr {$tl * 1e-12}]]]
+	}
+    }
+    lappend meas [format ".meas tran b_%d FIND v(%s) AT=%s" $j $out [Num [expr {$tb * 1e-12}]]]
+    return $meas
 }
 
 # ::clash::playback::LatchTrials --
