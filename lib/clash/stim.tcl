@@ -354,13 +354,15 @@ proc ::clash::stim::pulsePlan {m level vals} {
 
 # ::clash::stim::hiddenWalk --
 #	One walk that measures every hidden edge: targets is a list of
-#	{pin edge when} (edge rise|fall); each is reached by the shortest walk
-#	from where the last left off (the nearest first, ties in the given
-#	order) and then made, after a warm-up pulse of the clock from the
-#	clock's inactive level with every data pin at 1.  A target whose
+#	{pin edge state} (edge rise|fall; state a when expression the state
+#	before the edge meets).  After a warm-up pulse of the clock from the
+#	clock's inactive level with every data pin at 1, the targets are
+#	taken nearest first (ties in the given order), each reached by
+#	PairWalk: the measured edge follows the same pin's opposite edge in
+#	the same state of the other pins and the stored bit.  A target whose
 #	edge would change an output, or that no walk reaches, is an error.
-# Returns a list of moves {pin level measure} (measure: the target's
-#	index, or {} for a set-up move) and the start levels: {start moves}.
+# Returns {start moves}: the start levels and the moves {pin level
+#	measure} (measure: the target's index, or {} for a set-up move).
 proc ::clash::stim::hiddenWalk {m targets} {
     set clk [dict get $m clock]
     set lv [dict create $clk [expr {![dict get $m active]}]]
@@ -376,13 +378,7 @@ proc ::clash::stim::hiddenWalk {m targets} {
     while {[llength $left]} {
 	set best {}
 	foreach i $left {
-	    lassign [lindex $targets $i] pin edge when
-	    set b [expr {$edge eq "rise"}]
-	    set w [goto $m $st [dict create levels [dict create $pin [expr {!$b}]] when $when]]
-	    if {$w eq ""} {
-		::clash::error [list STIM HIDDEN $pin $edge $when] \
-		    "no walk reaches $pin [expr {$b ? 0 : 1}] with $when"
-	    }
+	    set w [PairWalk $m $st [lindex $moves end] [lindex $targets $i]]
 	    if {$best eq "" || [llength [dict get $w moves]] < [llength [dict get $best w moves]]} {
 		set best [dict create i $i w $w]
 	    }
@@ -403,6 +399,37 @@ proc ::clash::stim::hiddenWalk {m targets} {
 	set left [lsearch -all -inline -not -exact $left $i]
     }
     return [list $start $moves]
+}
+
+# ::clash::stim::PairWalk --
+#	The walk from state st (last: the walk's last move {pin level ..})
+#	into the state before a hidden target {pin edge state}, such that its
+#	last move is the pin's opposite edge with the rest of the state as
+#	the target says: none where the walk's last move already was, else
+#	the shortest walk to the pin at the edge's new level and state, then
+#	the pin's opposite edge.  Where that opposite edge would leave the
+#	target's state, the plain shortest walk.
+# Returns a dict {moves state}.
+proc ::clash::stim::PairWalk {m st last target} {
+    lassign $target pin edge when
+    set b [expr {$edge eq "rise"}]
+    set pre [dict create levels [dict create $pin [expr {!$b}]] when $when]
+    if {[lrange $last 0 1] eq [list $pin [expr {!$b}]] && [Matches $m $st $pre]} {
+	return [dict create moves {} state $st]
+    }
+    set w [goto $m $st [dict create levels [dict create $pin $b] when $when]]
+    if {$w ne ""} {
+	set s2 [step $m [dict get $w state] $pin [expr {!$b}]]
+	if {[Matches $m $s2 $pre]} {
+	    return [dict create moves [linsert [dict get $w moves] end [list $pin [expr {!$b}]]] state $s2]
+	}
+    }
+    set w [goto $m $st $pre]
+    if {$w eq ""} {
+	::clash::error [list STIM HIDDEN $pin $edge $when] \
+	    "no walk reaches $pin [expr {$b ? 0 : 1}] with $when"
+    }
+    return [dict create moves [dict get $w moves] state [dict get $w state]]
 }
 
 # ::clash::stim::schedule --
