@@ -18,28 +18,39 @@
 #	  4. leaves the gates to the caller, which runs them with the unpatched
 #	     code of its own interpreter on the copy's measured library and
 #	     reports, and reads out/'s misses.
+#	A fault named in cells characterises that cell instead (its runs go
+#	to out-<cell>/): latch_polarity plants its bug in the discovery of a
+#	latch, so it runs DHLx1_ASAP7_75t_R, through outcome (the
+#	characterisation, whose CLASH error is the verdict) and arcsOf (the
+#	copy's arcs report against the kit's).
 #	The verdict helpers (Failed, NumericFail, Subset) read the gates'
 #	verdict dicts; a gate that can't run raises an error, so a fault
-#	"caught" by a crash makes the test fail.
+#	"caught" by a crash makes the test fail.  kitPulse judges the
+#	min_pulse_width entries of a run's kit comparison one by one.
 #	Units as in the gates: ps, fF, fJ.
 
 namespace eval ::clashtest::faults {
     namespace export simDir jobs prepare characterise kitMisses groups \
-	figuresOf check2Of Failed NumericFail Subset describe
+	figuresOf check2Of Failed NumericFail Subset describe cellOf arcsOf \
+	outcome kitPulse proofClaims
     # The cell of every fault run and its clock -> output arc.
     variable cell DFFHQNx1_ASAP7_75t_R
     variable arc {-clock CLK -out QN}
     # The fixed list: name -> the -tables the characterisation needs.  The
     # same on every run; nothing here depends on a commit or a draw.
     variable list [dict create \
-	control {edge hidden} \
+	control {edge constraint hidden} \
 	rise_fall_swap edge \
 	unit_1000 edge \
 	wrong_sense edge \
 	length_doubled edge \
 	crowbar_max edge \
 	ids_magnitude edge \
-	hidden_fall {edge hidden}]
+	hidden_fall {edge hidden} \
+	pulse_swap {edge constraint} \
+	latch_polarity edge]
+    # The faults that characterise another cell than $cell: name -> cell.
+    variable cells [dict create latch_polarity DHLx1_ASAP7_75t_R]
     # Points {slew ps, load fF} of the figures check: on the written grid,
     # the smallest and the greatest slew (Ps 0.0038 to 0.046 fJ).
     # faults-2.5 tests that a factor of 2 in Ps fails at these points.
@@ -135,19 +146,37 @@ proc ::clashtest::faults::ReadText {file} {
     return $t
 }
 
+# ::clashtest::faults::cellOf --
+#	The cell a fault's run characterises: its entry in cells, else the
+#	flop $cell.
+proc ::clashtest::faults::cellOf {name} {
+    variable cells
+    variable cell
+    return [expr {[dict exists $cells $name] ? [dict get $cells $name] : $cell}]
+}
+
+# ::clashtest::faults::OutDir --
+#	The output folder (and log, with .log) of a copy's run of a cell:
+#	dir/out for the flop $cell, dir/out-<cell> for another.
+proc ::clashtest::faults::OutDir {dir cellName} {
+    variable cell
+    return [file join $dir [expr {$cellName eq $cell ? "out" : "out-$cellName"}]]
+}
+
 # ::clashtest::faults::characterise --
-#	Run the copy's characterisation in a child tclsh: output dir/out,
-#	the shared cache, the given -tables and -jobs [jobs]; its output goes
-#	to dir/out.log.  A non-zero exit, or a library or report that was not
-#	written, is an error.
+#	Run the copy's characterisation of cellName (default the flop $cell)
+#	in a child tclsh: output OutDir, the shared cache, the given -tables
+#	and -jobs [jobs]; its output goes to OutDir.log.  A non-zero exit, or
+#	a library or report that was not written, is an error.
 # Returns a dict {lib file measured file reports folder runs n seconds s
 #	log file}: lib is the written library, measured the library as
 #	measured before the leave-out (reports/<cell>_TT.measured.lib); runs
 #	counts the new results in the cache (ngspice runs that succeeded).
-proc ::clashtest::faults::characterise {dir tables} {
+proc ::clashtest::faults::characterise {dir tables {cellName {}}} {
     variable cell
-    set out [file join $dir out]
-    set log [file join $dir out.log]
+    if {$cellName eq ""} {set cellName $cell}
+    set out [OutDir $dir $cellName]
+    set log $out.log
     set script [file join $dir bin clash]
     set cache [file join [simDir] cache]
     file mkdir $cache
@@ -156,16 +185,16 @@ proc ::clashtest::faults::characterise {dir tables} {
     set t0 [clock milliseconds]
     try {
 	exec [info nameofexecutable] $script characterise \
-	    -cell $cell -out $out -sim [simDir] -tables $tables -jobs [jobs] >& $log
+	    -cell $cellName -out $out -sim [simDir] -tables $tables -jobs [jobs] >& $log
     } trap {CHILDSTATUS} {} {
 	Error [list CHILD EXIT $dir] "characterise in $dir exited with an error: [ReadText $log]"
     }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set runs [expr {[llength [glob -nocomplain -directory $cache *.meas]] - $before}]
-    set lib [file join $out lib ${cell}_TT.lib]
+    set lib [file join $out lib ${cellName}_TT.lib]
     set rep [file join $out reports]
-    set measured [file join $rep ${cell}_TT.measured.lib]
-    foreach f [list $lib $measured [file join $rep $cell.power.tsv] [file join $rep misses.tsv]] {
+    set measured [file join $rep ${cellName}_TT.measured.lib]
+    foreach f [list $lib $measured [file join $rep $cellName.power.tsv] [file join $rep misses.tsv]] {
 	if {![file isfile $f]} {
 	    Error [list CHILD OUTPUT $f] "characterise in $dir wrote no $f"
 	}
@@ -192,14 +221,15 @@ proc ::clashtest::faults::kitMisses {reports} {
 }
 
 # ::clashtest::faults::groups --
-#	The timing and internal_power groups of a library's cell, each as
-#	{pin group related_pin timing_type when related_pg_pin} (the place
-#	::clash::char::TableIndex keys tables by).
-proc ::clashtest::faults::groups {lib} {
+#	The timing and internal_power groups of a library's cell (default
+#	the flop $cell), each as {pin group related_pin timing_type when
+#	related_pg_pin} (the place ::clash::char::TableIndex keys tables by).
+proc ::clashtest::faults::groups {lib {cellName {}}} {
     variable cell
+    if {$cellName eq ""} {set cellName $cell}
     set tree [::clash::liberty::read $lib]
     set out {}
-    foreach pin [::clash::liberty::find [::clash::liberty::cell $tree $cell] pin] {
+    foreach pin [::clash::liberty::find [::clash::liberty::cell $tree $cellName] pin] {
 	foreach grp [concat [::clash::liberty::find $pin timing] [::clash::liberty::find $pin internal_power]] {
 	    set key [list [lindex $pin 1 0] [lindex $grp 0]]
 	    foreach a {related_pin timing_type when related_pg_pin} {
@@ -359,4 +389,202 @@ proc ::clashtest::faults::describe {tag v {onlyFailed 1}} {
 #	Numbers at 5 significant digits, other words as they are.
 proc ::clashtest::faults::Fmt {xs} {
     return [join [lmap x $xs {expr {[string is double -strict $x] ? [format %.5g $x] : $x}}]]
+}
+
+# ::clashtest::faults::arcsOf --
+#	The copy's arcs report of cellName (`clash arcs -cell cellName` in a
+#	child tclsh: the discovered function and arcs against the kit's
+#	Liberty, no ngspice run), parsed line by line; a non-zero exit, a line
+#	that does not parse or a count that does not match its rows is an
+#	error.
+# Returns a dict {function dict common n clash {rows} kit {rows}}: clash
+#	the arcs only CLASH has, kit the arcs only the kit has, each row
+#	{group pin related_pin timing_type timing_sense when} with - for none.
+proc ::clashtest::faults::arcsOf {dir cellName} {
+    set log [file join $dir arcs-$cellName.log]
+    try {
+	set text [exec [info nameofexecutable] [file join $dir bin clash] arcs \
+	    -cell $cellName 2> $log]
+    } trap {CHILDSTATUS} {} {
+	Error [list CHILD EXIT $dir] "arcs in $dir exited with an error: [ReadText $log]"
+    }
+    set out [dict create clash {} kit {}]
+    set into {}
+    set want {}
+    foreach line [split [string trimright $text \n] \n] {
+	if {[regexp {^function: (.*)$} $line - f]} {
+	    dict set out function $f
+	} elseif {[regexp {^arcs in both: (\d+)$} $line - n]} {
+	    dict set out common $n
+	} elseif {[regexp {^arcs only in (CLASH|kit): (\d+)$} $line - who n]} {
+	    set into [string tolower $who]
+	    dict set want $into $n
+	} elseif {$into ne "" && [regexp {^  (\S+)\s+pin (\S+)\s+related_pin (\S+)\s+timing_type (\S+)\s+timing_sense (\S+)\s+when (.+)$} \
+		      $line - g p r t s w]} {
+	    dict lappend out $into [list $g $p $r $t $s $w]
+	} else {
+	    Error [list ARCS PARSE $line] "arcs report of $cellName in $dir: a line that does not parse: $line"
+	}
+    }
+    foreach k {function common} {
+	if {![dict exists $out $k]} {Error [list ARCS PARSE $k] "arcs report of $cellName in $dir: no $k line"}
+    }
+    foreach k {clash kit} {
+	if {![dict exists $want $k] || [dict get $want $k] != [llength [dict get $out $k]]} {
+	    Error [list ARCS PARSE $k] "arcs report of $cellName in $dir: the arcs only in $k do not match their count"
+	}
+    }
+    return $out
+}
+
+# ::clashtest::faults::outcome --
+#	The copy's characterisation of cellName as bin/clash's main runs it
+#	(::clash::char::characterise on the parsed options), in a child tclsh
+#	from a driver written to dir/outcome.tcl that keeps a CLASH error's
+#	errorcode (main prints only the message): output OutDir, the shared
+#	cache, the given -tables, -jobs [jobs].  An error that is not a
+#	CLASH one (a Tcl error, a crash) makes the child exit with an error,
+#	which is an error here; so is an ok run that wrote no library.
+# Returns a dict {status ok|clash code errorcode message msg runs n
+#	seconds s log file} (code and message where status is clash).
+proc ::clashtest::faults::outcome {dir cellName tables} {
+    set out [OutDir $dir $cellName]
+    set log $out.log
+    set result $out.result
+    set driver [file join $dir outcome.tcl]
+    set f [open $driver w]
+    puts $f {# Written by tests/faults.tcl: this copy's characterisation as bin/clash's
+# main runs it, a CLASH error's errorcode kept.  argv: the result file,
+# then characterise's options.
+set auto_path [linsert $auto_path 0 [file join [file dirname [file normalize [info script]]] lib]]
+package require clash
+set argv [lassign $argv result]
+try {
+    ::clash::char::characterise [::clash::Options characterise $argv]
+    set r [list ok]
+} trap {CLASH} {msg opts} {
+    set r [list clash [dict get $opts -errorcode] $msg]
+}
+set f [open $result w]
+puts $f $r
+close $f}
+    close $f
+    set cache [file join [simDir] cache]
+    file mkdir $cache
+    file delete -force $out $result
+    set before [llength [glob -nocomplain -directory $cache *.meas]]
+    set t0 [clock milliseconds]
+    try {
+	exec [info nameofexecutable] $driver $result characterise -cell $cellName -out $out \
+	    -sim [simDir] -tables $tables -jobs [jobs] >& $log
+    } trap {CHILDSTATUS} {} {
+	Error [list CHILD EXIT $dir] "characterise of $cellName in $dir exited with an error: [ReadText $log]"
+    }
+    set r [dict create runs [expr {[llength [glob -nocomplain -directory $cache *.meas]] - $before}] \
+	seconds [expr {([clock milliseconds] - $t0) / 1000.0}] log $log]
+    if {![file isfile $result]} {
+	Error [list CHILD OUTPUT $result] "characterise of $cellName in $dir wrote no $result"
+    }
+    set res [string trim [ReadText $result]]
+    switch -- [lindex $res 0] {
+	ok {
+	    set lib [file join $out lib ${cellName}_TT.lib]
+	    if {![file isfile $lib]} {
+		Error [list CHILD OUTPUT $lib] "characterise of $cellName in $dir wrote no $lib"
+	    }
+	    return [dict merge $r [dict create status ok lib $lib]]
+	}
+	clash {
+	    return [dict merge $r [dict create status clash code [lindex $res 1] message [lindex $res 2]]]
+	}
+    }
+    Error [list CHILD OUTPUT $result] "characterise of $cellName in $dir: result not understood: $res"
+}
+
+# ::clashtest::faults::kitPulse --
+#	The min_pulse_width entries (class pulse) of a run's kit comparison,
+#	reports/<cell>.kit.tsv as ::clash::char::KitTsv writes it, each
+#	judged on its own against the product's pulse bound
+#	(::clash::char::Bounds extracted: max(rel |kit|, abs) ps;
+#	::clash::char::Normalised for the ratio).  A missing file, a header
+#	that is not the product's, a row without a number or a kit value, an
+#	error column that is not clash - kit, or no pulse row at all is an
+#	error (the check can't run).
+# Returns a verdict dict {pass 0|1 items {"<pin> <when> <table> <slew>"
+#	-> {value clash ref kit err e bound b ratio r ok 0|1}}}.
+proc ::clashtest::faults::kitPulse {reports cellName} {
+    set file [file join $reports $cellName.kit.tsv]
+    if {![file isfile $file]} {Error [list KIT MISSING $file] "no kit comparison $file"}
+    set lines [split [string trimright [ReadText $file] \n] \n]
+    set head {pin group related_pin timing_type when related_pg_pin table class index_1 index_2 clash kit error}
+    if {[split [lindex $lines 0] \t] ne $head} {
+	Error [list KIT PARSE $file 1] "$file:1: not the product's kit comparison header"
+    }
+    set bounds [::clash::char::Bounds extracted]
+    set b [dict get $bounds pulse]
+    set items {}
+    set pass 1
+    set n 1
+    foreach line [lrange $lines 1 end] {
+	incr n
+	set c [split $line \t]
+	if {[llength $c] != [llength $head]} {
+	    Error [list KIT PARSE $file $n] "$file:$n: [llength $c] fields, not [llength $head]"
+	}
+	lassign $c pin group rel type when pg table class i1 i2 v kv err
+	if {$class ne "pulse"} continue
+	foreach x [list $i1 $v $kv $err] {
+	    if {![string is double -strict $x]} {
+		Error [list KIT PARSE $file $n] "$file:$n: \"$x\" is not a number"
+	    }
+	}
+	if {abs($err - ($v - $kv)) > 1e-6} {
+	    Error [list KIT PARSE $file $n] "$file:$n: error $err is not clash $v - kit $kv"
+	}
+	set bound [expr {max([dict get $b rel] * abs($kv), [dict get $b abs])}]
+	set ratio [::clash::char::Normalised $bounds pulse $err $kv]
+	set ok [expr {$ratio <= 1.0}]
+	if {!$ok} {set pass 0}
+	dict set items "$pin $when $table $i1" [dict create value $v ref $kv err $err \
+	    bound $bound ratio $ratio ok $ok]
+    }
+    if {![dict size $items]} {Error [list KIT NOPULSE $file] "$file: no min_pulse_width row"}
+    return [dict create pass $pass items $items]
+}
+
+# ::clashtest::faults::proofClaims --
+#	An ngspice look of its own at a function claimed for cellName (R,
+#	the kit's extracted netlist): the proof's steps made from func
+#	(::clash::func::ProofSteps) in the proof's deck (::clash::func::
+#	ProofDeck), run with this interpreter's unpatched code and the shared
+#	cache; each output, read at the end of each step, against what func
+#	claims there (the output's function of the stored bit the steps
+#	claim; the steps before the first store are not judged).  A reading
+#	between 0.1 and 0.9 VDD is a mismatch.  Where func is the cell's
+#	function this is the deck the product's proof runs.
+# Returns the mismatches {step pin claim volts}, in step order.
+proc ::clashtest::faults::proofClaims {cellName func} {
+    set loaded [::clash::char::load $cellName R extracted]
+    set cell [dict get $loaded cell]
+    set o [::clash::func::ProveOptions {}]
+    set steps [::clash::func::ProofSteps $func]
+    set outs [lmap p [dict keys [dict get $func outputs]] {string tolower $p}]
+    set deck [::clash::func::ProofDeck $cell $func [dict get $loaded flat] $steps $outs $o]
+    set res [::clash::sim::run $deck -label prove_[dict get $cell name]]
+    set vdd [dict get $o -vdd]
+    set out {}
+    set i 0
+    foreach st $steps {
+	set iq [lindex $st 2]
+	if {$iq ne "X"} {
+	    foreach net $outs pin [dict keys [dict get $func outputs]] {
+		set claim [expr {[dict get $func outputs $pin function] eq "IQN" ? !$iq : $iq}]
+		set volts [dict get $res [string tolower "s${i}_[::clash::func::Safe $net]"]]
+		set got [expr {$volts > 0.9 * $vdd ? 1 : ($volts < 0.1 * $vdd ? 0 : "mid")}]
+		if {$got ne $claim} {lappend out [list $i $pin $claim [format %.3f $volts]]}
+	    }
+	}
+	incr i
+    }
+    return $out
 }

@@ -20,7 +20,14 @@
 #	     sense check), crowbar_max (the playback's figures check and the
 #	     second Ps check on the CLK -> QN edges), ids_magnitude (the
 #	     playback's figures check on the CLK -> QN edges), hidden_fall
-#	     (the playback's power check on the CLK hidden groups)
+#	     (the playback's power check on the CLK hidden groups), pulse_swap
+#	     (the min_pulse_width entries of the product's kit comparison,
+#	     each against the pulse bound, on the CLK min_pulse_width arc),
+#	     latch_polarity (on the latch DHLx1_ASAP7_75t_R: the copy's arcs
+#	     report against the kit's, the copy's characterisation ending
+#	     with CLASH FUNC PROOF, and an ngspice run of the proof's steps
+#	     against the function the copy discovered); the control passes
+#	     each of these checks (group 2)
 #	ngspice: the copies' runs and this file's gates share the cache
 #	$CLASH_OUT/sim (else build/sim); CLASH_JOBS runs at once (default 2).
 #	The control runs first, so a Liberty-only fault makes no new run.
@@ -68,10 +75,58 @@ proc ::faultstest::run {name} {
     return [dict get $memo run $name]
 }
 
+# ::faultstest::latch --
+#	What a fault's copy does with the latch cell of the fault list
+#	(::clashtest::faults::cellOf latch_polarity): its arcs report and its
+#	characterisation (-tables as the fault list gives latch_polarity),
+#	memoised.  The control's copy is the one run made.
+# Returns a dict {dir d arcs {arcsOf dict} outcome {outcome dict}}.
+proc ::faultstest::latch {name} {
+    variable memo
+    variable tally
+    if {![dict exists $memo latch $name]} {
+	set cell [::clashtest::faults::cellOf latch_polarity]
+	set tables [dict get $::clashtest::faults::list latch_polarity]
+	set dir [expr {$name eq "control" ? [dict get [run control] dir]
+		       : [::clashtest::faults::prepare $name]}]
+	set a [::clashtest::faults::arcsOf $dir $cell]
+	set o [::clashtest::faults::outcome $dir $cell $tables]
+	dict set tally "characterise $cell on $name" [dict filter $o key runs seconds]
+	puts "faults: $name: characterise $cell -tables {$tables}: [dict get $o status] [expr {[dict get $o status] eq "ok" ? "" : [dict get $o message]}], [dict get $o runs] new ngspice runs, [format %.1f [dict get $o seconds]] s"
+	dict set memo latch $name [dict create dir $dir arcs $a outcome $o]
+    }
+    return [dict get $memo latch $name]
+}
+
+# ::faultstest::proof --
+#	The ngspice run of the proof's steps made from the function a fault's
+#	copy discovered for the latch (its arcs report's function line),
+#	judged against that function's claims (::clashtest::faults::
+#	proofClaims), memoised.
+# Returns {mismatches runs}.
+proc ::faultstest::proof {name} {
+    variable memo
+    variable tally
+    if {![dict exists $memo proof $name]} {
+	set before [dict get [::clash::sim::stats] runs]
+	set t0 [clock milliseconds]
+	set mm [::clashtest::faults::proofClaims [::clashtest::faults::cellOf latch_polarity] \
+	    [dict get [latch $name] arcs function]]
+	set runs [expr {[dict get [::clash::sim::stats] runs] - $before}]
+	dict set tally "proof claims on $name" [dict create runs $runs \
+	    seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+	puts "faults: $name: ngspice against the discovered function: [llength $mm] mismatches[expr {[llength $mm] ? ", first: step [join [lindex $mm 0] { }]" : ""}]"
+	dict set memo proof $name [list $mm $runs]
+    }
+    return [dict get $memo proof $name]
+}
+
 # ::faultstest::gate --
-#	Run one gate (unseen, sense, power, figures, check2) with this
-#	interpreter's unpatched code on what a fault's copy wrote: its kept
-#	library, its power report (memoised).
+#	Run one gate (unseen, sense, power, figures, check2, pulse) with
+#	this interpreter's unpatched code on what a fault's copy wrote: its
+#	kept library, its power report, its kit comparison (pulse: the
+#	min_pulse_width entries of reports/<cell>.kit.tsv, judged by
+#	::clashtest::faults::kitPulse) (memoised).
 # Returns the gate's verdict dict.
 proc ::faultstest::gate {name which} {
     variable memo
@@ -96,6 +151,10 @@ proc ::faultstest::gate {name which} {
 		$::clashtest::faults::figurePoints]]
 	}
 	check2 {set v [::clashtest::faults::check2Of $tsv]}
+	pulse {
+	    set v [::clashtest::faults::kitPulse [dict get $r out reports] \
+		$::clashtest::faults::cell]
+	}
     }
     set runs [expr {[dict get [::clash::sim::stats] runs] - $before}]
     dict set tally "gate $which on $name" [dict create runs $runs \
@@ -141,6 +200,15 @@ proc ::faultstest::caught {name which} {
 	[::clashtest::faults::Failed $v]]
 }
 
+# ::faultstest::timingRows --
+#	The timing arcs of rows {group pin related_pin timing_type ...}
+#	(arcsOf's rows), each as {pin related_pin timing_type}, sorted.
+proc ::faultstest::timingRows {rows} {
+    return [lsort [lmap r $rows {
+	expr {[lindex $r 0] eq "timing" ? [lrange $r 1 3] : [continue]}
+    }]]
+}
+
 # ::faultstest::quantities --
 #	The quantities (cell_rise ...) of gate d item names "slew/load q".
 proc ::faultstest::quantities {names} {
@@ -149,13 +217,14 @@ proc ::faultstest::quantities {names} {
 
 # --- 1: the runner ---------------------------------------------------------
 
-test faults-1.1 {the fixed list is the set of patch files under tests/faults} -body {
+test faults-1.1 {the fixed list is the set of patch files under tests/faults; only latch_polarity runs another cell} -body {
     set files [lsort [lmap f [glob -directory [file join $::clashTop tests faults] *.patch] {
 	file rootname [file tail $f]
     }]]
     list [expr {$files eq [lsort [dict keys $::clashtest::faults::list]]}] \
+	[expr {[dict keys $::clashtest::faults::cells] eq {latch_polarity}}] \
 	[dict keys $::clashtest::faults::list]
-} -result {1 {control rise_fall_swap unit_1000 wrong_sense length_doubled crowbar_max ids_magnitude hidden_fall}}
+} -result {1 1 {control rise_fall_swap unit_1000 wrong_sense length_doubled crowbar_max ids_magnitude hidden_fall pulse_swap latch_polarity}}
 
 test faults-1.2 {each fault patch starts by saying it is a deliberate test bug; the control that it is not a fault} -body {
     set out {}
@@ -292,6 +361,32 @@ test faults-2.6 {control: the second Ps check passes on every CLK -> QN point; a
     ::faultstest::caught control check2
 } -result {1 0 {}}
 
+# The control on the checks of pulse_swap and latch_polarity (group 3).
+
+test faults-2.7 {control: every min_pulse_width entry of the product's kit comparison is within the pulse bound} -body {
+    ::faultstest::caught control pulse
+} -result {1 0 {}}
+
+test faults-2.8 {control: the arcs report of DHLx1_ASAP7_75t_R has every arc in both, none only in CLASH or only in the kit} -body {
+    set a [dict get [::faultstest::latch control] arcs]
+    list [dict get $a common] [dict get $a clash] [dict get $a kit] [dict get $a function enable_level]
+} -result {11 {} {} high}
+
+test faults-2.9 {control: characterising DHLx1_ASAP7_75t_R (-tables edge) ends without error; its latch is enabled by CLK, its timing arcs CLK -> Q rising_edge and D -> Q combinational} -body {
+    set o [dict get [::faultstest::latch control] outcome]
+    set lib [dict get $o lib]
+    set cell [::clash::liberty::cell [::clash::liberty::read $lib] DHLx1_ASAP7_75t_R]
+    set latch [lindex [::clash::liberty::find $cell latch] 0]
+    list [dict get $o status] [::clash::liberty::get $latch enable {}] \
+	[::faultstest::timingRows [lmap g [::clashtest::faults::groups $lib DHLx1_ASAP7_75t_R] {
+	    list [lindex $g 1] [lindex $g 0] [lindex $g 2] [lindex $g 3]
+	}]]
+} -result {ok CLK {{Q CLK rising_edge} {Q D combinational}}}
+
+test faults-2.10 {control: an ngspice run of the proof's steps agrees with the discovered function at every step} -body {
+    lindex [::faultstest::proof control] 0
+} -result {}
+
 # --- 3: the faults ------------------------------------------------------------
 
 # The product's own comparison with the kit's tables (median error per
@@ -369,6 +464,39 @@ test faults-3.6.2 {hidden_fall: caught by the playback's power check on the CLK 
     list $pass $numeric [lsort -unique [lmap n $failed {lrange $n 0 1}]] \
 	[lsort -unique [lmap n $failed {lindex $n 4}]] [dict get [::faultstest::run hidden_fall] runs]
 } -result {0 1 {{CLK fall_power}} {{(!D * QN)} {(D * !QN)}} 0}
+
+# pulse_swap: the product's comparison with the kit judges a table by its
+# median entry (::clash::char::Misses); the check here judges every
+# min_pulse_width entry against the same bound (::clash::char::Bounds,
+# pulse: max(10% of the kit's value, 2 ps)).
+
+test faults-3.8.1 {pulse_swap: the product's median verdict per table misses nothing (at 40 and 160 ps the two pulses are within 1 ps)} -body {
+    ::faultstest::product pulse_swap
+} -result {{} {}}
+
+test faults-3.8.2 {pulse_swap: caught on the CLK min_pulse_width arc by entries outside the pulse bound, no new ngspice run} -body {
+    lassign [::faultstest::caught pulse_swap pulse] pass numeric failed
+    list $pass $numeric $failed [dict get [::faultstest::run pulse_swap] runs]
+} -result {0 1 {{CLK !D rise_constraint 10} {CLK D fall_constraint 10} {CLK D rise_constraint 10}} 0}
+
+test faults-3.9.1 {latch_polarity: the copy's arcs report names CLK -> Q falling_edge and setup/hold_rising for DHLx1, where the kit has rising_edge and setup/hold_falling} -body {
+    set a [dict get [::faultstest::latch latch_polarity] arcs]
+    list [dict get $a function enable_level] [::faultstest::timingRows [dict get $a clash]] \
+	[::faultstest::timingRows [dict get $a kit]]
+} -result {low {{D CLK hold_rising} {D CLK setup_rising} {Q CLK falling_edge}} {{D CLK hold_falling} {D CLK setup_falling} {Q CLK rising_edge}}}
+
+test faults-3.9.2 {latch_polarity: characterising DHLx1 in the copy ends with a CLASH FUNC PROOF error naming the cell, no library, no ngspice run} -body {
+    set o [dict get [::faultstest::latch latch_polarity] outcome]
+    list [dict get $o status] [lrange [dict get $o code] 0 3] \
+	[string match "cell DHLx1_ASAP7_75t_R: proof step *" [dict get $o message]] \
+	[file exists [file join [::clashtest::faults::OutDir [dict get [::faultstest::latch latch_polarity] dir] DHLx1_ASAP7_75t_R] lib]] \
+	[dict get $o runs]
+} -result {clash {CLASH FUNC PROOF DHLx1_ASAP7_75t_R} 1 0 0}
+
+test faults-3.9.3 {latch_polarity: an ngspice run of the proof's steps made from the copy's function contradicts it (12 readings; the first: step 0, Q claimed 0, 0.700 V)} -body {
+    lassign [::faultstest::proof latch_polarity] mm runs
+    list [llength $mm] [lindex $mm 0]
+} -result {12 {0 Q 0 0.700}}
 
 # --- the runs and the time --------------------------------------------------
 
