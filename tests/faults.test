@@ -316,6 +316,33 @@ test faults-1.9 {verdict helpers: a failed item without a number, or within its 
     lmap v [list $v1 $v2 $v3 $v4] {::clashtest::faults::NumericFail $v}
 } -result {0 0 1 0}
 
+test faults-1.10 {kitPulse: entries just inside and just past the pulse bound (10% of the kit or 2 ps), one failing among passing; a word for a number and no pulse row fail} -body {
+    set d [::clashtest::tmpdir faults-kitpulse]
+    set head "pin\tgroup\trelated_pin\ttiming_type\twhen\trelated_pg_pin\ttable\tclass\tindex_1\tindex_2\tclash\tkit\terror"
+    set row {{when tab slew clash kit} {
+	format "CLK\ttiming\tCLK\tmin_pulse_width\t%s\t\t%s\tpulse\t%s\t\t%s\t%s\t%s" $when $tab $slew $clash $kit [expr {$clash - $kit}]
+    }}
+    set out {}
+    foreach {name rows} [list \
+	    edges [list [apply $row D rise_constraint 10 33.0 30.0] [apply $row D fall_constraint 10 33.01 30.0] \
+		       [apply $row !D rise_constraint 10 18.0 20.0] [apply $row !D fall_constraint 10 7.99 10.0]] \
+	    word [list [string map {33.0 3O.0} [apply $row D rise_constraint 10 33.0 30.0]]] \
+	    none [list "D\ttiming\tCLK\tsetup_rising\t\t\trise_constraint\tconstraint\t10\t10\t1.0\t1.0\t0.0"]] {
+	file mkdir [file join $d $name]
+	set c [open [file join $d $name X.kit.tsv] w]
+	puts $c $head
+	foreach r $rows {puts $c $r}
+	close $c
+	try {
+	    set v [::clashtest::faults::kitPulse [file join $d $name] X]
+	    lappend out [dict get $v pass] [::clashtest::faults::Failed $v] [::clashtest::faults::NumericFail $v]
+	} trap {FAULTS KIT} {msg opts} {
+	    lappend out [lrange [dict get $opts -errorcode] 0 2]
+	}
+    }
+    set out
+} -result {0 {{CLK !D fall_constraint 10} {CLK D fall_constraint 10}} 1 {FAULTS KIT PARSE} {FAULTS KIT NOPULSE}}
+
 # --- 2: the control ---------------------------------------------------------
 
 test faults-2.1 {control: no table misses against the kit's, nothing left out; kept/ writes the same groups} -body {
