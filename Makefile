@@ -1,12 +1,13 @@
 # CLASH: per-cell Liberty -> merged library, and the tests.
-#   make        characterise the default cell (DFFHQNx1_ASAP7_75t_R, R, TT,
-#               extracted netlist) and merge the library
+#   make        characterise the default cells (the flop DFFHQNx1 and the
+#               latches DHLx1, enable high, and DLLx1, enable low; R, TT,
+#               extracted netlist) and merge them into one library
 #   make test   the same, then the plain netlist, the L and SL flavours'
 #               clock-to-output tables, the Ps/Pa study, and every test and
 #               gate (tests/all.tcl)
 #   make pspa   the Ps/Pa-against-input-slew study alone
 
-CELLS   ?= DFFHQNx1_ASAP7_75t_R
+CELLS   ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
 FLAVOUR ?= R
 CORNER  ?= TT
 NETLIST ?= extracted
@@ -32,8 +33,9 @@ $(MERGED): $(LIBS)
 	bin/clash merge -o $@ -name clash_$(FLAVOUR)_$(CORNER) $(LIBS)
 
 # The plain netlist (no parasitics) is a second input whose misses are
-# reported: its clock-to-output tables, compared with the kit's.
-PLAIN := $(foreach c,$(CELLS),$(OUT)/plain/lib/$(c)_$(CORNER).lib)
+# reported: its clock-to-output tables, compared with the kit's.  It is
+# run for the study's cell alone (R), not for every cell of CELLS.
+PLAIN := $(OUT)/plain/lib/DFFHQNx1_ASAP7_75t_R_$(CORNER).lib
 $(OUT)/plain/lib/%_$(CORNER).lib: $(SRC) | setup
 	bin/clash characterise -cell $* -flavour $(FLAVOUR) -corner $(CORNER) \
 	    -netlist plain -tables edge -out $(OUT)/plain -sim $(OUT)/sim -jobs $(JOBS)

@@ -2,8 +2,11 @@
 #	The sign-off gates on the library that the main job wrote (make test
 #	sets CLASH_LIB and CLASH_OUT; without them build/ is read): OpenSTA
 #	reads every Liberty written (a), Yosys maps a design onto it (b), the
-#	kit median per class (c), unseen points (d), a timed path (e) and the
-#	independent playback of every entry type and reported figure (i).
+#	kit median per cell and class (c), unseen points (d), a timed path (e)
+#	and the independent playback of every entry type and reported figure
+#	(i).  The arc set, the storage group and the kit median are judged on
+#	every cell of the merged library (CELLS: the flop DFFHQNx1 and the
+#	latches DHLx1 and DLLx1); the other gates are DFFHQNx1's (CELL).
 #	A missing library or report fails; nothing is skipped.
 source [file join [file dirname [info script]] helpers.tcl]
 
@@ -11,6 +14,7 @@ set OUT [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $
 set LIB [expr {[info exists ::env(CLASH_LIB)] ? $::env(CLASH_LIB) : [file join $OUT clash_R_TT.lib]}]
 set JOBS [expr {[info exists ::env(CLASH_JOBS)] ? $::env(CLASH_JOBS) : 2}]
 set CELL DFFHQNx1_ASAP7_75t_R
+set CELLS {DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R}
 set CELLLIB [file join $OUT lib ${CELL}_TT.lib]
 set PLAINLIB [file join $OUT plain lib ${CELL}_TT.lib]
 # The main job's cache: decks that it ran are not run again.
@@ -27,7 +31,9 @@ proc flavourLib {f} {
 }
 
 proc written {} {
-    set files [list $::LIB $::CELLLIB $::PLAINLIB]
+    set files [list $::LIB]
+    foreach c $::CELLS {lappend files [file join $::OUT lib ${c}_TT.lib]}
+    lappend files $::PLAINLIB
     foreach f $::FLAVOURS {lappend files [flavourLib $f]}
     foreach f $files {
 	if {![file readable $f]} {error "library not written: $f (run make test first)"}
@@ -35,52 +41,173 @@ proc written {} {
     return $files
 }
 
-test gates-lib-1.1 {make test wrote the merged library, the cell's, the plain netlist's and the L and SL flavours'} -body {
-    llength [written]
-} -result 5
-
-test gates-lib-1.2 {every arc discovered is written, unless listed as a measured miss; the rest differ from the kit only by arcs on the unmet list} -body {
-    set loaded [::clash::char::load $CELL R extracted]
-    set func [::clash::func::discover [dict get $loaded cell]]
-    set found [::clash::arcs::discover $func]
-    set lib [::clash::liberty::read $LIB]
-    set writtenArcs [::clash::arcs::fromLiberty [::clash::liberty::cell $lib $CELL]]
-    set cmp [::clash::arcs::compare $found $writtenArcs]
-    set listed {}
-    foreach m [::clash::unmet::readMisses [file join $OUT reports misses.tsv]] {
-	if {[string match miss-kit-* [dict get $m id]]} {lappend listed [dict get $m item]}
+# ::gateslib::func --
+#	The discovered function of a kit cell (R, extracted netlist, read
+#	where it lies; no ngspice run), read once.
+proc ::gateslib::func {cell} {
+    variable funcs
+    if {![info exists funcs] || ![dict exists $funcs $cell]} {
+	set loaded [::clash::char::load $cell R extracted]
+	dict set funcs $cell [::clash::func::discover [dict get $loaded cell]]
     }
+    return [dict get $funcs $cell]
+}
+
+# ::gateslib::listed --
+#	Whether an arc key {group pin related_pin type sense when} is listed
+#	among a cell's measured misses against the kit (ids miss-kit-*; the
+#	item is "<cell> (<flavour>, <netlist> netlist) pin <pin> <group>
+#	<related_pin> <type> <when> <pg> <table>", when in ::clash::arcs::Canon
+#	form, as ::clash::char::Misses writes it).
+proc ::gateslib::listed {key cell misses} {
+    lassign $key group pin rel type sense when
+    set what "pin $pin $group [string trim [join [list $rel $type $when]]] "
+    foreach m $misses {
+	if {![string match miss-kit-* [dict get $m id]]} continue
+	if {![regexp {^(\S+) \([^)]*\) (.+)$} [dict get $m item] -> c rest] || $c ne $cell} continue
+	if {[string first $what "$rest "] == 0} {return 1}
+    }
+    return 0
+}
+
+# ::gateslib::arcGate --
+#	The arc gate of one cell of a library tree: every arc discovered is
+#	written unless listed as a measured miss, every arc written was
+#	discovered, and the kit's arcs that are not written are each listed.
+# Returns {unlisted writtenOnly kitOnlyUnlisted}, each a list of keys.
+proc ::gateslib::arcGate {lib cell misses} {
+    set found [::clash::arcs::discover [func $cell]]
+    set writtenArcs [::clash::arcs::fromLiberty [::clash::liberty::cell $lib $cell]]
+    set cmp [::clash::arcs::compare $found $writtenArcs]
     set unlisted {}
     foreach k [dict get $cmp onlyA] {
-	lassign $k group pin rel type sense when
-	set hit 0
-	foreach item $listed {
-	    if {[string match "*pin $pin $group*" $item]} {set hit 1}
-	}
-	if {!$hit} {lappend unlisted $k}
+	if {![listed $k $cell $misses]} {lappend unlisted $k}
     }
-    set kit [::clash::arcs::fromLiberty [::clash::liberty::cell $KIT $CELL]]
-    set kitOnly [lsort -unique [lmap k [dict get [::clash::arcs::compare $writtenArcs $kit] onlyB] {lindex $k 3}]]
-    list $unlisted [dict get $cmp onlyB] $kitOnly
-} -result {{} {} min_pulse_width}
+    set kit [::clash::arcs::fromLiberty [::clash::liberty::cell $::KIT $cell]]
+    set kitOnly {}
+    foreach k [dict get [::clash::arcs::compare $writtenArcs $kit] onlyB] {
+	if {![listed $k $cell $misses]} {lappend kitOnly $k}
+    }
+    return [list $unlisted [dict get $cmp onlyB] $kitOnly]
+}
 
-test gates-lib-1.3 {the written ff group and function are the discovered ones, proved in ngspice by the main job} -body {
-    set cell [::clash::liberty::cell [::clash::liberty::read $LIB] $CELL]
-    set ff [lindex [::clash::liberty::find $cell ff] 0]
-    set qn [lindex [::clash::liberty::find $cell {{pin QN}}] 0]
-    set f [open [file join $OUT reports $CELL.arcs.txt]]; set rep [read $f]; close $f
-    list [lindex $ff 1] [::clash::liberty::get $ff clocked_on] [::clash::liberty::get $ff next_state] \
-	[::clash::liberty::get $qn function] [regexp {proof: (\d+) ngspice checks passed} $rep -> n] [expr {$n >= 16}]
-} -result {{IQ IQN} CLK D IQN 1 1}
-
-# --- a: OpenSTA reads every Liberty written, no error, no warning ---------
-test gates-lib-2.1 {OpenSTA reads every Liberty written with no error and no warning} -body {
+# ::gateslib::dropGroup --
+#	A library tree without the timing and internal_power groups of a
+#	cell whose arc key (::clash::arcs::key) is key.
+proc ::gateslib::dropGroup {lib cell key} {
+    lassign $lib n a attrs children
     set out {}
-    foreach f [written] {
-	lappend out [file tail $f] [::clash::liberty::staRead $f -dir [file join $GATEDIR sta [file tail [file dirname $f]]]]
+    foreach c $children {
+	if {[lindex $c 0] eq "cell" && [lindex $c 1 0] eq $cell} {
+	    set pins [lmap pin [lindex $c 3] {
+		if {[lindex $pin 0] ne "pin"} {set pin} else {
+		    lreplace $pin 3 3 [lmap g [lindex $pin 3] {
+			set one [list cell {} {} [list [lreplace $pin 3 3 [list $g]]]]
+			set arcs [::clash::arcs::fromLiberty $one]
+			if {[llength $arcs] && [::clash::arcs::key [lindex $arcs 0]] eq $key} continue
+			set g
+		    }]
+		}
+	    }]
+	    set c [lreplace $c 3 3 $pins]
+	}
+	lappend out $c
+    }
+    return [list $n $a $attrs $out]
+}
+
+test gates-lib-1.1 {make test wrote the merged library, each cell's, the plain netlist's and the L and SL flavours'} -body {
+    llength [written]
+} -result 7
+
+test gates-lib-1.2 {every cell: every arc discovered is written, unless listed as a measured miss; the rest differ from the kit only by arcs on the unmet list (min_pulse_width built: no kit-only arc)} -body {
+    set lib [::clash::liberty::read $LIB]
+    set misses [::clash::unmet::readRun [file join $OUT reports]]
+    set out {}
+    foreach c $CELLS {
+	lappend out $c [::gateslib::arcGate $lib $c $misses]
     }
     set out
-} -result [list clash_R_TT.lib {} ${CELL}_TT.lib {} ${CELL}_TT.lib {} \
+} -result [list DFFHQNx1_ASAP7_75t_R {{} {} {}} DHLx1_ASAP7_75t_R {{} {} {}} DLLx1_ASAP7_75t_R {{} {} {}}]
+
+# ::gateslib::storage --
+#	The written storage group of a cell and its output function:
+#	{kind {IQ IQN} clock-or-enable next_state-or-data_in pin function}.
+proc ::gateslib::storage {cellNode} {
+    set g [lindex [concat [::clash::liberty::find $cellNode ff] [::clash::liberty::find $cellNode latch]] 0]
+    if {$g eq ""} {error "[lindex $cellNode 1 0]: no ff or latch group"}
+    lassign [expr {[lindex $g 0] eq "ff" ? {clocked_on next_state} : {enable data_in}}] ck dk
+    set out {}
+    foreach p [::clash::liberty::find $cellNode pin] {
+	if {[::clash::liberty::get $p direction {}] eq "output"} {
+	    set out [list [lindex $p 1 0] [::clash::liberty::get $p function]]
+	}
+    }
+    return [list [lindex $g 0] [lindex $g 1] [::clash::liberty::get $g $ck] [::clash::liberty::get $g $dk] {*}$out]
+}
+
+# ::gateslib::expected --
+#	The storage group and output function of a discovered function, as
+#	storage returns them (the ff's clocked_on, the latch's enable: the
+#	clock, inverted for a falling edge or a low enable).
+proc ::gateslib::expected {func} {
+    set clk [dict get $func clock]
+    if {[dict get $func kind] eq "ff"} {
+	set ck [expr {[dict get $func edge] eq "rising" ? $clk : "!($clk)"}]
+    } else {
+	set ck [expr {[dict get $func enable_level] eq "high" ? $clk : "!$clk"}]
+    }
+    lassign [dict get $func outputs] pin o
+    return [list [dict get $func kind] [dict get $func state] $ck [dict get $func next_state] $pin [dict get $o function]]
+}
+
+test gates-lib-1.3 {every cell: the written ff group (the latches' latch group: enable, data_in) and function are the discovered ones, proved in ngspice by the main job} -body {
+    set lib [::clash::liberty::read $LIB]
+    set out {}
+    foreach c $CELLS {
+	set st [::gateslib::storage [::clash::liberty::cell $lib $c]]
+	set f [open [file join $OUT reports $c.arcs.txt]]; set rep [read $f]; close $f
+	set proved [regexp {proof: (\d+) ngspice checks passed} $rep -> n]
+	lappend out $c $st [expr {$st eq [::gateslib::expected [::gateslib::func $c]]}] $proved [expr {$proved && $n >= 16}]
+    }
+    set out
+} -result {DFFHQNx1_ASAP7_75t_R {ff {IQ IQN} CLK D QN IQN} 1 1 1 DHLx1_ASAP7_75t_R {latch {IQ IQN} CLK D Q IQ} 1 1 1 DLLx1_ASAP7_75t_R {latch {IQ IQN} !CLK D Q IQ} 1 1 1}
+
+test gates-lib-1.4 {arc gate: one latch's D -> Q arc left out of a copy of the library fails that cell alone, on the discovered and the kit side; listed as a miss it passes} -body {
+    set key {timing Q D combinational positive_unate {}}
+    set planted [::gateslib::dropGroup [::clash::liberty::read $LIB] DLLx1_ASAP7_75t_R $key]
+    set miss [dict create id miss-kit-delay item "DLLx1_ASAP7_75t_R (R, extracted netlist) pin Q timing D combinational cell_rise" \
+	reason planted error planted]
+    set other [dict replace $miss item "DHLx1_ASAP7_75t_R (R, extracted netlist) pin Q timing D combinational cell_rise"]
+    set out {}
+    foreach misses [list {} [list $other] [list $miss]] {
+	lappend out [lmap c $CELLS {::gateslib::arcGate $planted $c $misses}]
+    }
+    set out
+} -result {{{{} {} {}} {{} {} {}} {{{timing Q D combinational positive_unate {}}} {} {{timing Q D combinational positive_unate {}}}}} {{{} {} {}} {{} {} {}} {{{timing Q D combinational positive_unate {}}} {} {{timing Q D combinational positive_unate {}}}}} {{{} {} {}} {{} {} {}} {{} {} {}}}}
+
+test gates-lib-1.5 {arc gate: an arc written that was not discovered (a min_pulse_width when turned) fails that cell alone} -body {
+    set lib [::clash::liberty::read $LIB]
+    set text [::clash::liberty::write $lib]
+    set i [string first "cell (DHLx1_ASAP7_75t_R)" $text]
+    set j [string first {when : "D";} $text $i]
+    set planted [string replace $text $j [expr {$j + [string length {when : "D";}] - 1}] {when : "!D * !Q";}]
+    set f [file join $GATEDIR arcs-planted.lib]
+    set o [open $f w]; puts -nonewline $o $planted; close $o
+    set p [::clash::liberty::read $f]
+    lmap c $CELLS {::gateslib::arcGate $p $c {}}
+} -result {{{} {} {}} {{{timing CLK CLK min_pulse_width {} D}} {{timing CLK CLK min_pulse_width {} !D*!Q}} {{timing CLK CLK min_pulse_width {} D}}} {{} {} {}}}
+
+# --- a: OpenSTA reads every Liberty written, no error, no warning ---------
+test gates-lib-2.1 {OpenSTA reads every Liberty written (the merged library and each cell's) with no error and no warning} -body {
+    set out {}
+    foreach f [written] {
+	set d [file join $GATEDIR sta [file tail [file dirname $f]] [file rootname [file tail $f]]]
+	lappend out [file tail $f] [::clash::liberty::staRead $f -dir $d]
+    }
+    set out
+} -result [list clash_R_TT.lib {} DFFHQNx1_ASAP7_75t_R_TT.lib {} DHLx1_ASAP7_75t_R_TT.lib {} \
+    DLLx1_ASAP7_75t_R_TT.lib {} DFFHQNx1_ASAP7_75t_R_TT.lib {} \
     DFFHQNx1_ASAP7_75t_L_TT.lib {} DFFHQNx1_ASAP7_75t_SL_TT.lib {}]
 
 # --- b: Yosys maps a small sequential design ------------------------------
@@ -92,17 +219,41 @@ test gates-lib-3.1 {Yosys maps shift4's four flops, every one onto the written f
 
 # --- c: kit median per class ----------------------------------------------
 
-test gates-lib-4.1 {kit median: every class of the written library within its bound} -body {
-    set cmp [::clash::char::Compare [::clash::liberty::read $LIB] $KIT $CELL]
-    set v [::clash::char::ClassVerdicts $cmp extracted]
+# ::gateslib::cellVerdicts --
+#	The kit gate per cell and class on a library tree: dict cell ->
+#	class -> {median n pass medErr} (::clash::char::ClassVerdicts of the
+#	cell's comparison with the kit's tables).
+proc ::gateslib::cellVerdicts {lib cells} {
     set out {}
-    dict for {class d} $v {
-	puts [format "kit median %-10s %3d entries, median |error| %.4g, median/bound %.3f" \
-	    $class [dict get $d n] [dict get $d medErr] [dict get $d median]]
-	lappend out $class [dict get $d pass]
+    foreach c $cells {
+	dict set out $c [::clash::char::ClassVerdicts [::clash::char::Compare $lib $::KIT $c] extracted]
     }
-    lsort -stride 2 $out
-} -result {constraint 1 delay 1 hidden 1 power 1 transition 1}
+    return $out
+}
+
+# ::gateslib::cellFailing --
+#	{cell class} pairs of cellVerdicts that fail.
+proc ::gateslib::cellFailing {v} {
+    set out {}
+    dict for {c cs} $v {
+	dict for {class d} $cs {
+	    if {![dict get $d pass]} {lappend out [list $c $class]}
+	}
+    }
+    return $out
+}
+
+test gates-lib-4.1 {kit median: every class of every cell of the written library within its bound, one verdict per cell and class} -body {
+    set out {}
+    dict for {c cs} [::gateslib::cellVerdicts [::clash::liberty::read $LIB] $CELLS] {
+	dict for {class d} $cs {
+	    puts [format "kit median %-20s %-10s %3d entries, median |error| %.4g, median/bound %.3f" \
+		$c $class [dict get $d n] [dict get $d medErr] [dict get $d median]]
+	    lappend out [list $c $class [dict get $d pass]]
+	}
+    }
+    lsort $out
+} -result [lsort [concat {*}[lmap c $CELLS {lmap class {constraint delay hidden power pulse transition} {list $c $class 1}}]]]
 
 test gates-lib-4.2 {kit median: the bounds are the specification's (10% extracted, 25% plain timing)} -body {
     list [dict get [::clash::char::Bounds extracted] delay rel] [dict get [::clash::char::Bounds plain] delay rel] \
@@ -158,6 +309,119 @@ test gates-lib-4.8 {kit median: a garbled written library fails} -body {
 test gates-lib-4.9 {kit median: the written library removed fails} -body {
     ::clash::liberty::read [file join $GATEDIR none.lib]
 } -returnCodes error -errorCode {CLASH LIBERTY OPEN *} -match glob -result *
+
+# ::gateslib::scaleClass --
+#	A library tree whose cell's tables of one class (::clash::char::Class)
+#	hold their values times (1 + k), written as CLASH writes numbers.
+proc ::gateslib::scaleClass {lib cell class k} {
+    lassign $lib n a attrs children
+    set out {}
+    foreach c $children {
+	if {[lindex $c 0] eq "cell" && [lindex $c 1 0] eq $cell} {
+	    set c [lreplace $c 3 3 [lmap pin [lindex $c 3] {
+		if {[lindex $pin 0] ne "pin"} {set pin} else {
+		    lreplace $pin 3 3 [lmap g [lindex $pin 3] {ScaleGroup [lindex $pin 1 0] $g $class $k}]
+		}
+	    }]]
+	}
+	lappend out $c
+    }
+    return [list $n $a $attrs $out]
+}
+
+# ::gateslib::ScaleGroup --
+#	A timing or internal_power group of pin with the values of its tables
+#	of class scaled by (1 + k); any other group as it is.
+proc ::gateslib::ScaleGroup {pin g class k} {
+    if {[lindex $g 0] ni {timing internal_power}} {return $g}
+    set key [list $pin [lindex $g 0]]
+    foreach at {related_pin timing_type when related_pg_pin} {
+	lappend key [::clash::arcs::Canon [::clash::liberty::get $g $at {}]]
+    }
+    return [lreplace $g 3 3 [lmap t [lindex $g 3] {
+	if {[::clash::char::Class [linsert $key end [lindex $t 0]]] ne $class} {set t} else {
+	    lreplace $t 2 2 [lmap at [lindex $t 2] {
+		if {[lindex $at 0] ne "values"} {set at} else {
+		    lreplace $at 1 1 [lmap row [lindex $at 1] {
+			lmap x $row {::clash::liberty::num [expr {$x * (1.0 + $k)}]}
+		    }]
+		}
+	    }]
+	}
+    }]]
+}
+
+# ::gateslib::scaledMedian --
+#	The median normalised error of a class over comparison rows
+#	(::clash::char::Compare) with CLASH's values times (1 + k).
+proc ::gateslib::scaledMedian {rows class k} {
+    set bounds [::clash::char::Bounds extracted]
+    set norm {}
+    foreach r $rows {
+	lassign $r key c i1 i2 v kv err
+	if {$c ne $class || $err eq ""} continue
+	set e [expr {$v * (1.0 + $k) - $kv}]
+	if {$class ni {constraint pulse}} {set e [expr {$e / abs($kv)}]}
+	lappend norm [::clash::char::Normalised $bounds $class $e $kv]
+    }
+    return [::clash::char::Median $norm]
+}
+
+# ::gateslib::solveScale --
+#	Bisection for the scale k between 0 and far (a scale whose median is
+#	past target) where the class median of rows crosses target.
+# Returns {in past}: scales just inside (median <= target) and just past.
+proc ::gateslib::solveScale {rows class target far} {
+    set in 0.0
+    set past $far
+    if {[scaledMedian $rows $class $in] > $target || [scaledMedian $rows $class $past] <= $target} {
+	error "no crossing of $target between scales 0 and $far"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+	set mid [expr {($in + $past) / 2.0}]
+	if {[scaledMedian $rows $class $mid] > $target} {set past $mid} else {set in $mid}
+    }
+    return [list $in $past]
+}
+
+# ::gateslib::plantedScale --
+#	The failing {cell class} pairs of copies of the written library (each
+#	written to a file under GATEDIR and read back) whose cell's class is
+#	scaled to a median just past its bound (1.002) and just inside it
+#	(0.998), upwards and downwards, in that order.
+proc ::gateslib::plantedScale {cell class} {
+    set lib [::clash::liberty::read $::LIB]
+    set rows [::clash::char::Compare $lib $::KIT $cell]
+    set out {}
+    foreach far {3.0 -0.95} {
+	set past [lindex [solveScale $rows $class 1.002 $far] 1]
+	set in [lindex [solveScale $rows $class 0.998 $far] 0]
+	foreach k [list $past $in] {
+	    set f [file join $::GATEDIR planted-$cell-$class-$k.lib]
+	    set o [open $f w]
+	    puts -nonewline $o [::clash::liberty::write [scaleClass $lib $cell $class $k]]
+	    close $o
+	    lappend out [cellFailing [cellVerdicts [::clash::liberty::read $f] $::CELLS]]
+	}
+    }
+    return $out
+}
+
+test gates-lib-4.10 {kit median per cell: DHLx1's delay tables scaled just past the bound fail that cell and class alone, on each side; just inside passes} -body {
+    ::gateslib::plantedScale DHLx1_ASAP7_75t_R delay
+} -result {{{DHLx1_ASAP7_75t_R delay}} {} {{DHLx1_ASAP7_75t_R delay}} {}}
+
+test gates-lib-4.11 {kit median per cell: DLLx1's min_pulse_width (class pulse, ps, rel 0.10 abs 2.0) scaled just past the bound fails that cell and class alone, on each side; just inside passes} -body {
+    ::gateslib::plantedScale DLLx1_ASAP7_75t_R pulse
+} -result {{{DLLx1_ASAP7_75t_R pulse}} {} {{DLLx1_ASAP7_75t_R pulse}} {}}
+
+test gates-lib-4.12 {kit median: the pulse class is judged in ps against max(10% of the kit's value, 2 ps), 2 ps + eps fails on each side near zero} -body {
+    list [dict get [::clash::char::Bounds extracted] pulse] \
+	[dict get [::clash::char::ClassVerdicts [rows pulse {2.01 2.01 0} 15.0] extracted] pulse pass] \
+	[dict get [::clash::char::ClassVerdicts [rows pulse {-2.01 -2.01 0} 15.0] extracted] pulse pass] \
+	[dict get [::clash::char::ClassVerdicts [rows pulse {1.99 -1.99 0} 15.0] extracted] pulse pass] \
+	[dict get [::clash::char::ClassVerdicts [rows pulse {3.1 -3.1 0} 30.0] extracted] pulse pass]
+} -result {{rel 0.10 abs 2.0} 0 0 1 0}
 
 # --- d, e: unseen points and a timed path (OpenSTA against ngspice) -------
 test gates-lib-5.1 {unseen points: worst error at most 5% or 2 ps on the written library} -body {
@@ -289,7 +553,7 @@ proc ::gateslib::flavourGate {out flavours} {
 	set lib [file join $out $f lib DFFHQNx1_ASAP7_75t_${f}_TT.lib]
 	dict set cmps $f [::clash::char::Compare [::clash::liberty::read $lib] $kit DFFHQNx1_ASAP7_75t_$f]
 	dict set listed $f {}
-	foreach m [::clash::unmet::readMisses [file join $out $f reports misses.tsv]] {
+	foreach m [::clash::unmet::readRun [file join $out $f reports]] {
 	    if {[regexp {^miss-kit-(\w+)$} [dict get $m id] -> c]} {dict lappend listed $f $c}
 	}
     }

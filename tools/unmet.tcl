@@ -1,9 +1,10 @@
 # unmet.tcl --
 #	Prints the one list of unmet figures: the rows of UNMET.md and the
-#	misses measured by the last runs (OUT/reports/misses.tsv for the
-#	extracted netlist, OUT/plain/reports/misses.tsv for the plain one,
-#	OUT/L/reports/misses.tsv and OUT/SL/reports/misses.tsv for the other
-#	flavours' clock-to-output tables) and by the gates
+#	misses measured by the last runs, every cell's (each
+#	<cell>.misses.tsv in OUT/reports for the extracted netlist, in
+#	OUT/plain/reports for the plain one, in OUT/L/reports and
+#	OUT/SL/reports for the other flavours' clock-to-output tables) and by
+#	the gates
 #	(OUT/reports/gates-misses.tsv and faults-misses.tsv, from
 #	tests/gates-lib.test and tests/faults.test).
 #	tclsh tools/unmet.tcl ?OUT?   (exit 1 if either can't be read)
@@ -14,11 +15,11 @@ package require clash
 try {
     set rows [::clash::unmet::read [file join $top UNMET.md]]
     set measured {}
-    foreach f [list [file join $out reports misses.tsv] \
-	    [file join $out plain reports misses.tsv] \
-	    [file join $out L reports misses.tsv] \
-	    [file join $out SL reports misses.tsv] \
-	    [file join $out reports gates-misses.tsv] \
+    foreach d [list reports [file join plain reports] [file join L reports] \
+	    [file join SL reports]] {
+	lappend measured {*}[::clash::unmet::readRun [file join $out $d]]
+    }
+    foreach f [list [file join $out reports gates-misses.tsv] \
 	    [file join $out reports faults-misses.tsv]] {
 	lappend measured {*}[::clash::unmet::readMisses $f]
     }

@@ -8,7 +8,12 @@
 #	  OUT/reports/<cell>.arcs.txt      discovered arcs against the kit's
 #	  OUT/reports/<cell>.power.tsv     Pa, Ps, Ps/Pa per arc and point
 #	  OUT/reports/<cell>.kit.tsv       each table against the kit's
-#	  OUT/reports/misses.tsv           measured misses (the unmet list)
+#	  OUT/reports/<cell>.misses.tsv    the cell's measured misses (the
+#	                                   unmet list; readers take every
+#	                                   cell's, ::clash::unmet::readRun)
+#	  OUT/reports/misses.tsv           every <cell>.misses.tsv of the
+#	                                   folder together, rewritten by each
+#	                                   run (for readers of one file)
 
 namespace eval ::clash::char {
     namespace export characterise arcsReport merge load kitLibrary
@@ -676,7 +681,9 @@ proc ::clash::char::Write {out name corner lib disc res cmp kit misses} {
 	lassign $u what why
 	lappend misses [dict create id unbuilt-arc item "$name $what" reason $why error "not measured"]
     }
-    ::clash::unmet::writeMisses [file join $out reports misses.tsv] $misses
+    ::clash::unmet::writeMisses [file join $out reports $name.misses.tsv] $misses
+    ::clash::unmet::writeMisses [file join $out reports misses.tsv] \
+	[::clash::unmet::readRun [file join $out reports]]
     return $libFile
 }
 

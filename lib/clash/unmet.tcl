@@ -2,11 +2,11 @@
 #
 #	::clash::unmet reads and writes the list of unmet figures: UNMET.md
 #	(what is not built, kept with the issues) and the misses
-#	that a characterisation run measured (reports/misses.tsv).  A row is a
-#	dict {id item reason error}.
+#	that a characterisation run measured (reports/<cell>.misses.tsv, one
+#	file a cell).  A row is a dict {id item reason error}.
 
 namespace eval ::clash::unmet {
-    namespace export read readMisses writeMisses format
+    namespace export read readMisses readRun writeMisses format
 }
 
 # ::clash::unmet::read --
@@ -76,6 +76,23 @@ proc ::clash::unmet::readMisses {file} {
 	}
 	lassign $cells id item reason error
 	lappend rows [dict create id $id item $item reason $reason error $error]
+    }
+    return $rows
+}
+
+# ::clash::unmet::readRun --
+#	Read the measured misses of every cell characterised into a reports
+#	folder: each <cell>.misses.tsv there, cells in name order.  A folder
+#	with none is an error: no characterisation reported there.
+# Returns a list of row dicts.
+proc ::clash::unmet::readRun {dir} {
+    set files [lsort [glob -nocomplain -types f -directory $dir *.misses.tsv]]
+    if {![llength $files]} {
+	::clash::error [list UNMET MISSING $dir] "measured misses missing: no <cell>.misses.tsv in $dir (did the characterisation run?)"
+    }
+    set rows {}
+    foreach f $files {
+	lappend rows {*}[readMisses $f]
     }
     return $rows
 }
