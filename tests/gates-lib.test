@@ -173,14 +173,15 @@ test gates-lib-1.3 {every cell: the written ff group (the latches' latch group: 
     set out
 } -result {DFFHQNx1_ASAP7_75t_R {ff {IQ IQN} CLK D QN IQN} 1 1 1 DHLx1_ASAP7_75t_R {latch {IQ IQN} CLK D Q IQ} 1 1 1 DLLx1_ASAP7_75t_R {latch {IQ IQN} !CLK D Q IQ} 1 1 1}
 
-test gates-lib-1.4 {arc gate: one latch's D -> Q arc left out of a copy of the library fails that cell alone, on the discovered and the kit side; listed as a miss it passes} -body {
+test gates-lib-1.4 {arc gate: one latch's D -> Q arc left out of a copy of the library fails that cell alone, on the discovered and the kit side; listed as that cell's miss (with the run's own misses) it passes, listed for another cell it does not} -body {
     set key {timing Q D combinational positive_unate {}}
     set planted [::gateslib::dropGroup [::clash::liberty::read $LIB] DLLx1_ASAP7_75t_R $key]
     set miss [dict create id miss-kit-delay item "DLLx1_ASAP7_75t_R (R, extracted netlist) pin Q timing D combinational cell_rise" \
 	reason planted error planted]
     set other [dict replace $miss item "DHLx1_ASAP7_75t_R (R, extracted netlist) pin Q timing D combinational cell_rise"]
+    set run [::clash::unmet::readRun [file join $OUT reports]]
     set out {}
-    foreach misses [list {} [list $other] [list $miss]] {
+    foreach misses [list $run [linsert $run end $other] [linsert $run end $miss]] {
 	lappend out [lmap c $CELLS {::gateslib::arcGate $planted $c $misses}]
     }
     set out
@@ -195,7 +196,8 @@ test gates-lib-1.5 {arc gate: an arc written that was not discovered (a min_puls
     set f [file join $GATEDIR arcs-planted.lib]
     set o [open $f w]; puts -nonewline $o $planted; close $o
     set p [::clash::liberty::read $f]
-    lmap c $CELLS {::gateslib::arcGate $p $c {}}
+    set run [::clash::unmet::readRun [file join $OUT reports]]
+    lmap c $CELLS {::gateslib::arcGate $p $c $run}
 } -result {{{} {} {}} {{{timing CLK CLK min_pulse_width {} D}} {{timing CLK CLK min_pulse_width {} !D*!Q}} {{timing CLK CLK min_pulse_width {} D}}} {{} {} {}}}
 
 # --- a: OpenSTA reads every Liberty written, no error, no warning ---------
