@@ -652,4 +652,33 @@ test gates-lib-7.2 {internal power comparison: one value moved by 0.02%, one tab
 	[llength [::gateslib::ipSame $lost $b]] [llength [::gateslib::ipSame $b $b]]
 } -result {1 1 1 0}
 
+# --- i: playback of the latches' entry types and of min_pulse_width --------
+# On each cell's library as measured (reports/<cell>_TT.measured.lib): a
+# table that misses the kit is left out of the written library, and the
+# playback judges it as measured all the same.
+proc measuredLib {cell} {
+    set f [file join $::OUT reports ${cell}_TT.measured.lib]
+    if {![file readable $f]} {error "library as measured not written: $f (run make test first)"}
+    return $f
+}
+
+foreach {n cell} {1 DHLx1_ASAP7_75t_R 2 DLLx1_ASAP7_75t_R} {
+    test gates-lib-9.$n.1 "playback, $cell: the timing sense and type of CLK -> Q and of D -> Q" -body {
+	dict get [::clash::playback::latchSense [measuredLib $cell] -cell $cell] pass
+    } -result 1
+    test gates-lib-9.$n.2 "playback, $cell: D -> Q cell_rise, rise_transition, cell_fall, fall_transition at every table point" -body {
+	dict get [::clash::playback::latchDelays [measuredLib $cell] -cell $cell] pass
+    } -result 1
+    test gates-lib-9.$n.3 "playback, $cell: setup and hold to the closing edge, rise and fall constraint" -body {
+	dict get [::clash::playback::latchConstraints [measuredLib $cell] -cell $cell] pass
+    } -result 1
+    test gates-lib-9.$n.4 "playback, $cell: min_pulse_width of the enable's active level" -body {
+	dict get [::clash::playback::minPulse [measuredLib $cell] -cell $cell] pass
+    } -result 1
+}
+
+test gates-lib-9.3 {playback, DFFHQNx1: min_pulse_width, high and low pulse, when D and !D} -body {
+    dict get [::clash::playback::minPulse [measuredLib $CELL] -cell $CELL] pass
+} -result 1
+
 cleanupTests

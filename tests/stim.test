@@ -290,9 +290,9 @@ test stim-8.4 {pwl: a second move with another ramp before the first ended is an
     }
 } -result {{1 {CLASH STIM PWL CLK 110} {pin CLK moves again at 110 ps before its ramp from 100 ps has ended}} {1 {CLASH STIM PWL CLK 124} {pin CLK moves again at 124 ps before its ramp from 100 ps has ended}}}
 
-test stim-8.5 {pwl: a second move just after the first ramp ended is two plain edges; a move to the level a pin is at is an error} -body {
+test stim-8.5 {pwl: a second move as the first ramp ends is two plain edges with no repeated time point; a move to the level a pin is at is an error} -body {
     list [::clash::stim::pwl {CLK} {CLK 0} {{100 CLK 1 25} {125 CLK 0 40}} 0.7] \
 	[catch {::clash::stim::pwl {CLK} {CLK 0} {{100 CLK 0 25}} 0.7} - o] [dict get $o -errorcode]
-} -result {{Vclk clk 0 PWL(0 0 1.000000000e-10 0 1.250000000e-10 0.7 1.250000000e-10 0.7 1.650000000e-10 0)} 1 {CLASH STIM PWL CLK 100}}
+} -result {{Vclk clk 0 PWL(0 0 1.000000000e-10 0 1.250000000e-10 0.7 1.650000000e-10 0)} 1 {CLASH STIM PWL CLK 100}}
 
 cleanupTests

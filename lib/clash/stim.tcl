@@ -490,7 +490,11 @@ proc ::clash::stim::pwl {pins start edges vdd} {
 		set pts [lreplace $pts end-1 end [Sec $tx] [format %.6g $peak]]
 		lappend pts [Sec [expr {$t + $ramp}]] [expr {$level ? $vdd : 0}]
 	    } else {
-		lappend pts [Sec $t] [expr {$v ? $vdd : 0}] [Sec [expr {$t + $ramp}]] [expr {$level ? $vdd : 0}]
+		# An edge that starts as the last ramp ends needs no hold point.
+		if {$prev eq "" || $t > [lindex $prev 0] + [lindex $prev 3]} {
+		    lappend pts [Sec $t] [expr {$v ? $vdd : 0}]
+		}
+		lappend pts [Sec [expr {$t + $ramp}]] [expr {$level ? $vdd : 0}]
 	    }
 	    set v $level
 	    set prev $e
