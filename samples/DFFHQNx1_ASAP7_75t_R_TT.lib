@@ -46,6 +46,10 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
     index_1 ("10, 40, 160");
     index_2 ("1.44, 5.76, 23.04");
   }
+  lu_table_template (mpw_constraint_template_3x1) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("10, 40, 160");
+  }
   power_lut_template (passive_power_template_3x1) {
     variable_1 : input_transition_time;
     index_1 ("10, 40, 160");
@@ -77,9 +81,9 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "55.4348, 77.3243, 148.547", \
+            "55.4349, 77.3244, 148.546", \
             "64.1169, 86.0069, 157.228", \
-            "85.2453, 107.139, 178.359" \
+            "85.2453, 107.139, 178.358" \
           );
         }
         rise_transition (delay_template_3x3) {
@@ -95,9 +99,9 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "55.158, 76.8548, 138.535", \
+            "55.1582, 76.855, 138.535", \
             "63.9453, 85.6481, 147.332", \
-            "85.6255, 107.341, 169.049" \
+            "85.6255, 107.34, 169.049" \
           );
         }
         fall_transition (delay_template_3x3) {
@@ -106,7 +110,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           values ( \
             "26.0792, 55.2155, 168.868", \
             "26.1163, 55.2329, 168.871", \
-            "26.2105, 55.2856, 168.89" \
+            "26.2105, 55.2851, 168.89" \
           );
         }
       }
@@ -119,7 +123,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           values ( \
             "0.501351, 0.507654, 0.51352", \
             "0.492698, 0.499012, 0.504875", \
-            "0.502747, 0.508875, 0.514745" \
+            "0.502743, 0.508872, 0.514745" \
           );
         }
         fall_power (power_template_3x3) {
@@ -128,7 +132,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           values ( \
             "0.480585, 0.487494, 0.491547", \
             "0.470564, 0.477487, 0.481625", \
-            "0.474068, 0.480781, 0.485418" \
+            "0.474065, 0.480777, 0.485415" \
           );
         }
       }
@@ -140,8 +144,8 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           index_2 ("1.44, 5.76, 23.04");
           values ( \
             "0.610778, 0.61706, 0.623185", \
-            "0.602836, 0.609154, 0.615244", \
-            "0.612794, 0.619013, 0.624967" \
+            "0.602833, 0.609154, 0.615244", \
+            "0.61279, 0.61901, 0.624963" \
           );
         }
         fall_power (power_template_3x3) {
@@ -150,7 +154,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
           values ( \
             "0.584388, 0.591297, 0.59535", \
             "0.575141, 0.582067, 0.58618", \
-            "0.578837, 0.58542, 0.590065" \
+            "0.578837, 0.585417, 0.590065" \
           );
         }
       }
@@ -163,20 +167,54 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
       max_transition : 160;
       capacitance : 0.46942;
       rise_capacitance : 0.46942;
-      fall_capacitance : 0.468381;
+      fall_capacitance : 0.468383;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_3x1) {
+          index_1 ("10, 40, 160");
+          values ( \
+            "27.09, 40, 160" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_3x1) {
+          index_1 ("10, 40, 160");
+          values ( \
+            "25.137, 40, 160" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_3x1) {
+          index_1 ("10, 40, 160");
+          values ( \
+            "35.391, 40.977, 160" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_3x1) {
+          index_1 ("10, 40, 160");
+          values ( \
+            "20.254, 40, 160" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * QN)";
         related_pg_pin : VDD;
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.239317, 0.23048, 0.237231" \
+            "0.239272, 0.230469, 0.237231" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.359842, 0.351792, 0.361336" \
+            "0.357504, 0.349447, 0.358956" \
           );
         }
       }
@@ -186,13 +224,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.349332, 0.3407, 0.347467" \
+            "0.349482, 0.340738, 0.347467" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.249438, 0.241171, 0.250726" \
+            "0.247242, 0.238967, 0.248486" \
           );
         }
       }
@@ -207,7 +245,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.56539, 0.556997, 0.56281" \
+            "0.580853, 0.572474, 0.578232" \
           );
         }
       }
@@ -222,7 +260,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.439726, 0.431595, 0.437664" \
+            "0.455189, 0.447023, 0.453085" \
           );
         }
       }
@@ -237,7 +275,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.488743, 0.478513, 0.487123" \
+            "0.488751, 0.478527, 0.487133" \
           );
         }
       }
@@ -252,7 +290,7 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.390138, 0.379642, 0.388024" \
+            "0.390145, 0.37961, 0.388031" \
           );
         }
       }
@@ -262,13 +300,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.24291, 0.234604, 0.241101" \
+            "0.243158, 0.234854, 0.241388" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.350704, 0.342971, 0.352726" \
+            "0.350717, 0.342982, 0.352737" \
           );
         }
       }
@@ -278,13 +316,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.347433, 0.339165, 0.345767" \
+            "0.347647, 0.339411, 0.345943" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.251688, 0.243894, 0.253507" \
+            "0.24619, 0.238471, 0.248179" \
           );
         }
       }
@@ -294,9 +332,9 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 160;
-      capacitance : 0.56009;
-      rise_capacitance : 0.56009;
-      fall_capacitance : 0.544334;
+      capacitance : 0.560093;
+      rise_capacitance : 0.560093;
+      fall_capacitance : 0.544337;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -347,13 +385,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "-0.0412752, -0.0415474, -0.0416311" \
+            "-0.0411663, -0.0414757, -0.0415667" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.0507892, 0.0504168, 0.0500531" \
+            "0.0429733, 0.0427084, 0.0425428" \
           );
         }
       }
@@ -363,13 +401,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.0662641, 0.0665476, 0.0670148" \
+            "0.0661941, 0.0666298, 0.0670904" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "-0.0643503, -0.0652113, -0.0659722" \
+            "-0.0644395, -0.0654864, -0.066158" \
           );
         }
       }
@@ -379,13 +417,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.13259, 0.129916, 0.139998" \
+            "0.132579, 0.129936, 0.14" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.234847, 0.232051, 0.245412" \
+            "0.234844, 0.232049, 0.245408" \
           );
         }
       }
@@ -395,13 +433,13 @@ library (clash_DFFHQNx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.267058, 0.264538, 0.274745" \
+            "0.267263, 0.264637, 0.274742" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.100426, 0.0974334, 0.110704" \
+            "0.100423, 0.0974309, 0.110699" \
           );
         }
       }

@@ -471,7 +471,7 @@ set FIGS [::clash::playback::readFigures [file join $OUT reports $CELL.power.tsv
 # QN low and QN high spread Pa over -0.083 to -0.048 fJ on the rise and
 # hold Ps near 0.00005 fJ at every slew.  No clock -> output figure is in
 # it.  6.5 lists each as unmet.
-set FIGNOISE {{hidden CLK (!D * !QN) fall 10/0 Ps_noleak} {hidden CLK (!D * !QN) fall 10/0 ratio} {hidden CLK (!D * !QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) fall 10/0 Ps_noleak} {hidden CLK (!D * QN) fall 10/0 ratio} {hidden CLK (!D * QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) rise 10/0 Ps} {hidden CLK (!D * QN) rise 10/0 Ps_noleak} {hidden CLK (!D * QN) rise 10/0 ratio} {hidden CLK (!D * QN) rise 10/0 ratio_noleak} {hidden CLK (D * !QN) fall 10/0 Ps_noleak} {hidden CLK (D * !QN) fall 10/0 ratio} {hidden CLK (D * !QN) fall 10/0 ratio_noleak} {hidden CLK (D * !QN) rise 10/0 Ps} {hidden CLK (D * !QN) rise 10/0 Ps_noleak} {hidden CLK (D * !QN) rise 10/0 ratio} {hidden CLK (D * !QN) rise 10/0 ratio_noleak} {hidden CLK (D * QN) fall 10/0 ratio} {hidden CLK (D * QN) fall 10/0 ratio_noleak} {hidden D !CLK fall 10/0 Ps} {hidden D !CLK fall 10/0 Ps_noleak} {hidden D !CLK fall 10/0 ratio} {hidden D !CLK fall 10/0 ratio_noleak} {hidden D !CLK rise 10/0 Ps} {hidden D !CLK rise 10/0 Ps_noleak} {hidden D !CLK rise 10/0 ratio} {hidden D !CLK rise 10/0 ratio_noleak} {hidden D CLK fall 10/0 Ps} {hidden D CLK fall 10/0 Ps_noleak} {hidden D CLK fall 10/0 ratio} {hidden D CLK fall 10/0 ratio_noleak} {hidden D CLK fall 160/0 Ps_noleak} {hidden D CLK fall 160/0 ratio} {hidden D CLK fall 160/0 ratio_noleak} {hidden D CLK fall 40/0 Ps} {hidden D CLK fall 40/0 Ps_noleak} {hidden D CLK fall 40/0 ratio} {hidden D CLK fall 40/0 ratio_noleak} {hidden D CLK rise 10/0 Pa} {hidden D CLK rise 10/0 Pa_noleak} {hidden D CLK rise 10/0 Ps} {hidden D CLK rise 10/0 Ps_noleak} {hidden D CLK rise 160/0 Pa} {hidden D CLK rise 160/0 Pa_noleak} {hidden D CLK rise 160/0 Ps} {hidden D CLK rise 160/0 Ps_noleak} {hidden D CLK rise 40/0 Pa} {hidden D CLK rise 40/0 Pa_noleak} {hidden D CLK rise 40/0 Ps} {hidden D CLK rise 40/0 Ps_noleak}}
+set FIGNOISE {{hidden CLK (!D * !QN) fall 10/0 Ps_noleak} {hidden CLK (!D * !QN) fall 10/0 ratio} {hidden CLK (!D * !QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) fall 10/0 Ps_noleak} {hidden CLK (!D * QN) fall 10/0 ratio} {hidden CLK (!D * QN) fall 10/0 ratio_noleak} {hidden CLK (!D * QN) rise 10/0 Ps} {hidden CLK (!D * QN) rise 10/0 Ps_noleak} {hidden CLK (!D * QN) rise 10/0 ratio} {hidden CLK (!D * QN) rise 10/0 ratio_noleak} {hidden CLK (D * !QN) fall 10/0 Ps} {hidden CLK (D * !QN) fall 10/0 Ps_noleak} {hidden CLK (D * !QN) fall 10/0 ratio} {hidden CLK (D * !QN) fall 10/0 ratio_noleak} {hidden CLK (D * !QN) rise 10/0 Ps} {hidden CLK (D * !QN) rise 10/0 Ps_noleak} {hidden CLK (D * !QN) rise 10/0 ratio} {hidden CLK (D * !QN) rise 10/0 ratio_noleak} {hidden CLK (D * QN) fall 10/0 ratio} {hidden CLK (D * QN) fall 10/0 ratio_noleak} {hidden D !CLK fall 10/0 Ps} {hidden D !CLK fall 10/0 Ps_noleak} {hidden D !CLK fall 10/0 ratio} {hidden D !CLK fall 10/0 ratio_noleak} {hidden D !CLK rise 10/0 Ps} {hidden D !CLK rise 10/0 Ps_noleak} {hidden D !CLK rise 10/0 ratio} {hidden D !CLK rise 10/0 ratio_noleak} {hidden D CLK fall 10/0 Ps} {hidden D CLK fall 10/0 Ps_noleak} {hidden D CLK fall 10/0 ratio} {hidden D CLK fall 10/0 ratio_noleak} {hidden D CLK fall 160/0 Ps} {hidden D CLK fall 160/0 Ps_noleak} {hidden D CLK fall 160/0 ratio_noleak} {hidden D CLK fall 40/0 Ps_noleak} {hidden D CLK fall 40/0 ratio_noleak} {hidden D CLK rise 10/0 Pa} {hidden D CLK rise 10/0 Pa_noleak} {hidden D CLK rise 10/0 Ps} {hidden D CLK rise 10/0 Ps_noleak} {hidden D CLK rise 160/0 Pa} {hidden D CLK rise 160/0 Pa_noleak} {hidden D CLK rise 160/0 Ps} {hidden D CLK rise 160/0 Ps_noleak} {hidden D CLK rise 40/0 Pa} {hidden D CLK rise 40/0 Pa_noleak} {hidden D CLK rise 40/0 Ps} {hidden D CLK rise 40/0 Ps_noleak}}
 
 test gates-lib-6.4 {playback: Pa, Ps and Ps/Pa of CLK -> QN and of every hidden edge, leakage term included and removed; a factor of 2 fails wherever the check can tell it} -body {
     set v [::clash::playback::figures [dict filter $FIGS script {k f} {
@@ -504,7 +504,7 @@ test gates-lib-6.5 {playback: figures that fail, or whose check can't catch a fa
     }
     ::clash::unmet::writeMisses [file join $OUT reports gates-misses.tsv] $misses
     list [llength $misses] [llength [lsearch -all -glob [lmap m $misses {dict get $m item}] "* clock_to_output *"]]
-} -result {50 0}
+} -result {49 0}
 
 # --- c for the other flavours: L and SL clock-to-output tables -----------
 
@@ -633,10 +633,11 @@ proc ::gateslib::ipSame {a b} {
     return $out
 }
 
-# The sample was written at commit f4e0ad6, before Ps was measured from
-# channel currents (samples/README.md); internal power comes from the
-# supply charges alone, so no table may move.
-test gates-lib-7.1 {internal power: every internal_power table as the sample written before the crowbar change (0.01% + 1e-5 fJ)} -body {
+# The sample was written at commit 1523f6e, when each deck's stimulus
+# came to be derived from the function and the hidden walk changed
+# (samples/README.md); internal power comes from the supply charges and
+# the stimulus alone, so no table may move unless one of them changes.
+test gates-lib-7.1 {internal power: every internal_power table as the sample in samples/ (0.01% + 1e-5 fJ)} -body {
     set sample [file join $::clashTop samples ${CELL}_TT.lib]
     set a [::gateslib::ipValues $CELLLIB $CELL]
     set b [::gateslib::ipValues $sample $CELL]

@@ -78,8 +78,8 @@ test spec-3.2 {the SDC's clock period leaves the flop -> flop path positive slac
     expr {[dict get $s clock period] > 200}
 } -result 1
 
-test spec-4.1 {the planted-fault list is the specification's and the issues' seven and a control with no fault, fixed (not drawn)} -body {
+test spec-4.1 {the planted-fault list is the specification's and the issues' nine and a control with no fault, fixed (not drawn)} -body {
     lsort [lmap f [glob -directory [file join $::clashTop tests faults] -tails *.patch] {file rootname $f}]
-} -result {control crowbar_max hidden_fall ids_magnitude length_doubled rise_fall_swap unit_1000 wrong_sense}
+} -result {control crowbar_max hidden_fall ids_magnitude latch_polarity length_doubled pulse_swap rise_fall_swap unit_1000 wrong_sense}
 
 cleanupTests

@@ -528,6 +528,12 @@ namespace eval ::clash::char {
     #   constraint: in ps (a percentage means nothing near zero): 10% of
     #     the kit's value or 2 ps, whichever is larger, the specification's
     #     terms for timing points.
+    #   pulse (min_pulse_width): in ps on the same terms, not widened.  The
+    #     kit's widths sit at the slew (40.28 at 40 ps, 161.13 at 160) where
+    #     the narrowest pulse that crosses its own thresholds stores, as
+    #     CLASH's do (40, 160); at 10 ps, the one slew where the cell itself
+    #     sets the width, CLASH lies 0.01 to 1.96 ps below the kit on
+    #     DFFHQNx1, DHLx1 and DLLx1 (runs of bin/clash characterise).
     variable bounds {
 	extracted {delay {rel 0.10} transition {rel 0.10} power {rel 0.25}
 	           hidden {rel 0.25} constraint {rel 0.10 abs 2.0}

@@ -1,6 +1,7 @@
 # CLASH
 
-CLASH characterises an ASAP7 sequential cell from its transistor netlist and
+CLASH characterises an ASAP7 sequential cell (this release: the flop
+DFFHQNx1 and the latches DHLx1 and DLLx1) from its transistor netlist and
 nothing else: it finds the cell's function, state and arcs itself, runs
 ngspice 45 (bsimcmg.osdi with the kit's 7nm_TT.pm), and writes Liberty that
 OpenSTA and Yosys read. Its point is per-arc supply energy with the
@@ -16,8 +17,9 @@ OpenSTA 3.1, Yosys 0.69, the asap7 kit in `$PDK_ROOT` and the flow's asap7
 platform in `$FLOW_HOME`):
 
 ```
-make          # the main job: DFFHQNx1_ASAP7_75t_R, R flavour, TT, extracted netlist -> build/clash_R_TT.lib
-make test     # the same, then the plain netlist, the L and SL flavours' clock-to-output
+make          # the main job: DFFHQNx1, DHLx1 and DLLx1 (_ASAP7_75t_R), R flavour, TT, extracted netlist
+              # -> build/clash_R_TT.lib
+make test     # the same, then DFFHQNx1's plain netlist, its L and SL flavours' clock-to-output
               # tables, the Ps/Pa study, and every test and gate; ends with "N passed, N failed"
 ```
 
@@ -33,7 +35,8 @@ Other cells, flavours and netlists:
 ```
 bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -flavour R -corner TT -netlist plain -out build/plain
 bin/clash characterise -cell DFFHQNx1_ASAP7_75t_L -flavour L -tables edge -out build/L
-bin/clash arcs -cell DFFHQNx1_ASAP7_75t_R        # function, arcs, and the set difference with the kit's Liberty
+bin/clash characterise -cell DHLx1_ASAP7_75t_R -out build   # one cell
+bin/clash arcs -cell DHLx1_ASAP7_75t_R           # function, arcs, and the set difference with the kit's Liberty
 bin/clash pspa -cell DFFHQNx1 -flavours "R L SL"  # Ps/Pa against input slew (make pspa)
 bin/clash help
 ```
@@ -44,12 +47,13 @@ bin/clash help
 (one file a cell), and short reports in `build/reports/`:
 `<cell>.arcs.txt` (function, proof, arcs against the kit's Liberty, every
 difference), `<cell>.power.tsv` (Pa, Ps, Ps/Pa with the leakage term
-included and removed, and the second Ps figure, per clock-to-output point
-and hidden edge), `<cell>.check2.tsv` (the second Ps check per table class:
+included and removed, and the second Ps figure, per point of each timing
+arc (clock_to_output, and a latch's D_to_output) and per hidden edge), `<cell>.check2.tsv` (the second Ps check per table class:
 its bound, its worst difference, and whether it can tell a factor of 2),
 `<cell>.kit.tsv` (every table entry against the kit's),
 `<cell>_TT.measured.lib` (the library as measured, before arcs that miss
-are left out: a report, not for use) and `misses.tsv`. `make test` adds
+are left out: a report, not for use) and `<cell>.misses.tsv` (the cell's
+measured misses; `misses.tsv` is the union of the folder's cells). `make test` adds
 `build/plain/` (the plain netlist's clock-to-output tables), `build/L/` and
 `build/SL/` (the other flavours' clock-to-output tables, through the kit
 gate), the Ps/Pa study in `build/reports/` (`pspa.tsv` every point,
@@ -64,24 +68,27 @@ folder.
 netlist -> channel-connected components -> function and state -> arcs ->
 decks -> ngspice -> measurements -> Liberty -> checks. `docs/architecture.md`
 lists the modules and their data; `docs/method.md` states every measurement
-definition (thresholds, pushout criterion, power window, the crowbar current,
-the internal-power convention).
+definition (thresholds, the stimulus, the constraint and pulse-width
+criteria, power window, the crowbar current, the internal-power
+convention).  Every deck's input waveforms come from the discovered
+function (lib/clash/stim.tcl: the shortest walk of pin moves into the state
+an arc needs), so a flop and a latch use the same deck templates.
 
 ## Gates (tests/, each fails CI when missed)
 
 | gate | test file | what |
 |---|---|---|
 | a | gates-lib.test, gates-tools.test | OpenSTA reads every Liberty written, no error, no warning |
-| b | gates-lib.test, gates-tools.test | Yosys maps a four-flop design, every flop onto the written cell |
-| c | gates-lib.test | median error against the kit's tables per class; for L and SL on their clock-to-output tables |
-| d | gates-lib.test, gates-accuracy.test | four (slew, load) points off the grid, OpenSTA against ngspice, worst error at most 5% or 2 ps |
-| e | gates-lib.test, gates-accuracy.test | a flop -> flop path in OpenSTA against ngspice, within 10% |
-| f | faults.test | seven planted faults (patches applied to a copy of the code) and a control |
+| b | gates-lib.test, gates-tools.test | Yosys maps a four-flop design, every flop onto the written flop, and a design with latches of both enable polarities onto the written latches |
+| c | gates-lib.test | median error against the kit's tables per cell and class; for L and SL on their clock-to-output tables |
+| d | gates-lib.test, gates-accuracy.test | four (slew, load) points off the grid, OpenSTA against ngspice, worst error at most 5% or 2 ps: the flop's CLK -> QN, each latch's CLK -> Q and D -> Q |
+| e | gates-lib.test, gates-accuracy.test | a flop -> flop path, and a flop -> transparent latch -> flop path through the latch's D -> Q arc, in OpenSTA against ngspice, within 10% |
+| f | faults.test | nine planted faults (patches applied to a copy of the code; the specification's latch enable polarity among them) and a control |
 | g | spec.test | limits, corner conditions and SDC against the specification and the kit header |
 | h | char.test, liberty.test, playback.test, gates-accuracy.test | worst/least/greatest on unequal inputs in both orders; interpolation off the grid |
-| i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, and Pa/Ps/Ps-ratio of clock-to-output and hidden edges (leakage term included and removed) played back in independent ngspice runs with their own decks, channel-current measurement and windows |
+| i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, and Pa/Ps/Ps-ratio of clock-to-output and hidden edges (leakage term included and removed) of the flop; the latches' sense, D -> Q tables and setup/hold to the closing edge; min_pulse_width of every cell: played back in independent ngspice runs with their own decks, measurement and windows |
 | k | crowbar.test | Ps on known-answer circuits (the kit's INVx1 and NAND2xp33, a transmission gate fighting a feedback inverter) against the crowbar derived from first principles of each circuit |
-| l | gates-lib.test | internal_power tables unchanged by the crowbar measurement (against the sample written before it) |
+| l | gates-lib.test | the flop's internal_power tables against the sample in samples/ (a change of stimulus or measurement that moves one shows there) |
 
 Figures of the run `make JOBS=8 test` at commit 972fd2e (DFFHQNx1, TT,
 extracted netlist, R unless named; printed by the tests and written to

@@ -43,6 +43,7 @@ where one was measured.
 | proof-charlib | arc-set comparison with CharLib run on the same cells | not run: CharLib is not installed here and no run of it is part of CI yet | not measured |
 | report-histograms | internal-power error histograms per flavour | not built: R, L and SL clock-to-output internal power are compared with the kit entry by entry (reports/<cell>.kit.tsv), but no histogram is written | not measured |
 | report-misses-flavour | misses report by cell, arc and flavour | built for the R flavour's cells (build/reports/<cell>.misses.tsv) and DFFHQNx1's L and SL clock-to-output tables; the other flavours' cells are not characterised | not measured |
+| playback-latch-power | Pa, Ps and Ps/Pa of the latches' timing arcs and hidden edges (reports/<cell>.power.tsv), and their internal_power and hidden power tables, played back in an independent run | the playback of figures and of power (lib/clash/playback/figures.tcl, power.tcl, sequence.tcl) is built on the flop's sequence only; the latches' new entry types (D -> Q tables, setup/hold to the closing edge, min_pulse_width) and their sense are played back | not measured |
 | next-excess-cv2f | the paper's excess-over-a*CV^2*f check with a = 1.1 | next release | not measured |
 | next-gate-rc-bench | inverter-chain bench: the paper's gate-RC short-circuit model (alpha = 1/6) against a distributed gate-resistance ladder | next release | not measured |
 | next-ff-ss-decks | FF and SS decks (next release item) | next release; see corner-FF and corner-SS | not measured |

@@ -1,20 +1,23 @@
 # Samples
 
-`DFFHQNx1_ASAP7_75t_R_TT.lib` is the cell's Liberty as CLASH wrote it, kept
-as a small sample. It was made at commit f4e0ad6 by
+`DFFHQNx1_ASAP7_75t_R_TT.lib`, `DHLx1_ASAP7_75t_R_TT.lib` and
+`DLLx1_ASAP7_75t_R_TT.lib` are the cells' Liberty as CLASH wrote them, kept
+as small samples. They were made at commit 1523f6e by
 
 ```
-make JOBS=6        # bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -flavour R -corner TT -netlist extracted -out build -jobs 6
+make JOBS=8 test   # bin/clash characterise -cell <cell> -flavour R -corner TT -netlist extracted -out build -jobs 8, one cell after the other
 ```
 
-and copied from `build/lib/`. Every table in it comes from CLASH's own
+and copied from `build/lib/`. Every table in them comes from CLASH's own
 ngspice 45 runs of the kit's extracted netlist; the header (units,
 thresholds, voltage map, operating conditions, pg pins) is read from the
-kit's ASAP7 sequential Liberty. CI writes the library afresh on every run;
-it reads this copy in one test only (tests/gates-lib.test gates-lib-7.1):
-its internal_power tables, written before Ps was measured from channel
-currents, must equal the fresh library's, since internal power comes from
-the supply charges alone.
+kit's ASAP7 sequential Liberty. A table whose median misses the kit's by
+more than its class bound is left out of the written library and listed
+(DHLx1's hold_falling, DLLx1's hold_rising). CI writes the libraries
+afresh on every run; it reads DFFHQNx1's copy in one test only
+(tests/gates-lib.test gates-lib-7.1): its internal_power tables must equal
+the fresh library's, so a change of stimulus or measurement that moves
+one shows there.
 
 `pspa_DFFHQNx1_TT.tsv` and `pspa_DFFHQNx1_TT.svg` are the Ps/Pa study of
 DFFHQNx1 in R, L and SL at TT (the crossings of 10% and the points at 10,
