@@ -90,21 +90,27 @@ an arc needs), so a flop and a latch use the same deck templates.
 | k | crowbar.test | Ps on known-answer circuits (the kit's INVx1 and NAND2xp33, a transmission gate fighting a feedback inverter) against the crowbar derived from first principles of each circuit |
 | l | gates-lib.test | the flop's internal_power tables against the sample in samples/ (a change of stimulus or measurement that moves one shows there) |
 
-Figures of the run `make JOBS=8 test` at commit 972fd2e (DFFHQNx1, TT,
-extracted netlist, R unless named; printed by the tests and written to
-`build/reports/`):
+Figures of the run `make JOBS=8 test` at commit f2258c2 (DFFHQNx1 unless
+a latch is named, TT, extracted netlist, R unless named; printed by the
+tests and written to `build/reports/`):
 
 | figure | measured | limit |
 |---|---|---|
 | kit median, delay (18 entries) | 4.7% | 10% |
 | kit median, transition (18) | 3.5% | 10% |
 | kit median, internal power (36) | 1.2% | 25% |
-| kit median, hidden power (60) | 2.0% | 25% |
+| kit median, hidden power (60) | 2.1% | 25% |
 | kit median, setup/hold (36) | 1.5 ps | 10% or 2 ps |
+| kit median, min_pulse_width (12) | 0.9 ps | 10% or 2 ps |
+| kit median DHLx1: delay (36), transition (36), internal power (72), hidden power (36), setup/hold (18 written), min_pulse_width (6) | 4.0%, 2.7%, 1.2%, 2.1%, 1.1 ps, 1.1 ps | 10%, 10%, 25%, 25%, 10% or 2 ps, 10% or 2 ps |
+| kit median DLLx1: the same classes | 3.5%, 2.6%, 1.2%, 1.8%, 1.7 ps, 1.1 ps | the same |
+| hold to the closing edge (hold-still criterion) against the kit | DHLx1 hold_falling rise_constraint median 4.33 ps; DLLx1 hold_rising rise 4.51 ps, fall 2.58 ps: listed misses, left out of the written library | 10% or 2 ps |
 | kit median L: delay, transition, internal power | 4.4%, 2.6%, 2.3% | 10%, 10%, 25% |
 | kit median SL: delay, transition, internal power | 4.0%, 1.5%, 5.1% | 10%, 10%, 25% |
 | unseen points, worst of 16 values | 0.62 of the bound (cell_fall 60 ps / 2.2 fF, -3.1%) | 5% or 2 ps |
+| unseen points, latches' CLK -> Q and D -> Q, worst of 16 values each | 0.57 to 0.63 of the bound (DLLx1 CLK -> Q cell_rise 60 ps / 2.2 fF) | 5% or 2 ps |
 | timed path, arrival at the second flop | +5.8% rise, +6.9% fall | 10% |
+| timed path through a transparent DHLx1 (its D -> Q arc), arrival at the second flop | +7.1% rise, +8.1% fall | 10% |
 | plain netlist, delay medians | 36.8% (cell_rise), 35.2% (cell_fall): listed misses | 25% |
 | plain netlist, internal power medians | 65 to 69% low: listed misses | 50% |
 | Ps (channel currents), clock-to-output, 5.76 fF, 10 / 40 / 160 ps | QN rise 0.0183 / 0.0193 / 0.0450 fJ, QN fall 0.0014 / 0.0023 / 0.0225 fJ | (reported) |

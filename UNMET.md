@@ -51,5 +51,5 @@ where one was measured.
 | outputs-spef-sdf | OpenSTA reads every SPEF and SDF file written | CLASH writes no SPEF or SDF yet; the OpenSTA gate reads every Liberty written and its SPEF/SDF reading is tested on files the tests write | not measured |
 | finding-ps-check2 | Ps checked a second way (total supply energy minus the capacitive switching energy of the same run) tightly enough to catch a factor of 2 | with Ps measured from channel currents, the two ways differ by up to 0.127 fJ on clock-to-output edges and 0.140 fJ on hidden edges, while Ps itself is 0.0008 to 0.046 fJ on the grid: the supply terminals carry the inputs' and nets' gate-coupling charge (the clock's alone is 0.23 fJ) and a transmission gate moves charge from a falling net to a rising one, which the second way counts as waste; its bounds (0.25 and 0.3 fJ, ::clash::power::check2Bound) catch the crowbar taken as the larger current (about 3.9 fJ) but resolve a factor of 2 in Ps at no point (reports/<cell>.check2.tsv says so per class); the playback of the figures does (tests/gates-lib.test) | worst 0.127 fJ on edges, 0.140 fJ on hidden edges (bin/clash characterise, tests/power.test) |
 | finding-constraint-margin | setup/hold played back tightly enough to catch a factor of 2 at every point | the playback's 1.5 ps margin can't tell a factor of 2 apart for setup fall_constraint and hold rise_constraint at 10/10 ps, whose values are 2.1 and -4.2 ps | values within twice the margin of zero, measured by tests/playback.test |
-| finding-hidden-history | hidden power of a when-group independent of the sequence before it | the energy of one when-group depends on the edge before it (CLK fall with D=1, QN=0: 0.351 fJ on VDD after a hidden clock rise, 0.367 fJ after a capturing one); a when-condition can't say which, so the written value is the characterisation sequence's | 4.6% between histories, measured by tests/playback.test |
+| finding-hidden-history | hidden power of a when-group independent of the sequence before it | the energy of one when-group depends on the edge before it (CLK fall with D=1, QN=0: 0.351 fJ on VDD after a hidden clock rise, 0.367 fJ after a capturing one; D fall under a low clock: 0.257 fJ on VDD right after a clock fall, 0.235 fJ right after a D rise); a when-condition can't say which, so the written value is the characterisation walk's, in which each measured edge follows the same pin's opposite edge where a walk can do so (docs/method.md) | 4.6% and 9% between histories, measured by tests/playback.test and the playback's power check on DFFHQNx1 |
 | finding-clk-cap-swap | rise and fall capacitance of CLK played back tightly enough to catch them swapped | the two are equal within 0.2% (0.469 and 0.468 fF), below the 1.5% agreement of the playback's step-through-a-resistor measurement with the characterisation's ramp; a swap there changes nothing a tool computes | 0.2% between the edges, measured by tests/gates-lib.test (gates-lib-6.6) |

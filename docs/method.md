@@ -63,9 +63,13 @@ single-pin moves from a start the walk may choose (breadth first, the
 clock's moves tried first, so the same walk on every run).  The moves are
 25 ps ramps from 100 ps, one every 300 ps; the measured event follows at
 least 400 ps after the last (at 1100 ps for three moves or fewer).  For
-DFFHQNx1 the walk is the stimulus CLASH has used since the first release
-(data at the old value, a clock pulse, data to the new value): every edge
-table and internal-power table is unchanged within 1e-5.  Each deck in the
+DFFHQNx1's edge decks the walk is the stimulus CLASH has used since the
+first release (data at the old value, a clock pulse, data to the new
+value): its timing, constraint and clock -> output internal-power tables
+are unchanged within 1e-5.  Its hidden tables moved with the hidden walk
+(below): by up to 3.6% on the clock's and 15% on D's fall_power under a
+high clock (0.0430 against 0.0508 fJ before at 10 ps, the kit's 0.0451), where the
+edge before a data edge changes its energy (UNMET.md, finding-hidden-history).  Each deck in the
 run folder holds its PWL sources (V<pin> on node <pin>).
 
 ## Thresholds and waveforms
@@ -201,7 +205,12 @@ section 2:
   `when` leaves the stored bit free; its edges are measured with the
   stored bit at 1 (the state once the cell has taken the pin at 1): with
   the stored bit at 0 the D rise under a holding clock was 41% (DFFHQNx1)
-  and 44% (DHLx1) off the kit's tables, with it at 1 within 13%.
+  and 44% (DHLx1) off the kit's tables, with it at 1 within 13%.  Each
+  measured edge follows the same pin's opposite edge with the other pins
+  and the stored bit as they are, where a walk can do so (stim::PairWalk):
+  on DFFHQNx1 the D fall under a low clock measured right after a clock
+  fall was 0.02 fJ (9%) above the playback's, measured after a D rise it
+  agrees.
 
 ## Known-answer cases (tests/crowbar.test)
 Ps is checked on circuits whose crowbar follows from first principles:
