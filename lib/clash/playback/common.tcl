@@ -248,6 +248,23 @@ proc ::clash::playback::Common {o cell} {
 	VDD [dict get $corner vdd] CELL [dict get $cell text]]
 }
 
+# ::clash::playback::TrialMap --
+#	The placeholders a latch-constraint or pulse trial deck shares
+#	(templates/deck/pb_lconstraint.sp, pb_pulse.sp) added to map: the
+#	clock, data and output nodes, their PWL texts, the load, the .meas
+#	lines and the run's times; end is the last trial's end in ps (the
+#	run stops 0.3 ps after it, its print step half the largest step).
+proc ::clash::playback::TrialMap {map o clkPwl dPwl meas end} {
+    foreach {k v} [list CLK [string tolower [dict get $o clock]] \
+	    D [string tolower [dict get $o data]] OUT [string tolower [dict get $o out]] \
+	    CLK_PWL $clkPwl D_PWL $dPwl LOAD [Num [expr {[dict get $o load] * 1e-15}]] \
+	    MEAS [join $meas \n] T_STEP [Num [expr {[dict get $o tmax] / 2.0 * 1e-12}]] \
+	    T_STOP [Num [expr {($end + 0.3) * 1e-12}]] T_MAX [Num [expr {[dict get $o tmax] * 1e-12}]]] {
+	dict set map $k $v
+    }
+    return $map
+}
+
 # ::clash::playback::Level --
 #	0 below 10% of vdd, 1 above 90%, x between.
 proc ::clash::playback::Level {v vdd} {

@@ -166,34 +166,57 @@ proc ::clash::playback::Trials {res info vdd what} {
     return $out
 }
 
-# ::clash::playback::ConstraintGroups --
-#	The written setup and hold groups of the data pin: dict {setup node
-#	hold node} (timing_type setup_rising / hold_rising for a rising
-#	clock).
-proc ::clash::playback::ConstraintGroups {o cellNode} {
-    set out {}
-    foreach kind {setup hold} {
-	dict set out $kind [ArcGroup $cellNode [dict get $o data] [dict get $o clock] ${kind}_rising]
-    }
-    return $out
+# ::clash::playback::ConstraintAt --
+#	A constraint table's value at (data slew, clock slew) ps
+#	(TemplateAt: the template's variable_1 says which index is which).
+proc ::clash::playback::ConstraintAt {grp tree dSlew cSlew} {
+    return [TemplateAt $grp $tree {constrained_pin_transition related_pin_transition} \
+	$dSlew $cSlew "names neither pin's transition"]
 }
 
-# ::clash::playback::ConstraintAt --
-#	A constraint table's value at (data slew, clock slew) ps; the
-#	template's variable_1 says which index holds which slew (a template
-#	that says neither is an error).
-proc ::clash::playback::ConstraintAt {grp tree dSlew cSlew} {
+# ::clash::playback::TemplateAt --
+#	A 2-D table's value at (a, b), where names {va vb} are the template
+#	variables that a and b are values of: the template's variable_1 says
+#	which index holds which; one that names neither is an error (what:
+#	the message's end).
+proc ::clash::playback::TemplateAt {grp tree names a b what} {
     set name [lindex $grp 1 0]
     set tmpl [lindex [::clash::liberty::find $tree [list [list lu_table_template $name]]] 0]
     set v1 [expr {$tmpl eq "" ? "" : [::clash::liberty::get $tmpl variable_1 {}]}]
-    switch -- $v1 {
-	constrained_pin_transition {return [TableAt $grp $tree $dSlew $cSlew]}
-	related_pin_transition {return [TableAt $grp $tree $cSlew $dSlew]}
-	default {
-	    ::clash::error [list PLAYBACK TEMPLATE $name] \
-		"template $name: variable_1 \"$v1\" names neither pin's transition"
+    lassign $names va vb
+    if {$v1 eq $va} {return [TableAt $grp $tree $a $b]}
+    if {$v1 eq $vb} {return [TableAt $grp $tree $b $a]}
+    ::clash::error [list PLAYBACK TEMPLATE $name] "template $name: variable_1 \"$v1\" $what"
+}
+
+# ::clash::playback::WrittenConstraints --
+#	The written setup and hold values of the data pin to the clock's
+#	edge (rising|falling) at o's points: kind -> table -> point -> value
+#	(a missing group or table is an error).
+proc ::clash::playback::WrittenConstraints {o tree cellNode edge} {
+    set w {}
+    foreach kind {setup hold} {
+	set g [ArcGroup $cellNode [dict get $o data] [dict get $o clock] ${kind}_$edge]
+	foreach tab {rise_constraint fall_constraint} {
+	    set tg [Kind $g $tab]
+	    if {$tg eq ""} {
+		::clash::error [list PLAYBACK MISSING $kind $tab] "no written ${kind}_$edge $tab"
+	    }
+	    foreach p [dict get $o points] {
+		dict set w $kind $tab $p [ConstraintAt $tg $tree {*}$p]
+	    }
 	}
     }
+    return $w
+}
+
+# ::clash::playback::Finish --
+#	A check's verdict with its margin, run count and indistinct items.
+proc ::clash::playback::Finish {out m runs indistinct} {
+    dict set out margin $m
+    dict set out runs $runs
+    dict set out indistinct $indistinct
+    return $out
 }
 
 # ::clash::playback::indistinct --
@@ -224,22 +247,10 @@ proc ::clash::playback::indistinct {w m others} {
 proc ::clash::playback::constraints {lib args} {
     lassign [LibSetup $lib [dict create points {{10 10} {160 40}} \
 	margin [dict get [tol constraint] abs] load 1.44 far 400] $args {ff 1}] o tree cellNode
-    set groups [ConstraintGroups $o $cellNode]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]
     set cell [Cell $o]
-    set w {}
-    foreach kind {setup hold} {
-	foreach tab {rise_constraint fall_constraint} {
-	    set g [Kind [dict get $groups $kind] $tab]
-	    if {$g eq ""} {
-		::clash::error [list PLAYBACK MISSING $kind $tab] "no written ${kind}_rising $tab"
-	    }
-	    foreach p [dict get $o points] {
-		dict set w $kind $tab $p [ConstraintAt $g $tree {*}$p]
-	    }
-	}
-    }
+    set w [WrittenConstraints $o $tree $cellNode rising]
     set decks {}
     set jobs {}
     dict for {kind tabs} $w {
@@ -261,11 +272,7 @@ proc ::clash::playback::constraints {lib args} {
 	}
 	lappend cases [list $name $v $m [lindex $ref 1] $plus $minus]
     }
-    set out [constraintVerdict $cases]
-    dict set out margin $m
-    dict set out runs [llength $decks]
-    dict set out indistinct [Indistinct $w $m]
-    return $out
+    return [Finish [constraintVerdict $cases] $m [llength $decks] [Indistinct $w $m]]
 }
 
 # ::clash::playback::Indistinct --

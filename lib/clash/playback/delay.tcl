@@ -87,17 +87,8 @@ proc ::clash::playback::DelayResult {res vdd what} {
 #	template's variable_1 says which index holds which (a template that
 #	names neither is an error).
 proc ::clash::playback::DelayAt {grp tree slew load} {
-    set name [lindex $grp 1 0]
-    set tmpl [lindex [::clash::liberty::find $tree [list [list lu_table_template $name]]] 0]
-    set v1 [expr {$tmpl eq "" ? "" : [::clash::liberty::get $tmpl variable_1 {}]}]
-    switch -- $v1 {
-	input_net_transition {return [TableAt $grp $tree $slew $load]}
-	total_output_net_capacitance {return [TableAt $grp $tree $load $slew]}
-	default {
-	    ::clash::error [list PLAYBACK TEMPLATE $name] \
-		"template $name: variable_1 \"$v1\" names neither the input transition nor the load"
-	}
-    }
+    return [TemplateAt $grp $tree {input_net_transition total_output_net_capacitance} \
+	$slew $load "names neither the input transition nor the load"]
 }
 
 # ::clash::playback::DelayRows --

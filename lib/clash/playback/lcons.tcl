@@ -149,16 +149,8 @@ proc ::clash::playback::latchConstraintDeck {o cell kind dataRise dSlew cSlew of
     }
     Monotone $dat data
     Monotone $clk clock
-    dict set map CLK [string tolower [dict get $o clock]]
-    dict set map D $d
-    dict set map OUT $out
-    dict set map CLK_PWL [Pwl [expr {!$a}] $clk $vdd]
-    dict set map D_PWL [Pwl $old $dat $vdd]
-    dict set map LOAD [Num [expr {[dict get $o load] * 1e-15}]]
-    dict set map MEAS [join $meas \n]
-    dict set map T_STEP [Num [expr {[dict get $o tmax] / 2.0 * 1e-12}]]
-    dict set map T_STOP [Num [expr {(300.0 + $j * [dict get $w length] + 0.3) * 1e-12}]]
-    dict set map T_MAX [Num [expr {[dict get $o tmax] * 1e-12}]]
+    set map [TrialMap $map $o [Pwl [expr {!$a}] $clk $vdd] [Pwl $old $dat $vdd] $meas \
+	[expr {300.0 + $j * [dict get $w length]}]]
     return [list [::clash::deck::fill pb_lconstraint $map] \
 	[list $kind [expr {$new ^ $inv}] [expr {$old ^ $inv}] $trials]]
 }
@@ -246,19 +238,7 @@ proc ::clash::playback::latchConstraints {lib args} {
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]
     set cell [Cell $o]
-    set w {}
-    foreach kind {setup hold} {
-	set g [ArcGroup $cellNode [dict get $o data] [dict get $o clock] ${kind}_$close]
-	foreach tab {rise_constraint fall_constraint} {
-	    set tg [Kind $g $tab]
-	    if {$tg eq ""} {
-		::clash::error [list PLAYBACK MISSING $kind $tab] "no written ${kind}_$close $tab"
-	    }
-	    foreach p [dict get $o points] {
-		dict set w $kind $tab $p [ConstraintAt $tg $tree {*}$p]
-	    }
-	}
-    }
+    set w [WrittenConstraints $o $tree $cellNode $close]
     set decks {}
     set jobs {}
     dict for {kind tabs} $w {
@@ -279,11 +259,8 @@ proc ::clash::playback::latchConstraints {lib args} {
 	lappend cases [list $name $v $m {*}$verdicts]
 	dict set read $name [dict create ref $ref trials $got]
     }
-    set out [latchConstraintVerdict $cases]
-    dict set out margin $m
-    dict set out runs [llength $decks]
+    set out [Finish [latchConstraintVerdict $cases] $m [llength $decks] [LatchIndistinct $w $m $close]]
     dict set out trials $read
-    dict set out indistinct [LatchIndistinct $w $m $close]
     return $out
 }
 

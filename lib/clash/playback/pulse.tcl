@@ -147,16 +147,8 @@ proc ::clash::playback::pulseDeck {o cell level new trans widths} {
 	lappend meas [format ".meas tran f_%d FIND v(%s) AT=%s" $j $out [Num [expr {$tl * 1e-12}]]]
 	incr j
     }
-    dict set map CLK [string tolower [dict get $o clock]]
-    dict set map D [string tolower [dict get $o data]]
-    dict set map OUT $out
-    dict set map CLK_PWL [PulsePwl [expr {!$level}] $pulses $vdd]
-    dict set map D_PWL [Pwl $new $dat $vdd]
-    dict set map LOAD [Num [expr {[dict get $o load] * 1e-15}]]
-    dict set map MEAS [join $meas \n]
-    dict set map T_STEP [Num [expr {[dict get $o tmax] / 2.0 * 1e-12}]]
-    dict set map T_STOP [Num [expr {(300.0 + $j * $len + 0.3) * 1e-12}]]
-    dict set map T_MAX [Num [expr {[dict get $o tmax] * 1e-12}]]
+    set map [TrialMap $map $o [PulsePwl [expr {!$level}] $pulses $vdd] [Pwl $new $dat $vdd] $meas \
+	[expr {300.0 + $j * $len}]]
     return [list [::clash::deck::fill pb_pulse $map] [list [expr {$new ^ $inv}] [expr {$old ^ $inv}] $widths]]
 }
 
@@ -260,10 +252,7 @@ proc ::clash::playback::minPulse {lib args} {
 	    [dict create written table expected none ok 0]
     }
     set out [dict merge $out [Summary [dict get $out items]]]
-    dict set out margin $m
-    dict set out runs [llength $decks]
-    dict set out indistinct [PulseIndistinct $w $m]
-    return $out
+    return [Finish $out $m [llength $decks] [PulseIndistinct $w $m]]
 }
 
 # ::clash::playback::PulseIndistinct --
