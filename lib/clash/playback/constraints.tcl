@@ -277,17 +277,26 @@ proc ::clash::playback::constraints {lib args} {
 
 # ::clash::playback::Indistinct --
 #	indistinct for every written value: w is kind -> table -> point ->
-#	value.  Returns item name -> list of wrong-value names.
-proc ::clash::playback::Indistinct {w m} {
+#	value, edge the clock edge the items are named by (rising|falling).
+#	The wrong values are 2x, x/2, the other table's value at the point
+#	(swapped edge) and the other kind's (setup for hold); with across 1
+#	also the other points' values (min for max over the slews).
+#	Returns item name -> list of wrong-value names.
+proc ::clash::playback::Indistinct {w m {edge rising} {across 0}} {
     set out {}
     dict for {kind tabs} $w {
 	set okind [expr {$kind eq "setup" ? "hold" : "setup"}]
 	dict for {tab pts} $tabs {
 	    set otab [expr {$tab eq "rise_constraint" ? "fall_constraint" : "rise_constraint"}]
 	    dict for {p v} $pts {
-		set others [list "2x" [expr {2.0 * $v}] "x/2" [expr {$v / 2.0}] \
+		set others [list 2x [expr {2.0 * $v}] x/2 [expr {$v / 2.0}] \
 		    "$kind $otab" [dict get $w $kind $otab $p] "$okind $tab" [dict get $w $okind $tab $p]]
-		dict set out "${kind}_rising $tab [join $p /]" [indistinct $v $m $others]
+		if {$across} {
+		    dict for {q x} $pts {
+			if {$q ne $p} {lappend others "point [join $q /]" $x}
+		    }
+		}
+		dict set out "${kind}_$edge $tab [join $p /]" [indistinct $v $m $others]
 	    }
 	}
     }

@@ -259,31 +259,8 @@ proc ::clash::playback::latchConstraints {lib args} {
 	lappend cases [list $name $v $m {*}$verdicts]
 	dict set read $name [dict create ref $ref trials $got]
     }
-    set out [Finish [latchConstraintVerdict $cases] $m [llength $decks] [LatchIndistinct $w $m $close]]
+    set out [Finish [latchConstraintVerdict $cases] $m [llength $decks] [Indistinct $w $m $close 1]]
     dict set out trials $read
     return $out
 }
 
-# ::clash::playback::LatchIndistinct --
-#	indistinct for every written latch constraint: w is kind -> table ->
-#	point -> value; the wrong values are 2x, x/2, the other table's
-#	value (swapped edge), the other kind's (setup for hold) and the other
-#	points' (min for max over the slews).  Returns item -> names.
-proc ::clash::playback::LatchIndistinct {w m close} {
-    set out {}
-    dict for {kind tabs} $w {
-	set okind [expr {$kind eq "setup" ? "hold" : "setup"}]
-	dict for {tab pts} $tabs {
-	    set otab [expr {$tab eq "rise_constraint" ? "fall_constraint" : "rise_constraint"}]
-	    dict for {p v} $pts {
-		set others [list 2x [expr {2.0 * $v}] x/2 [expr {$v / 2.0}] \
-		    "$kind $otab" [dict get $w $kind $otab $p] "$okind $tab" [dict get $w $okind $tab $p]]
-		dict for {q x} $pts {
-		    if {$q ne $p} {lappend others "point [join $q /]" $x}
-		}
-		dict set out "${kind}_$close $tab [join $p /]" [indistinct $v $m $others]
-	    }
-	}
-    }
-    return $out
-}
