@@ -154,4 +154,5 @@ DFFASRHQNx1, which the unmet list carries in its place
 
 `UNMET.md` holds every row of the request that is not built or not met yet,
 with its reason; a characterisation run adds what it measured as a miss to
-`build/reports/misses.tsv`. CI prints both as one list.
+`build/reports/<cell>.misses.tsv`, one file a cell. CI prints them as one
+list (`make unmet`).
