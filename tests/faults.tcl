@@ -374,6 +374,11 @@ proc ::clashtest::faults::describe {tag v {onlyFailed 1}} {
 	} elseif {[dict exists $it measured]} {
 	    set w [dict get $it written]
 	    set m [dict get $it measured]
+	} elseif {[dict exists $it plusPass]} {
+	    # a pulse-width trial pair: stores at written + margin, at the
+	    # other width (written - margin, or the written floor)
+	    set w [dict get $it written]
+	    set m "stores at +margin [dict get $it plusPass], at the other width [dict get $it otherPass]"
 	} else {
 	    set w [dict get $it written]
 	    set m [dict get $it observed]

@@ -22,7 +22,8 @@
 #	     playback's figures check on the CLK -> QN edges), hidden_fall
 #	     (the playback's power check on the CLK hidden groups), pulse_swap
 #	     (the min_pulse_width entries of the product's kit comparison,
-#	     each against the pulse bound, on the CLK min_pulse_width arc),
+#	     each against the pulse bound, and the playback's min_pulse_width
+#	     check, on the CLK min_pulse_width arc),
 #	     latch_polarity (on the latch DHLx1_ASAP7_75t_R: the copy's arcs
 #	     report against the kit's, the copy's characterisation ending
 #	     with CLASH FUNC PROOF, and an ngspice run of the proof's steps
@@ -154,6 +155,9 @@ proc ::faultstest::gate {name which} {
 	pulse {
 	    set v [::clashtest::faults::kitPulse [dict get $r out reports] \
 		$::clashtest::faults::cell]
+	}
+	minPulse {
+	    set v [::clash::playback::minPulse $lib -cell $::clashtest::faults::cell]
 	}
     }
     set runs [expr {[dict get [::clash::sim::stats] runs] - $before}]
@@ -394,6 +398,10 @@ test faults-2.7 {control: every min_pulse_width entry of the product's kit compa
     ::faultstest::caught control pulse
 } -result {1 0 {}}
 
+test faults-2.11 {control: the playback's min_pulse_width check passes on every entry} -body {
+    ::faultstest::caught control minPulse
+} -result {1 0 {}}
+
 test faults-2.8 {control: the arcs report of DHLx1_ASAP7_75t_R has every arc in both, none only in CLASH or only in the kit} -body {
     set a [dict get [::faultstest::latch control] arcs]
     list [dict get $a common] [dict get $a clash] [dict get $a kit] [dict get $a function enable_level]
@@ -505,6 +513,17 @@ test faults-3.8.2 {pulse_swap: caught on the CLK min_pulse_width arc by entries 
     lassign [::faultstest::caught pulse_swap pulse] pass numeric failed
     list $pass $numeric $failed [dict get [::faultstest::run pulse_swap] runs]
 } -result {0 1 {{CLK !D rise_constraint 10} {CLK D fall_constraint 10} {CLK D rise_constraint 10}} 0}
+
+# The playback judges trials, not a ratio: an item fails when the pulse at
+# the written width plus the margin does not store, or the one at the
+# width less the margin does (the written value is outside the margin).
+test faults-3.8.3 {pulse_swap: caught by the playback's min_pulse_width check on the CLK arc, the written widths outside the margin} -body {
+    set v [::faultstest::gate pulse_swap minPulse]
+    set failed [lsort [lmap {n it} [dict get $v items] {
+	expr {[dict get $it ok] ? [continue] : [list $n [dict get $it plusPass] [dict get $it otherPass]]}
+    }]]
+    list [dict get $v pass] $failed
+} -result {0 {{{min_pulse_width when !D fall_constraint 10} 1 1} {{min_pulse_width when !D rise_constraint 10} 0 0} {{min_pulse_width when D fall_constraint 10} 1 1} {{min_pulse_width when D fall_constraint 40} 1 1} {{min_pulse_width when D rise_constraint 10} 0 0} {{min_pulse_width when D rise_constraint 40} 1 0}}}
 
 test faults-3.9.1 {latch_polarity: the copy's arcs report names CLK -> Q falling_edge and setup/hold_rising for DHLx1, where the kit has rising_edge and setup/hold_falling} -body {
     set a [dict get [::faultstest::latch latch_polarity] arcs]
