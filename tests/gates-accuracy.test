@@ -581,13 +581,13 @@ test gates-accuracy-6.11 {latch unseen: a latch Liberty OpenSTA can't read fails
 # --- 7: the timed path flop -> transparent latch -> flop on CLASH_LIB ------
 
 # ::clashtest::acc::latchChecks --
-#	OpenSTA's output of templates/sta/latch_path.tcl on CLASH_LIB (run
+#	OpenSTA's output of templates/sta/path.tcl on CLASH_LIB (run
 #	once in this file).
 proc ::clashtest::acc::latchChecks {} {
     variable latchText
     if {![info exists latchText]} {
 	::clash::check::libCells $::CLASH_LIB {DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R}
-	set latchText [::clash::check::staLatchPath $::CLASH_LIB [dict create \
+	set latchText [::clash::check::staPath $::CLASH_LIB [dict create \
 	    verilog [::clashtest::case latch_path.v] sdc [::clashtest::case latch_path.sdc] \
 	    top latch_path end ff2/D dir [::clashtest::tmpdir check-sta-latch-path]] lat/D]
     }

@@ -251,14 +251,18 @@ proc ::clash::check::staUnseen {lib cell points o} {
 
 # ::clash::check::staPath --
 #	Time the path of the Verilog and SDC with OpenSTA (templates/sta/
-#	path.tcl).  o is the option dict of ::clash::check::path.
-# Returns the output text (also in dir/path.log).
-proc ::clash::check::staPath {lib o} {
+#	path.tcl) into the end pin and, where ld (a latch's data pin,
+#	instance/pin) is given, into the latch's D as well.  o is the option
+#	dict of ::clash::check::path or latchPath.
+# Returns the output text (also in dir/path.log, or dir/latch_path.log).
+proc ::clash::check::staPath {lib o {ld {}}} {
     foreach k {verilog sdc} {ReadFile [dict get $o $k]}
+    set ends [list {} [dict get $o end]]
+    if {$ld ne ""} {lappend ends borrow_ $ld}
     set script [FillSta path [dict create LIB [file normalize $lib] \
 	VERILOG [file normalize [dict get $o verilog]] TOP [dict get $o top] \
-	SDC [file normalize [dict get $o sdc]] END [dict get $o end]]]
-    return [StaRun $script [dict get $o dir] path]
+	SDC [file normalize [dict get $o sdc]] ENDS $ends]]
+    return [StaRun $script [dict get $o dir] [expr {$ld eq "" ? "path" : "latch_path"}]]
 }
 
 # ::clash::check::ParseLines --
@@ -1008,21 +1012,8 @@ proc ::clash::check::path {lib args} {
 	sdc $sdc waves $w edges $edges capture [expr {[dict get $r capture] * 1e12}]]]
 }
 
-# ::clash::check::staLatchPath --
-#	Time the flop -> latch -> flop path of the Verilog and SDC with
-#	OpenSTA (templates/sta/latch_path.tcl).  o is the option dict of
-#	::clash::check::latchPath; ld the latch's data pin (instance/pin).
-# Returns the output text (also in dir/latch_path.log).
-proc ::clash::check::staLatchPath {lib o ld} {
-    foreach k {verilog sdc} {ReadFile [dict get $o $k]}
-    set script [FillSta latch_path [dict create LIB [file normalize $lib] \
-	VERILOG [file normalize [dict get $o verilog]] TOP [dict get $o top] \
-	SDC [file normalize [dict get $o sdc]] END [dict get $o end] LATCH_D $ld]]
-    return [StaRun $script [dict get $o dir] latch_path]
-}
-
 # ::clash::check::parseLatchChecks --
-#	Read the output of templates/sta/latch_path.tcl strictly (as
+#	Read the output of templates/sta/path.tcl strictly (as
 #	parseChecks, plus the time borrowing report): sections rise and fall
 #	hold the path from the latch instance to the pin end, borrow_rise and
 #	borrow_fall the path from the instance launch into the latch's data
@@ -1135,7 +1126,7 @@ proc ::clash::check::latchPath {lib args} {
     libCells $lib [list [dict get $o cell] [dict get $o latch]]
     set sdc [SdcSpec [readSdc [dict get $o sdc]] [dict get $o sdc]]
     set corner [::clash::deck::corner [dict get $o corner]]
-    set sta [parseLatchChecks [staLatchPath $lib $o $ld] [dict get $o start] $ld \
+    set sta [parseLatchChecks [staPath $lib $o $ld] [dict get $o start] $ld \
 	[dict get $o inst]/[dict get $lo out] [dict get $o end]]
     set sdcT [dict get $sdc transition [dict get $sdc clock port]]
     set w [dict create period [dict get $sdc clock period] transition $sdcT \

@@ -97,10 +97,9 @@ proc ::clash::measure::Need {spec keys} {
 }
 
 # ::clash::measure::Sec --
-#	A time in ps written in seconds for a deck.
-proc ::clash::measure::Sec {ps} {
-    return [format %.9e [expr {$ps * 1e-12}]]
-}
+#	A time in ps written in seconds for a deck: the stimulus's own
+#	(::clash::stim::Sec), so every time in a deck reads alike.
+interp alias {} ::clash::measure::Sec {} ::clash::stim::Sec
 
 # ::clash::measure::Model --
 #	The behavioural model of a spec's function.

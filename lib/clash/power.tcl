@@ -551,15 +551,14 @@ proc ::clash::power::hiddenDecks {spec} {
     set ports [dict get $spec ports]
     set pr [probes $pl x1 [portMap [dict get $pl ports] $ports]]
     set m [::clash::stim::model [dict get $spec func]]
-    set walk [::clash::stim::hiddenWalk $m [lmap t [HiddenTargets [dict get $spec arcs] [One1 $m]] {
-	list {*}[lrange $t 0 1] [lindex $t 3]
-    }]]
+    set targets [HiddenTargets [dict get $spec arcs] [One1 $m]]
+    set walk [::clash::stim::hiddenWalk $m [lmap t $targets {list {*}[lrange $t 0 1] [lindex $t 3]}]]
     set out {}
     foreach slew [dict get $spec slews] {
 	# Ramp 0-100% for a 10-90% transition time of slew.
 	set r [expr {$slew * 1e-12 / 0.8}]
 	set gap [expr {$r + [dict get $spec settle] * 1e-12 + 100e-12}]
-	lassign [HiddenDeck $spec $pl $m $walk $r $gap $vdd] stim body ctl events tstop
+	lassign [HiddenDeck $spec $pl $m $targets $walk $r $gap $vdd] stim body ctl events tstop
 	set deck [::clash::deck::fill hidden [dict create \
 	    TITLE "[dict get $spec cellName] hidden power, slew $slew ps" \
 	    MODEL [dict get $corner model] TEMP [dict get $corner temp] VDD $vdd \
@@ -577,13 +576,13 @@ proc ::clash::power::hiddenDecks {spec} {
 }
 
 # ::clash::power::HiddenDeck --
-#	Stimulus, measurement lines and events of one hidden deck: walk is
-#	{start moves} of ::clash::stim::hiddenWalk, one move every gap
+#	Stimulus, measurement lines and events of one hidden deck: targets
+#	as HiddenTargets gives them, walk {start moves} of
+#	::clash::stim::hiddenWalk over them, one move every gap
 #	seconds from gap on, each a ramp of r seconds.
 # Returns {stimulus bodyLines controlLines events tstop}.
-proc ::clash::power::HiddenDeck {spec pl m walk r gap vdd} {
+proc ::clash::power::HiddenDeck {spec pl m targets walk r gap vdd} {
     lassign $walk start moves
-    set targets [HiddenTargets [dict get $spec arcs] [One1 $m]]
     set sources [lmap p [dict get $m pins] {string cat v [string tolower $p]}]
     set edges {}
     set body {}

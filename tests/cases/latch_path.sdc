@@ -1,6 +1,6 @@
 # latch_path.sdc -- constraints of the CLASH timed-path check through a
 # latch (gate e) on tests/cases/latch_path.v.  Units: ps and fF
-# (templates/sta/latch_path.tcl sets them with set_cmd_units before
+# (templates/sta/path.tcl sets them with set_cmd_units before
 # reading this file).  The same constraints as path.sdc: zero input and
 # output delays, no derate, a propagated clock whose input transition is
 # the slew the cells see.  The latch's enable is the same clock (same

@@ -4,7 +4,7 @@
 // input, the latch's output drives ff2's data input.  ff1 launches on the
 // rising edge; its output reaches the latch while CLK is still high, so
 // the latch passes it on through its D -> Q arc and ff2 takes it at the
-// next rising edge.  Timed by OpenSTA with templates/sta/latch_path.tcl
+// next rising edge.  Timed by OpenSTA with templates/sta/path.tcl
 // and tests/cases/latch_path.sdc (the path to ff2's D starts at the latch,
 // whose D borrows time from the ff1 -> latch path), and run at transistor
 // level by templates/deck/latch_path.sp (ff1 -> node mid -> latch -> node

@@ -248,6 +248,22 @@ proc ::clash::playback::Common {o cell} {
 	VDD [dict get $corner vdd] CELL [dict get $cell text]]
 }
 
+# ::clash::playback::CaseRow --
+#	A verdict's case checked against its fields (names for the message):
+#	the field count, and its last verdicts fields 0 or 1.
+# Returns the case.
+proc ::clash::playback::CaseRow {c fields {verdicts 0}} {
+    if {[llength $c] != [llength $fields]} {
+	::clash::error [list PLAYBACK ROW $c] "a case is {$fields}: \"$c\""
+    }
+    if {$verdicts} {
+	foreach v [lrange $c end-[expr {$verdicts - 1}] end] {
+	    if {$v ni {0 1}} {::clash::error [list PLAYBACK VALUE $v] "a trial verdict is 0 or 1, not \"$v\""}
+	}
+    }
+    return $c
+}
+
 # ::clash::playback::TrialMap --
 #	The placeholders a latch-constraint or pulse trial deck shares
 #	(templates/deck/pb_lconstraint.sp, pb_pulse.sp) added to map: the

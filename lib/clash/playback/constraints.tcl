@@ -33,10 +33,7 @@ proc ::clash::playback::trialPass {captured delay ref {factor {}}} {
 proc ::clash::playback::constraintVerdict {cases} {
     set items {}
     foreach c $cases {
-	if {[llength $c] != 6} {
-	    ::clash::error [list PLAYBACK ROW $c] "a case is {name written margin ref plus minus}: \"$c\""
-	}
-	lassign $c name w m ref plus minus
+	lassign [CaseRow $c {name written margin ref plus minus}] name w m ref plus minus
 	set pp [trialPass {*}$plus $ref]
 	set mp [trialPass {*}$minus $ref]
 	dict set items $name [dict create written $w margin $m ref $ref \

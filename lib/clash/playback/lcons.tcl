@@ -70,13 +70,7 @@ proc ::clash::playback::latchHoldPass {lo hi old vdd} {
 proc ::clash::playback::latchConstraintVerdict {cases} {
     set items {}
     foreach c $cases {
-	if {[llength $c] != 5} {
-	    ::clash::error [list PLAYBACK ROW $c] "a case is {name written margin plusPass minusPass}: \"$c\""
-	}
-	lassign $c name w m pp mp
-	foreach v [list $pp $mp] {
-	    if {$v ni {0 1}} {::clash::error [list PLAYBACK VALUE $v] "a trial verdict is 0 or 1, not \"$v\""}
-	}
+	lassign [CaseRow $c {name written margin plusPass minusPass} 2] name w m pp mp
 	dict set items $name [dict create written $w margin $m plusPass $pp minusPass $mp \
 	    ok [expr {$pp && !$mp}]]
     }

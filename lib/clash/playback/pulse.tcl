@@ -53,13 +53,7 @@ proc ::clash::playback::pulseWidths {written transition margin} {
 proc ::clash::playback::pulseVerdict {cases} {
     set items {}
     foreach c $cases {
-	if {[llength $c] != 6} {
-	    ::clash::error [list PLAYBACK ROW $c] "a case is {name written transition margin plusPass otherPass}: \"$c\""
-	}
-	lassign $c name w tr m pp op
-	foreach v [list $pp $op] {
-	    if {$v ni {0 1}} {::clash::error [list PLAYBACK VALUE $v] "a trial verdict is 0 or 1, not \"$v\""}
-	}
+	lassign [CaseRow $c {name written transition margin plusPass otherPass} 2] name w tr m pp op
 	set floor [pulseFloor $w $tr]
 	if {$floor} {
 	    set ok [expr {$pp && $op}]
