@@ -507,14 +507,6 @@ proc ::clash::char::Points {t} {
     return $out
 }
 
-# ::clash::char::LeaveOut --
-#	The library as written.  Arcs whose model misses are left out here
-#	and listed as misses; this release measures every arc of the cell and
-#	leaves none out unless it misses (Misses says which).
-proc ::clash::char::LeaveOut {lib cmp} {
-    return $lib
-}
-
 namespace eval ::clash::char {
     # Class bounds against the kit's shipped tables, by netlist kind.  An
     # entry's normalised error is |error| / bound; a table (and the class,

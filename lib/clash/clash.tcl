@@ -7,7 +7,9 @@ package require Tcl 8.6
 package provide clash 0.1.0
 
 namespace eval ::clash {
-    namespace export main error root
+    # ::clash::error is not exported: on namespace import ::clash::* it
+    # would shadow Tcl's own error.
+    namespace export main root
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -46,20 +48,23 @@ proc ::clash::options {code defaults argl} {
 }
 
 # A module is a file <module>.tcl, or a folder <module>/ whose files share
-# one namespace (sourced in name order).
+# one namespace (sourced in name order).  A module with neither, or a
+# folder with no .tcl file, is an error: the package does not load.
 foreach ::clash::module {netlist ccc func stim arcs deck sim measure power liberty check playback unmet char study} {
     set ::clash::file [file join [file dirname [info script]] $::clash::module]
-    if {[file exists $::clash::file.tcl]} {
-	source $::clash::file.tcl
-    }
+    set ::clash::parts [expr {[file isfile $::clash::file.tcl] ? [list $::clash::file.tcl] : {}}]
     if {[file isdirectory $::clash::file]} {
-	foreach ::clash::part [lsort [glob -nocomplain -directory $::clash::file *.tcl]] {
-	    source $::clash::part
-	}
-	unset -nocomplain ::clash::part
+	lappend ::clash::parts {*}[lsort [glob -nocomplain -directory $::clash::file *.tcl]]
+    }
+    if {![llength $::clash::parts]} {
+	return -code error -errorcode [list CLASH LOAD MODULE $::clash::module] \
+	    "clash: module $::clash::module missing: no $::clash::file.tcl and no .tcl file in $::clash::file/"
+    }
+    foreach ::clash::part $::clash::parts {
+	source $::clash::part
     }
 }
-unset ::clash::module ::clash::file
+unset ::clash::module ::clash::file ::clash::parts ::clash::part
 
 namespace eval ::clash {
     # The command line: command -> {summary {option default help} ...}.
