@@ -6,6 +6,9 @@
 #               clock-to-output tables, the Ps/Pa study, and every test and
 #               gate (tests/all.tcl)
 #   make pspa   the Ps/Pa-against-input-slew study alone
+#   make unmet  the list of unmet figures; fails where the run differs from
+#               the committed lists (MISSES.tsv, tests/cases/written-arcs.tsv)
+#   make lists  write those two lists from the run in OUT
 
 CELLS   ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
 FLAVOUR ?= R
@@ -19,7 +22,7 @@ LIBS   := $(foreach c,$(CELLS),$(OUT)/lib/$(c)_$(CORNER).lib)
 MERGED := $(OUT)/clash_$(FLAVOUR)_$(CORNER).lib
 SRC    := $(wildcard lib/clash/*.tcl) $(wildcard lib/clash/*/*.tcl) $(wildcard templates/deck/*.sp)
 
-.PHONY: all setup test unmet pspa clean
+.PHONY: all setup test unmet lists pspa clean
 all: $(MERGED)
 
 setup:
@@ -62,8 +65,14 @@ pspa: $(PSPA)
 test: $(MERGED) $(PLAIN) $(FLAVOUR_LIBS) $(PSPA)
 	CLASH_LIB=$(MERGED) CLASH_OUT=$(OUT) CLASH_JOBS=$(JOBS) $(TCLSH) tests/all.tcl
 
+# The unmet list, and the run judged against the committed lists
+# (MISSES.tsv, tests/cases/written-arcs.tsv): exit 1 on a difference.
 unmet:
 	@$(TCLSH) tools/unmet.tcl $(OUT)
+
+# Write the committed lists from the run in OUT (after make test).
+lists:
+	@$(TCLSH) tools/lists.tcl $(OUT)
 
 clean:
 	rm -rf $(OUT)

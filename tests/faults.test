@@ -183,6 +183,47 @@ proc ::faultstest::product {name} {
     return [list $misses $lost]
 }
 
+# ::faultstest::listed --
+#	A fault run judged by the committed lists, the path on which CI judges
+#	every run (tools/unmet.tcl; gates-lib-1.6 and 1.7): the kit misses of
+#	the product as patched (reports/misses.tsv) against MISSES.tsv, and
+#	its written library's arcs against tests/cases/written-arcs.tsv, the
+#	cell's rows alone and those the run's -tables make (without
+#	constraint: no setup, hold or min_pulse_width arc, no constraint or
+#	pulse miss).
+# Returns {new gone missing extra}: the new and gone misses' items after
+#	the cell's "(flavour, netlist) " prefix, and the missing and extra
+#	arcs as {pin group related_pin timing_type when related_pg_pin}.
+proc ::faultstest::listed {name} {
+    set r [run $name]
+    set cell $::clashtest::faults::cell
+    set cons [expr {"constraint" in [dict get $::clashtest::faults::list $name]}]
+    set v [::clash::unmet::againstMisses \
+	[KitRows [::clash::unmet::readMisses [file join $::clashTop MISSES.tsv]] $cons] \
+	[KitRows [::clash::unmet::readMisses [file join [dict get $r out reports] misses.tsv]] $cons] \
+	"$cell (R, extracted netlist) *"]
+    set committed [lmap row [::clash::unmet::readArcs [file join $::clashTop tests cases written-arcs.tsv]] {
+	expr {[lindex $row 0] eq "R-extracted" && [lindex $row 1] eq $cell
+	      && ($cons || [lindex $row 3] ne "timing" || [lindex $row 2] eq "QN") ? $row : [continue]}
+    }]
+    set a [::clash::unmet::againstArcs $committed \
+	[::clash::unmet::arcRows R-extracted [dict get $r out lib]]]
+    list [lmap m [dict get $v new] {regsub {^\S+ \([^)]*\) } [dict get $m item] {}}] \
+	[lmap m [dict get $v gone] {regsub {^\S+ \([^)]*\) } [dict get $m item] {}}] \
+	[lmap row [dict get $a missing] {lrange $row 2 end}] [lmap row [dict get $a extra] {lrange $row 2 end}]
+}
+
+# ::faultstest::KitRows --
+#	The kit misses (ids miss-kit-*) of a misses list; without cons (a run
+#	without -tables constraint) none of class constraint or pulse.
+proc ::faultstest::KitRows {rows cons} {
+    lmap m $rows {
+	set id [dict get $m id]
+	expr {[string match miss-kit-* $id] && ($cons || $id ni {miss-kit-constraint miss-kit-pulse})
+	      ? $m : [continue]}
+    }
+}
+
 # ::faultstest::judged --
 #	A gate's verdict restricted to what this file judges: the figures
 #	check's figureKinds; every item of the other gates.
@@ -355,6 +396,10 @@ test faults-2.1 {control: no table misses against the kit's, nothing left out; k
 	[expr {[::clashtest::faults::groups [dict get $r out lib]] eq [::clashtest::faults::groups [dict get $r kept lib]]}]
 } -result {{} {} 1}
 
+test faults-2.12 {control: judged by the committed lists, no miss new or gone, no arc missing or extra} -body {
+    ::faultstest::listed control
+} -result {{} {} {} {}}
+
 test faults-2.2 {control: gate d (unseen points, OpenSTA against ngspice) passes on CLK -> QN} -body {
     ::faultstest::caught control unseen
 } -result {1 0 {}}
@@ -499,6 +544,10 @@ test faults-3.6.2 {hidden_fall: caught by the playback's power check on the CLK 
     list $pass $numeric [lsort -unique [lmap n $failed {lrange $n 0 1}]] \
 	[lsort -unique [lmap n $failed {lindex $n 4}]] [dict get [::faultstest::run hidden_fall] runs]
 } -result {0 1 {{CLK fall_power}} {{(!D * QN)} {(D * !QN)}} 0}
+
+test faults-3.6.3 {hidden_fall: fails CI on the committed lists: the CLK hidden fall_power misses are not on MISSES.tsv and the CLK hidden groups of the committed arc list are left out} -body {
+    ::faultstest::listed hidden_fall
+} -result {{{pin CLK internal_power !D*QN VDD fall_power} {pin CLK internal_power !D*QN VSS fall_power} {pin CLK internal_power !QN*D VDD fall_power} {pin CLK internal_power !QN*D VSS fall_power}} {} {{CLK internal_power - - - !D*QN VDD} {CLK internal_power - - - !D*QN VSS} {CLK internal_power - - - !QN*D VDD} {CLK internal_power - - - !QN*D VSS}} {}}
 
 # pulse_swap: the product's comparison with the kit judges a table by its
 # median entry (::clash::char::Misses); the check here judges every

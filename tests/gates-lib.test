@@ -30,6 +30,17 @@ proc flavourLib {f} {
     return [file join $::OUT $f lib DFFHQNx1_ASAP7_75t_${f}_TT.lib]
 }
 
+# The library as measured of a cell (reports/<cell>_TT.measured.lib, or
+# <flavour>/reports/ for the other flavours): every arc the run measured,
+# before those that miss the kit are left out of the written library.
+# The kit median and the playback judge it, so an arc that a bug makes
+# miss is judged all the same, not left out of the judgement.
+proc measuredLib {cell {sub {}}} {
+    set f [file join $::OUT {*}$sub reports ${cell}_TT.measured.lib]
+    if {![file readable $f]} {error "library as measured not written: $f (run make test first)"}
+    return $f
+}
+
 proc written {} {
     set files [list $::LIB]
     foreach c $::CELLS {lappend files [file join $::OUT lib ${c}_TT.lib]}
@@ -201,6 +212,52 @@ test gates-lib-1.5 {arc gate: an arc written that was not discovered (a min_puls
 } -result {{{} {} {}} {{{timing CLK CLK min_pulse_width {} D}} {{timing CLK CLK min_pulse_width {} !D*!Q}} {{timing CLK CLK min_pulse_width {} D}}} {{} {} {}}}
 
 # --- a: OpenSTA reads every Liberty written, no error, no warning ---------
+# --- the committed lists (tests/cases/written-arcs.tsv, MISSES.tsv) -------
+
+# The ids of the misses a characterisation measures (char::Misses,
+# Check2Misses, the unbuilt arcs); the gates' and the faults' are judged
+# with them by tools/unmet.tcl at the end of CI.
+set CHARIDS {miss-nokit miss-kit-* miss-ps-check2 unbuilt-arc}
+
+# ::gateslib::charRows --
+#	The rows of a misses list whose id is a characterisation's.
+proc ::gateslib::charRows {rows} {
+    lmap r $rows {
+	set ok 0
+	foreach g $::CHARIDS {if {[string match $g [dict get $r id]]} {set ok 1}}
+	expr {$ok ? $r : [continue]}
+    }
+}
+
+test gates-lib-1.6 {every written library (R cells, plain netlist, L, SL) carries exactly the arcs of the committed list, none left out, none more} -body {
+    set v [::clash::unmet::againstArcs [::clash::unmet::readArcs [file join $::clashTop tests cases written-arcs.tsv]] \
+	[::clash::unmet::runArcs $OUT]]
+    foreach line [::clash::unmet::verdictText {new {} gone {} changed {}} $v] {puts "gates-lib-1.6: $line"}
+    list [llength [dict get $v missing]] [llength [dict get $v extra]]
+} -result {0 0}
+
+test gates-lib-1.7 {the misses every characterisation of make test measured are the committed list's (MISSES.tsv), each with its listed error: none new, none gone, none changed} -body {
+    set run {}
+    foreach {scope rep lib} $::clash::unmet::runs {
+	lappend run {*}[::clash::unmet::readRun [file join $OUT {*}$rep]]
+    }
+    set v [::clash::unmet::againstMisses [::gateslib::charRows \
+	[::clash::unmet::readMisses [file join $::clashTop MISSES.tsv]]] [::gateslib::charRows $run]]
+    foreach line [::clash::unmet::verdictText $v {missing {} extra {}}] {puts "gates-lib-1.7: $line"}
+    list [llength [dict get $v new]] [llength [dict get $v gone]] [llength [dict get $v changed]]
+} -result {0 0 0}
+
+test gates-lib-1.8 {committed lists: one arc of a cell left out of a copy of the run, or one miss more, fails that item alone} -body {
+    set arcs [::clash::unmet::runArcs $OUT]
+    set listed [::clash::unmet::readMisses [file join $::clashTop MISSES.tsv]]
+    set extra [dict create id miss-kit-delay item "DHLx1_ASAP7_75t_R (R, extracted netlist) pin Q timing D combinational cell_rise" \
+	reason "planted by the test" error "median 10.1%"]
+    set v1 [::clash::unmet::againstArcs $arcs [lreplace $arcs 3 3]]
+    set v2 [::clash::unmet::againstMisses $listed [linsert $listed 0 $extra]]
+    list [expr {[dict get $v1 missing] eq [list [lindex $arcs 3]]}] [llength [dict get $v1 extra]] \
+	[expr {[dict get $v2 new] eq [list $extra]}] [llength [dict get $v2 gone]] [llength [dict get $v2 changed]]
+} -result {1 0 1 0 0}
+
 test gates-lib-2.1 {OpenSTA reads every Liberty written (the merged library and each cell's) with no error and no warning} -body {
     set out {}
     foreach f [written] {
@@ -245,9 +302,13 @@ proc ::gateslib::cellFailing {v} {
     return $out
 }
 
-test gates-lib-4.1 {kit median: every class of every cell of the written library within its bound, one verdict per cell and class} -body {
+test gates-lib-4.1 {kit median: every class of every cell within its bound on the library as measured (the arcs left out of the written library included), one verdict per cell and class} -body {
     set out {}
-    dict for {c cs} [::gateslib::cellVerdicts [::clash::liberty::read $LIB] $CELLS] {
+    set v {}
+    foreach c $CELLS {
+	set v [dict merge $v [::gateslib::cellVerdicts [::clash::liberty::read [measuredLib $c]] [list $c]]]
+    }
+    dict for {c cs} $v {
 	dict for {class d} $cs {
 	    puts [format "kit median %-20s %-10s %3d entries, median |error| %.4g, median/bound %.3f" \
 		$c $class [dict get $d n] [dict get $d medErr] [dict get $d median]]
@@ -439,25 +500,25 @@ test gates-lib-5.2 {timed path flop -> flop: within 10% on the written library} 
 } -result 1
 
 # --- i: every entry type and reported figure played back ------------------
-test gates-lib-6.1 {playback: the timing sense and type of CLK -> QN} -body {
-    dict get [::clash::playback::sense $LIB] pass
+test gates-lib-6.1 {playback, on the library as measured: the timing sense and type of CLK -> QN} -body {
+    dict get [::clash::playback::sense [measuredLib $CELL]] pass
 } -result 1
 
 test gates-lib-6.2 {playback: setup and hold, rise and fall constraint} -body {
-    set v [::clash::playback::constraints $LIB]
+    set v [::clash::playback::constraints [measuredLib $CELL]]
     dict for {k it} [dict get $v items] {puts "constraint $k: $it"}
     dict get $v pass
 } -result 1
 
 test gates-lib-6.3 {playback: QN rise/fall_power and hidden power per when and pg pin} -body {
-    set v [::clash::playback::power $LIB]
+    set v [::clash::playback::power [measuredLib $CELL]]
     set bad {}
     dict for {k it} [dict get $v items] {if {![dict get $it ok]} {lappend bad $k}}
     set bad
 } -result {}
 
 test gates-lib-6.6 {playback: rise/fall_capacitance and capacitance of CLK and D} -body {
-    set v [::clash::playback::pinCaps $LIB]
+    set v [::clash::playback::pinCaps [measuredLib $CELL]]
     dict for {k it} [dict get $v items] {puts "pin cap $k: $it"}
     dict get $v pass
 } -result 1
@@ -545,14 +606,15 @@ proc ::gateslib::failing {v} {
 }
 
 # ::gateslib::flavourGate --
-#	flavourVerdicts on the libraries and misses that make test wrote for
-#	the flavours under out (out/<flavour>/lib, out/<flavour>/reports).
+#	flavourVerdicts on the libraries as measured and the misses that make
+#	test wrote for the flavours under out (out/<flavour>/reports).
 proc ::gateslib::flavourGate {out flavours} {
     set cmps {}
     set listed {}
     foreach f $flavours {
 	set kit [::clash::liberty::read [::clashtest::kit seqlib-$f-TT]]
-	set lib [file join $out $f lib DFFHQNx1_ASAP7_75t_${f}_TT.lib]
+	set lib [file join $out $f reports DFFHQNx1_ASAP7_75t_${f}_TT.measured.lib]
+	if {![file readable $lib]} {error "library as measured not written: $lib"}
 	dict set cmps $f [::clash::char::Compare [::clash::liberty::read $lib] $kit DFFHQNx1_ASAP7_75t_$f]
 	dict set listed $f {}
 	foreach m [::clash::unmet::readRun [file join $out $f reports]] {
@@ -562,7 +624,7 @@ proc ::gateslib::flavourGate {out flavours} {
     return [flavourVerdicts $cmps $listed]
 }
 
-test gates-lib-8.1 {kit median, L and SL: each class of the written clock-to-output tables within its bound, or left out and listed} -body {
+test gates-lib-8.1 {kit median, L and SL: each class of the clock-to-output tables as measured within its bound} -body {
     set v [::gateslib::flavourGate $OUT $FLAVOURS]
     dict for {f cs} $v {
 	dict for {c d} $cs {
@@ -654,14 +716,7 @@ test gates-lib-7.2 {internal power comparison: one value moved by 0.02%, one tab
 } -result {1 1 1 0}
 
 # --- i: playback of the latches' entry types and of min_pulse_width --------
-# On each cell's library as measured (reports/<cell>_TT.measured.lib): a
-# table that misses the kit is left out of the written library, and the
-# playback judges it as measured all the same.
-proc measuredLib {cell} {
-    set f [file join $::OUT reports ${cell}_TT.measured.lib]
-    if {![file readable $f]} {error "library as measured not written: $f (run make test first)"}
-    return $f
-}
+# On each cell's library as measured (measuredLib).
 
 foreach {n cell} {1 DHLx1_ASAP7_75t_R 2 DLLx1_ASAP7_75t_R} {
     test gates-lib-9.$n.1 "playback, $cell: the timing sense and type of CLK -> Q and of D -> Q" -body {

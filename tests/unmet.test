@@ -36,4 +36,146 @@ test unmet-1.3 {readRun: one garbled cell file fails the whole read} -body {
     ::clash::unmet::readRun $d
 } -returnCodes error -errorCode {CLASH UNMET PARSE *} -match glob -result {*B.misses.tsv:2: a miss needs 4 tab-separated cells and a reason}
 
+
+# --- the committed lists: a run judged against MISSES.tsv and the arcs ---
+
+# ::unmettest::err --
+#	A miss row dict with an error.
+proc ::unmettest::err {id item error} {
+    return [dict create id $id item $item reason "made up for the test" error $error]
+}
+
+# ::unmettest::items --
+#	againstMisses' verdict as {new gone changed} lists of items.
+proc ::unmettest::items {v} {
+    list [lmap r [dict get $v new] {dict get $r item}] [lmap r [dict get $v gone] {dict get $r item}] \
+	[lmap p [dict get $v changed] {dict get [lindex $p 1] item}]
+}
+
+set ::unmettest::listed [list [::unmettest::err miss-kit-constraint "A hold" "median 4.33 ps"] \
+    [::unmettest::err miss-kit-constraint "B hold" "median 2.58 ps"] \
+    [::unmettest::err unbuilt-arc "A leakage" "not measured"]]
+
+test unmet-2.1 {againstMisses: the run measuring exactly the listed misses passes} -body {
+    ::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed $::unmettest::listed]
+} -result {{} {} {}}
+
+test unmet-2.2 {againstMisses: one miss not listed, the rest listed: that one alone is new} -body {
+    ::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed \
+	[linsert $::unmettest::listed 1 [::unmettest::err miss-kit-hidden "A CLK fall_power" "median 30.1%"]]]
+} -result {{{A CLK fall_power}} {} {}}
+
+test unmet-2.3 {againstMisses: one listed miss not measured (it passes now): that one alone is gone} -body {
+    ::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed [lrange $::unmettest::listed 1 end]]
+} -result {{} {{A hold}} {}}
+
+test unmet-2.4 {againstMisses: one listed miss measured with another error, worse or better: that one alone is changed} -body {
+    set worse [lreplace $::unmettest::listed 1 1 [::unmettest::err miss-kit-constraint "B hold" "median 2.59 ps"]]
+    set better [lreplace $::unmettest::listed 0 0 [::unmettest::err miss-kit-constraint "A hold" "median 4.32 ps"]]
+    list [::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed $worse]] \
+	[::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed $better]]
+} -result {{{} {} {{B hold}}} {{} {} {{A hold}}}}
+
+test unmet-2.5 {againstMisses: the same item under another id is new and gone (matched by id and item)} -body {
+    ::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed \
+	[lreplace $::unmettest::listed 0 0 [::unmettest::err miss-kit-delay "A hold" "median 4.33 ps"]]]
+} -result {{{A hold}} {{A hold}} {}}
+
+test unmet-2.6 {againstMisses: a scope judges only its items (one cell's run against the whole list)} -body {
+    list [::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed [lrange $::unmettest::listed 1 1] {B *}]] \
+	[::unmettest::items [::clash::unmet::againstMisses $::unmettest::listed {} {B *}]]
+} -result {{{} {} {}} {{} {{B hold}} {}}}
+
+set ::unmettest::arcs {
+    {R-extracted A CLK internal_power - - - D*QN VDD}
+    {R-extracted A QN timing CLK rising_edge non_unate - -}
+    {R-plain A QN timing CLK rising_edge non_unate - -}
+}
+
+test unmet-3.1 {againstArcs: the same arcs pass; one left out is missing alone; one more is extra alone} -body {
+    set L $::unmettest::arcs
+    list [::clash::unmet::againstArcs $L $L] \
+	[::clash::unmet::againstArcs $L [lrange $L 1 end]] \
+	[::clash::unmet::againstArcs [lrange $L 1 end] $L]
+} -result [list {missing {} extra {}} [list missing [list [lindex $::unmettest::arcs 0]] extra {}] \
+	      [list missing {} extra [list [lindex $::unmettest::arcs 0]]]]
+
+test unmet-3.2 {arc list: written and read back the same; a row with an empty or a lost cell, or another header, is an error} -body {
+    set d [::clashtest::tmpdir unmet-arcs]
+    set f [file join $d arcs.tsv]
+    ::clash::unmet::writeArcs $f $::unmettest::arcs
+    set same [expr {[::clash::unmet::readArcs $f] eq [lsort $::unmettest::arcs]}]
+    set out [list $same]
+    foreach bad [list "scope\tcell\n" \
+	    "[join $::clash::unmet::arcHead \t]\nR-extracted\tA\tQN\n" \
+	    "[join $::clash::unmet::arcHead \t]\n[join {R A QN timing CLK {} x y z} \t]\n"] {
+	set h [open $f w]; puts -nonewline $h $bad; close $h
+	lappend out [catch {::clash::unmet::readArcs $f} m opts] [lrange [dict get $opts -errorcode] 0 2]
+    }
+    file delete $f
+    lappend out [catch {::clash::unmet::readArcs $f} m opts] [lrange [dict get $opts -errorcode] 0 2]
+} -result {1 1 {CLASH UNMET PARSE} 1 {CLASH UNMET PARSE} 1 {CLASH UNMET PARSE} 1 {CLASH UNMET MISSING}}
+
+test unmet-3.3 {arcRows: every timing and internal_power group of a written library, when in canonical form, per pg pin} -body {
+    set d [::clashtest::tmpdir unmet-arcrows]
+    set L ::clash::liberty
+    set cell [${L}::group cell {X} {} [list [${L}::group pin {QN} {} [list \
+	[${L}::group timing {} [list [${L}::attr related_pin CLK] [${L}::attr timing_type rising_edge]]] \
+	[${L}::group internal_power {} [list [${L}::attr when "(QN * !D)"] [${L}::attr related_pg_pin VSS]]] \
+	[${L}::group internal_power {} [list [${L}::attr when "(QN * !D)"] [${L}::attr related_pg_pin VDD]]]]]]]
+    set f [open [file join $d x.lib] w]
+    puts -nonewline $f [${L}::write [${L}::group library {x} {} [list $cell]]]
+    close $f
+    ::clash::unmet::arcRows S [file join $d x.lib]
+} -result {{S X QN internal_power - - - !D*QN VDD} {S X QN internal_power - - - !D*QN VSS} {S X QN timing CLK rising_edge - - -}}
+
+# ::unmettest::fakeRun --
+#	A made-up run folder for tools/unmet.tcl: every folder of runs with
+#	one cell's misses (rows) and one library (the arcRows test's), and
+#	the gates' and faults' misses files empty.
+proc ::unmettest::fakeRun {name rows} {
+    set d [::clashtest::tmpdir $name]
+    set L ::clash::liberty
+    set cell [${L}::group cell {X} {} [list [${L}::group pin {QN} {} [list \
+	[${L}::group timing {} [list [${L}::attr related_pin CLK] [${L}::attr timing_type rising_edge]]]]]]]
+    foreach {scope rep lib} $::clash::unmet::runs {
+	file mkdir [file join $d {*}$rep] [file join $d {*}$lib]
+	::clash::unmet::writeMisses [file join $d {*}$rep X.misses.tsv] \
+	    [expr {$scope eq "R-extracted" ? $rows : {}}]
+	set f [open [file join $d {*}$lib X_TT.lib] w]
+	puts -nonewline $f [${L}::write [${L}::group library {x} {} [list $cell]]]
+	close $f
+    }
+    foreach f {gates-misses.tsv faults-misses.tsv} {
+	::clash::unmet::writeMisses [file join $d reports $f] {}
+    }
+    return $d
+}
+
+test unmet-4.1 {tools/unmet.tcl: a made-up run whose misses and arcs differ from the committed lists exits 1 and names each difference} -body {
+    set d [::unmettest::fakeRun unmet-tool [list [::unmettest::err miss-kit-delay "X made-up miss" "median 99%"]]]
+    set code 0
+    try {
+	set out [exec [info nameofexecutable] [file join $::clashTop tools unmet.tcl] $d 2>@1]
+    } trap {CHILDSTATUS} {out opts} {
+	set code [lindex [dict get $opts -errorcode] 2]
+    }
+    list $code [regexp {miss not on the committed list \(MISSES.tsv\): miss-kit-delay: X made-up miss} $out] \
+	[regexp {arc written that the committed list does not carry: R-extracted X QN timing CLK} $out] \
+	[regexp {listed miss not measured by this run} $out] \
+	[regexp {arc on the committed list \(tests/cases/written-arcs.tsv\) left out} $out]
+} -result {1 1 1 1 1}
+
+test unmet-4.2 {tools/unmet.tcl: a run folder without the gates' misses file exits 1 (the list can't be judged)} -body {
+    set d [::unmettest::fakeRun unmet-tool-nogates {}]
+    file delete [file join $d reports gates-misses.tsv]
+    set code 0
+    try {
+	exec [info nameofexecutable] [file join $::clashTop tools unmet.tcl] $d 2>@1
+    } trap {CHILDSTATUS} {out opts} {
+	set code [lindex [dict get $opts -errorcode] 2]
+    }
+    set code
+} -result 1
+
 cleanupTests

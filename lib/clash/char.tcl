@@ -109,8 +109,35 @@ proc ::clash::char::characterise {opts} {
     # for reading the misses, not for use.
     WriteFile [file join $out reports ${name}_[dict get $opts corner].measured.lib] \
 	[::clash::liberty::write $lib "$name as measured by CLASH, before the arcs that miss their bound against the kit are left out: a report, not a library for use"]
-    set lib $written
-    return $lib
+    puts [Outcome $name [dict get $opts corner] $out $misses]
+    return $written
+}
+
+# ::clash::char::Outcome --
+#	What a characterisation wrote and left out, for the user: the
+#	library and reports written, the ngspice runs (run, from the cache,
+#	failed), and each group left out of the library (an arc, per pg pin
+#	for power) with every table of it that missed and its measured error.
+# Returns the text (lines).
+proc ::clash::char::Outcome {name corner out misses} {
+    set s [::clash::sim::stats]
+    set lines [list "clash: $name at $corner: wrote [file join $out lib ${name}_$corner.lib] and reports in [file join $out reports] (ngspice: [dict get $s runs] run, [dict get $s hits] from the cache, [dict get $s fails] failed)"]
+    set left {}
+    foreach m $misses {
+	if {![string match miss-kit-* [dict get $m id]]} continue
+	lassign [dict get $m key] pin group rel type when pg table
+	dict lappend left [string trim [regsub -all { +} "pin $pin $group $rel $type $when $pg" " "]] \
+	    "$table [dict get $m error]"
+    }
+    if {![dict size $left]} {
+	lappend lines "clash: $name: every arc measured is written (none misses its bound against the kit)"
+    } else {
+	lappend lines "clash: $name: [dict size $left] groups left out of the library (their tables miss the bound against the kit; listed in [file join $out reports $name.misses.tsv]):"
+	dict for {g tabs} $left {
+	    lappend lines "  $g: [join $tabs {; }]"
+	}
+    }
+    return [join $lines \n]
 }
 
 # ::clash::char::Run --

@@ -154,5 +154,20 @@ DFFASRHQNx1, which the unmet list carries in its place
 
 `UNMET.md` holds every row of the request that is not built or not met yet,
 with its reason; a characterisation run adds what it measured as a miss to
-`build/reports/<cell>.misses.tsv`, one file a cell. CI prints them as one
-list (`make unmet`).
+`build/reports/<cell>.misses.tsv`, one file a cell, and the gates add theirs
+(`gates-misses.tsv`, `faults-misses.tsv`). CI prints them as one list
+(`make unmet`).
+
+Two lists are committed and every run is judged against them:
+`MISSES.tsv`, every miss that `make test` measures, with its error, and
+`tests/cases/written-arcs.tsv`, every arc (timing and internal_power
+group, per pg pin) that each written library carries. `make unmet` (the
+last step of CI) and gates-lib-1.6 and 1.7 fail when a run measures a miss
+that is not listed, leaves out an arc that is listed, writes an arc that
+is not, no longer measures a listed miss (it passes now), or measures a
+listed miss with another error. The kit median and the playback judge each
+cell's library as measured (`reports/<cell>_TT.measured.lib`, before the
+arcs that miss are left out), so a bug that makes an arc miss can't pass
+by being left out. After a mend, or a new miss accepted with its reason,
+`make lists` writes both lists from the run in `build/`; read the
+difference (`git diff`) and commit it.

@@ -2,8 +2,12 @@
 
 The one list of what the specification asks for and CLASH does not build or
 does not meet yet. CI prints it at the end of every run (`make unmet`),
-together with the misses that the run itself measured (build/reports/misses.tsv,
-written by `bin/clash characterise`). No release is cut while it holds a row.
+together with the misses that the run itself measured (every
+build/.../reports/<cell>.misses.tsv, written by `bin/clash characterise`, and
+the gates' gates-misses.tsv and faults-misses.tsv). Those measured misses are
+committed, each with its error, in MISSES.tsv; a run that measures one more,
+one fewer or one with another error fails CI (README, "The unmet list").
+No release is cut while either holds a row.
 An accuracy gate (kit median, unseen points, timed paths) is never on this
 list: it fails CI when missed.
 
