@@ -10,7 +10,24 @@ if {[lsearch -exact $::auto_path [file join $::clashTop lib]] < 0} {
 }
 package require clash
 
-namespace eval ::clashtest {}
+namespace eval ::clashtest {
+    variable said {}
+}
+
+# ::clashtest::say --
+#	The tests' -say for ::clash::sim.  tcltest counts a test file that
+#	writes on stderr as failed, so the sim layer's lines (progress, a
+#	damaged cache entry) are kept in ::clashtest::said as {kind text}
+#	for the tests to read; a damaged entry's line is also printed on
+#	stdout, where the test log shows it.
+proc ::clashtest::say {kind text} {
+    variable said
+    lappend said [list $kind $text]
+    if {$kind ne "progress"} {
+	puts "clash: $text"
+    }
+}
+::clash::sim::configure -say ::clashtest::say
 
 # ::clashtest::kit --
 #	Path of a kit file; an error (so a failing test) where it is missing.

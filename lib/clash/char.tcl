@@ -671,7 +671,7 @@ proc ::clash::char::DropGroups {cellNode drop} {
 # ::clash::char::Write --
 #	Write the cell's Liberty and its reports under out.
 proc ::clash::char::Write {out name corner lib disc res cmp kit misses} {
-    file mkdir [file join $out lib] [file join $out reports]
+    ::clash::makeDir [file join $out lib] [file join $out reports]
     set libFile [file join $out lib ${name}_$corner.lib]
     WriteFile $libFile [::clash::liberty::write $lib \
 	"$name at $corner, characterised by CLASH [package present clash] with ngspice 45 from [file tail [dict get $res netlistFile]]; every table from CLASH's own runs"]
@@ -694,11 +694,10 @@ proc ::clash::char::Write {out name corner lib disc res cmp kit misses} {
 }
 
 # ::clash::char::WriteFile --
-#	Write text to a file.
+#	Write text to a file, whole or not at all (::clash::writeFile: a
+#	failed write is CLASH IO WRITE naming the file and the reason).
 proc ::clash::char::WriteFile {file text} {
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
+    ::clash::writeFile $file $text
 }
 
 # ::clash::char::KitTsv --

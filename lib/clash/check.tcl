@@ -201,12 +201,10 @@ proc ::clash::check::StaRun {script dir name} {
     if {[auto_execok $staExe] eq ""} {
 	::clash::error [list CHECK TOOL $staExe] "OpenSTA ($staExe) is not on the PATH"
     }
-    file mkdir $dir
+    ::clash::makeDir $dir
     set sf [file join $dir $name.tcl]
     set lf [file join $dir $name.log]
-    set f [open $sf w]
-    puts -nonewline $f $script
-    close $f
+    ::clash::writeFile $sf $script
     set status 0
     try {
 	set out [exec -ignorestderr -- $staExe -no_init -no_splash -exit $sf 2>@1]
@@ -214,9 +212,7 @@ proc ::clash::check::StaRun {script dir name} {
 	set out $msg
 	set status 1
     }
-    set f [open $lf w]
-    puts $f $out
-    close $f
+    ::clash::writeFile $lf $out\n
     if {$status} {
 	::clash::error [list CHECK STA $sf] "OpenSTA exited with an error on $sf (output in $lf)"
     }
@@ -231,18 +227,17 @@ proc ::clash::check::StaRun {script dir name} {
 # Returns the output text (also in dir/unseen.log).
 proc ::clash::check::staUnseen {lib cell points o} {
     set dir [dict get $o dir]
-    file mkdir $dir
+    ::clash::makeDir $dir
     set clk [dict get $o clock]
     set out [dict get $o out]
     set from [dict get [Arc $o] pin]
     set v [file join $dir one.v]
-    set f [open $v w]
-    puts $f "// One $cell for the CLASH unseen-point check (generated)."
-    puts $f "module one ($clk, [dict get $o data], $out);"
-    puts $f "  input $clk, [dict get $o data];\n  output $out;"
-    puts $f "  $cell dut (.$clk\($clk\), .[dict get $o data]\([dict get $o data]\), .$out\($out\));"
-    puts $f "endmodule"
-    close $f
+    ::clash::writeFile $v [join [list \
+	"// One $cell for the CLASH unseen-point check (generated)." \
+	"module one ($clk, [dict get $o data], $out);" \
+	"  input $clk, [dict get $o data];\n  output $out;" \
+	"  $cell dut (.$clk\($clk\), .[dict get $o data]\([dict get $o data]\), .$out\($out\));" \
+	"endmodule" ""] \n]
     set script [FillSta unseen [dict create LIB [file normalize $lib] \
 	VERILOG [file normalize $v] TOP one POINTS [join $points] \
 	FROM $from OUT $out INST dut]]

@@ -45,6 +45,57 @@ proc ::clash::options {code defaults argl} {
     return $defaults
 }
 
+# ::clash::writeFile --
+#	Write text to path whole or not at all: into a temporary file
+#	.<tail>.tmp-<pid> in the same folder, closed, then renamed onto path,
+#	so a reader finds the old whole file or the new one, never a part.
+#	-binary writes text's bytes as they are (no encoding or newline
+#	translation).  Any failure (a full disk, a read-only folder, no
+#	folder) deletes the temporary file and raises CLASH IO WRITE path,
+#	whose message names the file and the system's reason.
+# Returns path.
+proc ::clash::writeFile {path text args} {
+    if {$args ni {{} -binary}} {
+	::clash::error [list IO OPTION $args] "writeFile takes -binary only, not \"$args\""
+    }
+    set tmp [file join [file dirname $path] .[file tail $path].tmp-[pid]]
+    set f {}
+    try {
+	set f [open $tmp w]
+	if {$args eq "-binary"} {
+	    fconfigure $f -translation binary
+	}
+	puts -nonewline $f $text
+	# close flushes; the channel is gone even where it fails
+	set g $f
+	set f {}
+	close $g
+	file rename -force $tmp $path
+    } trap {POSIX} {msg opts} {
+	if {$f ne ""} {
+	    # the write already failed; this close's own error adds nothing
+	    try {close $f} trap {POSIX} {} {}
+	}
+	file delete $tmp
+	set ec [dict get $opts -errorcode]
+	::clash::error [list IO WRITE $path] "can't write $path: [lindex $ec 2]"
+    }
+    return $path
+}
+
+# ::clash::makeDir --
+#	file mkdir of each folder; a failure is CLASH IO MKDIR folder, whose
+#	message names the folder and the system's reason.
+proc ::clash::makeDir {args} {
+    foreach d $args {
+	try {
+	    file mkdir $d
+	} trap {POSIX} {msg opts} {
+	    ::clash::error [list IO MKDIR $d] "can't make the folder $d: [lindex [dict get $opts -errorcode] 2]"
+	}
+    }
+}
+
 # A module is a file <module>.tcl, or a folder <module>/ whose files share
 # one namespace (sourced in name order).
 foreach ::clash::module {netlist ccc func stim arcs deck sim measure power liberty check playback unmet char study} {

@@ -896,18 +896,14 @@ proc ::clash::liberty::merge {name files} {
 }
 
 # ::clash::liberty::mergeFiles --
-#	merge, written to the file out (through a temporary file, so a failed
-#	merge leaves no partial library).  Returns out.
+#	merge, written to the file out whole or not at all
+#	(::clash::writeFile), so a failed merge leaves no partial library.
+#	Returns out.
 proc ::clash::liberty::mergeFiles {out name files} {
     set text [write [merge $name $files] \
 	"$name: merged by CLASH from [join [lmap f $files {file tail $f}] {, }]"]
-    file mkdir [file dirname $out]
-    set tmp $out.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $out
-    return $out
+    ::clash::makeDir [file dirname $out]
+    return [::clash::writeFile $out $text]
 }
 
 #
@@ -987,9 +983,7 @@ proc ::clash::liberty::RunTool {module cmd dir log seconds} {
 	    }
 	}
     }
-    set f [open $logfile w]
-    puts $f $out
-    close $f
+    ::clash::writeFile $logfile $out\n
     if {$code == 124 && $limiter ne ""} {
 	Error2 $module TIMEOUT "[lindex $cmd 0] ran past $seconds s; log $logfile" $logfile
     }
@@ -1003,7 +997,7 @@ proc ::clash::liberty::GateDir {dir tool name} {
 	set dir [file join [::clash::root] build gates $tool $name]
     }
     file delete -force $dir
-    file mkdir $dir
+    ::clash::makeDir $dir
     return [file normalize $dir]
 }
 
@@ -1037,9 +1031,7 @@ proc ::clash::liberty::staRead {libfile args} {
     dict set map @TOP@ [list [dict get $o top]]
     set dir [GateDir [dict get $o dir] sta [file rootname [file tail $libfile]]]
     set script [file join $dir read_lib.tcl]
-    set f [open $script w]
-    puts -nonewline $f [FillTemplate STA sta/read_lib.tcl $map]
-    close $f
+    ::clash::writeFile $script [FillTemplate STA sta/read_lib.tcl $map]
     lassign [RunTool STA [list [dict get $o sta] -no_init -no_splash -exit $script] \
 		 $dir sta.log [dict get $o timeout]] code out
     return [StaProblems $code $out [file join $dir sta.log]]
@@ -1126,11 +1118,9 @@ proc ::clash::liberty::yosysMap {libfile verilog top args} {
 	dict set files $k [file join $dir $k.$ext]
     }
     set script [file join $dir map_flops.ys]
-    set f [open $script w]
-    puts -nonewline $f [FillTemplate YOSYS yosys/map_flops.ys \
+    ::clash::writeFile $script [FillTemplate YOSYS yosys/map_flops.ys \
 	[list @VERILOG@ $v @TOP@ $top @LIB@ $lib @BEFORE@ [dict get $files before] \
 	     @AFTER@ [dict get $files after] @INFO@ [dict get $files info]]]
-    close $f
     lassign [RunTool YOSYS [list [dict get $o yosys] -q -l [file join $dir yosys.log] \
 		-s $script] $dir yosys.out [dict get $o timeout]] code out
     set r [YosysResult $code $out [dict get $files before] [dict get $files after] \

@@ -447,7 +447,7 @@ proc ::clash::study::Write {out rows made} {
     variable sampleSlews
     variable slews
     set dir [file join $out reports]
-    file mkdir $dir
+    ::clash::makeDir $dir
     set cm [Comments $made]
     set cross [crossings $rows]
     set files {}
@@ -458,10 +458,7 @@ proc ::clash::study::Write {out rows made} {
 		[list "The points at [join $sampleSlews {, }] ps, [llength $sampleSlews] of the [llength $slews] slews run (all of them in pspa.tsv)." \
 		    {*}[lrange [dict get $cm points] 1 end]] $pointCols [SampleRows $rows]]" \
 	    pspa.svg [svg [PlotSpec $rows $made]]] {
-	set f [open [file join $dir $name] w]
-	puts -nonewline $f $text
-	close $f
-	lappend files [file join $dir $name]
+	lappend files [::clash::writeFile [file join $dir $name] $text]
     }
     return $files
 }

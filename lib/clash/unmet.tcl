@@ -98,17 +98,17 @@ proc ::clash::unmet::readRun {dir} {
 }
 
 # ::clash::unmet::writeMisses --
-#	Write measured misses (row dicts) for readMisses.
+#	Write measured misses (row dicts) for readMisses, whole or not at all
+#	(::clash::writeFile).
 proc ::clash::unmet::writeMisses {file rows} {
-    file mkdir [file dirname $file]
-    set f [open $file w]
-    puts $f "id\titem\treason\terror"
+    ::clash::makeDir [file dirname $file]
+    set text "id\titem\treason\terror\n"
     foreach r $rows {
-	puts $f [join [lmap k {id item reason error} {
+	append text [join [lmap k {id item reason error} {
 	    string map {\t " " \n " "} [dict get $r $k]
-	}] \t]
+	}] \t] \n
     }
-    close $f
+    ::clash::writeFile $file $text
 }
 
 # ::clash::unmet::format --

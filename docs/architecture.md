@@ -13,7 +13,7 @@ netlist -> channel-connected components -> function and state -> arcs -> decks -
 | lib/clash/stim.tcl | ::clash::stim | the function's behavioural model; the shortest walk into the state an arc needs; the stimulus of edge, constraint, pulse and hidden decks as PWL sources |
 | lib/clash/arcs.tcl | ::clash::arcs | timing and power arcs with `when` (rules from the behavioural model) -> list of arc dicts |
 | lib/clash/deck.tcl | ::clash::deck | fill templates/deck/*.sp (`@NAME@` placeholders) |
-| lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker), cache by deck hash (a deck's raw file too, where it writes one), process pool |
+| lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker, taken by a lock file so processes can share a -sim folder), cache by a key of the deck, its included files, the OSDI library and ngspice's version (a deck's raw file too, where it writes one); each entry carries its checksum and is checked on reading; progress lines on stderr; process pool |
 | lib/clash/measure.tcl | ::clash::measure | delay/transition tables of any timing arc, setup/hold search (pushout or hold-still criterion), min_pulse_width search |
 | lib/clash/power.tcl | ::clash::power | Pa, Ps (channel currents, least cut per channel-connected component), leakage term, hidden power, the second Ps check |
 | lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
@@ -51,7 +51,7 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `arcs::discover func` -> list of arc dicts `{group pin related_pin timing_type timing_sense when measure ...}`;
   `arcs::fromLiberty cellNode` gives the same keys from a Liberty cell, `arcs::compare` the set difference.
 - `deck::fill template map` -> text; an unfilled `@NAME@` or an unused key is an error.
-- `sim::run deck ?-label L?` -> dict of `.meas` results (SI units). Failed run -> `CLASH SIM FAIL` error with deck and log paths; not cached.
+- `sim::run deck ?-label L?` -> dict of `.meas` results (SI units). Failed run -> `CLASH SIM FAIL` error with deck and log paths (`CLASH SIM KILLED` with the signal where ngspice was killed); not cached.
 - `sim::runMany decks` -> list of result dicts, in parallel (`sim::configure -jobs N`).
 - `liberty::` tree node = `{name args attrs children}`; `attrs` is a list of `{key value}` pairs
   (simple attributes) and complex attributes (`index_1`, `values`, `voltage_map`) as `{key {v1 v2 ...} complex}`.
