@@ -589,15 +589,15 @@ test robust-5.13 {ngspice that exits 0 without a log, that writes a garbled log,
     ::rbtest::unitSim
 } -result {nolog 1 {CLASH SIM FAIL} {ngspice wrote no log for DECK} 0 garbled 1 {CLASH SIM FAIL} {ngspice run failed (missing: tout); deck DECK, log LOG} 0 status3 1 {CLASH SIM FAIL} {ngspice exited with an error (status 3): deck DECK, log LOG} 0}
 
-test robust-5.14 {two bin/clash characterise at once on one fresh -sim folder: both exit 0 with the right library, in different run folders, no lock left} -setup {
+test robust-5.14 {two bin/clash characterise of one cell at once into one fresh output folder (its sim folder shared): both exit 0, the library and reports whole and right, two run folders used, no lock left} -setup {
     ::rbtest::reference
-    set sim [::clashtest::tmpdir robust-files-side-sim]
-    set outs [list [file join $::rbtest::top side-a] [file join $::rbtest::top side-b]]
+    set out [::clashtest::tmpdir robust-files-side]
+    set sim [file join $out sim]
 } -body {
     set chans {}
-    foreach out $outs {
+    foreach i {1 2} {
 	lappend chans [open |[list [info nameofexecutable] $::rbtest::clash characterise -cell $::rbtest::cell \
-	    {*}$::rbtest::small -out $out -sim $sim -jobs 1 2>@1] r]
+	    {*}$::rbtest::small -out $out -jobs 1 2>@1] r]
     }
     set res {}
     foreach c $chans {
@@ -610,14 +610,12 @@ test robust-5.14 {two bin/clash characterise at once on one fresh -sim folder: b
 	}
 	lappend res $code
     }
-    foreach out $outs {
-	lappend res [::rbtest::partial $out] [expr {[::rbtest::written $out] eq [::rbtest::all]}]
-    }
+    lappend res [::rbtest::partial $out] [expr {[::rbtest::written $out] eq [::rbtest::all]}]
     set used [lmap w [lsort [glob -tails -directory [file join $sim run] w*]] {
 	expr {[llength [glob -nocomplain -directory [file join $sim run $w] *.sp]] ? $w : [continue]}
     }]
     lappend res $used [glob -nocomplain -directory [file join $sim run] */lock */.lock-*]
-} -result {0 0 {} 1 {} 1 {w0 w1} {}}
+} -result {0 0 {} 1 {w0 w1} {}}
 
 test robust-5.15 {a run folder locked by a live process is left alone (the next one is used); a stale lock (a gone process, or no pid) is taken over and released} -setup {
     set sim [::clashtest::tmpdir robust-files-lock-sim]
