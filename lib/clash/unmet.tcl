@@ -246,9 +246,7 @@ proc ::clash::unmet::writeArcs {file rows} {
     foreach r [lsort $rows] {
 	append text [join $r \t]\n
     }
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
+    ::clash::writeFile $file $text
 }
 
 # ::clash::unmet::againstArcs --
