@@ -270,7 +270,7 @@ test faults-1.5 {a patch file with text and no diff fails} -body {
 test faults-1.6 {a characterisation that exits with an error fails (here an unknown -tables word)} -body {
     set d [::clashtest::faults::prepare control {} [file join $::clashTop build test faults-child copy]]
     ::clashtest::faults::characterise $d {edge bogus}
-} -returnCodes error -errorCode {FAULTS CHILD EXIT *} -match glob -result {*-tables takes edge*}
+} -returnCodes error -errorCode {FAULTS CHILD EXIT *} -match glob -result {*-tables "edge bogus": "bogus" is not a table kind*}
 
 test faults-1.7 {a power report garbled (a field lost, a word for a number, no rows) fails} -body {
     set d [::clashtest::tmpdir faults-report]

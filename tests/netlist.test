@@ -84,9 +84,9 @@ test netlist-3.4 {missing subckt} -body {
     ::clash::netlist::flatten $pln NOSUCHCELL_ASAP7_75t_R
 } -returnCodes error -errorCode {CLASH NETLIST MISSING *} -match glob -result {*no subckt "NOSUCHCELL_ASAP7_75t_R"*}
 
-test netlist-3.5 {missing file} -body {
+test netlist-3.5 {missing file: the error names it} -body {
     ::clash::netlist::read [file join [::clashtest::tmpdir netlist] none.sp]
-} -returnCodes error -errorCode {CLASH NETLIST OPEN *} -match glob -result {*cannot read netlist}
+} -returnCodes error -errorCode {CLASH NETLIST OPEN *} -match glob -result {*none.sp: no such netlist file}
 
 test netlist-3.6 {instance of an unknown subckt names file and line} -body {
     set d [::clashtest::tmpdir netlist]

@@ -470,13 +470,13 @@ test study-6.2 {an unknown flavour: error, nothing written} -body {
     set out [::clashtest::tmpdir study-cli-flavour]
     lassign [::studytest::run pspa -flavours {R XL} -out $out] code msg
     list $code $msg [glob -nocomplain -directory $out *]
-} -result {1 {clash: pspa: flavour "XL" is not R, L or SL} {}}
+} -result {1 {clash: pspa: -flavours "R XL": "XL" is not a flavour (R, L or SL)} {}}
 
 test study-6.3 {no flavour: error, nothing written} -body {
     set out [::clashtest::tmpdir study-cli-none]
     lassign [::studytest::run pspa -flavours {} -out $out] code msg
     list $code $msg [glob -nocomplain -directory $out *]
-} -result {1 {clash: pspa: -flavours names at least one of R, L, SL} {}}
+} -result {1 {clash: pspa: -flavours "": names no flavour (R, L or SL)} {}}
 
 test study-6.4 {a corner not built (the made-up nokit): error, nothing written} -body {
     set out [::clashtest::tmpdir study-cli-corner]

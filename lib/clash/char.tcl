@@ -86,20 +86,22 @@ proc ::clash::char::Spec {loaded disc cornerDict opts} {
 }
 
 # ::clash::char::characterise --
-#	The command line's main job (options as in clash.tcl's table).
+#	The command line's main job (options as in clash.tcl's table, their
+#	values checked by ::clash::Options).  Check runs every other check of
+#	the inputs before the first ngspice run.
 proc ::clash::char::characterise {opts} {
+    set checked [Check $opts]
     set corner [::clash::deck::corner [dict get $opts corner]]
     set out [dict get $opts out]
-    set simDir [expr {[dict get $opts sim] ne "" ? [dict get $opts sim] : [file join $out sim]}]
-    ::clash::sim::configure -jobs [dict get $opts jobs] -dir $simDir
+    ::clash::sim::configure -jobs [dict get $opts jobs] -dir [dict get $checked sim]
     set name [dict get $opts cell]
-    set loaded [load $name [dict get $opts flavour] [dict get $opts netlist]]
+    set loaded [dict get $checked loaded]
     set disc [Discover $loaded [dict get $opts corner]]
     set spec [Spec $loaded $disc $corner $opts]
-    set kitFile [kitLibrary [dict get $opts flavour] [dict get $opts corner]]
+    set kitFile [dict get $checked kitFile]
     set res [Run $spec [dict get $opts tables]]
     dict set res netlistFile [dict get $loaded file]
-    set kit [::clash::liberty::read $kitFile]
+    set kit [dict get $checked kit]
     set lib [Assemble $spec $disc $res $kit $kitFile]
     set cmp [Compare $lib $kit $name]
     set misses [Misses $cmp $name [dict get $opts flavour] [dict get $opts netlist]]
@@ -111,6 +113,46 @@ proc ::clash::char::characterise {opts} {
 	[::clash::liberty::write $lib "$name as measured by CLASH, before the arcs that miss their bound against the kit are left out: a report, not a library for use"]
     set lib $written
     return $lib
+}
+
+# ::clash::char::Check --
+#	characterise's checks of its inputs that read files, all before the
+#	first ngspice run (the option values are checked by ::clash::Options):
+#	the netlist read, the cell flattened, collapsed and written in
+#	ngspice's form (a fault names file and line), the kit's Liberty read
+#	and the cell in it (every table is compared with the kit's), and
+#	last, so that bad input leaves no folder behind, the output and sim
+#	folders writable: each is made and a probe file is written in it and
+#	deleted (a mode check alone would pass for root).
+# Returns a dict {loaded (char::load's dict) kitFile (the kit's Liberty
+#	file) kit (its tree) sim (the sim folder)}.
+proc ::clash::char::Check {opts} {
+    set loaded [load [dict get $opts cell] [dict get $opts flavour] [dict get $opts netlist]]
+    ::clash::netlist::writeNgspice [dict get $loaded flat]
+    set kitFile [kitLibrary [dict get $opts flavour] [dict get $opts corner]]
+    set kit [::clash::liberty::read $kitFile]
+    try {
+	::clash::liberty::cell $kit [dict get $opts cell]
+    } trap {CLASH LIBERTY CELL} {} {
+	::clash::error [list CHAR KIT CELL [dict get $opts cell]] "-cell \"[dict get $opts cell]\":\
+	    not in the kit's Liberty $kitFile (every table is compared with the kit's)"
+    }
+    set out [dict get $opts out]
+    set sim [expr {[dict get $opts sim] ne "" ? [dict get $opts sim] : [file join $out sim]}]
+    foreach {opt dir} [list -out $out -sim $sim] {
+	if {[file exists $dir] && ![file isdirectory $dir]} {
+	    ::clash::error [list CHAR FOLDER $opt $dir] "$opt \"$dir\": not a folder"
+	}
+	set probe [file join $dir .clash-probe-[pid]]
+	try {
+	    file mkdir $dir
+	    close [open $probe w]
+	    file delete $probe
+	} trap {POSIX} {msg} {
+	    ::clash::error [list CHAR FOLDER $opt $dir] "$opt \"$dir\": cannot write in the folder: $msg"
+	}
+    }
+    return [dict create loaded $loaded kitFile $kitFile kit $kit sim $sim]
 }
 
 # ::clash::char::Run --

@@ -62,41 +62,46 @@ foreach ::clash::module {netlist ccc func stim arcs deck sim measure power liber
 unset ::clash::module ::clash::file
 
 namespace eval ::clash {
-    # The command line: command -> {summary {option default help} ...}.
-    # One table drives both the parsing and the help text.
+    # The command line: command -> {summary {option default help kind} ...}.
+    # One table drives the parsing, the help text and the check of each
+    # value (::clash::CheckValue, before any ngspice run); kind is one of
+    # word (not empty), any, flavour, flavours, corner, jobs, grid, tables.
+    # A row named files (no dash) lets the command take files after its
+    # options; a command without one takes options only.
     variable commands {
 	characterise {
 	    "characterise one cell at one corner into a Liberty file"
-	    {-cell DFFHQNx1_ASAP7_75t_R "cell name as in the kit's netlist"}
-	    {-flavour R "threshold flavour: R, L or SL"}
-	    {-corner TT "corner (TT only in this release)"}
-	    {-netlist extracted "extracted (the kit's .sp), plain (.cdl) or a netlist path"}
-	    {-out build "output folder: lib/, reports/ and sim/ go below it"}
-	    {-jobs 2 "ngspice runs at once (one thread each)"}
-	    {-slews {10 40 160} "input transitions in ps (10-90%)"}
-	    {-loads {1.44 5.76 23.04} "output loads in fF"}
-	    {-tables {edge constraint hidden} "what to characterise: edge (clock-to-output timing and power), constraint, hidden"}
-	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)"}
+	    {-cell DFFHQNx1_ASAP7_75t_R "cell name as in the kit's netlist" word}
+	    {-flavour R "threshold flavour: R, L or SL" flavour}
+	    {-corner TT "corner (TT only in this release)" corner}
+	    {-netlist extracted "extracted (the kit's .sp), plain (.cdl) or a netlist path" word}
+	    {-out build "output folder: lib/, reports/ and sim/ go below it" word}
+	    {-jobs 2 "ngspice runs at once (one thread each)" jobs}
+	    {-slews {10 40 160} "input transitions in ps (10-90%), positive and increasing" grid}
+	    {-loads {1.44 5.76 23.04} "output loads in fF, positive and increasing" grid}
+	    {-tables {edge constraint hidden} "what to characterise: edge (clock-to-output timing and power), constraint, hidden" tables}
+	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)" any}
 	}
 	arcs {
 	    "discover a cell's function and arcs and compare them with the kit's Liberty"
-	    {-cell DFFHQNx1_ASAP7_75t_R "cell name as in the kit's netlist"}
-	    {-flavour R "threshold flavour: R, L or SL"}
-	    {-netlist extracted "extracted, plain or a netlist path"}
+	    {-cell DFFHQNx1_ASAP7_75t_R "cell name as in the kit's netlist" word}
+	    {-flavour R "threshold flavour: R, L or SL" flavour}
+	    {-netlist extracted "extracted, plain or a netlist path" word}
 	}
 	merge {
 	    "merge per-cell Liberty files into one library"
-	    {-o {} "output Liberty file"}
-	    {-name clash "library name"}
+	    {-o {} "output Liberty file" any}
+	    {-name clash "library name" word}
+	    {files {} "the per-cell Liberty files" any}
 	}
 	pspa {
 	    "Ps/Pa against input slew per flavour (clock-to-output and hidden clock edges), its 10% crossings and a plot"
-	    {-cell DFFHQNx1 "the cell's base name; _ASAP7_75t_<flavour> is added"}
-	    {-flavours {R L SL} "threshold flavours: R, L, SL"}
-	    {-corner TT "corner (TT only in this release)"}
-	    {-out build "output folder: reports/ and sim/ go below it"}
-	    {-jobs 2 "ngspice runs at once (one thread each)"}
-	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)"}
+	    {-cell DFFHQNx1 "the cell's base name; _ASAP7_75t_<flavour> is added" word}
+	    {-flavours {R L SL} "threshold flavours: R, L, SL" flavours}
+	    {-corner TT "corner (TT only in this release)" corner}
+	    {-out build "output folder: reports/ and sim/ go below it" word}
+	    {-jobs 2 "ngspice runs at once (one thread each)" jobs}
+	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)" any}
 	}
 	help {
 	    "print this help"
@@ -113,6 +118,10 @@ proc ::clash::Usage {} {
 	append out "\n  $cmd: [lindex $spec 0]\n"
 	foreach opt [lrange $spec 1 end] {
 	    lassign $opt name def help
+	    if {![string match -* $name]} {
+		append out [format "    %-10s %s\n" $name... $help]
+		continue
+	    }
 	    append out [format "    %-10s %s (default: %s)\n" $name $help [expr {$def eq "" ? "none" : $def}]]
 	}
     }
@@ -120,17 +129,24 @@ proc ::clash::Usage {} {
 }
 
 # ::clash::Options --
-#	Parse a command's arguments against the table.
+#	Parse a command's arguments against the table and check every value
+#	(CheckValue), defaults included, before any work is done.
 # Returns a dict: option (without -) -> value, and files -> the rest.
-#	An unknown command or flag is an error.
+#	An unknown command or flag, a bad value, or a file given to a
+#	command that takes none is an error.
 proc ::clash::Options {cmd argv} {
     variable commands
     if {![dict exists $commands $cmd]} {
 	::clash::error [list CLI COMMAND $cmd] "unknown command \"$cmd\"\n[Usage]"
     }
     set opts {}
+    set kinds {}
     foreach opt [lrange [dict get $commands $cmd] 1 end] {
-	dict set opts [string range [lindex $opt 0] 1 end] [lindex $opt 1]
+	lassign $opt name def - kind
+	dict set kinds $name $kind
+	if {[string match -* $name]} {
+	    dict set opts [string range $name 1 end] $def
+	}
     }
     set files {}
     while {[llength $argv]} {
@@ -145,12 +161,84 @@ proc ::clash::Options {cmd argv} {
 	    }
 	    set argv [lassign $argv v]
 	    dict set opts $k $v
-	} else {
+	} elseif {[dict exists $kinds files]} {
 	    lappend files $a
+	} else {
+	    ::clash::error [list CLI ARGUMENT $a] \
+		"$cmd: unexpected argument \"$a\" ($cmd takes options only: -name value)"
 	}
+    }
+    dict for {k v} $opts {
+	CheckValue $cmd -$k [dict get $kinds -$k] $v
     }
     dict set opts files $files
     return $opts
+}
+
+# ::clash::CheckValue --
+#	Check one option value by its kind in the command table (the values
+#	that need no file; the files are checked by the command itself, still
+#	before any ngspice run).  A bad value raises CLASH CLI VALUE naming
+#	the command, the option, its value and the bad word.
+proc ::clash::CheckValue {cmd opt kind value} {
+    set bad [list ::clash::error [list CLI VALUE $opt $value]]
+    set say "$cmd: $opt \"$value\""
+    if {$kind in {flavours grid tables} && ![string is list $value]} {
+	{*}$bad "$say: not a list of words"
+    }
+    switch -- $kind {
+	any {}
+	word {
+	    if {[string trim $value] eq ""} {{*}$bad "$say: needs a value"}
+	}
+	flavour - flavours {
+	    if {![llength $value]} {{*}$bad "$say: names no flavour (R, L or SL)"}
+	    if {$kind eq "flavour" && [llength $value] != 1} {
+		{*}$bad "$say: one flavour (R, L or SL)"
+	    }
+	    foreach w $value {
+		if {$w ni {R L SL}} {{*}$bad "$say: \"$w\" is not a flavour (R, L or SL)"}
+	    }
+	}
+	corner {
+	    try {
+		::clash::deck::corner $value
+	    } trap {CLASH DECK CORNER} {msg} {
+		{*}$bad "$say: $msg"
+	    }
+	}
+	jobs {
+	    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+		{*}$bad "$say: not a whole number from 1 up (ngspice runs at once)"
+	    }
+	}
+	grid {
+	    if {![llength $value]} {{*}$bad "$say: an empty grid"}
+	    set last 0
+	    foreach w $value {
+		if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $w]
+		    || abs(double($w)) > 1e300} {
+		    {*}$bad "$say: \"$w\" is not a number"
+		}
+		if {$w <= 0} {{*}$bad "$say: \"$w\" is not above 0"}
+		if {$w <= $last} {
+		    {*}$bad "$say: \"$w\" is not above the value before it, \"$last\" (a grid increases)"
+		}
+		set last $w
+	    }
+	}
+	tables {
+	    if {![llength $value]} {{*}$bad "$say: names no table kind (edge, constraint, hidden)"}
+	    foreach w $value {
+		if {$w ni {edge constraint hidden}} {
+		    {*}$bad "$say: \"$w\" is not a table kind (edge, constraint, hidden)"
+		}
+	    }
+	}
+	default {
+	    ::clash::error [list CLI KIND $opt $kind] "$cmd: $opt has an unknown kind \"$kind\" in the command table"
+	}
+    }
 }
 
 # ::clash::main --

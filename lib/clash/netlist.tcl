@@ -12,6 +12,13 @@
 #	  file, line
 #	kind is M (transistor), R, C or X (subckt instance).  Node names are lower
 #	case: SPICE is case-insensitive and the kit writes both VSS and vss.
+#
+#	Bad input is a CLASH NETLIST error naming the file, and the line where
+#	there is one: a missing, empty or unreadable file or a folder, a
+#	.subckt with no .ends, a subckt defined twice, an unknown device kind,
+#	a transistor model the kit's model files don't define, a transistor
+#	l, nfin or w that is not a number above 0 (nfin a whole number), a
+#	negative R or C value, a cell not in the file.
 
 namespace eval ::clash::netlist {
     namespace export read flatten collapse writeNgspice findCell kitPath
@@ -20,12 +27,19 @@ namespace eval ::clash::netlist {
     # operating point fail.  1e-3 ohm is far below any wire resistance of
     # the cell (the smallest real one is about 0.03 ohm), so no delay moves.
     variable rmin 1e-3
+    # The transistor models the reader takes: the .model names of the
+    # kit's ngspice model files (models/ngspice/7nm_<corner>.pm), which
+    # every deck includes.  Any other name is an error at read time.
+    variable models {nmos_lvt nmos_rvt nmos_slvt nmos_sram
+	pmos_lvt pmos_rvt pmos_slvt pmos_sram}
 }
 
 # ::clash::netlist::Error --
-#	Raise a CLASH NETLIST error naming the file and line.
+#	Raise a CLASH NETLIST error naming the file and line (the file alone
+#	where line is 0: a fault of the whole file).
 proc ::clash::netlist::Error {kind file line msg} {
-    ::clash::error [list NETLIST $kind $file $line] "$file:$line: $msg"
+    set where [expr {$line > 0 ? "$file:$line: " : ($file ne "" ? "$file: " : "")}]
+    ::clash::error [list NETLIST $kind $file $line] $where$msg
 }
 
 # ::clash::netlist::Lines --
@@ -33,6 +47,12 @@ proc ::clash::netlist::Error {kind file line msg} {
 #	extractor's $-annotations.
 # Returns a list of {lineNumber text} pairs, one per logical line.
 proc ::clash::netlist::Lines {file} {
+    if {![file exists $file]} {
+	Error OPEN $file 0 "no such netlist file"
+    }
+    if {[file isdirectory $file]} {
+	Error OPEN $file 0 "a folder, not a netlist file"
+    }
     if {![file readable $file]} {
 	Error OPEN $file 0 "cannot read netlist"
     }
@@ -96,6 +116,7 @@ proc ::clash::netlist::Element {text file line} {
 	    }
 	    dict set e nodes [string tolower [lrange $pos_words 0 3]]
 	    dict set e model [string tolower [lindex $pos_words 4]]
+	    Transistor $e $file $line
 	}
 	R - C {
 	    if {[llength $pos_words] != 3} {
@@ -103,6 +124,9 @@ proc ::clash::netlist::Element {text file line} {
 	    }
 	    dict set e nodes [string tolower [lrange $pos_words 0 1]]
 	    dict set e value [Value [lindex $pos_words 2] $file $line]
+	    if {[dict get $e value] < 0} {
+		Error PARAM $file $line "$name: value [lindex $pos_words 2] is below 0"
+	    }
 	}
 	X {
 	    if {[llength $pos_words] < 1} {
@@ -116,6 +140,38 @@ proc ::clash::netlist::Element {text file line} {
 	}
     }
     return $e
+}
+
+# ::clash::netlist::Transistor --
+#	Check a transistor element dict: a model of the kit's (models), and
+#	l and nfin (and w where given) numbers above 0, nfin a whole number.
+#	A fault raises CLASH NETLIST DEVICE (the model) or PARAM naming file
+#	and line.
+proc ::clash::netlist::Transistor {e file line} {
+    variable models
+    set name [dict get $e name]
+    if {[dict get $e model] ni $models} {
+	Error DEVICE $file $line "transistor $name uses unknown model \"[dict get $e model]\""
+    }
+    set p [dict get $e params]
+    foreach k {l nfin w} {
+	if {![dict exists $p $k]} {
+	    if {$k eq "w"} continue
+	    Error PARAM $file $line "transistor $name has no $k"
+	}
+	set word [dict get $p $k]
+	try {
+	    set v [Value $word $file $line]
+	} trap {CLASH NETLIST PARSE} {} {
+	    Error PARAM $file $line "transistor $name: $k=$word is not a number"
+	}
+	if {$v <= 0} {
+	    Error PARAM $file $line "transistor $name: $k=$word is not above 0"
+	}
+	if {$k eq "nfin" && $v != floor($v)} {
+	    Error PARAM $file $line "transistor $name: nfin=$word is not a whole number of fins"
+	}
+    }
 }
 
 # ::clash::netlist::Value --
@@ -133,6 +189,32 @@ proc ::clash::netlist::Value {word file line} {
 	}
     }
     return [expr {double($num)}]
+}
+
+# ::clash::netlist::Header --
+#	Parse a .subckt line of file at line n; a subckt already in lib (a
+#	second definition) is an error naming both lines.
+# Returns {key subckt}: the lower-case name and the subckt dict with no
+#	elements yet.
+proc ::clash::netlist::Header {lib text file n} {
+    set words [regexp -all -inline {\S+} $text]
+    if {[llength $words] < 2} {
+	Error PARSE $file $n ".subckt with no name"
+    }
+    set name [lindex $words 1]
+    set key [string tolower $name]
+    if {[dict exists $lib $key]} {
+	Error DUPLICATE $file $n "subckt $name defined again (first at line [dict get $lib $key line])"
+    }
+    set ports {}
+    set portNames {}
+    foreach w [lrange $words 2 end] {
+	if {[string first = $w] >= 0} break
+	lappend ports [string tolower $w]
+	lappend portNames $w
+    }
+    return [list $key [dict create name $name ports $ports portNames $portNames \
+	elements {} file $file line $n]]
 }
 
 # ::clash::netlist::read --
@@ -155,25 +237,12 @@ proc ::clash::netlist::read {file} {
 		    if {$lower eq $header && ![llength [dict get $lib $cur elements]]} {
 			continue
 		    }
-		    Error PARSE $file $n "subckt inside subckt $cur (line $curLine) with no .ends"
+		    Error PARSE $file $n "subckt inside subckt [dict get $lib $cur name] (line $curLine) with no .ends"
 		}
-		set words [regexp -all -inline {\S+} $text]
-		if {[llength $words] < 2} {
-		    Error PARSE $file $n ".subckt with no name"
-		}
-		set name [lindex $words 1]
-		set cur [string tolower $name]
+		lassign [Header $lib $text $file $n] cur sub
+		dict set lib $cur $sub
 		set curLine $n
 		set header $lower
-		set ports {}
-		set portNames {}
-		foreach w [lrange $words 2 end] {
-		    if {[string first = $w] >= 0} break
-		    lappend ports [string tolower $w]
-		    lappend portNames $w
-		}
-		dict set lib $cur [dict create name $name ports $ports portNames $portNames \
-		    elements {} file $file line $n]
 	    }
 	    .ends {
 		if {$cur eq ""} {
@@ -200,6 +269,9 @@ proc ::clash::netlist::read {file} {
     if {$cur ne ""} {
 	Error TRUNCATED $file $curLine "subckt [dict get $lib $cur name] has no .ends (file truncated?)"
     }
+    if {![dict size $lib]} {
+	Error EMPTY $file 0 "no .subckt in the netlist (an empty file?)"
+    }
     return $lib
 }
 
@@ -212,7 +284,8 @@ proc ::clash::netlist::read {file} {
 proc ::clash::netlist::flatten {lib cell} {
     set key [string tolower $cell]
     if {![dict exists $lib $key]} {
-	Error MISSING {} 0 "no subckt \"$cell\" in the netlist"
+	set file [lsort -unique [lmap s [dict values $lib] {dict get $s file}]]
+	Error MISSING [join $file {, }] 0 "no subckt \"$cell\" in the netlist"
     }
     set sub [dict get $lib $key]
     set flat [dict create name [dict get $sub name] ports [dict get $sub ports] \
@@ -229,11 +302,11 @@ proc ::clash::netlist::flatten {lib cell} {
 #	through map and prefixing internal nodes.
 proc ::clash::netlist::Expand {lib key prefix map flatVar depth} {
     upvar 1 $flatVar flat
-    if {$depth > 20} {
-	Error PARSE {} 0 "subckt nesting deeper than 20 at $key"
-    }
     set sub [dict get $lib $key]
     set file [dict get $sub file]
+    if {$depth > 20} {
+	Error PARSE $file [dict get $sub line] "subckt nesting deeper than 20 at $key"
+    }
     foreach e [dict get $sub elements] {
 	set nodes {}
 	foreach nd [dict get $e nodes] {

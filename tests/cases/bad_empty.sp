@@ -1,0 +1,1 @@
+* bad_empty.sp -- a netlist that holds no .subckt, only this comment (robust.test).
