@@ -14,8 +14,20 @@ its header holds the same definition in full.
   (collapse), and kept for simulation. Written for ngspice with transistor
   names prefixed `N`, `w=` dropped, resistors below 1e-3 ohm raised to
   1e-3 ohm (README gives the reason).
-- Bad input (a truncated file, a missing subckt, an unknown device or
-  model) is an error naming file and line; nothing is written.
+- Bad input is an error naming file and line, raised before the first
+  ngspice run (::clash::char::Check reads, flattens and writes the cell
+  first): a folder, an empty or missing file, a missing cell, a subckt
+  with no .ends (truncated) or a second .subckt before it, a subckt
+  defined twice, an unknown device, a model that is not one of
+  7nm_TT.pm's, a device parameter that is not a number or not above 0, a
+  negative resistor or capacitor, a cell not in the kit's Liberty.  The
+  options are checked against the command table the same way (flavour,
+  corner, grids that are numbers above 0 and increase, -jobs, -tables,
+  no extra argument), and -out and -sim by writing a probe file there.
+  Nothing is written where a check fails (tests/robust.test).
+- Files are written whole or not at all (::clash::writeFile: a temporary
+  file in the same folder, then a rename); a write that fails (a full or
+  read-only disk) is an error naming the file, and the old file stays.
 
 ## Function and arcs (ccc.tcl, func.tcl, arcs.tcl)
 - Channel-connected components over source/drain, transmission gates,
