@@ -22,10 +22,55 @@ test char-1.3 {pin capacitance: rise and fall each the greatest state, capacitan
     list [::clash::char::CapSummary {{0.40 0.47} {0.45 0.35}}] [::clash::char::CapSummary {{0.45 0.35} {0.40 0.47}}]
 } -result {{rise 0.45 fall 0.47 capacitance 0.47} {rise 0.45 fall 0.47 capacitance 0.47}}
 
-test char-1.4 {the written max_capacitance and max_transition are the greatest index, not the last} -body {
-    set t [::clash::char::Templates {40 10 160} {5.76 23.04 1.44}]
-    list [::clash::char::Greatest {40 10 160}] [::clash::char::Greatest {5.76 23.04 1.44}] [llength $t]
-} -result {160 23.04 5}
+# The written library (as tests/gates-lib.test: env CLASH_LIB, else
+# $CLASH_OUT/clash_R_TT.lib, else build/clash_R_TT.lib); a missing file
+# makes char-1.4 fail.
+set OUT [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $::clashTop build]}]
+set LIB [expr {[info exists ::env(CLASH_LIB)] ? $::env(CLASH_LIB) : [file join $OUT clash_R_TT.lib]}]
+
+# ::chartest::gridOf --
+#	The slews and loads of a written cell's grid: the index values of its
+#	output pins' cell_rise tables, the axis of each named by its template's
+#	variable_1 and variable_2.  Returns {slews loads}, each sorted.
+namespace eval ::chartest {}
+proc ::chartest::gridOf {tree cellNode} {
+    set slews {}
+    set loads {}
+    foreach g [::clash::liberty::find $cellNode {pin timing cell_rise}] {
+	set tmpl [lindex [::clash::liberty::find $tree [list [list lu_table_template [lindex $g 1 0]]]] 0]
+	set t [::clash::liberty::table $g $tree]
+	foreach v {variable_1 variable_2} i {index_1 index_2} {
+	    switch -- [::clash::liberty::get $tmpl $v] {
+		input_net_transition {lappend slews {*}[dict get $t $i]}
+		total_output_net_capacitance {lappend loads {*}[dict get $t $i]}
+	    }
+	}
+    }
+    return [list [lsort -real -unique $slews] [lsort -real -unique $loads]]
+}
+
+# The run's grid is bin/clash characterise's default (make passes no
+# -slews or -loads): slews 10, 40, 160 ps, loads 1.44, 5.76, 23.04 fF.
+# Each pin's row: name, attribute, the written value (%g), and whether it
+# equals the greatest of the cell's own cell_rise index values.
+test char-1.4 {the written max_capacitance (outputs) and max_transition (inputs) of every cell in CLASH_LIB are the greatest load and slew of the run's grid, as its cell_rise tables give it} -body {
+    set tree [::clash::liberty::read $LIB]
+    set out {}
+    foreach name [::clash::liberty::cells $tree] {
+	set c [::clash::liberty::cell $tree $name]
+	lassign [::chartest::gridOf $tree $c] slews loads
+	set row [list $name [lmap x $slews {format %g $x}] [lmap x $loads {format %g $x}]]
+	foreach p [lsort -index 1 [::clash::liberty::find $c pin]] {
+	    set out_ [expr {[::clash::liberty::get $p direction] eq "output"}]
+	    set attr [expr {$out_ ? "max_capacitance" : "max_transition"}]
+	    set w [::clash::liberty::get $p $attr]
+	    set top [lindex [expr {$out_ ? $loads : $slews}] end]
+	    lappend row [list [lindex $p 1 0] $attr [format %g $w] [expr {$w == $top}]]
+	}
+	lappend out $row
+    }
+    set out
+} -result {{DFFHQNx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {QN max_capacitance 23.04 1}} {DHLx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {Q max_capacitance 23.04 1}} {DLLx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {Q max_capacitance 23.04 1}}}
 
 # A two-table library of one cell for the leave-out test.
 proc minilib {} {
