@@ -1,8 +1,10 @@
 # spec.test --
 #	Gate g: the limits in the code, the corner's conditions and the timed
-#	path's SDC against the specification's values and the kit's Liberty
-#	header.  The specification's figures are written here once, with the
-#	place each comes from.
+#	paths' SDC against the specification's values and the kit's Liberty
+#	header; the SDCs' clock periods, for which the specification gives no
+#	value, against the written library (CLASH_LIB); the planted-fault list
+#	against the faults the specification names.  The specification's
+#	figures are written here once, with the place each comes from.
 source [file join [file dirname [info script]] helpers.tcl]
 
 # The specification (the CLASH request), its check paragraph:
@@ -72,14 +74,66 @@ test spec-3.1 {the timed path's SDC: zero input and output delays, no derates, o
 	[dict get $s derates] [dict get $s clock period] [dict get $s propagated]
 } -result {0 0 {} 1000 1}
 
-test spec-3.2 {the SDC's clock period leaves the flop -> flop path positive slack (the specification sets no period)} -body {
-    set s [::clash::check::readSdc [::clashtest::case path.sdc]]
-    # The slowest clock-to-output delay in CLASH's grid is under 200 ps.
-    expr {[dict get $s clock period] > 200}
-} -result 1
+# The written library (as tests/gates-lib.test: env CLASH_LIB, else
+# $CLASH_OUT/clash_R_TT.lib, else build/clash_R_TT.lib).
+set OUT [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $::clashTop build]}]
+set LIB [expr {[info exists ::env(CLASH_LIB)] ? $::env(CLASH_LIB) : [file join $OUT clash_R_TT.lib]}]
 
-test spec-4.1 {the planted-fault list is the specification's and the issues' nine and a control with no fault, fixed (not drawn)} -body {
-    lsort [lmap f [glob -directory [file join $::clashTop tests faults] -tails *.patch] {file rootname $f}]
-} -result {control crowbar_max hidden_fall ids_magnitude latch_polarity length_doubled pulse_swap rise_fall_swap unit_1000 wrong_sense}
+# ::spectest::greatest --
+#	The greatest value of the named tables (e.g. cell_rise cell_fall) of
+#	a cell's timing groups on pin with the given timing_type in a Liberty
+#	tree.  No such table is an error.
+namespace eval ::spectest {}
+proc ::spectest::greatest {tree cell pin type tables} {
+    set vals {}
+    foreach t [::clash::liberty::find [::clash::liberty::cell $tree $cell] [list [list pin $pin] timing]] {
+	if {[::clash::liberty::get $t timing_type {}] ne $type} continue
+	foreach name $tables {
+	    foreach g [::clash::liberty::find $t [list $name]] {
+		foreach row [dict get [::clash::liberty::table $g $tree] values] {lappend vals {*}$row}
+	    }
+	}
+    }
+    if {![llength $vals]} {error "$cell pin $pin: no $type tables $tables"}
+    return [lindex [lsort -real $vals] end]
+}
+
+# The specification (the CLASH request) sets no clock period: its CI
+# paragraph has SDC compared with the specification's values and gives
+# none for a period.  So the SDCs' periods are checked against the
+# written library: the slowest clock-to-output delay of the launching
+# flop plus the greatest setup of the capturing one (flop -> flop); for
+# the path through the transparent latch, the same with the latch's
+# slowest D -> Q delay between them, and the latch's greatest setup to
+# its closing edge (half the period, the enable being the clock) after
+# the launching flop's delay.
+test spec-3.2 {the SDCs' clock periods leave both timed paths positive slack on the written library's slowest delays and greatest setups} -body {
+    set tree [::clash::liberty::read $LIB]
+    set ff DFFHQNx1_ASAP7_75t_R
+    set lat DHLx1_ASAP7_75t_R
+    set cq [::spectest::greatest $tree $ff QN rising_edge {cell_rise cell_fall}]
+    set su [::spectest::greatest $tree $ff D setup_rising {rise_constraint fall_constraint}]
+    set dq [::spectest::greatest $tree $lat Q combinational {cell_rise cell_fall}]
+    set lsu [::spectest::greatest $tree $lat D setup_falling {rise_constraint fall_constraint}]
+    set p [dict get [::clash::check::readSdc [::clashtest::case path.sdc]] clock period]
+    set lp [dict get [::clash::check::readSdc [::clashtest::case latch_path.sdc]] clock period]
+    puts "spec-3.2: periods $p and $lp ps; flop CLK -> QN at most $cq ps, setup at most $su ps; latch D -> Q at most $dq ps, setup at most $lsu ps"
+    list [expr {$p > $cq + $su}] [expr {$lp > $cq + $dq + $su}] [expr {$lp / 2.0 > $cq + $lsu}]
+} -result {1 1 1}
+
+# The specification (the CLASH request) names seven planted faults: in its
+# Proof list the crowbar current taken as the larger current
+# (crowbar_max), the latch enable polarity inverted in discovery
+# (latch_polarity) and hidden clock power written to fall_power
+# (hidden_fall); in its CI paragraph rise and fall swapped
+# (rise_fall_swap), a unit off by 1000 (unit_1000), a wrong timing sense
+# (wrong_sense) and one transistor's length doubled (length_doubled).  The
+# issues add two (ids_magnitude, pulse_swap); control changes no code.
+test spec-4.1 {the planted-fault list is the specification's seven, the issues' two and a control with no fault, fixed (not drawn)} -body {
+    set all [lsort [lmap f [glob -directory [file join $::clashTop tests faults] -tails *.patch] {file rootname $f}]]
+    set spec {crowbar_max latch_polarity hidden_fall rise_fall_swap unit_1000 wrong_sense length_doubled}
+    list [llength $spec] [lmap f $spec {expr {$f in $all}}] \
+	[lmap f $all {expr {$f in $spec ? [continue] : $f}}]
+} -result {7 {1 1 1 1 1 1 1} {control ids_magnitude pulse_swap}}
 
 cleanupTests
