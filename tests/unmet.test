@@ -1,7 +1,9 @@
 # unmet.test --
 #	::clash::unmet::readRun, the measured misses of every cell
 #	characterised into one reports folder (<cell>.misses.tsv each, as
-#	::clash::char::Write writes them), on files written here.
+#	::clash::char::Write writes them), on files written here; and the
+#	rows of UNMET.md that README.md and docs/*.md cite, each of which
+#	must be a row there.
 source [file join [file dirname [info script]] helpers.tcl]
 
 namespace eval ::unmettest {}
@@ -177,5 +179,53 @@ test unmet-4.2 {tools/unmet.tcl: a run folder without the gates' misses file exi
     }
     set code
 } -result 1
+
+# --- the unmet rows that README.md and docs/*.md cite ------------------
+
+# ::unmettest::cited --
+#	The unmet row ids that a text cites, and whether each is a row of ids
+#	(a glob such as cell-DFFASRHQNx1-* must match one at least).  A
+#	citation is a word that starts with the part before the first "-" of
+#	some id (cell-, finding-, ...) and is not a test name (power-2.4), or
+#	any word after "UNMET.md, ".
+# Returns a list of {id 0|1}: the prefixed words in the order of the
+#	text, then the words after "UNMET.md, ".
+proc ::unmettest::cited {text ids} {
+    set prefixes [lsort -unique [lmap i $ids {lindex [split $i -] 0}]]
+    set words [regexp -all -inline "\\m(?:[join $prefixes |])-\[A-Za-z0-9*-\]*\[A-Za-z0-9*\]" $text]
+    foreach {- w} [regexp -all -inline {UNMET\.md, ([A-Za-z0-9*-]+)} $text] {lappend words $w}
+    set out {}
+    foreach w $words {
+	if {[regexp {^[a-z]+-\d+(\.\d+)*$} $w]} continue
+	lappend out [list $w [expr {[llength [lsearch -all -glob $ids $w]] > 0}]]
+    }
+    return $out
+}
+
+# ::unmettest::ids --
+#	The row ids of UNMET.md.
+proc ::unmettest::ids {} {
+    return [lmap r [::clash::unmet::read [file join $::clashTop UNMET.md]] {dict get $r id}]
+}
+
+test unmet-5.1 {every unmet row cited in README.md and docs/*.md is a row of UNMET.md} -body {
+    set out {}
+    set n 0
+    foreach f [concat [list [file join $::clashTop README.md]] [lsort [glob [file join $::clashTop docs *.md]]]] {
+	set c [open $f r]
+	set text [read $c]
+	close $c
+	foreach r [::unmettest::cited $text [::unmettest::ids]] {
+	    incr n
+	    if {![lindex $r 1]} {lappend out [list [file tail $f] [lindex $r 0]]}
+	}
+    }
+    puts "unmet-5.1: $n citations read"
+    list [expr {$n > 0}] $out
+} -result {1 {}}
+
+test unmet-5.2 {cited: one made-up citation of no row among cited rows is found; test names and words that share no prefix are not citations} -body {
+    ::unmettest::cited "as (UNMET.md, finding-hidden-history) and rows `cell-DFFASRHQNx1-*`, not finding-nosuch-row; tests/power.test power-2.4, clock-to-output, channel-connected" [::unmettest::ids]
+} -result {{finding-hidden-history 1} {cell-DFFASRHQNx1-* 1} {finding-nosuch-row 0} {finding-hidden-history 1}}
 
 cleanupTests

@@ -81,7 +81,9 @@ value): its timing, constraint and clock -> output internal-power tables
 are unchanged within 1e-5.  Its hidden tables moved with the hidden walk
 (below): by up to 3.6% on the clock's and 15% on D's fall_power under a
 high clock (0.0430 against 0.0508 fJ before at 10 ps, the kit's 0.0451), where the
-edge before a data edge changes its energy (UNMET.md, finding-hidden-history).  Each deck in the
+edge before a data edge changes its energy (the unmet list's row finding-hidden-history
+measures that on two other when-groups: the CLK fall with D=1, QN=0 and
+the D fall under a low clock).  Each deck in the
 run folder holds its PWL sources (V<pin> on node <pin>).
 
 ## Thresholds and waveforms
