@@ -296,18 +296,33 @@ test power-2.2 {0 <= Ps <= Pa at each point; Ps is the sum of its components} -b
     set out
 } -result {}
 
-test power-2.3 {leakage removed: smaller by Vcc*Ileak*tau (supply) and Vcc*Icb*tau (channels)} -body {
+# Made-up measurements of one edge, with the values derived by hand:
+# tau = 1.5 - 1.0 ns = 0.5 ns; Pa = 0.7 V * 2 fC = 1.4 fJ; Ps = 0.7 V *
+# 0.1 fC = 0.07 fJ; the supply's leakage term 0.7 V * 1 uA * 0.5 ns =
+# 0.35 fJ, so Pa_noleak = 1.05 fJ; the channels' 0.7 V * 0.1 uA * 0.5 ns =
+# 0.035 fJ, so Ps_noleak = 0.035 fJ; Ps/Pa = 0.05 and 0.035 / 1.05 =
+# 0.0333333 without the terms; Evss = 0.7 V * 1.5 fC = 1.05 fJ.  A term
+# doubled, added instead of taken off, or the two currents swapped gives
+# other values (e.g. Pa_noleak 0.7, 1.75 or 1.365 fJ).  The window comes
+# from the argument, then from the deck's pw_t0 and pw_t1.
+test power-2.3 {results: Pa, Ps and the leakage term removed, against values derived by hand on made-up measurements} -body {
+    set m {pw_qvdd 2.0e-15 pw_qcb 1.0e-16 pw_ivdd 1.0e-6 pw_icb 1.0e-7 pw_qvss 1.5e-15}
+    set out {}
+    foreach {meas window} [list $m {1.0e-9 1.5e-9} [dict merge $m {pw_t0 1.0e-9 pw_t1 1.5e-9}] {}] {
+	set r [::clash::power::results $meas 0.7 $window]
+	lappend out [format %.6g [expr {[dict get $r tau] * 1e9}]] \
+	    {*}[lmap k {Pa Ps Pa_noleak Ps_noleak Evss} {format %.6g [expr {[dict get $r $k] * 1e15}]}] \
+	    {*}[lmap k {ratio ratio_noleak} {format %.6g [dict get $r $k]}]
+    }
+    set out
+} -result {0.5 1.4 0.07 1.05 0.035 1.05 0.05 0.0333333 0.5 1.4 0.07 1.05 0.035 1.05 0.05 0.0333333}
+
+test power-2.3.1 {the runs' quiet currents (the leakage terms' Ileak and Icb) are positive at every point} -body {
     set out {}
     foreach p [::powertest::edges lines] {
 	set r [::clash::power::results [dict get $p meas] 0.7 {}]
-	dict with r {
-	    set da [expr {$Pa - $Pa_noleak}]
-	    set ds [expr {$Ps - $Ps_noleak}]
-	    set ea [expr {0.7 * $Ileak * $tau}]
-	    set es [expr {0.7 * $Icb * $tau}]
-	    if {!($Ileak > 0 && $Icb > 0 && abs($da - $ea) <= 1e-9 * $ea && abs($ds - $es) <= 1e-9 * $es)} {
-		lappend out [list $Ileak $Icb $da $ea $ds $es]
-	    }
+	if {!([dict get $r Ileak] > 0 && [dict get $r Icb] > 0)} {
+	    lappend out [list [dict get $p outputRise] [dict get $p slew] [dict get $r Ileak] [dict get $r Icb]]
 	}
     }
     set out
@@ -370,9 +385,13 @@ test power-3.1 {kit convention: clock-to-QN internal energy per pg pin against t
 } -result {}
 
 # power-4.1 lists its misses: D when !CLK, VSS group, fall_power at 320 ps
-# measured -10.7% against the kit (bound 10%); it stays in the expected
-# result as a listed miss until it passes.  Our hidden values fall below
-# the kit's as the slew grows (-4% to -6% at 320 ps on most entries).
+# measured -10.7% against the kit (bound 10%).  It stays in the expected
+# result as a listed miss until it passes, and stands on the unmet list
+# as row finding-hidden-d-fall-320 (power-4.4 checks that the row is
+# there with the error measured here).  320 ps is outside the written
+# grid (10 to 160 ps).  In the run at which the row was written, the
+# values at 320 ps lay below the kit's: CLK's by 0.6% to 5.7%, D's under a
+# low clock by 6.0% to 10.7%.
 test power-4.1 {hidden power against the kit's tables (CLK with D held, D with CLK held)} -body {
     set flat [::powertest::flat]
     set t [::clash::power::hiddenTables [dict create cell $flat \
@@ -390,7 +409,11 @@ test power-4.1 {hidden power against the kit's tables (CLK with D held, D with C
 			set err [expr {($x - $k) / max(abs($k), 0.1)}]
 			incr n
 			puts "power-4.1: $pin when $when $pg $kind slew $s: ours [format %.4f $x] kit $k fJ, error [format %+.1f%% [expr {100 * $err}]]"
-			if {abs($err) > $::powertest::kitBound} {lappend out [list $pin $when $pg $kind $s]}
+			if {abs($err) > $::powertest::kitBound} {
+			    lappend out [list $pin $when $pg $kind $s]
+			    dict set ::powertest::memo hiddenMisses [list $pin $when $pg $kind $s] \
+				[format %+.1f%% [expr {100 * $err}]]
+			}
 		    }
 		}
 	    }
@@ -424,5 +447,39 @@ test power-4.3 {hidden power: Ps <= Pa, second check within the hidden class bou
     }
     set out
 } -result {}
+
+# The rows of the unmet list that hold power-4.1's misses: entry -> id.
+set ::powertest::unmetRows {{D !CLK VSS fall_power 320} finding-hidden-d-fall-320}
+
+test power-4.4 {each miss of power-4.1 stands on the unmet list (UNMET.md): its row names the entry and holds the error power-4.1 measured} -body {
+    if {![dict exists $::powertest::memo hidden]} {error "power-4.1 did not run"}
+    set rows {}
+    foreach r [::clash::unmet::read [file join $::clashTop UNMET.md]] {dict set rows [dict get $r id] $r}
+    set out {}
+    set misses [expr {[dict exists $::powertest::memo hiddenMisses] ? [dict get $::powertest::memo hiddenMisses] : {}}]
+    dict for {entry err} $misses {
+	lassign $entry pin when pg kind s
+	if {![dict exists $::powertest::unmetRows $entry]} {
+	    lappend out "$entry: no row named in the test"
+	    continue
+	}
+	set id [dict get $::powertest::unmetRows $entry]
+	if {![dict exists $rows $id]} {
+	    lappend out "$entry: no row $id in UNMET.md"
+	    continue
+	}
+	set item [dict get $rows $id item]
+	foreach word [list "$pin when $when" $pg $kind "$s ps"] {
+	    if {[string first $word $item] < 0} {lappend out "$id: item does not name \"$word\""}
+	}
+	if {[string first $err [dict get $rows $id error]] < 0} {
+	    lappend out "$id: error \"[dict get $rows $id error]\" does not hold $err"
+	}
+	if {[string first power-4.1 [dict get $rows $id error]] < 0} {
+	    lappend out "$id: error does not name power-4.1"
+	}
+    }
+    list [dict size $misses] $out
+} -result {1 {}}
 
 cleanupTests
