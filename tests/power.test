@@ -296,7 +296,9 @@ test power-2.2 {0 <= Ps <= Pa at each point; Ps is the sum of its components} -b
     set out
 } -result {}
 
-# Made-up measurements of one edge, with the values derived by hand:
+# Made-up measurements of one edge, and the values that follow from the
+# definitions (docs/method.md, Power: Pa, Ps, the leakage term), worked
+# out here:
 # tau = 1.5 - 1.0 ns = 0.5 ns; Pa = 0.7 V * 2 fC = 1.4 fJ; Ps = 0.7 V *
 # 0.1 fC = 0.07 fJ; the supply's leakage term 0.7 V * 1 uA * 0.5 ns =
 # 0.35 fJ, so Pa_noleak = 1.05 fJ; the channels' 0.7 V * 0.1 uA * 0.5 ns =
@@ -305,7 +307,7 @@ test power-2.2 {0 <= Ps <= Pa at each point; Ps is the sum of its components} -b
 # doubled, added instead of taken off, or the two currents swapped gives
 # other values (e.g. Pa_noleak 0.7, 1.75 or 1.365 fJ).  The window comes
 # from the argument, then from the deck's pw_t0 and pw_t1.
-test power-2.3 {results: Pa, Ps and the leakage term removed, against values derived by hand on made-up measurements} -body {
+test power-2.3 {results: Pa, Ps and the leakage term removed, against values worked out from the definitions on made-up measurements} -body {
     set m {pw_qvdd 2.0e-15 pw_qcb 1.0e-16 pw_ivdd 1.0e-6 pw_icb 1.0e-7 pw_qvss 1.5e-15}
     set out {}
     foreach {meas window} [list $m {1.0e-9 1.5e-9} [dict merge $m {pw_t0 1.0e-9 pw_t1 1.5e-9}] {}] {
