@@ -20,7 +20,10 @@
 #	     sense check), crowbar_max (the playback's figures check and the
 #	     second Ps check on the CLK -> QN edges), ids_magnitude (the
 #	     playback's figures check on the CLK -> QN edges), hidden_fall
-#	     (the playback's power check on the CLK hidden groups), pulse_swap
+#	     (the playback's power check on the CLK hidden groups, and the
+#	     committed lists that CI judges every run by: misses not on
+#	     MISSES.tsv, arcs of tests/cases/written-arcs.tsv left out),
+#	     pulse_swap
 #	     (the min_pulse_width entries of the product's kit comparison,
 #	     each against the pulse bound, and the playback's min_pulse_width
 #	     check, on the CLK min_pulse_width arc),
