@@ -132,4 +132,17 @@ test char-3.2 {Compare reads the kit's table at CLASH's index values, off the ki
     lmap r [::clash::char::Compare $ours $kit C] {lrange $r 4 6}
 } -result {{28.5 26.0 0.09615384615384616}}
 
+test char-4.1 {Outcome: what was written and, per group left out, each table that missed with its measured error; misses of other kinds are not left-out groups} -body {
+    set m1 [dict create id miss-kit-constraint key {D timing CLK hold_falling {} {} rise_constraint} error "median 4.33 ps"]
+    set m2 [dict create id miss-kit-constraint key {D timing CLK hold_falling {} {} fall_constraint} error "median 2.10 ps"]
+    set m3 [dict create id miss-nokit key {D timing CLK min_pulse_width D {} rise_constraint} error "not compared"]
+    set lines [split [::clash::char::Outcome C TT out [list $m1 $m3 $m2]] \n]
+    list [llength $lines] [string match "clash: C at TT: wrote out/lib/C_TT.lib and reports in out/reports (ngspice: * run, * from the cache, * failed)" [lindex $lines 0]] \
+	[lindex $lines 1] [lindex $lines 2]
+} -result {3 1 {clash: C: 1 group left out of the library (their tables miss the bound against the kit; listed in out/reports/C.misses.tsv):} {  pin D timing CLK hold_falling: rise_constraint median 4.33 ps; fall_constraint median 2.10 ps}}
+
+test char-4.2 {Outcome: nothing left out says so} -body {
+    lindex [split [::clash::char::Outcome C TT out {}] \n] 1
+} -result {clash: C: every arc measured is written (none misses its bound against the kit)}
+
 cleanupTests

@@ -134,7 +134,8 @@ proc ::clash::char::Outcome {name corner out misses} {
     if {![dict size $left]} {
 	lappend lines "clash: $name: every arc measured is written (none misses its bound against the kit)"
     } else {
-	lappend lines "clash: $name: [dict size $left] groups left out of the library (their tables miss the bound against the kit; listed in [file join $out reports $name.misses.tsv]):"
+	set n [dict size $left]
+	lappend lines "clash: $name: $n group[expr {$n == 1 ? "" : "s"}] left out of the library (their tables miss the bound against the kit; listed in [file join $out reports $name.misses.tsv]):"
 	dict for {g tabs} $left {
 	    lappend lines "  $g: [join $tabs {; }]"
 	}
