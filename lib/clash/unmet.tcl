@@ -77,20 +77,9 @@ proc ::clash::unmet::read {file} {
 #	one header line).  A missing file is an error: the run did not report.
 # Returns a list of row dicts.
 proc ::clash::unmet::readMisses {file} {
-    if {![file readable $file]} {
-	::clash::error [list UNMET MISSING $file] "measured misses missing: $file (did the characterisation run?)"
-    }
-    set f [open $file r]
-    set lines [split [string trimright [::read $f] \n] \n]
-    close $f
-    if {[lindex $lines 0] ne "id\titem\treason\terror"} {
-	::clash::error [list UNMET PARSE $file 1] "$file:1: not a misses file (header)"
-    }
     set rows {}
-    set n 1
-    foreach line [lrange $lines 1 end] {
-	incr n
-	set cells [split $line \t]
+    foreach {n cells} [ReadTsv $file {id item reason error} \
+	    "measured misses missing: $file (did the characterisation run?)" "a misses file"] {
 	if {[llength $cells] != 4 || [lindex $cells 2] eq ""} {
 	    ::clash::error [list UNMET PARSE $file $n] "$file:$n: a miss needs 4 tab-separated cells and a reason"
 	}
@@ -98,6 +87,29 @@ proc ::clash::unmet::readMisses {file} {
 	lappend rows [dict create id $id item $item reason $reason error $error]
     }
     return $rows
+}
+
+# ::clash::unmet::ReadTsv --
+#	The rows of a tab-separated list whose first line is head (a list of
+#	column names): a flat list of line number and cells.  A file that
+#	can't be read is CLASH UNMET MISSING with message missing; another
+#	first line is CLASH UNMET PARSE, "not <what> (header)".
+proc ::clash::unmet::ReadTsv {file head missing what} {
+    if {![file readable $file]} {
+	::clash::error [list UNMET MISSING $file] $missing
+    }
+    set f [open $file r]
+    set lines [split [string trimright [::read $f] \n] \n]
+    close $f
+    if {[lindex $lines 0] ne [join $head \t]} {
+	::clash::error [list UNMET PARSE $file 1] "$file:1: not $what (header)"
+    }
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+	lappend out [incr n] [split $line \t]
+    }
+    return $out
 }
 
 # ::clash::unmet::readRun --
@@ -212,20 +224,8 @@ proc ::clash::unmet::runArcs {out} {
 # Returns the rows, sorted.
 proc ::clash::unmet::readArcs {file} {
     variable arcHead
-    if {![file readable $file]} {
-	::clash::error [list UNMET MISSING $file] "committed arc list missing: $file"
-    }
-    set f [open $file r]
-    set lines [split [string trimright [::read $f] \n] \n]
-    close $f
-    if {[lindex $lines 0] ne [join $arcHead \t]} {
-	::clash::error [list UNMET PARSE $file 1] "$file:1: not an arc list (header)"
-    }
     set rows {}
-    set n 1
-    foreach line [lrange $lines 1 end] {
-	incr n
-	set cells [split $line \t]
+    foreach {n cells} [ReadTsv $file $arcHead "committed arc list missing: $file" "an arc list"] {
 	if {[llength $cells] != [llength $arcHead] || "" in $cells} {
 	    ::clash::error [list UNMET PARSE $file $n] "$file:$n: an arc needs [llength $arcHead] tab-separated cells, none empty"
 	}
