@@ -460,10 +460,10 @@ proc ::clashtest::faults::outcome {dir cellName tables} {
     set f [open $driver w]
     puts $f {# Written by tests/faults.tcl: this copy's characterisation as bin/clash's
 # main runs it, a CLASH error's errorcode kept.  argv: the result file,
-# then characterise's options.
+# the word characterise, then characterise's options.
 set auto_path [linsert $auto_path 0 [file join [file dirname [file normalize [info script]]] lib]]
 package require clash
-set argv [lassign $argv result]
+set argv [lassign $argv result -]
 try {
     ::clash::char::characterise [::clash::Options characterise $argv]
     set r [list ok]
