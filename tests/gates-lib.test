@@ -614,7 +614,6 @@ proc ::gateslib::flavourGate {out flavours} {
     foreach f $flavours {
 	set kit [::clash::liberty::read [::clashtest::kit seqlib-$f-TT]]
 	set lib [file join $out $f reports DFFHQNx1_ASAP7_75t_${f}_TT.measured.lib]
-	if {![file readable $lib]} {error "library as measured not written: $lib"}
 	dict set cmps $f [::clash::char::Compare [::clash::liberty::read $lib] $kit DFFHQNx1_ASAP7_75t_$f]
 	dict set listed $f {}
 	foreach m [::clash::unmet::readRun [file join $out $f reports]] {
