@@ -61,7 +61,8 @@ gate), the Ps/Pa study in `build/reports/` (`pspa.tsv` every point,
 per flavour and arc, `pspa.svg` the curves; a sample is in `samples/`)
 and the gates' misses. The ngspice cache and run folders are in
 `build/sim/`; every deck stays there and reruns with ngspice in its run
-folder.
+folder. Progress goes to stderr; each `characterise` ends on stdout with
+the library and reports it wrote and the groups it left out.
 
 ## What it does
 
@@ -80,19 +81,23 @@ an arc needs), so a flop and a latch use the same deck templates.
 |---|---|---|
 | a | gates-lib.test, gates-tools.test | OpenSTA reads every Liberty written, no error, no warning |
 | b | gates-lib.test, gates-tools.test | Yosys maps a four-flop design, every flop onto the written flop, and a design with latches of both enable polarities onto the written latches |
-| c | gates-lib.test | median error against the kit's tables per cell and class; for L and SL on their clock-to-output tables |
+| c | gates-lib.test | median error against the kit's tables per cell and class, on each cell's library as measured (the arcs left out of the written library included); for L and SL on their clock-to-output tables |
 | d | gates-lib.test, gates-accuracy.test | four (slew, load) points off the grid, OpenSTA against ngspice, worst error at most 5% or 2 ps: the flop's CLK -> QN, each latch's CLK -> Q and D -> Q |
 | e | gates-lib.test, gates-accuracy.test | a flop -> flop path, and a flop -> transparent latch -> flop path through the latch's D -> Q arc, in OpenSTA against ngspice, within 10% |
-| f | faults.test | nine planted faults (patches applied to a copy of the code; the specification's latch enable polarity among them) and a control |
+| f | faults.test | nine planted faults (patches applied to a copy of the code; the specification's latch enable polarity among them) and a control; hidden_fall is also caught by the committed lists (m) |
 | g | spec.test | limits, corner conditions and SDC against the specification and the kit header |
 | h | char.test, liberty.test, playback.test, gates-accuracy.test | worst/least/greatest on unequal inputs in both orders; interpolation off the grid |
 | i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, and Pa/Ps/Ps-ratio of clock-to-output and hidden edges (leakage term included and removed) of the flop; the latches' sense, D -> Q tables and setup/hold to the closing edge; min_pulse_width of every cell: played back in independent ngspice runs with their own decks, measurement and windows |
 | k | crowbar.test | Ps on known-answer circuits (the kit's INVx1 and NAND2xp33, a transmission gate fighting a feedback inverter) against the crowbar derived from first principles of each circuit |
 | l | gates-lib.test | the flop's internal_power tables against the sample in samples/ (a change of stimulus or measurement that moves one shows there) |
+| m | gates-lib.test, unmet.test, faults.test, `make unmet` | the run against the committed lists: every measured miss on MISSES.tsv with its error, every written arc on tests/cases/written-arcs.tsv, nothing more, nothing less |
+| n | robust.test, package.test, runner.test | bad input refused before any ngspice run; a full or read-only disk, damaged cache entries, a stuck run folder, a killed ngspice and two runs at once survived with no result lost; a missing module or a crashing test file named as a failure |
 
-Figures of the run `make JOBS=8 test` at commit f2258c2 (DFFHQNx1 unless
-a latch is named, TT, extracted netlist, R unless named; printed by the
-tests and written to `build/reports/`):
+Figures of the run `make JOBS=3 test`, its libraries written at commit
+19e0a17 and its tests run on them at ef6313f (`CLASH_OUT`; no measurement
+changed between the two), DFFHQNx1 unless a latch is named, TT, extracted
+netlist, R unless named; printed by the tests and written to
+`build/reports/`. The kit medians are of each cell's library as measured:
 
 | figure | measured | limit |
 |---|---|---|
@@ -102,8 +107,8 @@ tests and written to `build/reports/`):
 | kit median, hidden power (60) | 2.1% | 25% |
 | kit median, setup/hold (36) | 1.5 ps | 10% or 2 ps |
 | kit median, min_pulse_width (12) | 0.9 ps | 10% or 2 ps |
-| kit median DHLx1: delay (36), transition (36), internal power (72), hidden power (36), setup/hold (18 written), min_pulse_width (6) | 4.0%, 2.7%, 1.2%, 2.1%, 1.1 ps, 1.1 ps | 10%, 10%, 25%, 25%, 10% or 2 ps, 10% or 2 ps |
-| kit median DLLx1: the same classes | 3.5%, 2.6%, 1.2%, 1.8%, 1.7 ps, 1.1 ps | the same |
+| kit median DHLx1: delay (36), transition (36), internal power (72), hidden power (36), setup/hold (36), min_pulse_width (6) | 4.0%, 2.7%, 1.2%, 2.1%, 1.7 ps (0.75 of the bound), 1.1 ps | 10%, 10%, 25%, 25%, 10% or 2 ps, 10% or 2 ps |
+| kit median DLLx1: the same classes | 3.5%, 2.6%, 1.2%, 1.8%, 2.0 ps (0.97 of the bound), 1.1 ps | the same |
 | hold to the closing edge (hold-still criterion) against the kit | DHLx1 hold_falling rise_constraint median 4.33 ps; DLLx1 hold_rising rise 4.51 ps, fall 2.58 ps: listed misses, left out of the written library | 10% or 2 ps |
 | kit median L: delay, transition, internal power | 4.4%, 2.6%, 2.3% | 10%, 10%, 25% |
 | kit median SL: delay, transition, internal power | 4.0%, 1.5%, 5.1% | 10%, 10%, 25% |
@@ -111,7 +116,7 @@ tests and written to `build/reports/`):
 | unseen points, latches' CLK -> Q and D -> Q, worst of 16 values each | 0.57 to 0.63 of the bound (DLLx1 CLK -> Q cell_rise 60 ps / 2.2 fF) | 5% or 2 ps |
 | timed path, arrival at the second flop | +5.8% rise, +6.9% fall | 10% |
 | timed path through a transparent DHLx1 (its D -> Q arc), arrival at the second flop | +7.1% rise, +8.1% fall | 10% |
-| plain netlist, delay medians | 36.8% (cell_rise), 35.2% (cell_fall): listed misses | 25% |
+| plain netlist, delay medians | 36.7% (cell_rise), 35.1% (cell_fall): listed misses | 25% |
 | plain netlist, internal power medians | 65 to 69% low: listed misses | 50% |
 | Ps (channel currents), clock-to-output, 5.76 fF, 10 / 40 / 160 ps | QN rise 0.0183 / 0.0193 / 0.0450 fJ, QN fall 0.0014 / 0.0023 / 0.0225 fJ | (reported) |
 | Ps/Pa, clock-to-output, leakage term removed, 10 / 40 / 160 ps | R rise 0.48 / 0.51 / 1.17%, fall 0.14 / 0.23 / 2.3%; L rise 0.75 / 1.2 / 4.9%, fall 1.8 / 3.3 / 15.2%; SL rise 2.0 / 3.9 / 13.9%, fall 7.5 / 13.2 / 37.8% | (reported) |
@@ -149,6 +154,29 @@ DFFHQNx3, DFFLQNx1, DHLx1, DLLx1, ICGx2 and SDFHx1 exist in R, L and SL.
 **ASYNC_DFFHx1 is in none of them**; the kit's asynchronous set/reset flop is
 DFFASRHQNx1, which the unmet list carries in its place
 (rows `cell-DFFASRHQNx1-*`) until it is characterised.
+
+## Reliability
+
+Every option and input is checked before the first ngspice run, and a
+bad one ends in `clash: <message>` naming it (file and line where there is
+one), exit 1, with nothing written. Files are written whole or not at all
+(a temporary file, then a rename). The ngspice cache is keyed by the deck,
+the content of every file it includes, the OSDI library and ngspice's
+version line; each entry carries a SHA-256 of its content, and a damaged
+one is named on stderr, discarded and run again. Run folders are taken by
+a lock file, so two runs can share one `-sim` or output folder. Long runs
+print their progress on stderr (decks done of the batch, from the cache,
+failed), and `characterise` ends by saying what it wrote and each group it
+left out with its measured error.
+
+Figures of tests/robust.test in the `make JOBS=3 test` run named above (the
+tests at ef6313f): 70 tests, 70 passed.
+
+| | count | outcome |
+|---|---|---|
+| bad inputs tried through `bin/clash` (16 option cases, 16 netlist cases, 3 output-folder cases) | 35 | each exit 1 with a CLASH message naming the input, no ngspice run, no file written |
+| faults survived: full output, `-sim` and merge folders; read-only folders; cache entries with a value x10, truncated (2 ways), empty, garbled (5 ways), a changed or unlisted raw file; an empty or garbled `.spiceinit`; ngspice killed, exiting 0 with no log, writing a garbled log, exiting 3, its version unreadable (3 ways); two runs of one cell into one folder; stale locks (2 ways) | 31 | each a CLASH error naming the file, or a rerun to the right value |
+| results lost (a partial file left, a wrong value used) | 0 | checked in each test: no partial or temporary file, the old file whole, the value after a rerun the one before the damage |
 
 ## The unmet list
 

@@ -19,10 +19,10 @@ netlist -> channel-connected components -> function and state -> arcs -> decks -
 | lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
 | lib/clash/check.tcl | ::clash::check | gates d and e: unseen points and a timed path, OpenSTA against ngspice |
 | lib/clash/playback/*.tcl | ::clash::playback | gate i: every entry type and reported figure against independent ngspice runs, one file per thing played back (sense, constraints, power, pincap, figures) and their shared parts (common, sequence decks, the playback's own crowbar measurement) |
-| lib/clash/unmet.tcl | ::clash::unmet | the list of unmet figures: UNMET.md and the runs' measured misses |
+| lib/clash/unmet.tcl | ::clash::unmet | the list of unmet figures: UNMET.md and the runs' measured misses; a run judged against the committed lists (MISSES.tsv, tests/cases/written-arcs.tsv) |
 | lib/clash/char.tcl | ::clash::char | plan -> run -> assemble for one cell; the kit comparison; the command line's main job |
 | lib/clash/study.tcl | ::clash::study | Ps/Pa against input slew per flavour, the slew where it crosses 10% (command `pspa`) |
-| tools/setup.sh, tools/unmet.tcl | | set-up checks; printing the unmet list |
+| tools/setup.sh, tools/unmet.tcl, tools/lists.tcl | | set-up checks; printing the unmet list and judging the run against the committed lists (exit 1 on a difference); writing those lists from a run |
 | tests/faults/*.patch, tests/faults.tcl | | planted faults: patches applied to a copy of the code |
 
 ## Errors
@@ -74,3 +74,4 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `playback::sense|constraints|power|pinCaps lib ?opts?`, `playback::figures figs`, `playback::readFigures file ?arcs?` -> verdict dicts;
   `playback::crowbar` (its own crowbar: `ideff` from the run's raw file, `maxFlow` per component); `sim::rawFile deck`, `sim::readRaw path`.
 - `unmet::read file`, `unmet::readMisses file`, `unmet::writeMisses file rows` -> rows `{id item reason error}`.
+- `unmet::runMisses out`, `unmet::runArcs out` -> a run's measured misses and written arcs (rows `{scope cell pin group related_pin timing_type timing_sense when related_pg_pin}`); `unmet::againstMisses listed run ?scope?` -> `{new gone changed}`, `unmet::againstArcs listed run` -> `{missing extra}`.
