@@ -36,8 +36,11 @@ proc ::clash::char::kitLibrary {flavour corner} {
 }
 
 # ::clash::char::load --
-#	Read and flatten a cell: netlist is extracted, plain or a path.
-# Returns a dict {file flat cell} (cell = the collapsed netlist).
+#	Read and flatten a cell: netlist is extracted, plain or a path.  The
+#	cell is written in ngspice's form here, once, so that a fault of that
+#	form is raised before any ngspice run.
+# Returns a dict {file flat cell ngspice} (cell = the collapsed netlist,
+#	ngspice = ::clash::netlist::writeNgspice's subckt text).
 proc ::clash::char::load {cellName flavour netlist} {
     if {$netlist in {extracted plain}} {
 	set file [::clash::netlist::kitPath $flavour $netlist]
@@ -45,7 +48,8 @@ proc ::clash::char::load {cellName flavour netlist} {
 	set file $netlist
     }
     set flat [::clash::netlist::flatten [::clash::netlist::read $file] $cellName]
-    return [dict create file $file flat $flat cell [::clash::netlist::collapse $flat]]
+    return [dict create file $file flat $flat cell [::clash::netlist::collapse $flat] \
+	ngspice [::clash::netlist::writeNgspice $flat]]
 }
 
 # ::clash::char::Discover --
@@ -73,7 +77,7 @@ proc ::clash::char::Spec {loaded disc cornerDict opts} {
 	::clash::error [list CHAR SHAPE [dict get $flat name]] \
 	    "[dict get $flat name]: only cells with one output are characterised in this release"
     }
-    return [dict create cell [::clash::netlist::writeNgspice $flat] \
+    return [dict create cell [dict get $loaded ngspice] \
 	cellName [dict get $flat name] ports $ports flat $flat func $func \
 	arc [EdgeArc [dict get $disc arcs] $out [dict get $func clock]] \
 	clock [dict get $func clock] data [dict get $func inputs] output $out \
@@ -147,7 +151,7 @@ proc ::clash::char::Outcome {name corner out misses} {
 #	characterise's checks of its inputs that read files, all before the
 #	first ngspice run (the option values are checked by ::clash::Options):
 #	the netlist read, the cell flattened, collapsed and written in
-#	ngspice's form (a fault names file and line), the kit's Liberty read
+#	ngspice's form (load; a fault names file and line), the kit's Liberty read
 #	and the cell in it (every table is compared with the kit's), and
 #	last, so that bad input leaves no folder behind, the output and sim
 #	folders writable: each is made and a probe file is written in it and
@@ -156,7 +160,6 @@ proc ::clash::char::Outcome {name corner out misses} {
 #	file) kit (its tree) sim (the sim folder)}.
 proc ::clash::char::Check {opts} {
     set loaded [load [dict get $opts cell] [dict get $opts flavour] [dict get $opts netlist]]
-    ::clash::netlist::writeNgspice [dict get $loaded flat]
     set kitFile [kitLibrary [dict get $opts flavour] [dict get $opts corner]]
     set kit [::clash::liberty::read $kitFile]
     try {
@@ -187,17 +190,13 @@ proc ::clash::char::Check {opts} {
 #	All the ngspice work of a cell, arc by arc: each timing arc's edge
 #	tables with their power, the constraint searches (setup, hold and
 #	min_pulse_width), hidden power and pin capacitance.
-#	tables: which of edge, constraint, hidden to run (pin capacitance and
-#	the edge tables are always run: every library needs them).
+#	tables: which of edge, constraint, hidden to run, checked by
+#	::clash::Options (pin capacitance and the edge tables are always
+#	run: every library needs them).
 # Returns a dict {edge points arcs {{arc points} ..} constraint {{pin
 #	timing_type} tables} pulse {when tables} hidden caps vdd slews};
 #	edge is the first output's clock arc's points.
 proc ::clash::char::Run {spec tables} {
-    foreach t $tables {
-	if {$t ni {edge constraint hidden}} {
-	    ::clash::error [list CLI VALUE -tables] "-tables takes edge, constraint and hidden, not \"$t\""
-	}
-    }
     set arcs {}
     set cons {}
     set pulse {}
