@@ -78,7 +78,7 @@ proc ::clash::check::Opts {defaults args} {
 #	relErr = err / ref, ratio = |err| / bound, ok = ratio <= 1.
 proc ::clash::check::pointError {value ref rel abs} {
     foreach v [list $value $ref $rel $abs] {
-	if {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $v]} {
+	if {![::clash::isNumber $v]} {
 	    ::clash::error [list CHECK VALUE $v] "not a number: \"$v\""
 	}
     }

@@ -85,6 +85,14 @@ proc ::clash::writeFile {path text args} {
     return $path
 }
 
+# ::clash::isNumber --
+#	True where text is a plain decimal number (digits, a point, an
+#	exponent; no hex, Inf, NaN or spaces): the one test of a number that
+#	a file or the command line gives.
+proc ::clash::isNumber {text} {
+    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]
+}
+
 # ::clash::makeDir --
 #	file mkdir of each folder; a failure is CLASH IO MKDIR folder, whose
 #	message names the folder and the system's reason.
@@ -272,8 +280,7 @@ proc ::clash::CheckValue {cmd opt kind value} {
 	    if {![llength $value]} {{*}$bad "$say: an empty grid"}
 	    set last 0
 	    foreach w $value {
-		if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $w]
-		    || abs(double($w)) > 1e300} {
+		if {![::clash::isNumber $w] || abs(double($w)) > 1e300} {
 		    {*}$bad "$say: \"$w\" is not a number"
 		}
 		if {$w <= 0} {{*}$bad "$say: \"$w\" is not above 0"}

@@ -180,7 +180,7 @@ proc ::clash::liberty::Simple {key value} {
 # ::clash::liberty::Word --
 #	A bare word or number as is, anything else quoted.
 proc ::clash::liberty::Word {value} {
-    if {[regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $value] || [IsNumber $value]} {
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $value] || [::clash::isNumber $value]} {
 	return $value
     }
     return [Quote $value]
@@ -190,12 +190,6 @@ proc ::clash::liberty::Word {value} {
 #	A Liberty string: double quotes, inner quotes escaped.
 proc ::clash::liberty::Quote {value} {
     return "\"[string map {\" \\\"} $value]\""
-}
-
-# ::clash::liberty::IsNumber --
-#	True where text is a plain decimal number (no hex, Inf or spaces).
-proc ::clash::liberty::IsNumber {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 #
@@ -682,7 +676,7 @@ proc ::clash::liberty::table {grp {lib {}}} {
 #	The list checked to hold numbers only.
 proc ::clash::liberty::Numbers {list what} {
     foreach x $list {
-	if {![IsNumber $x]} {
+	if {![::clash::isNumber $x]} {
 	    Error [list TABLE NUMBER] "$what: \"$x\" is not a number"
 	}
     }

@@ -381,7 +381,7 @@ proc ::clash::sim::CheckValues {vals deck} {
 	return "its results are not name value pairs"
     }
     foreach {n v} $vals {
-	if {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $v]} {
+	if {![::clash::isNumber $v]} {
 	    return "the value of $n is not a number: \"$v\""
 	}
     }

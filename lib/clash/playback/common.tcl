@@ -170,12 +170,6 @@ proc ::clash::playback::Num {x} {
     return [format %.7g $x]
 }
 
-# ::clash::playback::IsNum --
-#	True for a decimal number.
-proc ::clash::playback::IsNum {x} {
-    return [regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $x]
-}
-
 # ::clash::playback::Flat --
 #	The flat cell of a netlist (read once per process).  An empty netlist
 #	names the kit's extracted netlist of the cell's flavour.
@@ -379,7 +373,7 @@ proc ::clash::playback::ArcGroup {cellNode pin rel {types {}}} {
 #	class c}.  A value that is not a number is an error.
 proc ::clash::playback::judge {written measured class} {
     foreach v [concat [list $written] $measured] {
-	if {![IsNum $v]} {
+	if {![::clash::isNumber $v]} {
 	    ::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""
 	}
     }

@@ -15,7 +15,7 @@ proc ::clash::playback::trialPass {captured delay ref {factor {}}} {
     variable pushout
     if {$factor eq ""} {set factor $pushout}
     foreach v [list $delay $ref] {
-	if {![IsNum $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
+	if {![::clash::isNumber $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
     }
     if {!($ref > 0)} {
 	::clash::error [list PLAYBACK VALUE $ref] "reference delay $ref is not positive"

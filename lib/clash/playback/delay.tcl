@@ -55,7 +55,7 @@ proc ::clash::playback::delayDeck {o cell slew load} {
 # Returns {rise {delay ps transition ps cause rise|fall} fall {..}}.
 proc ::clash::playback::DelayResult {res vdd what} {
     foreach k {d_r d_f q_r q_f q_r10 q_r90 q_f90 q_f10 q_0 q_1 q_2} {
-	if {![dict exists $res $k] || ![IsNum [dict get $res $k]]} {
+	if {![dict exists $res $k] || ![::clash::isNumber [dict get $res $k]]} {
 	    ::clash::error [list PLAYBACK MEAS $k] "$what: measurement $k is missing"
 	}
     }

@@ -70,7 +70,7 @@ proc ::clash::playback::CheckFigure {name f} {
     }
     foreach k {slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak} {
 	set v [dict get $f $k]
-	if {![IsNum $v] && !($k in {ratio ratio_noleak} && $v eq "-")} {
+	if {![::clash::isNumber $v] && !($k in {ratio ratio_noleak} && $v eq "-")} {
 	    ::clash::error [list PLAYBACK VALUE $v] "figures $name: $k is not a number: \"$v\""
 	}
     }
@@ -232,7 +232,7 @@ proc ::clash::playback::Noise {items} {
     dict for {item it} $items {
 	set w [dict get $it written]
 	set m [dict get $it measured]
-	if {![IsNum $w] || $m eq "none" || "-" in $m} continue
+	if {![::clash::isNumber $w] || $m eq "none" || "-" in $m} continue
 	set up [dict get [judge [expr {2.0 * $w}] $m [dict get $it class]] ok]
 	set down [dict get [judge [expr {$w / 2.0}] $m [dict get $it class]] ok]
 	if {$up || $down} {dict set noise $item [dict create up $up down $down]}
@@ -366,7 +366,7 @@ proc ::clash::playback::FigureRow {file n line ncells} {
 	::clash::error [list PLAYBACK INPUT $file $n] "$file:$n: arc \"$arc\" is neither clock_to_output nor hidden <pin> <when>"
     }
     foreach k {edge slew load tau Pa Ps ratio Pa_noleak Ps_noleak ratio_noleak Ps2} v [lrange $c 1 end] {
-	set ok [expr {$k eq "edge" ? $v in {rise fall} : [IsNum $v]
+	set ok [expr {$k eq "edge" ? $v in {rise fall} : [::clash::isNumber $v]
 		      || ($k in {ratio ratio_noleak} && $v eq "-")}]
 	if {!$ok} {
 	    ::clash::error [list PLAYBACK INPUT $file $n] "$file:$n: $k does not read: \"$v\""

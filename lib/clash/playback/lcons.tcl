@@ -37,7 +37,7 @@
 proc ::clash::playback::latchSetupPass {level expect delay ref} {
     variable pushout
     foreach v [list $delay $ref] {
-	if {![IsNum $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
+	if {![::clash::isNumber $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
     }
     if {!($ref > 0)} {
 	::clash::error [list PLAYBACK VALUE $ref] "reference delay $ref is not positive"
@@ -52,7 +52,7 @@ proc ::clash::playback::latchSetupPass {level expect delay ref} {
 #	never left its old rail by more than 10% of vdd.
 proc ::clash::playback::latchHoldPass {lo hi old vdd} {
     foreach v [list $lo $hi $vdd] {
-	if {![IsNum $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
+	if {![::clash::isNumber $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
     }
     if {$old} {
 	return [expr {$lo >= 0.9 * $vdd}]
@@ -186,7 +186,7 @@ proc ::clash::playback::LatchTrials {res info vdd what} {
     foreach tr $trials {
 	set keys [expr {$kind eq "setup" ? [list dq_$j f_$j b_$j] : [list hx_$j hn_$j b_$j]}]
 	foreach k $keys {
-	    if {![dict exists $res $k] || ![IsNum [dict get $res $k]]} {
+	    if {![dict exists $res $k] || ![::clash::isNumber [dict get $res $k]]} {
 		::clash::error [list PLAYBACK MEAS $k] "$what: measurement $k is missing"
 	    }
 	}

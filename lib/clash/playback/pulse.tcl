@@ -29,7 +29,7 @@
 #	itself, to the written number's rounding: 0.0005 ps + 1e-6 of it).
 proc ::clash::playback::pulseFloor {written transition} {
     foreach v [list $written $transition] {
-	if {![IsNum $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
+	if {![::clash::isNumber $v]} {::clash::error [list PLAYBACK VALUE $v] "not a number: \"$v\""}
     }
     return [expr {abs($written - $transition) <= 0.0005 + 1e-6 * abs($transition)}]
 }
@@ -156,7 +156,7 @@ proc ::clash::playback::PulseTrials {res info vdd what} {
     set j 0
     foreach w $widths {
 	foreach k [list b_$j f_$j] {
-	    if {![dict exists $res $k] || ![IsNum [dict get $res $k]]} {
+	    if {![dict exists $res $k] || ![::clash::isNumber [dict get $res $k]]} {
 		::clash::error [list PLAYBACK MEAS $k] "$what: measurement $k is missing"
 	    }
 	}
