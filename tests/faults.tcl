@@ -70,13 +70,12 @@ proc ::clashtest::faults::Error {code msg} {
 }
 
 # ::clashtest::faults::simDir --
-#	The shared ngspice cache folder: $CLASH_OUT/sim where CLASH_OUT is
-#	set, else build/sim of the tree.
+#	The shared ngspice cache folder: the judged run's (::clashtest::
+#	runSim: CLASH_SIM, else $CLASH_OUT/sim) where one is set, else
+#	build/sim of the tree.
 proc ::clashtest::faults::simDir {} {
-    if {[info exists ::env(CLASH_OUT)] && $::env(CLASH_OUT) ne ""} {
-	return [file normalize [file join $::env(CLASH_OUT) sim]]
-    }
-    return [file join $::clashTop build sim]
+    set d [::clashtest::runSim]
+    return [expr {$d ne "" ? $d : [file join $::clashTop build sim]}]
 }
 
 # ::clashtest::faults::jobs --

@@ -64,14 +64,27 @@ proc ::clashtest::tmpdir {name} {
     return $d
 }
 
+# ::clashtest::runSim --
+#	The ngspice cache folder of the run the tests judge: env CLASH_SIM
+#	(make test sets it), else $CLASH_OUT/sim where CLASH_OUT is set,
+#	else empty.
+proc ::clashtest::runSim {} {
+    foreach {v tail} {CLASH_SIM {} CLASH_OUT sim} {
+	if {[info exists ::env($v)] && $::env($v) ne ""} {
+	    return [file normalize [file join $::env($v) {*}$tail]]
+	}
+    }
+    return {}
+}
+
 # ::clashtest::simSetup --
-#	Point ::clash::sim at the main job's cache when make test runs (env
-#	CLASH_OUT), so decks the main job ran are not run again; else at a
-#	folder of the test's own under build/test.  Jobs: env CLASH_JOBS or 2.
+#	Point ::clash::sim at the cache of the run the tests judge when make
+#	test runs (runSim), so decks the characterisation ran are not run
+#	again; else at a folder of the test's own under build/test.  Jobs:
+#	env CLASH_JOBS or 2.
 proc ::clashtest::simSetup {name} {
-    if {[info exists ::env(CLASH_OUT)]} {
-	set dir [file join $::env(CLASH_OUT) sim]
-    } else {
+    set dir [runSim]
+    if {$dir eq ""} {
 	set dir [file join $::clashTop build test $name-sim]
     }
     set jobs [expr {[info exists ::env(CLASH_JOBS)] ? $::env(CLASH_JOBS) : 2}]

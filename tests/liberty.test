@@ -445,6 +445,56 @@ test liberty-6.3 {merge: a header that differs is an error} -body {
 } -returnCodes error -errorCode {CLASH LIBERTY MERGE HEADER *} -match glob \
     -result {merge: the header of *b.lib differs from that of *dff_test.lib}
 
+# ::libtest::gridded --
+#	The test library with its cell renamed, a default_max_transition of
+#	dmt (none where empty), and where given its delay template delay_3x3
+#	renamed (tmpl: the new name, used by the cell's tables too) or given
+#	another index_2 (idx2: "1, 4, 8" for "1, 4, 16").
+proc ::libtest::gridded {dir name cellName dmt {tmpl {}} {idx2 {}}} {
+    set map [list DFFHQNx1_ASAP7_75t_R $cellName]
+    if {$dmt ne ""} {
+	lappend map {  slew_derate_from_library : 1;} "  slew_derate_from_library : 1;\n  default_max_transition : $dmt;"
+    }
+    if {$tmpl ne ""} {lappend map delay_3x3 $tmpl}
+    set text [string map $map [::libtest::slurp [::clashtest::case dff_test.lib]]]
+    if {$idx2 ne ""} {
+	set at [string first "lu_table_template (delay_3x3)" $text]
+	set i [string first {index_2 ("1, 4, 16")} $text $at]
+	set text [string replace $text $i [expr {$i + 19}] "index_2 (\"$idx2\")"]
+    }
+    return [::libtest::put [file join $dir $name.lib] $text]
+}
+
+test liberty-6.5 {merge: cells on two grids keep both templates; default_max_transition is the least of the files', in either order} -body {
+    set d [::clashtest::tmpdir liberty-6]
+    set a [::libtest::gridded $d a A_TEST 320]
+    set b [::libtest::gridded $d b B_TEST 160 delay_other]
+    set out {}
+    foreach files [list [list $a $b] [list $b $a]] {
+	set m [::clash::liberty::merge m $files]
+	lappend out [::clash::liberty::get $m default_max_transition] \
+	    [lsort [lmap g [::clash::liberty::find $m lu_table_template] {lindex $g 1 0}]]
+    }
+    set f [::clash::liberty::mergeFiles [file join $d ab.lib] m [list $a $b]]
+    lappend out [::clash::liberty::staRead $f -dir [file join $d sta]]
+} -result {160 {constraint_3x3 delay_3x3 delay_other} 160 {constraint_3x3 delay_3x3 delay_other} {}}
+
+test liberty-6.6 {merge: one template name with two contents is an error} -body {
+    set d [::clashtest::tmpdir liberty-6]
+    set a [::libtest::gridded $d a A_TEST 320]
+    set b [::libtest::gridded $d b B_TEST 320 {} "1, 4, 8"]
+    ::clash::liberty::merge m [list $a $b]
+} -returnCodes error -errorCode {CLASH LIBERTY MERGE GROUP *} -match glob \
+    -result {merge: lu_table_template delay_3x3 in *b.lib differs from the one of the same name before it}
+
+test liberty-6.7 {merge: default_max_transition in some files and not others is an error} -body {
+    set d [::clashtest::tmpdir liberty-6]
+    set a [::libtest::gridded $d a A_TEST 320]
+    set b [::libtest::gridded $d b B_TEST {}]
+    ::clash::liberty::merge m [list $a $b]
+} -returnCodes error -errorCode {CLASH LIBERTY MERGE HEADER default_max_transition} -match glob \
+    -result {merge: default_max_transition is in 1 of the 2 files}
+
 test liberty-6.4 {merge: no files is an error} -body {
     ::clash::liberty::merge m {}
 } -returnCodes error -errorCode {CLASH LIBERTY MERGE EMPTY} -match glob \

@@ -1,6 +1,6 @@
 # measure.test --
-#	Tests of ::clash::measure: the bisection on made-up functions, the
-#	deck texts, and on the kit's extracted DFFHQNx1_ASAP7_75t_R at TT the
+#	Tests of ::clash::measure: the constraint trials' verdicts and
+#	scores on made-up results, the deck texts, and on the kit's extracted DFFHQNx1_ASAP7_75t_R at TT the
 #	edge tables (slews 10 40 160 ps x loads 1.44 5.76 23.04 fF) and the
 #	setup/hold tables (data slews 10 40 160 ps at a clock slew of 40 ps,
 #	load 1.44 fF) compared with the kit's shipped Liberty at the same
@@ -120,54 +120,72 @@ proc ::clashtest::measure::Levels {deck src} {
     return [list $lv $ts]
 }
 
-# ---------------------------------------------------------------- bisection
+# ---------------------------------------------------------------- trial verdicts and scores
+# The search itself is tested in search.test; here the constraint
+# trials' verdicts and the scores the search steers by (Trial), on
+# made-up results: a rising-output plan (final 1) at a 0.7 V supply.
 
-# Made-up monotone test: a point passes from its crossing up.
-proc ::clashtest::measure::Step {crossings callsVar jobs} {
-    upvar #0 $callsVar calls
-    incr calls
-    return [lmap j $jobs {
-	lassign $j i t
-	expr {$t >= [lindex $crossings $i] ? 1 : 0}
-    }]
+set ::clashtest::measure::vspec [dict create corner {vdd 0.7}]
+# ::clashtest::measure::res --
+#	A made-up constraint run: the output before and after, its extremes
+#	(V) and the delay (ps).
+proc ::clashtest::measure::res {before after delay {min 0.0} {max 0.7}} {
+    return [dict create out_before $before out_after $after delay [expr {$delay * 1e-12}] \
+	out_min $min out_max $max]
 }
 
-test measure-1.1 {bisect finds each crossing within the resolution} -body {
-    set ::calls 0
-    set xs {-37.3 0.0 12.71 149.9}
-    set found [::clash::measure::bisect \
-	[list ::clashtest::measure::Step $xs ::calls] \
-	[lrepeat 4 {-200 300}] -iterations 12 -resolution 0.5]
-    set ok {}
-    foreach x $xs f $found {
-	lappend ok [expr {$f >= $x && $f - $x <= 0.5}]
+test measure-1.1 {pushout: a delay just under 1.10 x the reference passes, just over fails; the score's sign follows} -body {
+    set plan {final 1 criterion pushout}
+    set out {}
+    foreach d {50.0 54.0 54.999 55.001 70.0} {
+	set v [::clash::measure::Trial $::clashtest::measure::vspec $plan \
+	    [::clashtest::measure::res 0.0 0.7 $d] 50.0 t]
+	set sc [dict get $v score]
+	lappend out [dict get $v pass] [expr {$sc eq "" ? "none" : ($sc > 1e-9 ? "+" : ($sc < -1e-9 ? "-" : "0"))}]
     }
-    list $ok $::calls
-} -result {{1 1 1 1} 11}
+    set out
+} -result {1 none 1 - 1 - 0 + 0 +}
 
-test measure-1.2 {bisect: a crossing below the window fails to bracket} -body {
-    ::clash::measure::bisect [list ::clashtest::measure::Step {5 -250} ::calls] \
-	[lrepeat 2 {-200 300}]
-} -returnCodes error -errorCode {CLASH MEASURE BRACKET 1 -200 300} -match glob -result {point 1: no crossing bracketed by {-200 300} (lo passes, hi passes)}
+test measure-1.2 {pushout: an output that did not end at the expected rail fails with no score; the reference run passes where it ends} -body {
+    set plan {final 1 criterion pushout}
+    set a [::clash::measure::Trial $::clashtest::measure::vspec $plan \
+	[::clashtest::measure::res 0.0 0.3 52.0] 50.0 t]
+    set b [::clash::measure::Trial $::clashtest::measure::vspec $plan \
+	[::clashtest::measure::res 0.0 0.7 52.0] "" t]
+    list [dict get $a pass] [dict get $a score] [dict get $b pass] [dict get $b score]
+} -result {0 {} 1 {}}
 
-test measure-1.3 {bisect: a crossing above the window fails to bracket} -body {
-    ::clash::measure::bisect [list ::clashtest::measure::Step {301} ::calls] {{-200 300}}
-} -returnCodes error -errorCode {CLASH MEASURE BRACKET 0 -200 300} -match glob -result {point 0: no crossing bracketed by {-200 300} (lo fails, hi fails)}
+test measure-1.3 {hold still: an excursion of 10% of the supply passes, just past fails, on each rail; the score's sign follows} -body {
+    set out {}
+    # Output holding low (final 0): its greatest value is the excursion.
+    foreach mx {0.0 0.05 0.0699 0.0701} {
+	set v [::clash::measure::Trial $::clashtest::measure::vspec {final 0 criterion still} \
+	    [::clashtest::measure::res 0.0 0.0 0 0.0 $mx] "" t]
+	lappend out [dict get $v pass] [expr {[dict get $v score] eq "" ? "none" : ([dict get $v score] > 1e-9 ? "+" : ([dict get $v score] < -1e-9 ? "-" : "0"))}]
+    }
+    # Output holding high (final 1): the supply less its least value.
+    foreach mn {0.7 0.65 0.6301 0.6299} {
+	set v [::clash::measure::Trial $::clashtest::measure::vspec {final 1 criterion still} \
+	    [::clashtest::measure::res 0.7 0.7 0 $mn 0.7] "" t]
+	lappend out [dict get $v pass] [expr {[dict get $v score] eq "" ? "none" : ([dict get $v score] > 1e-9 ? "+" : ([dict get $v score] < -1e-9 ? "-" : "0"))}]
+    }
+    set out
+} -result {1 none 1 - 1 - 0 + 1 none 1 - 1 - 0 +}
 
-test measure-1.4 {bisect: too few iterations for the resolution is an error} -body {
-    ::clash::measure::bisect [list ::clashtest::measure::Step {3.3} ::calls] \
-	{{-200 300}} -iterations 5 -resolution 0.5
-} -returnCodes error -errorCode {CLASH MEASURE CONVERGE *} -match glob -result {*still wider than 0.5 after 5 steps}
+test measure-1.4 {a trial whose output was not set up before its events is an error} -body {
+    ::clash::measure::Trial $::clashtest::measure::vspec {final 1 criterion pushout} \
+	[::clashtest::measure::res 0.5 0.7 52.0] 50.0 "the trial"
+} -returnCodes error -errorCode {CLASH MEASURE STATE *} -match glob -result {the trial: output at 0.5 V before*}
 
-test measure-1.5 {bisect: a test that answers other than 0/1 is an error} -body {
-    ::clash::measure::bisect [list apply {{jobs} {lmap j $jobs {expr {"maybe"}}}}] {{0 1}}
-} -returnCodes error -errorCode {CLASH MEASURE EVAL} -match glob -result {bisection test gave "maybe maybe" for 2 jobs}
-
-test measure-1.6 {bisect: a crossing at a non-grid value, found from above} -body {
-    set f [::clash::measure::bisect [list ::clashtest::measure::Step {-0.26} ::calls] \
-	{{-1 1}} -iterations 12 -resolution 0.01]
-    expr {$f >= -0.26 && $f - (-0.26) <= 0.01}
-} -result 1
+test measure-1.5 {a searched point's runs: a pushout point counts its reference run, a hold-still or pulse point does not} -body {
+    set arc [dict create pin D timing_type setup_rising when {} measure constraint]
+    set parc [dict create pin CLK timing_type min_pulse_width when D measure pulse]
+    set spec [dict create dataSlews {10 40} clockSlews {10} cellName X]
+    set rows [lrepeat 2 [dict create value 1.0 lo 0.5 hi 1.0 runs 3]]
+    set a [::clash::measure::Assemble $spec [list [list constraint $arc 1 1] [list constraint $arc 0 0] [list pulse $parc 1]] \
+	[list $rows $rows [lrange $rows 0 0]]]
+    lmap r [dict get $a points] {list [lindex $r 3] [lindex $r end]}
+} -result {{rise_constraint 4} {rise_constraint 4} {fall_constraint 3} {fall_constraint 3} {rise_constraint 3}}
 
 # ---------------------------------------------------------------- deck texts
 

@@ -155,10 +155,10 @@ test study-1.1 {the limit is the paper's 10% (section 2)} -body {
     expr {$::clash::study::limit == 0.10}
 } -result 1
 
-test study-1.2 {the slews are the kit's seven and the load the grid's middle} -body {
-    set loads [lindex [lsearch -inline -index 0 \
-	[lrange [dict get $::clash::commands characterise] 1 end] -loads] 1]
-    list $::clash::study::slews [expr {$::clash::study::load == [lindex $loads 1]}]
+test study-1.2 {the slews are the kit's seven and the load the middle of the kit's load index for DFFHQNx1 (bin/clash characterise's default grid)} -body {
+    set kit [::clash::liberty::read [::clashtest::kit seqlib-R-TT]]
+    set loads [dict get [::clash::char::KitGrid $kit DFFHQNx1_ASAP7_75t_R] loads]
+    list $::clash::study::slews [expr {$::clash::study::load == [lindex $loads [expr {[llength $loads] / 2}]]}]
 } -result {{5 10 20 40 80 160 320} 1}
 
 test study-1.3 {the slews are index_1 of the kit's DFFHQNx1 R tables} -body {

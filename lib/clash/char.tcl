@@ -8,6 +8,9 @@
 #	  OUT/reports/<cell>.arcs.txt      discovered arcs against the kit's
 #	  OUT/reports/<cell>.power.tsv     Pa, Ps, Ps/Pa per arc and point
 #	  OUT/reports/<cell>.kit.tsv       each table against the kit's
+#	  OUT/reports/<cell>.search.tsv    each searched point (setup, hold,
+#	                                   min_pulse_width): value, bracket,
+#	                                   ngspice runs
 #	  OUT/reports/<cell>.misses.tsv    the cell's measured misses (the
 #	                                   unmet list; readers take every
 #	                                   cell's, ::clash::unmet::readRun)
@@ -99,6 +102,7 @@ proc ::clash::char::characterise {opts} {
     set out [dict get $opts out]
     ::clash::sim::configure -jobs [dict get $opts jobs] -dir [dict get $checked sim]
     set name [dict get $opts cell]
+    set opts [dict merge $opts [Grid $opts [dict get $checked kit]]]
     set loaded [dict get $checked loaded]
     set disc [Discover $loaded [dict get $opts corner]]
     set spec [Spec $loaded $disc $corner $opts]
@@ -117,6 +121,56 @@ proc ::clash::char::characterise {opts} {
 	[::clash::liberty::write $lib "$name as measured by CLASH, before the arcs that miss their bound against the kit are left out: a report, not a library for use"]
     puts [Outcome $name [dict get $opts corner] $out $misses]
     return $written
+}
+
+# ::clash::char::Grid --
+#	The characterisation's grid: -slews and -loads as given, or where
+#	one is kit, the kit's index for the cell (KitGrid).
+# Returns a dict {slews loads}.
+proc ::clash::char::Grid {opts kit} {
+    set out [dict create slews [dict get $opts slews] loads [dict get $opts loads]]
+    if {"kit" in [dict values $out]} {
+	set k [KitGrid $kit [dict get $opts cell]]
+	foreach axis {slews loads} {
+	    if {[dict get $out $axis] eq "kit"} {dict set out $axis [dict get $k $axis]}
+	}
+    }
+    return $out
+}
+
+# ::clash::char::KitGrid --
+#	The kit's index for a cell, as its Liberty plans it (no table value is
+#	read): the input transitions and loads of its output pins' delay
+#	tables.  The constraint tables (both indexes) and min_pulse_width
+#	tables must be on the same input transitions, as CLASH writes them;
+#	an index that differs between tables of one kind, or from the input
+#	transitions, is an error.
+# Returns a dict {slews loads}.
+proc ::clash::char::KitGrid {kit cellName} {
+    set L ::clash::liberty
+    set idx {}
+    dict for {key grp} [TableIndex [${L}::cell $kit $cellName]] {
+	set t [${L}::indexes $grp $kit]
+	set class [Class $key]
+	set axes [expr {$class eq "delay" ? {index_1 index_2}
+			: ($class eq "constraint" ? {index_1 index_2}
+			   : ($class eq "pulse" ? {index_1} : {}))}]
+	foreach ax $axes {
+	    set v [lmap x [dict get $t $ax] {expr {double($x)}}]
+	    set k [expr {$class eq "delay" && $ax eq "index_2" ? "loads" : "slews"}]
+	    if {[dict exists $idx $k] && [dict get $idx $k] ne $v} {
+		::clash::error [list CHAR KIT GRID $cellName $k] \
+		    "$cellName: the kit's tables are on more than one index of $k ([dict get $idx $k]; [join $key] $ax: $v)"
+	    }
+	    dict set idx $k $v
+	}
+    }
+    foreach k {slews loads} {
+	if {![dict exists $idx $k]} {
+	    ::clash::error [list CHAR KIT GRID $cellName $k] "$cellName: the kit's Liberty has no delay table to read the $k index from"
+	}
+    }
+    return [dict map {k v} $idx {lmap x $v {::clash::liberty::num $x}}]
 }
 
 # ::clash::char::Outcome --
@@ -189,36 +243,36 @@ proc ::clash::char::Check {opts} {
 # ::clash::char::Run --
 #	All the ngspice work of a cell, arc by arc: each timing arc's edge
 #	tables with their power, the constraint searches (setup, hold and
-#	min_pulse_width), hidden power and pin capacitance.
+#	min_pulse_width, every table searched together), hidden power and pin
+#	capacitance.
 #	tables: which of edge, constraint, hidden to run, checked by
 #	::clash::Options (pin capacitance and the edge tables are always
 #	run: every library needs them).
 # Returns a dict {edge points arcs {{arc points} ..} constraint {{pin
-#	timing_type} tables} pulse {when tables} hidden caps vdd slews};
-#	edge is the first output's clock arc's points.
+#	timing_type} tables} pulse {when tables} search {rows} hidden caps
+#	vdd slews}; edge is the first output's clock arc's points, search
+#	the searched points (::clash::measure::searchTables).
 proc ::clash::char::Run {spec tables} {
     set arcs {}
-    set cons {}
-    set pulse {}
+    set searched {}
     foreach arc [dict get $spec arcs] {
 	if {[dict get $arc group] ne "timing"} continue
 	switch -- [dict get $arc measure] {
 	    edge {
 		lappend arcs [list $arc [::clash::measure::edgeRun [dict replace $spec arc $arc]]]
 	    }
-	    constraint {
-		if {"constraint" ni $tables} continue
-		dict set cons [list [dict get $arc pin] [dict get $arc timing_type]] \
-		    [::clash::measure::constraint $spec $arc]
-	    }
-	    pulse {
-		if {"constraint" ni $tables} continue
-		dict set pulse [dict get $arc when] [::clash::measure::pulse $spec $arc]
+	    constraint - pulse {
+		if {"constraint" in $tables} {lappend searched $arc}
 	    }
 	}
     }
+    set found [dict create constraint {} pulse {} points {}]
+    if {[llength $searched]} {
+	set found [::clash::measure::searchTables $spec $searched]
+    }
     set edge [lindex [lsearch -inline -index 0 -exact $arcs [dict get $spec arc]] 1]
-    return [dict create edge $edge arcs $arcs constraint $cons pulse $pulse \
+    return [dict create edge $edge arcs $arcs constraint [dict get $found constraint] \
+	pulse [dict get $found pulse] search [dict get $found points] \
 	hidden [expr {"hidden" in $tables ? [::clash::power::hiddenTables [HiddenSpec $spec]] : {}}] \
 	caps [PinCaps $spec] vdd [dict get $spec corner vdd] slews [dict get $spec slews]]
 }
@@ -448,6 +502,9 @@ proc ::clash::char::Assemble {spec disc res kit kitFile} {
     }
     set cell [${L}::group cell [list [dict get $spec cellName]] {} $children]
     lassign [dict get $head library] - - attrs hchildren
+    # The limit of pins that state none: the grid's greatest slew, as the
+    # kit writes its own grid's.
+    lappend attrs [${L}::attr default_max_transition [${L}::num [Greatest [dict get $spec slews]]]]
     set libName clash_[dict get $spec cellName]_[dict get $spec cornerName]
     return [${L}::group library [list $libName] $attrs \
 	[concat $hchildren [Templates [dict get $spec slews] [dict get $spec loads]] [list $cell]]]
@@ -741,6 +798,7 @@ proc ::clash::char::Write {out name corner lib disc res cmp kit misses} {
 	"function: [dict get $disc func]\nproof: [dict get $disc proof checks] ngspice checks passed\n\n[::clash::arcs::report [::clash::arcs::compare [dict get $disc arcs] $kitArcs] CLASH kit]"
     WriteFile [file join $out reports $name.kit.tsv] [KitTsv $cmp]
     WriteFile [file join $out reports $name.power.tsv] [PowerTsv $res]
+    WriteFile [file join $out reports $name.search.tsv] [SearchTsv [dict get $res search]]
     set c2 [Check2Rows $res]
     WriteFile [file join $out reports $name.check2.tsv] [Check2Tsv $c2]
     lappend misses {*}[Check2Misses $name $c2]
@@ -769,6 +827,22 @@ proc ::clash::char::KitTsv {cmp} {
 	lassign $r key class i1 i2 v kv err
 	append out [join [concat $key [list $class $i1 $i2 $v $kv $err]] \t]\n
     }
+    return $out
+}
+
+# ::clash::char::SearchTsv --
+#	The searched points (setup, hold, min_pulse_width) with their final
+#	bracket and ngspice runs (a reference run included), and a last
+#	line with the count of points, of runs and the runs a point.
+proc ::clash::char::SearchTsv {rows} {
+    set out "pin\ttiming_type\twhen\ttable\tindex_1\tindex_2\tvalue_ps\tbracket_lo_ps\tbracket_hi_ps\truns\n"
+    set runs 0
+    foreach r $rows {
+	append out [join $r \t]\n
+	incr runs [lindex $r end]
+    }
+    set n [llength $rows]
+    append out "all\t\t\t\t\t\t\t\t$n points\t$runs runs, [expr {$n ? [format %.2f [expr {double($runs) / $n}]] : "-"}] a point\n"
     return $out
 }
 

@@ -109,7 +109,7 @@ proc ::clash::makeDir {args} {
 # A module is a file <module>.tcl, or a folder <module>/ whose files share
 # one namespace (sourced in name order).  A module with neither, or a
 # folder with no .tcl file, is an error: the package does not load.
-foreach ::clash::module {netlist ccc func stim arcs deck sim measure power liberty check playback unmet char study} {
+foreach ::clash::module {netlist ccc func stim arcs deck sim search measure power liberty check playback unmet char study} {
     set ::clash::file [file join [file dirname [info script]] $::clash::module]
     set ::clash::parts [expr {[file isfile $::clash::file.tcl] ? [list $::clash::file.tcl] : {}}]
     if {[file isdirectory $::clash::file]} {
@@ -141,8 +141,8 @@ namespace eval ::clash {
 	    {-netlist extracted "extracted (the kit's .sp), plain (.cdl) or a netlist path" word}
 	    {-out build "output folder: lib/, reports/ and sim/ go below it" word}
 	    {-jobs 2 "ngspice runs at once (one thread each)" jobs}
-	    {-slews {10 40 160} "input transitions in ps (10-90%), positive and increasing" grid}
-	    {-loads {1.44 5.76 23.04} "output loads in fF, positive and increasing" grid}
+	    {-slews kit "input transitions in ps (10-90%), positive and increasing, or kit: the kit's index for the cell" grid}
+	    {-loads kit "output loads in fF, positive and increasing, or kit: the kit's index for the cell" grid}
 	    {-tables {edge constraint hidden} "what to characterise: edge (clock-to-output timing and power), constraint, hidden" tables}
 	    {-sim {} "folder of the ngspice cache and run folders (default OUT/sim)" any}
 	}
@@ -277,6 +277,7 @@ proc ::clash::CheckValue {cmd opt kind value} {
 	    }
 	}
 	grid {
+	    if {$value eq "kit"} return
 	    if {![llength $value]} {{*}$bad "$say: an empty grid"}
 	    set last 0
 	    foreach w $value {

@@ -24,7 +24,7 @@ namespace eval ::clash::liberty {
     # read, expr and interp share their names with Tcl's own commands: they
     # are not exported, call them by their full names.
     namespace export group attr complex tableGroup num addChild \
-	write parseExpr header headerOf cell cells find get getAll table \
+	write parseExpr header headerOf cell cells find get getAll table indexes \
 	merge mergeFiles staRead yosysMap yosysProblems
     # Simple attributes that hold strings or expressions; the writer
     # quotes them even where the text would pass bare.
@@ -648,6 +648,18 @@ proc ::clash::liberty::cell {tree name} {
 #	{{row} ..}} (index_N present as the table has them).  Where the group
 #	has no index_N of its own and lib is given, the template's is used.
 proc ::clash::liberty::table {grp {lib {}}} {
+    set t [indexes $grp $lib]
+    set rows [get $grp values]
+    dict set t values [lmap r $rows {Numbers $r "[lindex $grp 0] values"}]
+    CheckShape $t [lindex $grp 0]
+    return $t
+}
+
+# ::clash::liberty::indexes --
+#	A table group's indexes alone, no value read: index_1 .. index_3 of
+#	the group, or of its template in lib where the group has none.
+# Returns a dict index_N -> list of numbers (only those present).
+proc ::clash::liberty::indexes {grp {lib {}}} {
     set t [dict create]
     set tmpl {}
     if {$lib ne "" && [llength [lindex $grp 1]]} {
@@ -666,9 +678,6 @@ proc ::clash::liberty::table {grp {lib {}}} {
 	    dict set t $k [Numbers $v "[lindex $grp 0] $k"]
 	}
     }
-    set rows [get $grp values]
-    dict set t values [lmap r $rows {Numbers $r "[lindex $grp 0] values"}]
-    CheckShape $t [lindex $grp 0]
     return $t
 }
 
@@ -852,21 +861,32 @@ proc ::clash::liberty::headerOf {tree file} {
 
 # ::clash::liberty::merge --
 #	One library called name from several Liberty files: the first file's
-#	header (everything but the cells) and every file's cells.  A cell
-#	in two files, or a header that differs from the first (library names
-#	aside), is an error.
+#	header attributes, every file's other library-level groups (the
+#	table templates, named by their size, so cells characterised on
+#	different grids each keep theirs) once each, and every file's cells.
+#	default_max_transition, the limit of the pins that state none, is
+#	the least of the files' (the limit every cell was characterised to).
+#	Errors: a cell in two files; header attributes that differ from the
+#	first file's (library names and default_max_transition aside); one
+#	group name with two different contents.
 proc ::clash::liberty::merge {name files} {
     if {![llength $files]} {
 	Error {MERGE EMPTY} "merge: no Liberty files given"
     }
     set seen [dict create]
     set cells {}
+    set groups [dict create]
+    set dmt {}
     foreach file $files {
 	set tree [read $file]
-	set rest {}
 	foreach c [lindex $tree 3] {
+	    set key [lrange $c 0 1]
 	    if {[lindex $c 0] ne "cell"} {
-		lappend rest $c
+		if {[dict exists $groups $key] && [dict get $groups $key] ne $c} {
+		    Error [list MERGE GROUP $key $file] \
+			"merge: [join $key] in $file differs from the one of the same name before it"
+		}
+		dict set groups $key $c
 		continue
 	    }
 	    set cn [lindex $c 1 0]
@@ -877,16 +897,29 @@ proc ::clash::liberty::merge {name files} {
 	    dict set seen $cn $file
 	    lappend cells $c
 	}
-	set head [list [lindex $tree 2] $rest]
+	set attrs {}
+	foreach at [lindex $tree 2] {
+	    if {[lindex $at 0] eq "default_max_transition"} {
+		lappend dmt [lindex $at 1]
+	    } else {
+		lappend attrs $at
+	    }
+	}
 	if {$file eq [lindex $files 0]} {
-	    set first $head
-	} elseif {$head ne $first} {
+	    set first $attrs
+	} elseif {$attrs ne $first} {
 	    Error [list MERGE HEADER $file] \
 		"merge: the header of $file differs from that of [lindex $files 0]"
 	}
     }
-    lassign $first attrs rest
-    return [group library [list $name] $attrs [concat $rest $cells]]
+    if {[llength $dmt]} {
+	if {[llength $dmt] != [llength $files]} {
+	    Error {MERGE HEADER default_max_transition} \
+		"merge: default_max_transition is in [llength $dmt] of the [llength $files] files"
+	}
+	lappend first [attr default_max_transition [num [::tcl::mathfunc::min {*}$dmt]]]
+    }
+    return [group library [list $name] $first [concat [dict values $groups] $cells]]
 }
 
 # ::clash::liberty::mergeFiles --

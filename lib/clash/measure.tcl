@@ -30,14 +30,18 @@
 #	    to its closing edge): the trial passes when the output stays
 #	    within 10% of the supply of its rail from the first event to the
 #	    read time.
-#	The setup (hold) time is the smallest offset that passes, found by
-#	bisection over the window -200..300 ps to a resolution of 0.5 ps
-#	within at most 12 steps (config; a spec may set window, resolution,
-#	iterations); the result is the upper end of the final bracket, so it
-#	passes.  A window whose far end does not pass or whose near end
-#	passes is an error, as is a bracket still wider than the resolution
-#	after the steps; no value is defaulted.  All points of one arc run in
-#	one runMany a step.
+#	The setup (hold) time is the smallest offset that passes, within the
+#	window -200..300 ps, to a resolution of 0.5 ps (config; a spec may set
+#	window and resolution): the passing end of a bracket no wider than
+#	the resolution whose two ends were both simulated (::clash::search:
+#	a warm start from the table's neighbouring points and a root search
+#	on the criterion's measured quantity, its score).  The pushout
+#	criterion's reference runs (the data change at the window's upper
+#	end) are each point's known passing trial there.  A window whose
+#	upper end does not pass or whose lower end passes is an error, as is
+#	a point that needs more trials than the search's limit; no value is
+#	defaulted.  Every table of a cell is searched together, one ngspice
+#	batch a round.
 #
 #	min_pulse_width criterion.  From a state where a pulse of the clock
 #	must store a new value (::clash::stim::pulsePlan: the data at the
@@ -48,8 +52,9 @@
 #	tried is the slew itself, the narrowest whose ramps cross the 10% and
 #	90% thresholds (a pulse of width w < slew/0.8 is a triangle that
 #	peaks at (slew/0.8 + w) / (2 slew/0.8) of the supply); where it
-#	passes, the slew is the value.  Otherwise bisection over slew ..
-#	slew + 250 ps to 0.5 ps in at most 12 steps, as for constraints.
+#	passes, the slew is the value.  Otherwise the search over slew ..
+#	slew + 250 ps to 0.5 ps, as for constraints (a pulse's trial has no
+#	score: the output settles on one rail or the other).
 #	rise_constraint is the high pulse, fall_constraint the low one.
 #
 #	Spec dict keys:
@@ -67,16 +72,16 @@
 #	  returns a dict {body save control} for @POWER@, @SAVE@ and
 #	  @CONTROL@).
 #	Constraint and pulse: dataSlews {ps}, clockSlews {ps}, load fF, and
-#	  optional window {lo hi} ps, iterations, resolution ps.
+#	  optional window {lo hi} ps, resolution ps.
 
 namespace eval ::clash::measure {
     namespace export edgeDeck edgeDecks edgeRun edgeTables constraintDeck \
-	constraint pulseDeck pulse bisect config
+	constraint pulseDeck pulse searchTables config
     # Fixed parts of the timelines (ps) and the search settings; the
     # set-up walk's timeline is ::clash::stim's.
     variable cfg [dict create setRamp 25 settle 300 \
 	settlePerFf 20 step 1 pushout 0.10 window {-200 300} \
-	iterations 12 resolution 0.5 still 0.10 pulseReach 250]
+	resolution 0.5 still 0.10 pulseReach 250]
 }
 
 # ::clash::measure::config --
@@ -308,93 +313,12 @@ proc ::clash::measure::edgeTables {spec} {
     return $out
 }
 
-# ::clash::measure::bisect --
-#	For each point, the smallest offset that passes a test that fails
-#	below some offset and passes from it up.  evalCmd is called with a
-#	list of {index offset} jobs, once for the bracket check and once per
-#	step (so one ngspice batch a step), and returns one 0/1 per job.
-#	brackets is a list of {lo hi}, one per point.  Options: -iterations N
-#	(steps after the bracket check) and -resolution R (same unit as the
-#	offsets); the defaults are the config's.
-# Returns the upper end of each final bracket (it passes; the lower end,
-#	at most R below it, fails).  Errors: CLASH MEASURE BRACKET when a lo
-#	passes or a hi fails; CLASH MEASURE CONVERGE when N steps leave a
-#	bracket wider than R.
-proc ::clash::measure::bisect {evalCmd brackets args} {
-    variable cfg
-    set iters [dict get $cfg iterations]
-    set res [dict get $cfg resolution]
-    foreach {k v} $args {
-	switch -- $k {
-	    -iterations {set iters $v}
-	    -resolution {set res $v}
-	    default {::clash::error [list MEASURE OPTION $k] "unknown bisect option \"$k\""}
-	}
-    }
-    set jobs {}
-    set i 0
-    foreach b $brackets {
-	lappend jobs [list $i [lindex $b 0]] [list $i [lindex $b 1]]
-	incr i
-    }
-    CheckBrackets $brackets [Eval $evalCmd $jobs]
-    for {set n 0} {$n < $iters} {incr n} {
-	set jobs {}
-	set i 0
-	foreach b $brackets {
-	    lassign $b lo hi
-	    if {$hi - $lo > $res} {lappend jobs [list $i [expr {($lo + $hi) / 2.0}]]}
-	    incr i
-	}
-	if {![llength $jobs]} break
-	foreach job $jobs f [Eval $evalCmd $jobs] {
-	    lassign $job i t
-	    # A pass moves the upper end down, a failure the lower end up.
-	    lset brackets $i [expr {$f ? 1 : 0}] $t
-	}
-    }
-    set i 0
-    foreach b $brackets {
-	lassign $b lo hi
-	if {$hi - $lo > $res} {
-	    ::clash::error [list MEASURE CONVERGE $i $lo $hi] \
-		"point $i: bracket {$lo $hi} still wider than $res after $iters steps"
-	}
-	incr i
-    }
-    return [lmap b $brackets {lindex $b 1}]
-}
-
-# ::clash::measure::Eval --
-#	Call a bisection's evalCmd; one 0/1 per job or an error.
-proc ::clash::measure::Eval {evalCmd jobs} {
-    set flags [{*}$evalCmd $jobs]
-    if {[llength $flags] != [llength $jobs]
-	|| [llength [lsearch -all -inline -not -regexp $flags {^[01]$}]]} {
-	::clash::error {MEASURE EVAL} "bisection test gave \"$flags\" for [llength $jobs] jobs"
-    }
-    return $flags
-}
-
-# ::clash::measure::CheckBrackets --
-#	The bracket check: flags hold lo, hi pairs; lo must fail, hi pass.
-proc ::clash::measure::CheckBrackets {brackets flags} {
-    set i 0
-    foreach b $brackets {fLo fHi} $flags {
-	if {$fLo || !$fHi} {
-	    ::clash::error [list MEASURE BRACKET $i {*}$b] \
-		"point $i: no crossing bracketed by {$b} (lo [expr {$fLo ? "passes" : "fails"}], hi [expr {$fHi ? "passes" : "fails"}])"
-	}
-	incr i
-    }
-}
-
 # ::clash::measure::Window --
-#	The search settings of a constraint spec: {lo hi iterations resolution}.
+#	The search settings of a constraint spec: {lo hi resolution}.
 proc ::clash::measure::Window {spec} {
     variable cfg
     set out {}
-    foreach k {window iterations resolution} {
+    foreach k {window resolution} {
 	lappend out {*}[expr {[dict exists $spec $k] ? [dict get $spec $k] : [dict get $cfg $k]}]
     }
     return $out
@@ -474,10 +398,16 @@ proc ::clash::measure::constraintDeck {spec arc dataRise dSlew cSlew offset} {
 
 # ::clash::measure::Trial --
 #	Judge one constraint run (plan: ConstraintPlan) against the
-#	reference delay (ps; "" for the reference run itself).
-# Returns {delay ps|{} pass 0|1}; an output that was not where the plan
-#	puts it before the first event is an error (the deck did not set the
-#	cell up).
+#	reference delay (ps; "" for the reference run itself).  The score is
+#	the measured quantity the criterion bounds, as a log of its ratio to
+#	the limit (above 0 fails, at most 0 passes): the pushout
+#	delay / reference - 1 over the pushout limit, or the output's
+#	excursion from its rail over the hold-still limit; empty where the
+#	output did not end at the expected rail, or where the quantity is not
+#	above 0 (no log).
+# Returns {delay ps|{} pass 0|1 score s|{}}; an output that was not where
+#	the plan puts it before the first event is an error (the deck did not
+#	set the cell up).
 proc ::clash::measure::Trial {spec plan res ref what} {
     variable cfg
     set vdd [dict get $spec corner vdd]
@@ -493,61 +423,196 @@ proc ::clash::measure::Trial {spec plan res ref what} {
 	set lim [dict get $cfg still]
 	set kept [expr {$final ? [dict get $res out_min] >= (1.0 - $lim) * $vdd
 			: [dict get $res out_max] <= $lim * $vdd}]
-	return [dict create delay {} pass [expr {$ends && $kept}]]
+	set exc [expr {$final ? $vdd - [dict get $res out_min] : [dict get $res out_max]}]
+	return [dict create delay {} pass [expr {$ends && $kept}] \
+	    score [expr {$ends && $exc > 0 ? log($exc / ($lim * $vdd)) : ""}]]
     }
     set delay [expr {[dict get $res delay] * 1e12}]
-    set pass [expr {$ends && ($ref eq "" || $delay <= (1.0 + [dict get $cfg pushout]) * $ref)}]
-    return [dict create delay $delay pass $pass]
+    if {$ref eq ""} {
+	return [dict create delay $delay pass $ends score {}]
+    }
+    set lim [dict get $cfg pushout]
+    set r [expr {$delay / $ref - 1.0}]
+    return [dict create delay $delay pass [expr {$ends && $delay <= (1.0 + $lim) * $ref}] \
+	score [expr {$ends && $r > 0 ? log($r / $lim) : ""}]]
 }
 
-# ::clash::measure::ConstraintRun --
-#	Run trials (one runMany): jobs {index offset}, points {dSlew cSlew}.
-#	refs is the reference delay per point, or {} for the reference runs.
-# Returns a list of Trial dicts.
-proc ::clash::measure::ConstraintRun {spec arc dataRise points refs jobs} {
-    set plan [ConstraintPlan $spec $arc $dataRise]
-    set decks [lmap j $jobs {
+# ::clash::measure::Points --
+#	The points of a constraint table: {dSlew cSlew} over data slew (rows,
+#	index i) x clock slew (columns, index j), and their grid coordinates.
+# Returns {points ats}.
+proc ::clash::measure::Points {spec} {
+    set points {}
+    set ats {}
+    set i 0
+    foreach ds [dict get $spec dataSlews] {
+	set j 0
+	foreach cs [dict get $spec clockSlews] {
+	    lappend points [list $ds $cs]
+	    lappend ats [list $i $j]
+	    incr j
+	}
+	incr i
+    }
+    return [list $points $ats]
+}
+
+# ::clash::measure::ConstraintLabel --
+#	The label of a constraint table's runs.
+proc ::clash::measure::ConstraintLabel {spec arc dataRise} {
+    return [dict get $spec cellName]-[dict get $arc pin]-[dict get $arc timing_type]-[expr {$dataRise ? "rise" : "fall"}]
+}
+
+# ::clash::measure::ConstraintDecks --
+#	The search's decks command of a constraint table: jobs {index offset}.
+proc ::clash::measure::ConstraintDecks {spec arc dataRise points jobs} {
+    return [lmap j $jobs {
 	lassign $j i t
 	constraintDeck $spec $arc $dataRise {*}[lindex $points $i] $t
     }]
-    set tag [dict get $spec cellName]-[dict get $arc pin]-[dict get $arc timing_type]-[expr {$dataRise ? "rise" : "fall"}]
-    set out {}
-    foreach j $jobs r [::clash::sim::runMany $decks -label $tag] {
+}
+
+# ::clash::measure::ConstraintJudge --
+#	The search's judge of a constraint table: {pass score} a job (Trial),
+#	refs the reference delay a point (empty for the hold-still criterion).
+proc ::clash::measure::ConstraintJudge {spec arc dataRise points refs jobs results} {
+    set plan [ConstraintPlan $spec $arc $dataRise]
+    set tag [ConstraintLabel $spec $arc $dataRise]
+    return [lmap j $jobs r $results {
 	lassign $j i t
 	set ref [expr {[llength $refs] ? [lindex $refs $i] : ""}]
-	lappend out [Trial $spec $plan $r $ref "$tag [lindex $points $i] offset $t ps"]
+	set v [Trial $spec $plan $r $ref "$tag [lindex $points $i] offset $t ps"]
+	list [dict get $v pass] [dict get $v score]
+    }]
+}
+
+# ::clash::measure::ConstraintProblems --
+#	The search problems of the constraint arcs (file header): one a
+#	table (arc, data edge).  The pushout criterion's reference runs (the
+#	data change at the window's upper end) run first, all in one batch;
+#	each is its point's known passing trial at that end.  The search
+#	starts the table's middle point from an offset of 0 ps.
+# Returns a list of {problem {arc dataRise}}.
+proc ::clash::measure::ConstraintProblems {spec arcs} {
+    lassign [Window $spec] lo hi
+    lassign [Points $spec] points ats
+    set tables {}
+    set refDecks {}
+    foreach arc $arcs {
+	foreach dataRise {1 0} {
+	    set push [expr {[dict get [ConstraintPlan $spec $arc $dataRise] criterion] eq "pushout"}]
+	    lappend tables [list $arc $dataRise $push]
+	    if {$push} {
+		set i -1
+		lappend refDecks {*}[ConstraintDecks $spec $arc $dataRise $points \
+		    [lmap p $points {list [incr i] $hi}]]
+	    }
+	}
+    }
+    set refRes [::clash::sim::runMany $refDecks -label [dict get $spec cellName]-constraint-reference]
+    set out {}
+    set k 0
+    foreach tb $tables {
+	lassign $tb arc dataRise push
+	set refs {}
+	set known {}
+	if {$push} {
+	    set plan [ConstraintPlan $spec $arc $dataRise]
+	    foreach p $points {
+		set r [Trial $spec $plan [lindex $refRes $k] "" \
+		    "[ConstraintLabel $spec $arc $dataRise] $p reference at $hi ps"]
+		if {![dict get $r pass]} {
+		    ::clash::error [list MEASURE BRACKET [ConstraintLabel $spec $arc $dataRise] $p] \
+			"[ConstraintLabel $spec $arc $dataRise] $p: the data change at the window's end ($hi ps) is not stored: no crossing in the window"
+		}
+		lappend refs [dict get $r delay]
+		incr k
+	    }
+	    set known [list [list $hi 1 {}]]
+	}
+	set pts [lmap at $ats {
+	    dict create at $at window [list $lo $hi] guess 0 samples $known
+	}]
+	lappend out [list [dict create name [ConstraintLabel $spec $arc $dataRise] points $pts \
+	    decks [list ::clash::measure::ConstraintDecks $spec $arc $dataRise $points] \
+	    judge [list ::clash::measure::ConstraintJudge $spec $arc $dataRise $points $refs]] \
+	    [list $arc $dataRise $push]]
     }
     return $out
 }
 
-# ::clash::measure::ConstraintEval --
-#	The bisection test of a constraint arc: 1 where the trial passes.
-proc ::clash::measure::ConstraintEval {spec arc dataRise points refs jobs} {
-    return [lmap r [ConstraintRun $spec $arc $dataRise $points $refs $jobs] {dict get $r pass}]
-}
-
-# ::clash::measure::ConstraintTable --
-#	Search one constraint arc over data slew (rows) x clock slew (columns).
-# Returns {index_1 dataSlews index_2 clockSlews values rows} in ps.
-proc ::clash::measure::ConstraintTable {spec arc dataRise} {
-    lassign [Window $spec] lo hi iters res
-    set points {}
-    foreach ds [dict get $spec dataSlews] {
-	foreach cs [dict get $spec clockSlews] {lappend points [list $ds $cs]}
-    }
-    # Reference: the data change at the window's far end (pushout only).
-    set refs {}
-    if {[dict get [ConstraintPlan $spec $arc $dataRise] criterion] eq "pushout"} {
-	set jobs {}
-	for {set i 0} {$i < [llength $points]} {incr i} {lappend jobs [list $i $hi]}
-	foreach r [ConstraintRun $spec $arc $dataRise $points {} $jobs] {
-	    lappend refs [dict get $r delay]
+# ::clash::measure::searchTables --
+#	Every constraint (setup/hold) and min_pulse_width table of a list of
+#	arcs (measure constraint or pulse), all searched together
+#	(::clash::search::run) by the criteria in the file header.
+# Returns a dict {constraint {{pin timing_type} {rise_constraint T
+#	fall_constraint T}} pulse {when {rise_constraint|fall_constraint T}}
+#	points {rows}}: T as Rows gives it (ps); each row of points
+#	{pin timing_type when table index_1 index_2 value lo hi runs} is one
+#	point searched, with its final bracket and its ngspice runs (a
+#	reference run included).
+proc ::clash::measure::searchTables {spec arcs} {
+    set cons {}
+    set puls {}
+    foreach a $arcs {
+	switch -- [dict get $a measure] {
+	    constraint {lappend cons $a}
+	    pulse {lappend puls $a}
 	}
     }
-    set cmd [list ::clash::measure::ConstraintEval $spec $arc $dataRise $points $refs]
-    set found [bisect $cmd [lrepeat [llength $points] [list $lo $hi]] \
-	-iterations $iters -resolution $res]
-    return [Rows $found [dict get $spec dataSlews] [dict get $spec clockSlews]]
+    set probs {}
+    set what {}
+    if {[llength $cons]} {
+	Need $spec {dataSlews clockSlews load}
+	foreach pw [ConstraintProblems $spec $cons] {
+	    lassign $pw pr w
+	    lappend probs $pr
+	    lappend what [linsert $w 0 constraint]
+	}
+    }
+    foreach a $puls {
+	foreach pw [PulseProblems $spec $a] {
+	    lassign $pw pr w
+	    lappend probs $pr
+	    lappend what [linsert $w 0 pulse]
+	}
+    }
+    set res [::clash::search::run $probs -resolution [lindex [Window $spec] 2] \
+	-label [dict get $spec cellName]-search]
+    return [Assemble $spec $what $res]
+}
+
+# ::clash::measure::Assemble --
+#	searchTables' result from the search's answers: res one list a
+#	problem, what {constraint arc dataRise push} or {pulse arc level}.
+proc ::clash::measure::Assemble {spec what res} {
+    set out [dict create constraint {} pulse {} points {}]
+    foreach w $what rows $res {
+	set arc [lindex $w 1]
+	set vals [lmap r $rows {dict get $r value}]
+	if {[lindex $w 0] eq "constraint"} {
+	    lassign $w - - dataRise push
+	    set name [expr {$dataRise ? "rise_constraint" : "fall_constraint"}]
+	    dict set out constraint [list [dict get $arc pin] [dict get $arc timing_type]] $name \
+		[Rows $vals [dict get $spec dataSlews] [dict get $spec clockSlews]]
+	    set idx [lmap p [lindex [Points $spec] 0] {lrange $p 0 1}]
+	} else {
+	    lassign $w - - level
+	    set name [PulseTable $level]
+	    set slews [dict get $spec clockSlews]
+	    dict set out pulse [dict get $arc when] $name \
+		[dict create index_1 $slews values [list [lmap v $vals {format %.3f $v}]]]
+	    set idx [lmap s $slews {list $s {}}]
+	    set push 0
+	}
+	foreach r $rows x $idx {
+	    dict lappend out points [list [dict get $arc pin] [dict get $arc timing_type] \
+		[dict get $arc when] $name {*}$x [format %.3f [dict get $r value]] \
+		[format %.3f [dict get $r lo]] [format %.3f [dict get $r hi]] \
+		[expr {[dict get $r runs] + $push}]]
+	}
+    }
+    return $out
 }
 
 # ::clash::measure::Rows --
@@ -562,18 +627,13 @@ proc ::clash::measure::Rows {found idx1 idx2} {
 }
 
 # ::clash::measure::constraint --
-#	Setup or hold of a constraint arc (measure constraint: pin the data
+#	Setup or hold of one constraint arc (measure constraint: pin the data
 #	pin, related_pin the clock, timing_type), for the data rising
-#	(rise_constraint) and falling (fall_constraint), by the criteria in
-#	the file header.
-# Returns {rise_constraint T fall_constraint T}, T as from ConstraintTable.
+#	(rise_constraint) and falling (fall_constraint) (searchTables).
+# Returns {rise_constraint T fall_constraint T}.
 proc ::clash::measure::constraint {spec arc} {
-    Need $spec {dataSlews clockSlews load}
-    set out {}
-    foreach {dataRise name} {1 rise_constraint 0 fall_constraint} {
-	dict set out $name [ConstraintTable $spec $arc $dataRise]
-    }
-    return $out
+    set r [searchTables $spec [list $arc]]
+    return [dict get $r constraint [list [dict get $arc pin] [dict get $arc timing_type]]]
 }
 
 # ::clash::measure::pulseDeck --
@@ -606,21 +666,33 @@ proc ::clash::measure::pulseDeck {spec arc level slew w} {
     return [::clash::deck::fill pulse $map]
 }
 
-# ::clash::measure::PulseEval --
-#	The bisection test of a pulse arc: jobs {index width}, slews one per
-#	point.  1 where the output ends at the new value; an output not at
-#	the old value as the pulse starts is an error.
-proc ::clash::measure::PulseEval {spec arc level slews jobs} {
-    set plan [::clash::stim::pulsePlan [Model $spec] $level [dict get $arc vals]]
-    set final [dict get $plan final]
-    set vdd [dict get $spec corner vdd]
-    set decks [lmap j $jobs {
+# ::clash::measure::PulseTable --
+#	The min_pulse_width table of a pulse level: rise_constraint for the
+#	high pulse (level 1), fall_constraint for the low one.
+proc ::clash::measure::PulseTable {level} {
+    return [expr {$level ? "rise_constraint" : "fall_constraint"}]
+}
+
+# ::clash::measure::PulseDecks --
+#	The search's decks command of a pulse table: jobs {index width}.
+proc ::clash::measure::PulseDecks {spec arc level slews jobs} {
+    return [lmap j $jobs {
 	lassign $j i w
 	pulseDeck $spec $arc $level [lindex $slews $i] $w
     }]
+}
+
+# ::clash::measure::PulseJudge --
+#	The search's judge of a pulse table: {pass {}} a job, pass where the
+#	output ends at the new value (no score: the output settles on one
+#	rail or the other); an output not at the old value as the pulse
+#	starts is an error.
+proc ::clash::measure::PulseJudge {spec arc level slews jobs results} {
+    set plan [::clash::stim::pulsePlan [Model $spec] $level [dict get $arc vals]]
+    set final [dict get $plan final]
+    set vdd [dict get $spec corner vdd]
     set tag [dict get $spec cellName]-mpw-[expr {$level ? "high" : "low"}]-[ArcName $arc]
-    set out {}
-    foreach j $jobs r [::clash::sim::runMany $decks -label $tag] {
+    return [lmap j $jobs r $results {
 	lassign $j i w
 	set before [dict get $r out_before]
 	if {$final ? $before > 0.1 * $vdd : $before < 0.9 * $vdd} {
@@ -628,52 +700,42 @@ proc ::clash::measure::PulseEval {spec arc level slews jobs} {
 		"$tag slew [lindex $slews $i] ps width $w ps: output at $before V as the pulse starts"
 	}
 	set after [dict get $r out_after]
-	lappend out [expr {$final ? $after > 0.9 * $vdd : $after < 0.1 * $vdd}]
+	list [expr {$final ? $after > 0.9 * $vdd : $after < 0.1 * $vdd}] {}
+    }]
+}
+
+# ::clash::measure::PulseProblems --
+#	The search problems of a pulse arc (measure pulse): one a pulse level
+#	of the arc, a point a clock slew, its window slew .. slew + the
+#	config's pulseReach, its floor trial the slew itself (file header).
+# Returns a list of {problem {arc level}}.
+proc ::clash::measure::PulseProblems {spec arc} {
+    variable cfg
+    Need $spec {clockSlews}
+    set slews [dict get $spec clockSlews]
+    set out {}
+    foreach level [dict get $arc levels] {
+	set pts {}
+	set i 0
+	foreach s $slews {
+	    lappend pts [dict create at [list $i 0] floor 1 \
+		window [list $s [expr {$s + [dict get $cfg pulseReach]}]]]
+	    incr i
+	}
+	lappend out [list [dict create \
+	    name "[dict get $spec cellName] min_pulse_width [expr {$level ? "high" : "low"}] [ArcName $arc]" \
+	    points $pts decks [list ::clash::measure::PulseDecks $spec $arc $level $slews] \
+	    judge [list ::clash::measure::PulseJudge $spec $arc $level $slews]] \
+	    [list $arc $level]]
     }
     return $out
 }
 
 # ::clash::measure::pulse --
-#	min_pulse_width of a pulse arc (measure pulse) over the clock slews,
-#	for each pulse level of the arc (file header).
+#	min_pulse_width of one pulse arc (measure pulse) over the clock
+#	slews, for each pulse level of the arc (searchTables).
 # Returns a dict rise_constraint|fall_constraint -> {index_1 slews values
 #	{row}} in ps (a 1-D table: one row along index_1).
 proc ::clash::measure::pulse {spec arc} {
-    variable cfg
-    Need $spec {clockSlews}
-    lassign [Window $spec] - - iters res
-    set slews [dict get $spec clockSlews]
-    set out {}
-    foreach level [dict get $arc levels] {
-	set cmd [list ::clash::measure::PulseEval $spec $arc $level $slews]
-	# The narrowest pulse: where it passes, it is the value.
-	set jobs {}
-	for {set i 0} {$i < [llength $slews]} {incr i} {lappend jobs [list $i [lindex $slews $i]]}
-	set floor [Eval $cmd $jobs]
-	set idx {}
-	set brackets {}
-	set found $slews
-	for {set i 0} {$i < [llength $slews]} {incr i} {
-	    if {[lindex $floor $i]} continue
-	    set s [lindex $slews $i]
-	    lappend idx $i
-	    lappend brackets [list $s [expr {$s + [dict get $cfg pulseReach]}]]
-	}
-	if {[llength $idx]} {
-	    set sub [list ::clash::measure::PulseSub $cmd $idx]
-	    foreach i $idx v [bisect $sub $brackets -iterations $iters -resolution $res] {
-		lset found $i $v
-	    }
-	}
-	dict set out [expr {$level ? "rise_constraint" : "fall_constraint"}] \
-	    [dict create index_1 $slews values [list [lmap v $found {format %.3f $v}]]]
-    }
-    return $out
-}
-
-# ::clash::measure::PulseSub --
-#	A bisection test over a subset of the points: maps the subset's job
-#	indexes (into idx) back to the points' own.
-proc ::clash::measure::PulseSub {cmd idx jobs} {
-    return [{*}$cmd [lmap j $jobs {list [lindex $idx [lindex $j 0]] [lindex $j 1]}]]
+    return [dict get [searchTables $spec [list $arc]] pulse [dict get $arc when]]
 }
