@@ -481,11 +481,14 @@ test faults-3.1.1 {rise_fall_swap: the product leaves the CLK -> QN timing group
     ::faultstest::product rise_fall_swap
 } -result {{{miss-kit-transition {pin QN timing CLK rising_edge fall_transition}}} {{QN timing CLK rising_edge {} {}}}}
 
-test faults-3.1.2 {rise_fall_swap: caught by gate d on CLK -> QN, values outside 5% / 2 ps, no new ngspice run} -body {
+test faults-3.1.2 {rise_fall_swap: caught by gate d on CLK -> QN, values outside 5% / 2 ps, both transitions at the third point (the last interval of both axes, at 0.75), no new ngspice run} -body {
     lassign [::faultstest::caught rise_fall_swap unseen] pass numeric failed
-    list $pass $numeric [lsearch -all -inline $failed {130/18.0 *_transition}] \
-	[dict get [::faultstest::gate rise_fall_swap unseen] worst] [dict get [::faultstest::run rise_fall_swap] runs]
-} -result {0 1 {{130/18.0 fall_transition} {130/18.0 rise_transition}} {130/18.0 fall_transition} 0}
+    set v [::faultstest::gate rise_fall_swap unseen]
+    set p [lindex [dict get $v points] 2]
+    set at [dict get $p slew]/[dict get $p load]
+    list $pass $numeric [string map [list $at P2] [lsearch -all -inline -glob $failed "$at *_transition"]] \
+	[string map [list $at P2] [dict get $v worst]] [dict get [::faultstest::run rise_fall_swap] runs]
+} -result {0 1 {{P2 fall_transition} {P2 rise_transition}} {P2 fall_transition} 0}
 
 test faults-3.2.1 {unit_1000: the product leaves the CLK -> QN timing group out (all four tables miss the kit)} -body {
     ::faultstest::product unit_1000

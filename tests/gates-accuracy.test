@@ -3,14 +3,17 @@
 #	d) and the timed flop -> flop path (gate e).  Groups:
 #	  1  the verdict on made-up numbers, the unseen bound (5% or 2 ps)
 #	  2  the verdict on made-up numbers, the path bound (10%)
-#	  3  the limits, points and SDC against the specification's values
+#	  3  the limits and SDC against the specification's values; the
+#	     unseen points' grid (read from the arc's tables in the Liberty)
+#	     and the rule that draws the points inside it, on the kit's 7x7
+#	     grid and the 3x3 sub-grid; grids and libraries it refuses
 #	  4  the strict parsers of OpenSTA's output, on a real run, garbled
 #	  5  the gates run on the kit's Liberty; missing and garbled inputs
 #	  6  unseen points of the latches DHLx1 and DLLx1 (CLK -> Q at the
 #	     opening edge; D -> Q with the enable held active) on CLASH_LIB
 #	  7  the timed path flop -> transparent latch -> flop on CLASH_LIB
 #	Group 5 runs OpenSTA and ngspice (5 ngspice decks, cached by deck hash
-#	under build/test/check-sim).  Groups 6 and 7 take the library from env
+#	under build/test/check-sim, or $CLASH_OUT/sim).  Groups 6 and 7 take the library from env
 #	CLASH_LIB (as gates-lib.test; else $CLASH_OUT/clash_R_TT.lib, else
 #	build/clash_R_TT.lib) and run 16 + 1 ngspice decks; a CLASH_LIB without
 #	the latch cells fails them with the check's message (nothing is
@@ -176,30 +179,76 @@ test gates-accuracy-3.3 {an SDC with a derate, a non-zero delay or an unknown co
     set out
 } -result {{CLASH CHECK SDC} {CLASH CHECK SDC} {CLASH CHECK PARSE}}
 
-test gates-accuracy-3.4 {the unseen points are off the grid in both axes, two in the last interval of both} -body {
-    set g $::clash::check::grid
-    ::clash::check::offGrid $::clash::check::points $g
-    set last 0
-    foreach p $::clash::check::points {
-	if {[lindex $p 0] > [lindex [dict get $g slews] end-1] && [lindex $p 1] > [lindex [dict get $g loads] end-1]} {
-	    incr last
+# The kit's Liberty (its DFFHQNx1 CLK -> QN grid is 7x7) and the 3x3
+# sub-grid CI characterises some cells on (slews in ps, loads in fF).
+set KITLIB [::clashtest::kit seqlib-R-TT]
+set CELL DFFHQNx1_ASAP7_75t_R
+set GRID3 {slews {10 40 160} loads {1.44 5.76 23.04}}
+
+# ::clashtest::acc::place --
+#	Where a point {slew load} lies in a grid: {i fs j fl}, the index of
+#	the interval holding it on each axis (-1 where none) and its
+#	geometric fraction there (two decimals).
+proc ::clashtest::acc::place {p grid} {
+    set out {}
+    foreach v $p axis {slews loads} {
+	set g [dict get $grid $axis]
+	set i -1
+	set f {}
+	for {set k 0} {$k < [llength $g] - 1} {incr k} {
+	    lassign [lrange $g $k $k+1] a b
+	    if {$v > $a && $v < $b} {
+		set i $k
+		set f [format %.2f [expr {log($v / $a) / log($b / $a)}]]
+	    }
+	}
+	lappend out $i $f
+    }
+    return $out
+}
+
+# ::clashtest::acc::lastBoth --
+#	How many points lie in the last interval of both axes of the grid.
+proc ::clashtest::acc::lastBoth {points grid} {
+    set n 0
+    foreach p $points {
+	if {[lindex $p 0] > [lindex [dict get $grid slews] end-1]
+		&& [lindex $p 1] > [lindex [dict get $grid loads] end-1]} {
+	    incr n
 	}
     }
-    list [llength $::clash::check::points] $last
-} -result {4 2}
+    return $n
+}
 
-test gates-accuracy-3.5 {a point on a grid line or outside the grid is refused} -body {
-    set out {}
-    foreach p {{40 3.0} {25 5.76} {200 3.0} {25 0.5}} {
+# ::clashtest::acc::offGridOf --
+#	offGrid on each point alone: "ok" or "refused" per point.
+proc ::clashtest::acc::offGridOf {points grid} {
+    lmap p $points {
 	try {
-	    ::clash::check::offGrid [list $p] $::clash::check::grid
-	    lappend out ok
+	    ::clash::check::offGrid [list $p] $grid
+	    string cat ok
 	} trap {CLASH CHECK POINT} {} {
-	    lappend out refused
+	    string cat refused
 	}
+    }
+}
+
+test gates-accuracy-3.4 {the unseen points of the kit's 7x7 grid (DFFHQNx1 CLK -> QN) and of the 3x3 sub-grid: four each, off the grid in both axes, two in the last interval of both} -body {
+    set out {}
+    foreach g [list [::clash::check::libGrid $KITLIB $CELL QN CLK] $GRID3] {
+	set pts [::clash::check::offGrid [::clash::check::gridPoints $g] $g]
+	lappend out [llength $pts] [::clashtest::acc::lastBoth $pts $g]
     }
     set out
-} -result {refused refused refused refused}
+} -result {4 2 4 2}
+
+test gates-accuracy-3.5 {a point on a grid line or outside the grid is refused, on the 3x3 and the 7x7 grid; just inside a line passes} -body {
+    set g7 [::clash::check::libGrid $KITLIB $CELL QN CLK]
+    list [::clashtest::acc::offGridOf {{40 3.0} {25 5.76} {200 3.0} {25 0.5} {160 3.0} {10 3.0} {25 23.04}} $GRID3] \
+	[::clashtest::acc::offGridOf {{20 3.0} {25 2.88} {400 3.0} {25 0.5} {320 3.0} {5 3.0} {25 46.08}} $g7] \
+	[::clashtest::acc::offGridOf {{39.999 3.0} {40.001 3.0} {25 5.7599} {25 5.7601}} $GRID3] \
+	[::clashtest::acc::offGridOf {{5.001 0.7201} {319.99 46.07}} $g7]
+} -result {{refused refused refused refused refused refused refused} {refused refused refused refused refused refused refused} {ok ok ok ok} {ok ok}}
 
 test gates-accuracy-3.6 {a Liberty whose slew thresholds are not 10-90% is refused} -body {
     set d [::clashtest::tmpdir check-thr]
@@ -214,12 +263,119 @@ test gates-accuracy-3.6 {a Liberty whose slew thresholds are not 10-90% is refus
     ::clash::check::libThresholds [file join $d thr.lib]
 } -returnCodes error -errorCode {CLASH CHECK THRESHOLD *} -match glob -result *
 
+test gates-accuracy-3.7 {the rule's points: the kit's 7x7 grid (x1 and x2 loads) and the 3x3 sub-grid} -body {
+    list [::clash::check::gridPoints [::clash::check::libGrid $KITLIB $CELL QN CLK]] \
+	[::clash::check::gridPoints [::clash::check::libGrid $KITLIB DFFHQNx2_ASAP7_75t_R QN CLK]] \
+	[::clash::check::gridPoints $GRID3]
+} -result {{{7.071 1.018} {190.3 27.4} {269.1 38.75} {49.25 0.8864}} {{7.071 2.036} {190.3 54.8} {269.1 77.5} {49.25 1.773}} {{20.0 2.88} {56.57 8.146} {113.1 16.29} {60.63 2.183}}}
+
+test gates-accuracy-3.8 {the rule's intervals and geometric fractions: first interval of both at 0.5, last of both at 0.25 and 0.75, middle slew / first load at 0.3 (7x7: slew interval 3 of 0-5; 3x3: 1 of 0-1)} -body {
+    set out {}
+    foreach g [list [::clash::check::libGrid $KITLIB $CELL QN CLK] $GRID3] {
+	lappend out [lmap p [::clash::check::gridPoints $g] {::clashtest::acc::place $p $g}]
+    }
+    set out
+} -result {{{0 0.50 0 0.50} {5 0.25 5 0.25} {5 0.75 5 0.75} {3 0.30 0 0.30}} {{0 0.50 0 0.50} {1 0.25 1 0.25} {1 0.75 1 0.75} {1 0.30 0 0.30}}}
+
+test gates-accuracy-3.9 {the grid is read from the arc's tables: the kit's DFFHQNx1 CLK -> QN and DHLx1 D -> Q, a 3x3 CLASH library's, a made-up library's template} -body {
+    list [::clash::check::libGrid $KITLIB $CELL QN CLK] \
+	[::clash::check::libGrid $KITLIB DHLx1_ASAP7_75t_R Q D] \
+	[::clash::check::libGrid [::clashtest::case dff_test.lib] $CELL QN CLK]
+} -result {{slews {5.0 10.0 20.0 40.0 80.0 160.0 320.0} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {5.0 10.0 20.0 40.0 80.0 160.0 320.0} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {10.0 40.0 160.0} loads {1.0 4.0 16.0}}}
+
+# ::clashtest::acc::gridLib --
+#	tests/cases/dff_test.lib with each {from to} of edits replaced (every
+#	from must occur), written to a scratch folder as name.lib.
+# Returns the file's path.
+proc ::clashtest::acc::gridLib {name edits} {
+    set f [open [::clashtest::case dff_test.lib] r]
+    set text [read $f]
+    close $f
+    foreach {from to} $edits {
+	if {[string first $from $text] < 0} {error "gridLib $name: \"$from\" is not in dff_test.lib"}
+	set text [string map [list $from $to] $text]
+    }
+    set d [file join [::clashtest::tmpdir check-grid-$name]]
+    set out [open [file join $d $name.lib] w]
+    puts -nonewline $out $text
+    close $out
+    return [file join $d $name.lib]
+}
+
+# ::clashtest::acc::gridOf --
+#	libGrid of DFFHQNx1 pin -> QN on a library: "ok" or the errorcode's
+#	first four words.
+proc ::clashtest::acc::gridOf {lib {pin CLK}} {
+    try {
+	::clash::check::libGrid $lib DFFHQNx1_ASAP7_75t_R QN $pin
+	return ok
+    } trap {CLASH} {msg opts} {
+	return [lrange [dict get $opts -errorcode] 0 3]
+    }
+}
+
+# The edits of dff_test.lib the grid tests use: its delay template's
+# head, and the CLK -> QN tables' values cut to their first row.
+set TMPL "lu_table_template (delay_3x3) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+set ROW1 {
+    {values ("40, 46, 70", "44, 50, 74", "58, 64, 88");} {values ("40, 46, 70");}
+    {values ("12, 20, 52", "13, 21, 53", "16, 24, 56");} {values ("12, 20, 52");}
+    {values ("38, 43, 62", "42, 47, 66", "55, 60, 79");} {values ("38, 43, 62");}
+    {values ("10, 16, 42", "11, 17, 43", "14, 20, 46");} {values ("10, 16, 42");}
+}
+
+test gates-accuracy-3.10 {a library whose arc tables have one slew (no interval) is an error; so are one slew in the grid given, a zero, a decreasing axis, a missing axis} -body {
+    set lib [::clashtest::acc::gridLib oneslew [list "$TMPL    index_1 (\"10, 40, 160\");" "$TMPL    index_1 (\"10\");" {*}$ROW1]]
+    set out [list [::clashtest::acc::gridOf $lib]]
+    foreach g {{slews {10} loads {1 2}} {slews {0 10} loads {1 2}} {slews {40 10} loads {1 2}} {slews {10 40}}
+	    {slews {10 40} loads {1 x}}} {
+	try {
+	    ::clash::check::gridPoints $g
+	    lappend out accepted
+	} trap {CLASH CHECK GRID} {} {
+	    lappend out refused
+	}
+    }
+    set out
+} -result {{CLASH CHECK GRID slews} refused refused refused refused refused}
+
+test gates-accuracy-3.11 {a garbled or missing index is an error, never a default: a word in the template's index_2, its index_2 removed (3x3 values), its index_2 removed with 1-D tables, a zero load} -body {
+    list [::clashtest::acc::gridOf [::clashtest::acc::gridLib garbled [list "$TMPL    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, 16\");" "$TMPL    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, x16\");"]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib noindex [list "$TMPL    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, 16\");" "$TMPL    index_1 (\"10, 40, 160\");"]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib oned [list "$TMPL    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, 16\");" "$TMPL    index_1 (\"10, 40, 160\");" {*}$ROW1]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib zero [list "$TMPL    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, 16\");" "$TMPL    index_1 (\"10, 40, 160\");\n    index_2 (\"0, 4, 16\");"]]]
+} -result {{CLASH LIBERTY TABLE NUMBER} {CLASH LIBERTY TABLE SHAPE} {CLASH CHECK GRID cell_rise} {CLASH CHECK GRID loads}}
+
+test gates-accuracy-3.12 {the arc's tables must agree and be readable: cell_rise's own index_2 differing, a missing table, an unknown template, the axes' variables swapped, time in ns, no timing group from the pin} -body {
+    list [::clashtest::acc::gridOf [::clashtest::acc::gridLib differ [list "cell_rise (delay_3x3) \{" "cell_rise (delay_3x3) \{\n          index_2 (\"1, 5, 16\");"]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib notable [list "fall_transition (delay_3x3) \{\n          values (\"10, 16, 42\", \"11, 17, 43\", \"14, 20, 46\");\n        \}" ""]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib notmpl [list "cell_rise (delay_3x3)" "cell_rise (delay_9x9)"]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib swapped [list "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, 16\");\n  \}\n  lu_table_template (constraint_3x3)" "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;\n    index_1 (\"10, 40, 160\");\n    index_2 (\"1, 4, 16\");\n  \}\n  lu_table_template (constraint_3x3)"]]] \
+	[::clashtest::acc::gridOf [::clashtest::acc::gridLib ns [list {time_unit : "1ps";} {time_unit : "1ns";}]]] \
+	[::clashtest::acc::gridOf [::clashtest::case dff_test.lib] D]
+} -result {{CLASH CHECK GRID cell_fall} {CLASH CHECK GRID fall_transition} {CLASH CHECK GRID cell_rise} {CLASH CHECK GRID cell_rise} {CLASH CHECK GRID time_unit} {CLASH CHECK GRID DFFHQNx1_ASAP7_75t_R}}
+
+test gates-accuracy-3.13 {unseen: a library whose arc has one slew fails before any run; -grid and -points are checked the same way} -body {
+    set lib [::clashtest::acc::gridLib oneslew-u [list "$TMPL    index_1 (\"10, 40, 160\");" "$TMPL    index_1 (\"10\");" {*}$ROW1]]
+    set out {}
+    foreach {l extra} [list $lib {} [::clashtest::case dff_test.lib] {-grid {slews {10} loads {1 2}}} \
+	    [::clashtest::case dff_test.lib] {-points {{25 20.0}}} \
+	    [::clashtest::case dff_test.lib] {-grid {slews {10 40 160} loads {1 4 32}} -points {{25 20.0} {25 40.0}}}] {
+	try {
+	    ::clash::check::unseen $l $CELL {*}$extra -dir [::clashtest::tmpdir check-grid-u]
+	    lappend out passed
+	} trap {CLASH CHECK} {msg opts} {
+	    lappend out [lrange [dict get $opts -errorcode] 0 2]
+	}
+    }
+    set out
+} -result {{CLASH CHECK GRID} {CLASH CHECK GRID} {CLASH CHECK POINT} {CLASH CHECK POINT}}
+
 # --- 4: parsers of OpenSTA's output --------------------------------------
 
 set CORNER [::clash::deck::corner TT]
-set KITLIB [::clashtest::kit seqlib-R-TT]
-set CELL DFFHQNx1_ASAP7_75t_R
-set PTS $::clash::check::points
+# The points of the kit's own grid for DFFHQNx1 CLK -> QN (7x7).
+set PTS [::clash::check::gridPoints [::clash::check::libGrid $KITLIB $CELL QN CLK]]
 set DCALC [::clash::check::staUnseen $KITLIB $CELL $PTS \
     [dict merge [::clash::check::CellOptions] [dict create dir [::clashtest::tmpdir check-sta-unseen]]]]
 set CHECKS [::clash::check::staPath $KITLIB [dict create \
@@ -269,7 +425,7 @@ test gates-accuracy-4.2 {report_dcalc: an unknown line, a lost value, a lost end
 	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^Slew = .*$} ""]] \
 	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^CLASH-END$} ""]] \
 	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^ time 1ps$} " time 1ns"]] \
-	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {input_net_transition = 25\.0+$} "input_net_transition = 26.000000"]] \
+	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC "input_net_transition = [string map {. \\.} [lindex $PTS 0 0]]0*\$" "input_net_transition = [expr {[lindex $PTS 0 0] + 1}]"]] \
 	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC { V = 0\.70+ } " V = 0.800000 "]] \
 	[::clashtest::acc::dcalc [::clashtest::acc::garble $DCALC {^CLK \^ -> QN v$} "CLK v -> QN v"]]
 } -result {{CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA} {CLASH CHECK PARSE OpenSTA}}
@@ -341,9 +497,9 @@ test gates-accuracy-5.3 {one measured point just past 5% high, another just past
     lset lo 9 1 [expr {[lindex $rows 9 2] * (1 - $U_REL) - $EPS}]
     list [::clashtest::acc::verdictOf $rows $U_REL $U_ABS] [::clashtest::acc::verdictOf $hi $U_REL $U_ABS] \
 	[::clashtest::acc::verdictOf $lo $U_REL $U_ABS]
-} -result {{1 {25/3.0 cell_rise}} {0 {100/12.0 cell_fall}} {0 {130/18.0 cell_fall}}}
+} -result {{1 {7.071/1.018 cell_rise}} {0 {190.3/27.4 cell_fall}} {0 {269.1/38.75 cell_fall}}}
 
-test gates-accuracy-5.4 {the 25 ps / 3 fF rise transition (under 40 ps): 2 ps + eps fails, 2 ps - eps passes} -body {
+test gates-accuracy-5.4 {the rise transition at the first point (7.071 ps / 1.018 fF, under 40 ps): 2 ps + eps fails on each side, 2 ps - eps passes} -body {
     set ref [dict get [lindex [dict get $r points] 0] spice rise_transition]
     set out [list [expr {$ref * $U_REL < $U_ABS}]]
     foreach d [list [expr {$U_ABS + $EPS}] [expr {-$U_ABS - $EPS}] [expr {$U_ABS - $EPS}]] {
@@ -373,8 +529,8 @@ test gates-accuracy-5.7 {path: the Liberty removed fails} -body {
     ::clash::check::path [file join [::clashtest::tmpdir check-missing] none.lib]
 } -returnCodes error -errorCode {CLASH CHECK INPUT *} -match glob -result *
 
-test gates-accuracy-5.8 {unseen: a Liberty OpenSTA can't read fails (OpenSTA exits with an error)} -body {
-    ::clash::check::unseen [::clashtest::acc::garbledLib] $CELL -dir [::clashtest::tmpdir check-garbled-u]
+test gates-accuracy-5.8 {unseen: a Liberty OpenSTA can't read fails (OpenSTA exits with an error; the grid given, so the check's reader does not read it)} -body {
+    ::clash::check::unseen [::clashtest::acc::garbledLib] $CELL -grid $GRID3 -dir [::clashtest::tmpdir check-garbled-u]
 } -returnCodes error -errorCode {CLASH CHECK STA *} -match glob -result *
 
 test gates-accuracy-5.9 {path: a Liberty OpenSTA can't read fails (OpenSTA exits with an error)} -body {
@@ -394,6 +550,15 @@ test gates-accuracy-5.11 {OpenSTA missing fails} -setup {
     set ::clash::check::staExe $saved
 } -returnCodes error -errorCode {CLASH CHECK TOOL clash-no-such-sta} -match glob -result *
 
+test gates-accuracy-5.12 {unseen: the Liberty of 5.8 without -grid fails in the check's own reader, before OpenSTA} -body {
+    ::clash::check::unseen [::clashtest::acc::garbledLib] $CELL -dir [::clashtest::tmpdir check-garbled-u]
+} -returnCodes error -errorCode {CLASH LIBERTY PARSE *} -match glob -result *
+
+test gates-accuracy-5.13 {unseen on the kit's Liberty (5.1): the grid judged is the kit's own 7x7 of CLK -> QN, the points the rule's} -body {
+    list [expr {[dict get $r grid] eq [::clash::check::libGrid $KITLIB $CELL QN CLK]}] \
+	[lmap p [dict get $r points] {list [dict get $p slew] [dict get $p load]}]
+} -result {1 {{7.071 1.018} {190.3 27.4} {269.1 38.75} {49.25 0.8864}}}
+
 # --- 6: unseen points of the latches on CLASH_LIB ------------------------
 
 set OUT [expr {[info exists ::env(CLASH_OUT)] ? $::env(CLASH_OUT) : [file join $::clashTop build]}]
@@ -410,6 +575,20 @@ proc ::clashtest::acc::latchUnseen {cell arc} {
 	    -dir [::clashtest::tmpdir check-latch-$cell-$arc]]
     }
     return [dict get $unseenMemo $cell $arc]
+}
+
+# ::clashtest::acc::pointOf --
+#	A row name "slew/load quantity" of an unseen result as {i quantity},
+#	i the index of its point in the result's points; an error where no
+#	point has that name.
+proc ::clashtest::acc::pointOf {r name} {
+    lassign $name at q
+    set i 0
+    foreach p [dict get $r points] {
+	if {"[dict get $p slew]/[dict get $p load]" eq $at} {return [list $i $q]}
+	incr i
+    }
+    error "no point $at in the result"
 }
 
 # ::clashtest::acc::spiceRows --
@@ -465,8 +644,9 @@ test gates-accuracy-6.3 {latch unseen: the verdict agrees with its rows (worst =
     set out
 } -result {1 1 1 1}
 
-test gates-accuracy-6.4 {latch D -> Q rows: one value just past 5% high, another just past 5% low, fail (the rest at the runs' values)} -body {
-    set rows [::clashtest::acc::spiceRows [::clashtest::acc::latchUnseen DHLx1_ASAP7_75t_R data]]
+test gates-accuracy-6.4 {latch D -> Q rows: one value just past 5% high (point 1 cell_rise), another just past 5% low (point 2 rise_transition), fail (the rest at the runs' values)} -body {
+    set r [::clashtest::acc::latchUnseen DHLx1_ASAP7_75t_R data]
+    set rows [::clashtest::acc::spiceRows $r]
     set hi $rows
     lset hi 4 1 [expr {[lindex $rows 4 2] * (1 + $U_REL) + $EPS}]
     set lo $rows
@@ -474,13 +654,16 @@ test gates-accuracy-6.4 {latch D -> Q rows: one value just past 5% high, another
     set ok $rows
     lset ok 4 1 [expr {[lindex $rows 4 2] * (1 + $U_REL) - $EPS}]
     lset ok 10 1 [expr {[lindex $rows 10 2] * (1 - $U_REL) + $EPS}]
-    list [::clashtest::acc::verdictOf $hi $U_REL $U_ABS] [::clashtest::acc::verdictOf $lo $U_REL $U_ABS] \
-	[lindex [::clashtest::acc::verdictOf $ok $U_REL $U_ABS] 0]
-} -result {{0 {100/12.0 cell_rise}} {0 {130/18.0 rise_transition}} 1}
+    set out {}
+    foreach v [list [::clashtest::acc::verdictOf $hi $U_REL $U_ABS] [::clashtest::acc::verdictOf $lo $U_REL $U_ABS]] {
+	lappend out [list [lindex $v 0] [::clashtest::acc::pointOf $r [lindex $v 1]]]
+    }
+    lappend out [lindex [::clashtest::acc::verdictOf $ok $U_REL $U_ABS] 0]
+} -result {{0 {1 cell_rise}} {0 {2 rise_transition}} 1}
 
-test gates-accuracy-6.5 {latch CLK -> Q (DLLx1): the smallest transition, 2 ps + eps fails on each side, 2 ps - eps passes} -body {
+test gates-accuracy-6.5 {latch CLK -> Q (DLLx1): the least fall transition of the four points (under 40 ps), 2 ps + eps fails on each side, 2 ps - eps passes} -body {
     set r [::clashtest::acc::latchUnseen DLLx1_ASAP7_75t_R clock]
-    set ref [dict get [lindex [dict get $r points] 3] spice fall_transition]
+    set ref [tcl::mathfunc::min {*}[lmap p [dict get $r points] {dict get $p spice fall_transition}]]
     set out [list [expr {$ref * $U_REL < $U_ABS}]]
     foreach d [list [expr {$U_ABS + $EPS}] [expr {-$U_ABS - $EPS}] [expr {$U_ABS - $EPS}]] {
 	lappend out [::clashtest::acc::verdictOf [list [list tf [expr {$ref + $d}] $ref] {other 100.0 100.0}] $U_REL $U_ABS]
@@ -537,12 +720,13 @@ test gates-accuracy-6.8 {report_dcalc of a latch D -> Q arc: the parser takes D 
     set d [::clashtest::tmpdir check-latch-dcalc]
     set o [dict merge [::clash::check::CellOptions DHLx1_ASAP7_75t_R] [dict create dir $d arc {pin D edge both levels {CLK 1}}]]
     ::clash::check::libCells $CLASH_LIB DHLx1_ASAP7_75t_R
-    set text [::clash::check::staUnseen $CLASH_LIB DHLx1_ASAP7_75t_R $PTS $o]
+    set lpts [::clash::check::gridPoints [::clash::check::libGrid $CLASH_LIB DHLx1_ASAP7_75t_R Q D]]
+    set text [::clash::check::staUnseen $CLASH_LIB DHLx1_ASAP7_75t_R $lpts $o]
     set edge {rise ^ fall v}
-    set out [llength [::clash::check::parseDcalc $text $PTS D Q $edge $CORNER]]
+    set out [llength [::clash::check::parseDcalc $text $lpts D Q $edge $CORNER]]
     foreach {re sub} {{^D v -> Q v$} {D ^ -> Q v} {^D \^ -> Q \^$} {CLK ^ -> Q ^}} {
 	try {
-	    ::clash::check::parseDcalc [::clashtest::acc::garble $text $re $sub] $PTS D Q $edge $CORNER
+	    ::clash::check::parseDcalc [::clashtest::acc::garble $text $re $sub] $lpts D Q $edge $CORNER
 	    lappend out accepted
 	} trap {CLASH CHECK PARSE OpenSTA} {} {
 	    lappend out refused
@@ -559,6 +743,19 @@ test gates-accuracy-6.10 {latch unseen: the Liberty removed fails} -body {
     ::clash::check::unseen [file join [::clashtest::tmpdir check-missing] none.lib] DLLx1_ASAP7_75t_R -arc data
 } -returnCodes error -errorCode {CLASH CHECK INPUT *} -match glob -result *
 
+test gates-accuracy-6.12 {latch unseen: the grid judged is CLASH_LIB's own for each arc (CLK -> Q, D -> Q), the points drawn inside it} -body {
+    set out {}
+    foreach cell $LATCHES {
+	foreach {arc pin} {clock CLK data D} {
+	    set r [::clashtest::acc::latchUnseen $cell $arc]
+	    set g [::clash::check::libGrid $CLASH_LIB $cell Q $pin]
+	    lappend out [expr {[dict get $r grid] eq $g && [lmap p [dict get $r points] {list [dict get $p slew] [dict get $p load]}]
+		eq [::clash::check::gridPoints $g]}]
+	}
+    }
+    set out
+} -result {1 1 1 1}
+
 # ::clashtest::acc::garbledLatchLib --
 #	A Liberty with the right thresholds, a DHLx1 cell group and a syntax
 #	error in it (written here, not taken from the kit).
@@ -573,9 +770,9 @@ proc ::clashtest::acc::garbledLatchLib {} {
     return $f
 }
 
-test gates-accuracy-6.11 {latch unseen: a latch Liberty OpenSTA can't read fails (OpenSTA exits with an error)} -body {
+test gates-accuracy-6.11 {latch unseen: a latch Liberty OpenSTA can't read fails (OpenSTA exits with an error; the grid given, so the check's reader does not read it)} -body {
     ::clash::check::unseen [::clashtest::acc::garbledLatchLib] DHLx1_ASAP7_75t_R -arc data \
-	-dir [::clashtest::tmpdir check-garbled-lu]
+	-grid $GRID3 -dir [::clashtest::tmpdir check-garbled-lu]
 } -returnCodes error -errorCode {CLASH CHECK STA *} -match glob -result *
 
 # --- 7: the timed path flop -> transparent latch -> flop on CLASH_LIB ------

@@ -14,6 +14,8 @@
 #	          transparent latch -> flop path (tests/cases/latch_path.v,
 #	          tests/cases/latch_path.sdc), timed by OpenSTA through the
 #	          latch's D -> Q arc.
+#	The unseen points are drawn inside the arc's own grid, read from the
+#	Liberty judged (libGrid, gridPoints, offGrid).
 #	The verdict (verdict, pointError) is pure Tcl on numbers; the runs
 #	(staUnseen, staPath, pointDeck, pathDeck) and the strict parsers of
 #	OpenSTA's output (parseDcalc, parseChecks) are separate procs.
@@ -22,7 +24,7 @@
 namespace eval ::clash::check {
     namespace export unseen path latchPath verdict pointError parseDcalc \
 	parseChecks parseLatchChecks readSdc pointDeck pathDeck latchPathDeck \
-	offGrid libThresholds cellArcs libCells
+	offGrid gridPoints libGrid libThresholds cellArcs libCells
     # The specification's bound over points the fit never saw: "the worst
     # error, not the median, is at most 5% or 2 ps, whichever is larger".
     variable unseenRel 0.05
@@ -31,12 +33,24 @@ namespace eval ::clash::check {
     # floor.
     variable pathRel 0.10
     variable pathAbs 0.0
-    # The characterisation grid (input slew in ps, load in fF); the unseen
-    # points must lie strictly inside it and on none of its lines.
-    variable grid {slews {10 40 160} loads {1.44 5.76 23.04}}
-    # The unseen points {slew load}: two in the last interval of both axes,
-    # one in the first interval of both, one mixed.
-    variable points {{25 3.0} {100 12.0} {130 18.0} {60 2.2}}
+    # The rule of the unseen points (gridPoints), drawn inside the grid of
+    # the judged arc's tables in the Liberty judged (libGrid): one line a
+    # point, {slew-interval slew-fraction load-interval load-fraction}.  An
+    # interval is first, last or middle (of k intervals the one at index
+    # floor(k/2)); a fraction f places the point at the geometric f-point
+    # of its interval.  One point in the first interval of both axes, two
+    # in the last interval of both, one mixed (the slew in the middle
+    # interval, the load in the first).
+    variable pointRule {
+	{first 0.5 first 0.5}
+	{last 0.25 last 0.25}
+	{last 0.75 last 0.75}
+	{middle 0.3 first 0.3}
+    }
+    # The table variables of the grid's axes, and the library units the
+    # check works in (ps, fF).
+    variable gridVariables {input_net_transition total_output_net_capacitance}
+    variable gridUnits {time_unit 1ps capacitive_load_unit {1 ff}}
     # Thresholds in % of the supply: delays 50%-50%, transitions 10%-90%.
     variable thresholds {delay 50 low 10 high 90}
     # The four quantities judged at each unseen point.
@@ -127,23 +141,178 @@ proc ::clash::check::verdict {rows rel abs} {
 	worstRatio $worstRatio items $items]
 }
 
+# ::clash::check::CheckGrid --
+#	Test a grid {slews {...} loads {...}} (input slews in ps, loads in
+#	fF): each axis holds at least two numbers, all above zero, strictly
+#	increasing (an axis of one value has no interval to draw a point in).
+# Returns the grid; anything else is a CLASH CHECK GRID error.
+proc ::clash::check::CheckGrid {grid} {
+    if {[llength $grid] % 2 || [lsort [dict keys $grid]] ne {loads slews}} {
+	::clash::error [list CHECK GRID $grid] "a grid is a dict {slews {...} loads {...}}: \"$grid\""
+    }
+    dict for {axis g} $grid {
+	if {[llength $g] < 2} {
+	    ::clash::error [list CHECK GRID $axis] \
+		"grid $axis {$g}: fewer than two values, no interval to draw a point in"
+	}
+	set prev 0
+	foreach v $g {
+	    if {![::clash::isNumber $v] || $v <= $prev} {
+		::clash::error [list CHECK GRID $axis] \
+		    "grid $axis {$g}: \"$v\" is not a number above zero and above the value before it"
+	    }
+	    set prev $v
+	}
+    }
+    return $grid
+}
+
+# ::clash::check::gridPoints --
+#	The unseen points of a grid {slews {...} loads {...}} by one rule,
+#	pointRule: on an axis a_0 < a_1 < ... < a_k (k >= 1 intervals) the
+#	interval first is [a_0, a_1], last [a_k-1, a_k] and middle [a_m,
+#	a_m+1] with m = floor(k/2); the point at fraction f of the interval
+#	[a, b] is a * (b/a)**f (geometric), rounded to four significant
+#	digits.  The four points: the first interval of both axes at 0.5 (the
+#	geometric middle); the last interval of both axes at 0.25 and at 0.75;
+#	the slew in the middle interval and the load in the first, both at
+#	0.3.  (On a 3x3 grid the middle slew interval is the last one.)
+# Returns the points {slew load} in that order; a grid CheckGrid refuses
+#	is an error.  offGrid tests the rounded points.
+proc ::clash::check::gridPoints {grid} {
+    variable pointRule
+    CheckGrid $grid
+    set out {}
+    foreach rule $pointRule {
+	lassign $rule si sf li lf
+	lappend out [list [AxisPoint [dict get $grid slews] $si $sf] \
+	    [AxisPoint [dict get $grid loads] $li $lf]]
+    }
+    return $out
+}
+
+# ::clash::check::AxisPoint --
+#	The point at geometric fraction f of one interval (first, middle or
+#	last, as gridPoints says) of an axis of at least two increasing
+#	values above zero, rounded to four significant digits.
+proc ::clash::check::AxisPoint {axis which f} {
+    set k [expr {[llength $axis] - 1}]
+    set i [dict get [dict create first 0 middle [expr {$k / 2}] last [expr {$k - 1}]] $which]
+    lassign [lrange $axis $i [expr {$i + 1}]] a b
+    return [expr {double([format %.4g [expr {$a * (double($b) / $a) ** $f}]])}]
+}
+
 # ::clash::check::offGrid --
-#	Test that each point {slew load} lies strictly inside the grid and on
-#	none of its slews or loads.
+#	Test that each point {slew load} lies strictly inside the grid
+#	{slews {...} loads {...}} (CheckGrid'ed) and on none of its slews or
+#	loads.
 # Returns the points; a point on or outside the grid is an error.
 proc ::clash::check::offGrid {points grid} {
+    CheckGrid $grid
     foreach p $points {
+	if {[llength $p] != 2} {
+	    ::clash::error [list CHECK POINT $p] "a point is {slew load}: \"$p\""
+	}
 	lassign $p slew load
 	foreach {axis v} [list slews $slew loads $load] {
-	    set g [lsort -real [dict get $grid $axis]]
-	    if {![string is double -strict $v] || $v <= [lindex $g 0] || $v >= [lindex $g end]
-		    || [lsearch -real $g $v] >= 0} {
+	    set g [dict get $grid $axis]
+	    if {![::clash::isNumber $v] || $v <= [lindex $g 0] || $v >= [lindex $g end]
+		    || [lsearch -exact -real $g $v] >= 0} {
 		::clash::error [list CHECK POINT $p] \
 		    "point {$p}: $v is not strictly inside the grid's $axis {$g} and off its lines"
 	    }
 	}
     }
     return $points
+}
+
+# ::clash::check::libGrid --
+#	The grid of one arc in a Liberty file, read with ::clash::liberty:
+#	the index_1 (input slews) and index_2 (loads) of the cell_rise,
+#	cell_fall, rise_transition and fall_transition tables of every timing
+#	group on the cell's pin out whose related_pin is pin (a table without
+#	an index of its own takes its template's).  The library's units must
+#	be gridUnits (ps, fF) and each table's lu_table_template must have the
+#	variables gridVariables (slews on index_1, loads on index_2).
+# Returns the grid {slews {...} loads {...}} (numbers as doubles,
+#	CheckGrid'ed).  Another unit, no such timing group, a table missing
+#	or given twice, a missing template or index, other variables, or axes
+#	that differ between the tables are CLASH CHECK GRID errors; a file,
+#	cell or index the reader can't read is its CLASH LIBERTY error.
+proc ::clash::check::libGrid {lib cell out pin} {
+    variable quantities
+    set tree [::clash::liberty::read $lib]
+    LibUnits $tree $lib
+    set groups {}
+    foreach t [::clash::liberty::find [::clash::liberty::cell $tree $cell] [list [list pin $out] timing]] {
+	if {[::clash::liberty::get $t related_pin {}] eq $pin} {lappend groups $t}
+    }
+    if {![llength $groups]} {
+	::clash::error [list CHECK GRID $cell $out $pin] \
+	    "$lib: cell $cell has no timing group on pin $out related to $pin"
+    }
+    set grid {}
+    foreach t $groups {
+	foreach q $quantities {
+	    set what "$lib: $cell $pin -> $out $q"
+	    set g [TableGrid $tree $t $q $what]
+	    if {$grid eq ""} {
+		lassign [list $g $q] grid first
+	    } elseif {$g ne $grid} {
+		::clash::error [list CHECK GRID $q] \
+		    "$what: axes {$g} differ from the arc's $first axes {$grid}"
+	    }
+	}
+    }
+    return [CheckGrid $grid]
+}
+
+# ::clash::check::LibUnits --
+#	Test that a Liberty tree's units are the check's (gridUnits: time
+#	1ps, capacitance 1 fF), so that its axes are in the points' units.
+proc ::clash::check::LibUnits {tree lib} {
+    variable gridUnits
+    dict for {k want} $gridUnits {
+	set got [::clash::liberty::get $tree $k {}]
+	if {[string tolower [join $got]] ne $want} {
+	    ::clash::error [list CHECK GRID $k] "$lib: $k is \"[join $got]\", the check works in \"$want\""
+	}
+    }
+}
+
+# ::clash::check::TableGrid --
+#	The axes {slews {...} loads {...}} of the one table group q of the
+#	timing group t, from ::clash::liberty::table (the template's index
+#	where the table has none); what names the table in errors.
+proc ::clash::check::TableGrid {tree t q what} {
+    variable gridVariables
+    set grps [::clash::liberty::find $t $q]
+    if {[llength $grps] != 1} {
+	::clash::error [list CHECK GRID $q] "$what: [llength $grps] tables, not one"
+    }
+    set grp [lindex $grps 0]
+    set name [lindex $grp 1 0]
+    set tmpl {}
+    foreach c [::clash::liberty::find $tree lu_table_template] {
+	if {$name ne "" && [lindex $c 1 0] eq $name} {set tmpl $c}
+    }
+    if {$tmpl eq ""} {
+	::clash::error [list CHECK GRID $q] "$what: no lu_table_template \"$name\""
+    }
+    foreach k {variable_1 variable_2} want $gridVariables {
+	if {[::clash::liberty::get $tmpl $k {}] ne $want} {
+	    ::clash::error [list CHECK GRID $q] "$what: template $name's $k is not $want"
+	}
+    }
+    set tab [::clash::liberty::table $grp $tree]
+    set axes {}
+    foreach k {index_1 index_2} axis {slews loads} {
+	if {![dict exists $tab $k]} {
+	    ::clash::error [list CHECK GRID $q] "$what: no $k (neither the table's nor template $name's)"
+	}
+	dict set axes $axis [lmap v [dict get $tab $k] {expr {double($v)}}]
+    }
+    return $axes
 }
 
 # ::clash::check::libThresholds --
@@ -866,22 +1035,25 @@ proc ::clash::check::libCells {lib names} {
 #	Gate d: at each (slew ps, load fF) point off the characterisation
 #	grid, one arc's cell_rise, cell_fall, rise_transition and
 #	fall_transition as OpenSTA computes them from lib, against one direct
-#	ngspice run of the cell per point.  Options: -points {{slew load}
-#	...}, -netlist file (default: the kit's extracted netlist of the
-#	cell's flavour), -corner, -dir (OpenSTA's run folder), -clock -data
-#	-out (pins), -edge rise|fall, -invert 0|1 (defaults: CellOptions of
-#	the cell), -arc (a name of cellArcs, such as clock or data, or a dict
+#	ngspice run of the cell per point.  The grid is the arc's own in lib
+#	(libGrid) and the points are drawn inside it by gridPoints; every
+#	point must lie strictly inside the grid and off its lines (offGrid).
+#	Options: -grid {slews {...} loads {...}} (default: libGrid),
+#	-points {{slew load} ...} (default: gridPoints of the grid),
+#	-netlist file (default: the kit's extracted netlist of the cell's
+#	flavour), -corner, -dir (OpenSTA's run folder), -clock -data -out
+#	(pins), -edge rise|fall, -invert 0|1 (defaults: CellOptions of the
+#	cell), -arc (a name of cellArcs, such as clock or data, or a dict
 #	{pin edge levels}; default the clock arc).
 # Returns a dict {pass worst worstRatio limit {rel abs} arc {pin edge
-#	levels} points {{slew load sta {q v ...} spice {q v ...}} ...} items
-#	{row -> pointError dict}}; rows are named "slew/load quantity".
+#	levels} grid {slews loads} points {{slew load sta {q v ...} spice {q
+#	v ...}} ...} items {row -> pointError dict}}; rows are named
+#	"slew/load quantity".
 proc ::clash::check::unseen {lib cell args} {
-    variable points
-    variable grid
     variable unseenRel
     variable unseenAbs
     variable quantities
-    set o [Opts [dict merge [CellOptions $cell] [dict create points $points \
+    set o [Opts [dict merge [CellOptions $cell] [dict create points {} grid {} \
 	dir [file join [::clash::root] build check unseen]]] {*}$args]
     if {[regexp {^\w+$} [dict get $o arc]]} {
 	set names [cellArcs $cell]
@@ -894,7 +1066,15 @@ proc ::clash::check::unseen {lib cell args} {
     set arc [Arc $o]
     libThresholds $lib
     libCells $lib [list $cell]
-    set pts [offGrid [dict get $o points] $grid]
+    set grid [dict get $o grid]
+    if {$grid eq ""} {
+	set grid [libGrid $lib $cell [dict get $o out] [dict get $arc pin]]
+    }
+    set pts [dict get $o points]
+    if {![llength $pts]} {
+	set pts [gridPoints $grid]
+    }
+    set pts [offGrid $pts $grid]
     set corner [::clash::deck::corner [dict get $o corner]]
     set sta [parseDcalc [staUnseen $lib $cell $pts $o] $pts [dict get $arc pin] \
 	[dict get $o out] [DcalcEdge $arc [dict get $o invert]] $corner]
@@ -914,7 +1094,7 @@ proc ::clash::check::unseen {lib cell args} {
     }
     set v [verdict $rows $unseenRel $unseenAbs]
     return [dict merge $v [dict create limit [dict create rel $unseenRel abs $unseenAbs] \
-	arc $arc points $pointList]]
+	arc $arc grid $grid points $pointList]]
 }
 
 # ::clash::check::DcalcEdge --

@@ -82,7 +82,7 @@ an arc needs), so a flop and a latch use the same deck templates.
 | a | gates-lib.test, gates-tools.test | OpenSTA reads every Liberty written, no error, no warning |
 | b | gates-lib.test, gates-tools.test | Yosys maps a four-flop design, every flop onto the written flop, and a design with latches of both enable polarities onto the written latches |
 | c | gates-lib.test | median error against the kit's tables per cell and class, on each cell's library as measured (the arcs left out of the written library included); for L and SL on their clock-to-output tables |
-| d | gates-lib.test, gates-accuracy.test | four (slew, load) points off the grid, OpenSTA against ngspice, worst error at most 5% or 2 ps: the flop's CLK -> QN, each latch's CLK -> Q and D -> Q |
+| d | gates-lib.test, gates-accuracy.test | four (slew, load) points drawn inside the arc's own grid in the Liberty judged (its tables' index_1 and index_2), off its lines: one in the first interval of both axes, two in the last interval of both, one mixed; OpenSTA against ngspice, worst error at most 5% or 2 ps: the flop's CLK -> QN, each latch's CLK -> Q and D -> Q |
 | e | gates-lib.test, gates-accuracy.test | a flop -> flop path, and a flop -> transparent latch -> flop path through the latch's D -> Q arc, in OpenSTA against ngspice, within 10% |
 | f | faults.test | nine planted faults (patches applied to a copy of the code; the specification's latch enable polarity among them) and a control; hidden_fall is also caught by the committed lists (m) |
 | g | spec.test | limits, corner conditions and SDC against the specification and the kit header |

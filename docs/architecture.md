@@ -70,7 +70,9 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
   then the `let` and `meas` lines; the body's `.meas` lines are measured right after the transient.
 - `char::characterise opts` -> the library tree; `char::Compare lib kit cell` -> rows `{key class i1 i2 ours kit err}`;
   `char::Misses`, `char::LeaveOut`, `char::ClassVerdicts` (the kit gate).
-- `check::unseen lib cell ?opts?`, `check::path lib ?opts?` -> verdict dicts `{pass worst items ...}`.
+- `check::unseen lib cell ?opts?`, `check::path lib ?opts?` -> verdict dicts `{pass worst items ...}`;
+  `check::libGrid lib cell out pin` -> the arc's grid `{slews loads}` from its four tables in the Liberty,
+  `check::gridPoints grid` -> the four unseen points (the rule `check::pointRule`), `check::offGrid points grid`.
 - `playback::sense|constraints|power|pinCaps lib ?opts?`, `playback::figures figs`, `playback::readFigures file ?arcs?` -> verdict dicts;
   `playback::crowbar` (its own crowbar: `ideff` from the run's raw file, `maxFlow` per component); `sim::rawFile deck`, `sim::readRaw path`.
 - `unmet::read file`, `unmet::readMisses file`, `unmet::writeMisses file rows` -> rows `{id item reason error}`.
