@@ -145,4 +145,49 @@ test char-4.2 {Outcome: nothing left out says so} -body {
     lindex [split [::clash::char::Outcome C TT out {}] \n] 1
 } -result {clash: C: every arc measured is written (none misses its bound against the kit)}
 
+# --- the grid: the kit's index by default ----------------------------------
+
+test char-5.1 {KitGrid: the kit's index for a cell, as the issue states it: slews 5 to 320 ps; loads 0.72 to 46.08 fF (x1), 1.44 to 92.16 fF (x3)} -body {
+    set kit [::clash::liberty::read [::clashtest::kit seqlib-R-TT]]
+    lmap c {DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
+	::clash::char::KitGrid $kit $c
+    }
+} -result {{slews {5 10 20 40 80 160 320} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {5 10 20 40 80 160 320} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {5 10 20 40 80 160 320} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {5 10 20 40 80 160 320} loads {1.44 2.88 5.76 11.52 23.04 46.08 92.16}}}
+
+# ::chartest::kitCase --
+#	The made-up test library (tests/cases/dff_test.lib) with text
+#	replaced (a string map), read.
+proc ::chartest::kitCase {map} {
+    set f [open [::clashtest::case dff_test.lib] r]
+    set text [string map $map [read $f]]
+    close $f
+    set d [::clashtest::tmpdir char-5]
+    set p [file join $d kit.lib]
+    ::clash::writeFile $p $text
+    return [::clash::liberty::read $p]
+}
+
+test char-5.2 {KitGrid on a made-up library: its own index; a constraint index off the input transitions, or no delay table, is an error} -body {
+    set out [list [::clash::char::KitGrid [::chartest::kitCase {}] DFFHQNx1_ASAP7_75t_R]]
+    set bad [::chartest::kitCase [list "variable_2 : related_pin_transition;\n    index_1 (\"10, 40, 160\");\n    index_2 (\"10, 40, 160\");" \
+	"variable_2 : related_pin_transition;\n    index_1 (\"10, 40, 160\");\n    index_2 (\"10, 40, 80\");"]]
+    lappend out [catch {::clash::char::KitGrid $bad DFFHQNx1_ASAP7_75t_R} m o] [lrange [dict get $o -errorcode] 0 3]
+    set none [::chartest::kitCase {cell_rise xrise cell_fall xfall}]
+    lappend out [catch {::clash::char::KitGrid $none DFFHQNx1_ASAP7_75t_R} m o] [lrange [dict get $o -errorcode] 0 3]
+} -result {{slews {10 40 160} loads {1 4 16}} 1 {CLASH CHAR KIT GRID} 1 {CLASH CHAR KIT GRID}}
+
+test char-5.3 {Grid: kit takes the kit's index, a given grid is kept, each axis on its own} -body {
+    set kit [::clash::liberty::read [::clashtest::kit seqlib-R-TT]]
+    set o [dict create cell DFFHQNx1_ASAP7_75t_R]
+    list [::clash::char::Grid [dict merge $o {slews kit loads kit}] $kit] \
+	[::clash::char::Grid [dict merge $o {slews {10 40} loads kit}] $kit] \
+	[::clash::char::Grid [dict merge $o {slews kit loads {1 2}}] $kit]
+} -result {{slews {5 10 20 40 80 160 320} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {10 40} loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}} {slews {5 10 20 40 80 160 320} loads {1 2}}}
+
+test char-5.4 {the command line's default grid is the kit's} -body {
+    set c [lrange [dict get $::clash::commands characterise] 1 end]
+    list [lindex [lsearch -inline -index 0 $c -slews] 1] [lindex [lsearch -inline -index 0 $c -loads] 1] \
+	[dict get [::clash::Options characterise {}] slews]
+} -result {kit kit kit}
+
 cleanupTests

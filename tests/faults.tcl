@@ -51,6 +51,12 @@ namespace eval ::clashtest::faults {
 	latch_polarity edge]
     # The faults that characterise another cell than $cell: name -> cell.
     variable cells [dict create latch_polarity DHLx1_ASAP7_75t_R]
+    # The grid options of each cell's characterisation: CI's fixed sample's
+    # (Makefile), so that the control's runs are the sample's: the flop on
+    # the kit's grid (the default, no option), the latch on the 3x3
+    # sub-grid.
+    variable grids [dict create DFFHQNx1_ASAP7_75t_R {} \
+	DHLx1_ASAP7_75t_R {-slews {10 40 160} -loads {1.44 5.76 23.04}}]
     # Points {slew ps, load fF} of the figures check: on the written grid,
     # the smallest and the greatest slew (Ps 0.0038 to 0.046 fJ).
     # faults-2.5 tests that a factor of 2 in Ps fails at these points.
@@ -162,6 +168,17 @@ proc ::clashtest::faults::OutDir {dir cellName} {
     return [file join $dir [expr {$cellName eq $cell ? "out" : "out-$cellName"}]]
 }
 
+# ::clashtest::faults::Grid --
+#	The grid options of a cell's characterisation (grids); a cell with
+#	none listed is an error.
+proc ::clashtest::faults::Grid {cellName} {
+    variable grids
+    if {![dict exists $grids $cellName]} {
+	Error [list GRID $cellName] "no grid listed for $cellName"
+    }
+    return [dict get $grids $cellName]
+}
+
 # ::clashtest::faults::characterise --
 #	Run the copy's characterisation of cellName (default the flop $cell)
 #	in a child tclsh: output OutDir, the shared cache, the given -tables
@@ -183,8 +200,8 @@ proc ::clashtest::faults::characterise {dir tables {cellName {}}} {
     set before [llength [glob -nocomplain -directory $cache *.meas]]
     set t0 [clock milliseconds]
     try {
-	exec [info nameofexecutable] $script characterise \
-	    -cell $cellName -out $out -sim [simDir] -tables $tables -jobs [jobs] >& $log
+	exec [info nameofexecutable] $script characterise -cell $cellName {*}[Grid $cellName] \
+	    -out $out -sim [simDir] -tables $tables -jobs [jobs] >& $log
     } trap {CHILDSTATUS} {} {
 	Error [list CHILD EXIT $dir] "characterise in $dir exited with an error: [ReadText $log]"
     }
@@ -479,8 +496,8 @@ close $f}
     set before [llength [glob -nocomplain -directory $cache *.meas]]
     set t0 [clock milliseconds]
     try {
-	exec [info nameofexecutable] $driver $result characterise -cell $cellName -out $out \
-	    -sim [simDir] -tables $tables -jobs [jobs] >& $log
+	exec [info nameofexecutable] $driver $result characterise -cell $cellName \
+	    {*}[Grid $cellName] -out $out -sim [simDir] -tables $tables -jobs [jobs] >& $log
     } trap {CHILDSTATUS} {} {
 	Error [list CHILD EXIT $dir] "characterise of $cellName in $dir exited with an error: [ReadText $log]"
     }

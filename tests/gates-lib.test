@@ -736,4 +736,70 @@ test gates-lib-9.3 {playback, DFFHQNx1: min_pulse_width, high and low pulse, whe
     dict get [::clash::playback::minPulse [measuredLib $CELL] -cell $CELL] pass
 } -result 1
 
+# --- the searches' cost (issue 13): at most 6 ngspice runs a point ----------
+# Over every table of every cell of the run (setup, hold, min_pulse_width;
+# a pushout point's reference run counted): reports/<cell>.search.tsv,
+# read strictly by ::clash::char::readSearch.  The limit is the issue's
+# figure, six runs a point on average; a run count, never a time.
+set SEARCH_LIMIT 6.0
+
+# ::gateslib::searchCost --
+#	Points, runs and runs a point over the search reports of cells in a
+#	reports folder; a missing or garbled report is an error.
+# Returns {points runs mean}.
+proc ::gateslib::searchCost {dir cells} {
+    set pts 0
+    set runs 0
+    foreach c $cells {
+	set r [::clash::char::readSearch [file join $dir $c.search.tsv]]
+	incr pts [dict get $r points]
+	incr runs [dict get $r runs]
+    }
+    if {!$pts} {error "no searched point in the reports of $cells"}
+    return [list $pts $runs [expr {double($runs) / $pts}]]
+}
+
+# ::gateslib::searchReport --
+#	A made-up search report of n points in dir/<name>.search.tsv whose
+#	runs are the list runs (one a point).
+proc ::gateslib::searchReport {dir name runs} {
+    set rows [lmap k $runs {list D setup_rising {} rise_constraint 10 10 1.500 1.000 1.500 $k}]
+    ::clash::writeFile [file join $dir $name.search.tsv] [::clash::char::SearchTsv $rows]
+}
+
+test gates-lib-10.1 {the run's searches take at most 6 ngspice runs a point on average over every table of every cell} -body {
+    lassign [::gateslib::searchCost [file join $OUT reports] $CELLS] pts runs mean
+    puts [format "gates-lib-10.1: %d points searched, %d ngspice runs, %.2f a point (limit %.1f)" $pts $runs $mean $SEARCH_LIMIT]
+    expr {$mean <= $SEARCH_LIMIT}
+} -result 1
+
+test gates-lib-10.2 {search cost: just over 6 a point fails and exactly 6 passes, over two cells, one above the limit and one below, in either order} -body {
+    set d [::clashtest::tmpdir gates-lib-search]
+    set out {}
+    # 6 x 50 points + 1 extra run: 6.01; 6 x 100 points exactly: 6.0.
+    foreach {a b} {{7 5} {5 7}} {
+	::gateslib::searchReport $d A [concat [lrepeat 49 $a] [expr {$a + 1}]]
+	::gateslib::searchReport $d B [lrepeat 50 $b]
+	lappend out [expr {[lindex [::gateslib::searchCost $d {A B}] 2] <= $SEARCH_LIMIT}]
+	::gateslib::searchReport $d A [lrepeat 50 $a]
+	lappend out [expr {[lindex [::gateslib::searchCost $d {A B}] 2] <= $SEARCH_LIMIT}]
+    }
+    set out
+} -result {0 1 0 1}
+
+test gates-lib-10.3 {search cost: a missing report, a garbled row and a last line that does not add up are errors} -body {
+    set d [::clashtest::tmpdir gates-lib-search]
+    ::gateslib::searchReport $d A {3 4}
+    set text [::clash::char::SearchTsv [list {D setup_rising {} rise_constraint 10 10 1.5 1.0 1.5 3}]]
+    set out {}
+    foreach {name t} [list B [string map {"\t3\n" "\tx\n"} $text] \
+	    C [string map {"1 points\t3 runs" "1 points\t4 runs"} $text]] {
+	::clash::writeFile [file join $d $name.search.tsv] $t
+    }
+    foreach c {Z B C} {
+	lappend out [catch {::gateslib::searchCost $d [list A $c]} m o] [lrange [dict get $o -errorcode] 0 3]
+    }
+    set out
+} -result {1 {CLASH CHAR SEARCH MISSING} 1 {CLASH CHAR SEARCH GARBLED} 1 {CLASH CHAR SEARCH GARBLED}}
+
 cleanupTests

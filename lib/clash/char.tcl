@@ -19,7 +19,7 @@
 #	                                   run (for readers of one file)
 
 namespace eval ::clash::char {
-    namespace export characterise arcsReport merge load kitLibrary
+    namespace export characterise arcsReport merge load kitLibrary readSearch
 }
 
 # ::clash::char::kitLibrary --
@@ -844,6 +844,48 @@ proc ::clash::char::SearchTsv {rows} {
     set n [llength $rows]
     append out "all\t\t\t\t\t\t\t\t$n points\t$runs runs, [expr {$n ? [format %.2f [expr {double($runs) / $n}]] : "-"}] a point\n"
     return $out
+}
+
+# ::clash::char::readSearch --
+#	Read a search report (SearchTsv) strictly: the header as written,
+#	each point's row of ten fields with its runs a whole number from 1
+#	up, and the last line's counts equal to the rows'.  A missing file, a
+#	garbled line or counts that do not add up are CLASH CHAR SEARCH
+#	errors naming the file and line.
+# Returns a dict {points n runs n rows {{field ...} ...}}.
+proc ::clash::char::readSearch {file} {
+    if {![file readable $file]} {
+	::clash::error [list CHAR SEARCH MISSING $file] "search report $file is missing"
+    }
+    set f [open $file r]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    set head [lindex [split [SearchTsv {}] \n] 0]
+    if {[lindex $lines 0] ne $head} {
+	::clash::error [list CHAR SEARCH GARBLED $file 1] "$file:1: not the search report's header"
+    }
+    set rows {}
+    set runs 0
+    set n 1
+    foreach line [lrange $lines 1 end-1] {
+	incr n
+	set r [split $line \t]
+	set k [lindex $r end]
+	if {[llength $r] != 10 || ![regexp {^[1-9][0-9]*$} $k]
+		|| ![::clash::isNumber [lindex $r 6]]} {
+	    ::clash::error [list CHAR SEARCH GARBLED $file $n] "$file:$n: not a searched point's row: \"$line\""
+	}
+	lappend rows $r
+	incr runs $k
+    }
+    incr n
+    set last [lindex $lines end]
+    if {![regexp {^all\t+([0-9]+) points\t([0-9]+) runs, } $last - np nr]
+	    || $np != [llength $rows] || $nr != $runs} {
+	::clash::error [list CHAR SEARCH GARBLED $file $n] \
+	    "$file:$n: the last line does not count the rows' [llength $rows] points and $runs runs: \"$last\""
+    }
+    return [dict create points [llength $rows] runs $runs rows $rows]
 }
 
 # ::clash::char::ArcPoints --

@@ -14,7 +14,8 @@ netlist -> channel-connected components -> function and state -> arcs -> decks -
 | lib/clash/arcs.tcl | ::clash::arcs | timing and power arcs with `when` (rules from the behavioural model) -> list of arc dicts |
 | lib/clash/deck.tcl | ::clash::deck | fill templates/deck/*.sp (`@NAME@` placeholders) |
 | lib/clash/sim.tcl | ::clash::sim | run ngspice (one thread each, run folder per worker, taken by a lock file so processes can share a -sim folder), cache by a key of the deck, its included files, the OSDI library and ngspice's version (a deck's raw file too, where it writes one); each entry carries its checksum and is checked on reading; progress lines on stderr; process pool |
-| lib/clash/measure.tcl | ::clash::measure | delay/transition tables of any timing arc, setup/hold search (pushout or hold-still criterion), min_pulse_width search |
+| lib/clash/search.tcl | ::clash::search | the root finder of every setup, hold and min_pulse_width point: bracket bookkeeping, warm start from a table's neighbouring points, regula falsi / secant on a trial's measured score, all tables advancing together one ngspice batch a round |
+| lib/clash/measure.tcl | ::clash::measure | delay/transition tables of any timing arc; the setup/hold trials (pushout or hold-still criterion, each with its score) and min_pulse_width trials that ::clash::search steers |
 | lib/clash/power.tcl | ::clash::power | Pa, Ps (channel currents, least cut per channel-connected component), leakage term, hidden power, the second Ps check |
 | lib/clash/liberty.tcl | ::clash::liberty | Liberty tree, writer, reader, kit header, table interpolation |
 | lib/clash/check.tcl | ::clash::check | gates d and e: unseen points and a timed path, OpenSTA against ngspice |
@@ -59,8 +60,14 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
   `stim::step`, `stim::goto model from target` -> `{start moves state}`, `stim::edgePlan`, `stim::constraintPlan`,
   `stim::pulsePlan`, `stim::hiddenWalk`, `stim::schedule`, `stim::pwl pins start edges vdd` -> the PWL sources.
 - `measure::edgeRun spec` (spec `arc` the timing arc) -> points `{outputRise slew load delay transition meas}` (ps);
-  `measure::constraint spec arc` -> `{rise_constraint T fall_constraint T}` (ps); `measure::pulse spec arc` ->
-  `{rise_constraint|fall_constraint {index_1 slews values {row}}}` (ps).
+  `measure::searchTables spec arcs` -> `{constraint {{pin timing_type} {rise_constraint T fall_constraint T}}
+  pulse {when {rise_constraint|fall_constraint {index_1 slews values {row}}}} points {rows}}` (ps; a row
+  `{pin timing_type when table index_1 index_2 value lo hi runs}` a searched point); `measure::constraint spec arc`
+  and `measure::pulse spec arc` the same for one arc.
+- `search::run problems ?-resolution R -probes N -label L -run cmd?` -> one list a problem of `{value lo hi runs}`
+  a point; a problem `{name points decks judge}`, a point `{at {i j} window {lo hi} ?guess g? ?samples {{t pass
+  score} ..}? ?floor 0|1?}`, `decks` called with jobs `{point offset}` -> deck texts, `judge` with the jobs and
+  their results -> `{pass score}` a job.
 - `power::plan flat` -> `{name ports devices comps}`; `power::probes plan inst portMap` -> `{save lets}` (the ids vectors
   to save, the .control `let` lines of channel currents, least cuts and their sum); `power::measLines plan window quiet vdd`
   -> `{body control}` (.meas lines of the supplies, .control `meas` lines of the crowbar); `power::edgeLines plan pt` (the
@@ -68,6 +75,8 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
   `power::internalEnergy` (the kit's convention), `power::hiddenTables spec`.
 - A deck with power measurements runs its transient from a `.control` section: `save all` and the ids vectors, `tran`,
   then the `let` and `meas` lines; the body's `.meas` lines are measured right after the transient.
+- `char::KitGrid kit cell` -> `{slews loads}`, the kit's index for the cell (the default grid);
+  `char::readSearch file` -> `{points runs rows}` of reports/<cell>.search.tsv.
 - `char::characterise opts` -> the library tree; `char::Compare lib kit cell` -> rows `{key class i1 i2 ours kit err}`;
   `char::Misses`, `char::LeaveOut`, `char::ClassVerdicts` (the kit gate).
 - `check::unseen lib cell ?opts?`, `check::path lib ?opts?` -> verdict dicts `{pass worst items ...}`;

@@ -91,6 +91,23 @@ From the kit's Liberty header: delay at 50% of Vdd in and out, slew 10%-90%,
 `slew_derate_from_library` 1. An input slew s ps is a linear ramp of
 s/0.8 ps from rail to rail.
 
+## The grid (char.tcl KitGrid)
+By default (`-slews kit -loads kit`) a cell is characterised on the kit's
+own plan for it: the input transitions and loads of its output pins'
+delay tables in the kit's Liberty for the flavour and corner (only the
+index is read, no table value): input transitions 5, 10, 20, 40, 80,
+160, 320 ps; loads 0.72 to 46.08 fF for the x1 cells, 1.44 to 92.16 fF
+for x2 and x3.  The constraint tables (both indexes) and the
+min_pulse_width tables use the same input transitions, as in the kit; a
+kit cell whose tables of one kind sit on more than one index is an error.
+Each input pin's `max_transition` is the greatest input transition, each
+output's `max_capacitance` the greatest load, and the library's
+`default_max_transition` the greatest input transition, as the kit writes
+its grid's ends.  `-slews` and `-loads` give another grid (CI's sample
+runs the latches on the 3x3 sub-grid 10, 40, 160 ps x 1.44, 5.76,
+23.04 fF); a merged library keeps each grid's templates and takes the
+least `default_max_transition`.
+
 ## Edge tables (measure.tcl, templates/deck/edge.sp)
 One deck per (arc, slew, load, output edge): the walk stores the value the
 measured edge changes, the related pin's edge (the clock's, or a latch's
@@ -111,11 +128,38 @@ constraintPlan), which picks the criterion:
 - hold still, where the output must keep its value (a latch's hold to its
   closing edge): a trial passes when the output stays within 10% of the
   supply of its rail from the first event to the read time.
-The setup (hold) time is the smallest offset that passes, found by
-bisection over -200 to 300 ps to 0.5 ps in at most 12 steps; a window
-that does not bracket, or a bracket wider than the resolution after the
-steps, is an error, never a default. The table's index_1 is the data
-slew, index_2 the clock slew; the output load is the grid's smallest.
+The setup (hold) time is the smallest offset that passes, within the
+window -200 to 300 ps, to a resolution of 0.5 ps: the passing end of a
+bracket no wider than 0.5 ps whose two ends were both simulated.  The
+search (search.tcl) is a root finder on the criterion's measured quantity:
+- each trial reports, besides pass or fail, a score continuous in the
+  offset: the log of the pushout (delay / reference - 1) over its 10%
+  limit, or the log of the output's excursion from its rail over the
+  hold-still 10% of the supply; above 0 the trial fails, at most 0 it
+  passes; a trial whose output did not end at the expected rail has no
+  score;
+- warm start: a table's points are searched from its middle outwards; a
+  point starts once the points one step nearer the middle are found, at
+  a guess extrapolated from them (bilinear from the three nearer ones,
+  linear along the middle row and column), with the slope of the score
+  found there; the middle point starts at 0 ps;
+- with scores on both sides of the bracket the next estimate is their
+  linear interpolation (regula falsi), with scores on one side the secant
+  through the two nearest or the neighbour's slope (a jump of at most a
+  step that doubles from 2 ps); without a score, bisection of a known
+  bracket or steps that double from 2 ps away from the known side;
+- an estimate next to a known end is closed by one trial 0.49 ps from
+  that end, else by two trials 0.225 ps either side of it; a round that
+  does not halve a known bracket is followed by a bisection;
+- the pushout criterion's reference run (the data change at the window's
+  upper end) is the point's known passing trial there.
+A window whose upper end does not pass or whose lower end passes is an
+error, as is a point that needs more than 30 trials; no value is
+defaulted.  All tables of a cell are searched together, one ngspice batch
+a round.  reports/<cell>.search.tsv gives each point's value, its final
+bracket and its runs (a reference run included).  The table's index_1 is
+the data slew, index_2 the clock slew; the output load is the grid's
+smallest.
 Against the kit, the hold-still criterion gives hold times 1 to 9 ps
 below the kit's on DHLx1 and DLLx1 (runs of `bin/clash characterise`;
 the tables whose median misses 10% or 2 ps are listed and left out): on
@@ -131,10 +175,11 @@ A trial passes when the output, read 300 ps (plus 20 ps a fF of load)
 after the pulse, is past 90% (below 10%) of the supply at the new value.
 The narrowest pulse tried is the slew itself, the narrowest whose ramps
 cross the 10% and 90% thresholds (a narrower one is a triangle that peaks
-short of 90%); where it passes, the slew is the value.  Otherwise
-bisection over slew .. slew + 250 ps to 0.5 ps in at most 12 steps.  The
-load is the grid's smallest; compared with the kit in ps (class `pulse`,
-10% of the kit's value or 2 ps).
+short of 90%); where it passes, the slew is the value.  Otherwise the
+search above (search.tcl) over slew .. slew + 250 ps to 0.5 ps, without a
+score (the output settles on one rail or the other), warm-started from
+the neighbouring slew's width.  The load is the grid's smallest; compared
+with the kit in ps (class `pulse`, 10% of the kit's value or 2 ps).
 
 ## Power (power.tcl)
 Following *An Investigation of the Impact of Technology Scaling on Power
