@@ -922,7 +922,7 @@ proc ::clash::char::PinCapDeck {spec pin held} {
 	CELL_NAME [dict get $spec cellName] OUT [string tolower [dict get $spec output]] \
 	T_RISE 400e-12 T_RISE_END [expr {400e-12 + $r + 100e-12}] \
 	T_FALL 800e-12 T_FALL_END [expr {800e-12 + $r + 100e-12}] \
-	T_STEP 1e-12 T_STOP 1000e-12]]
+	T_STOP 1000e-12]]
 }
 
 # ::clash::char::PinCaps --

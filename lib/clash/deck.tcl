@@ -3,9 +3,41 @@
 #	::clash::deck fills the SPICE deck templates in templates/deck/.  A
 #	template is a file with @NAME@ placeholders; every placeholder must be
 #	given and every given key must be used.
+#
+#	Accuracy.  The templates of the product's deck classes take their
+#	largest time step and their ngspice .option settings from one table
+#	(accuracy below), filled by fill itself: @T_STEP@ (hidden.sp: @STEP@)
+#	and @ACCURACY@.  Their callers give neither.
 
 namespace eval ::clash::deck {
-    namespace export fill template corner
+    namespace export fill template corner accuracy accuracyMap
+    # The accuracy settings of each deck class: the templates of the class
+    # (by name), the largest time step tmax in ps (the transient's TSTEP;
+    # ngspice takes the smaller of TSTEP and a 50th of the run, and every
+    # run is longer than 50 tmax) and the .option settings.  Gear
+    # integration (the templates say why).  CHGTOL is the charge below
+    # which ngspice's truncation-error control no longer scales its
+    # tolerance with a node's charge: at its default, 1e-14 C, far above
+    # the femtocoulomb charges of this kit's nodes, the control never
+    # shortens a step, every step is tmax and the small figures (Ps, of
+    # about 4e-19 C of crowbar charge) do not converge as tmax shrinks;
+    # at 1e-19 C with TRTOL 1 (default 7) the control sets the step where
+    # the nodes move, and tmax only where they rest.  TRTOL 0.1 tightens
+    # the control tenfold more where Ps and the energies need it (edge and
+    # hidden decks).  The edge decks' internal energy, a difference of
+    # the supply's charge and the load's, moves with the largest step
+    # taken on the output's tail, hence their small tmax.  Each row is the
+    # cheapest of the settings studied at which every figure of the
+    # study's sample moves by less than a tenth of its bound when tmax is
+    # halved (at that tmax and every smaller candidate) and when CHGTOL
+    # is tightened tenfold: tools/stepstudy.tcl, its run and figures in
+    # docs/step-study.md.
+    variable accuracy {
+	{edge}               {tmax 0.625 options {method=gear chgtol=1e-19 trtol=0.1}}
+	{hidden}             {tmax 10 options {method=gear chgtol=1e-19 trtol=0.1}}
+	{constraint}         {tmax 2.5 options {method=gear chgtol=1e-19 trtol=1}}
+	{pulse prove pincap} {tmax 10 options {method=gear chgtol=1e-19 trtol=1}}
+    }
 }
 
 # ::clash::deck::template --
@@ -23,14 +55,55 @@ proc ::clash::deck::template {name} {
     return $p
 }
 
+# ::clash::deck::accuracy --
+#	The accuracy settings of a template name (edge, constraint, pulse,
+#	hidden, prove, pincap: the name without folder or extension).
+# Returns the dict {tmax ps options {name=value ..}}, or {} for a template
+#	that is not in the table (its own deck sets its step and options).
+proc ::clash::deck::accuracy {name} {
+    variable accuracy
+    set n [file rootname [file tail $name]]
+    foreach {names settings} $accuracy {
+	if {$n in $names} {
+	    return $settings
+	}
+    }
+    return {}
+}
+
+# ::clash::deck::accuracyMap --
+#	The placeholders that an accuracy dict (accuracy's) fills in template
+#	name: its step (T_STEP; STEP in hidden.sp) in seconds and ACCURACY,
+#	the .option line.
+# Returns a dict of the two.
+proc ::clash::deck::accuracyMap {name settings} {
+    set key [expr {[file rootname [file tail $name]] eq "hidden" ? "STEP" : "T_STEP"}]
+    return [dict create $key [format %.6g [expr {[dict get $settings tmax] * 1e-12}]] \
+	ACCURACY ".option [join [dict get $settings options]]"]
+}
+
 # ::clash::deck::fill --
 #	Fill a template with a dict of NAME -> text (keys without the @ signs).
+#	A template of the accuracy table gets its step and @ACCURACY@ from
+#	the table; a caller that gives either is an error (CLASH DECK
+#	ACCURACY), as is such a template without both placeholders (the
+#	unused key).
 # Returns the deck text.  An unfilled placeholder or an unused key is an
 #	error.
 proc ::clash::deck::fill {name map} {
     set f [open [template $name] r]
     set text [read $f]
     close $f
+    set acc [accuracy $name]
+    if {[llength $acc]} {
+	dict for {k v} [accuracyMap $name $acc] {
+	    if {[dict exists $map $k]} {
+		::clash::error [list DECK ACCURACY $name $k] \
+		    "deck template $name takes @$k@ from the accuracy table, not from its caller"
+	    }
+	    dict set map $k $v
+	}
+    }
     set pairs {}
     dict for {k v} $map {
 	if {[string first @$k@ $text] < 0} {

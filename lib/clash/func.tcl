@@ -751,6 +751,6 @@ proc ::clash::func::ProofDeck {cell func flatcell steps outs o} {
 	CELL [::clash::netlist::writeNgspice $flatcell] \
 	CELL_NAME [dict get $flatcell name] PINS [join [lmap p $ports {Safe $p}]] \
 	SOURCES [join $sources \n] LOADS [join $loads \n] MEAS [join $meas \n] \
-	T_PERIOD [Num $period] T_RAMP [Num $ramp] T_STEP 1e-12 \
+	T_PERIOD [Num $period] T_RAMP [Num $ramp] \
 	T_STOP [Num [expr {[llength $steps] * $period}]]]]
 }

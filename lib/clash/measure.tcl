@@ -75,7 +75,7 @@ namespace eval ::clash::measure {
     # Fixed parts of the timelines (ps) and the search settings; the
     # set-up walk's timeline is ::clash::stim's.
     variable cfg [dict create setRamp 25 settle 300 \
-	settlePerFf 20 step 1 pushout 0.10 window {-200 300} \
+	settlePerFf 20 pushout 0.10 window {-200 300} \
 	iterations 12 resolution 0.5 still 0.10 pulseReach 250]
 }
 
@@ -114,7 +114,6 @@ proc ::clash::measure::Model {spec} {
 #	(::clash::stim::pwl).
 # Returns a dict NAME -> text.
 proc ::clash::measure::Common {spec m start edges} {
-    variable cfg
     Need $spec {cell cellName ports corner}
     set known [concat VDD VSS [dict get $m pins] [dict keys [dict get $m outputs]]]
     foreach p [dict get $spec ports] {
@@ -129,7 +128,7 @@ proc ::clash::measure::Common {spec m start edges} {
 	CELL_NAME [dict get $spec cellName] VDD $vdd \
 	PINS [string tolower [join [dict get $spec ports]]] \
 	STIMULUS [::clash::stim::pwl [dict get $m pins] $start $edges $vdd] \
-	V50 [format %.6g [expr {0.5 * $vdd}]] T_STEP [Sec [dict get $cfg step]]]
+	V50 [format %.6g [expr {0.5 * $vdd}]]]
 }
 
 # ::clash::measure::Dir --

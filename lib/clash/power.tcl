@@ -567,7 +567,7 @@ proc ::clash::power::hiddenDecks {spec} {
 	    LOAD [join [lmap o [dict keys [dict get $m outputs]] {
 		format "cload_%s %s 0 %sf" [string tolower $o] [string tolower $o] [dict get $spec load]
 	    }] \n] \
-	    STEP 0.5p STOP [format %.6g $tstop] POWER $body \
+	    STOP [format %.6g $tstop] POWER $body \
 	    SAVE [join [dict get $pr save]] \
 	    CONTROL "[join [dict get $pr lets] \n]\n$ctl"]]
 	lappend out [list $slew $deck $events]

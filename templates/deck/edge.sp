@@ -37,7 +37,10 @@
 * the nA level, which the crowbar's max(0, min()) turns into a false quiet
 * crowbar current (DFFHQNx1 at TT: 10 nA with trap, 0.09 nA with gear, for a quiet
 * supply current of about 1 nA; delays moved by 0.01 ps).  Every deck uses it.
-.option method=gear
+* The option line below (gear and the truncation-error tolerances) and the
+* transient's step are the deck class's, from ::clash::deck's accuracy
+* table (docs/step-study.md).
+@ACCURACY@
 
 @CELL@
 

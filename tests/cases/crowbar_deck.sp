@@ -13,8 +13,9 @@
 .include "@MODEL@"
 .temp @TEMP@
 .option temp=@TEMP@
-* Gear integration and reltol as the product's hidden-power decks use
-* them.
+* Gear integration and reltol 1e-4: the hidden-power decks' settings when
+* these known answers were measured (the product's decks now take theirs
+* from ::clash::deck's accuracy table).
 .option method=gear
 .option reltol=1e-4
 @SUBCKT@

@@ -81,7 +81,7 @@ namespace eval ::clash::playback {
     # delay, transition (delay.tcl, a latch's data -> output tables): the
     # playback's own pb_ldelay decks, DHLx1 and DLLx1 R TT at the 9 points
     # of 10, 40, 160 ps x 1.44, 5.76, 23.04 fF, run at a 1 ps largest time
-    # step (CLASH's decks' step) against the check's 0.25 ps: delays
+    # step (CLASH's decks' step then) against the check's 0.25 ps: delays
     # differ by at most 0.07% (DLLx1 cell_rise 40/1.44, 0.022 ps),
     # transitions by 0.59% (DLLx1 fall_transition 40/1.44, 0.10 ps); at a
     # 2 ps step by 0.32% and 2.42%.  Bounds 1% and 2%: under the
