@@ -387,13 +387,14 @@ test power-3.1 {kit convention: clock-to-QN internal energy per pg pin against t
 } -result {}
 
 # power-4.1 lists its misses: D when !CLK, VSS group, fall_power at 320 ps
-# measured -10.7% against the kit (bound 10%).  It stays in the expected
+# measured -10.8% against the kit (bound 10%).  It stays in the expected
 # result as a listed miss until it passes, and stands on the unmet list
 # as row finding-hidden-d-fall-320 (power-4.4 checks that the row is
 # there with the error measured here).  320 ps is outside the written
-# grid (10 to 160 ps).  In the run at which the row was written, the
-# values at 320 ps lay below the kit's: CLK's by 0.6% to 5.7%, D's under a
-# low clock by 6.0% to 10.7%.
+# grid (10 to 160 ps).  In the run at which the row was written (the
+# decks' accuracy settings of docs/step-study.md), the values at 320 ps
+# lay below the kit's: CLK's by 0.6% to 5.8%, D's under a low clock by
+# 6.1% to 10.8%.
 test power-4.1 {hidden power against the kit's tables (CLK with D held, D with CLK held)} -body {
     set flat [::powertest::flat]
     set t [::clash::power::hiddenTables [dict create cell $flat \

@@ -125,6 +125,19 @@ test steps-1.15 {bounds: the project's own, read where they are stated} -body {
 	[format %.3f [dict get $b volts abs]]
 } -result {{rel 0.05 abs 2.0} {abs 0.021 rel 0.01} {abs 0.00003 rel 0.05} {abs 0.00026 rel 0.05} {abs 0.002 rel 0.01} {abs 0.002 rel 0.01} {abs 0.0 rel 0.015} 0.070}
 
+test steps-1.16 {figures: a run's result without a reading the class needs is an error, not a pass} -body {
+    ::clash::stepstudy::figures [::clash::stepstudy::Item "x pincap" pincap {} {}] {q_rise -1e-16} 0.7
+} -returnCodes error -errorCode {CLASH STEPS MEAS q_fall} -result * -match glob
+
+test steps-1.17 {figures: a garbled reading is an error, not a pass} -body {
+    ::clash::stepstudy::figures [::clash::stepstudy::Item "x pulse" pulse {} {}] {out_before 0.7 out_after 0.0.1} 0.7
+} -returnCodes error -errorCode {CLASH STEPS MEAS out_after} -result * -match glob
+
+test steps-1.18 {figures: a pin-capacitance run's figures, named by the deck's label} -body {
+    set f [::clash::stepstudy::figures [::clash::stepstudy::Item "x pincap" pincap {} {}] {q_rise -7e-17 q_fall 7e-17} 0.7]
+    list [dict keys $f] [lmap k [dict keys $f] {list [lindex [dict get $f $k] 0] [format %.4f [lindex [dict get $f $k] 1]]}]
+} -result {{{x pincap: rise} {x pincap: fall}} {{pinCap 0.1000} {pinCap 0.1000}}}
+
 # ::clashtest::steps::template --
 #	Write a template file name (in a scratch folder) with text.
 proc ::clashtest::steps::template {name text} {
@@ -259,7 +272,7 @@ proc ::clashtest::steps::halved {items settings} {
     dict for {n r} [dict get $j rows] {
 	if {![dict get $r ok]} {lappend bad [list $n [dict get $r value] [dict get $r move] [dict get $r bound] [dict get $r ratio] [dict get $r why]]}
     }
-    puts "steps: [llength $items] decks, [dict size [dict get $j rows]] figures, worst ratio [dict get $j ratio] ([dict get $j worst])"
+    puts "steps: [llength $items] deck(s), [dict size [dict get $j rows]] figures, worst ratio [dict get $j ratio] ([dict get $j worst])"
     return [list [dict get $j pass] [expr {[dict size [dict get $j rows]] > 0}] $bad]
 }
 
@@ -269,3 +282,102 @@ proc ::clashtest::steps::halved {items settings} {
 proc ::clashtest::steps::atTable {class cellNames items} {
     return [halved $items [::clash::deck::accuracy $class]]
 }
+
+# ::clashtest::steps::arc --
+#	The timing arc of a cell (the study's Cell dict) of kind (edge,
+#	constraint, pulse) named name (measure::ArcName; empty: any) and of
+#	timing type ttype (empty: any); none is an error.
+proc ::clashtest::steps::arc {c kind name {ttype {}}} {
+    foreach a [::clash::stepstudy::TimingArcs $c $kind] {
+	if {($name eq "" || [::clash::measure::ArcName $a] eq $name)
+	    && ($ttype eq "" || [dict get $a timing_type] eq $ttype)} {
+	    return $a
+	}
+    }
+    error "no $kind arc $name $ttype"
+}
+
+# ::clashtest::steps::edgeItem --
+#	An edge deck of the study's sample: cell, arc name, output edge (1
+#	rise), slew ps, load fF.
+proc ::clashtest::steps::edgeItem {cell name dir slew load} {
+    set c [cell $cell]
+    set spec [dict get $c spec]
+    set a [arc $c edge $name]
+    return [::clash::stepstudy::Item "$cell $name $dir $slew/$load" edge \
+	[::clash::measure::edgeDeck $spec $a $dir $slew $load] [dict create outRise $dir load $load]]
+}
+
+# The decks of section 3 are of the study's sample (docs/step-study.md):
+# among them the class's worst figure at the table's settings where it is
+# in a deck of this size (edge: DHLx1 D -> Q, 20 ps, 2.88 fF; constraint:
+# DHLx1 setup_falling, data rising, 320/5 ps, 1.5 ps short of the
+# boundary), and the fast and slow ends of the grid.  The constraint
+# and pulse offsets are the study's, placed 1 ps past and 1.5 ps short of
+# the boundary its searches found at the table's settings.
+test steps-3.1 {edge decks at the table's settings, step halved: every figure moves by less than a tenth of its bound} -body {
+    ::clashtest::steps::halved [list \
+	[::clashtest::steps::edgeItem DFFHQNx1_ASAP7_75t_R CLK-QN 1 5 0.72] \
+	[::clashtest::steps::edgeItem DFFHQNx1_ASAP7_75t_R CLK-QN 0 320 46.08] \
+	[::clashtest::steps::edgeItem DHLx1_ASAP7_75t_R D-Q 1 20 2.88] \
+	[::clashtest::steps::edgeItem DHLx1_ASAP7_75t_R CLK-Q 0 5 0.72]] [::clash::deck::accuracy edge]
+} -result {1 1 {}}
+
+test steps-3.2 {constraint trials at the table's settings, step halved: every figure moves by less than a tenth of its bound} -body {
+    set ff [::clashtest::steps::cell DFFHQNx1_ASAP7_75t_R]
+    set la [::clashtest::steps::cell DHLx1_ASAP7_75t_R]
+    set su [::clashtest::steps::arc $ff constraint {} setup_rising]
+    set sl [::clashtest::steps::arc $la constraint {} setup_falling]
+    set hl [::clashtest::steps::arc $la constraint {} hold_falling]
+    set items {}
+    foreach {c a dir ds cs what t b} [list \
+	    $ff $su 1 5 5 far 300 10.938 $ff $su 1 5 5 pass 11.938 10.938 $ff $su 1 5 5 fail 9.438 10.938 \
+	    $la $sl 1 320 5 fail 39.711 41.211 \
+	    $la $hl 0 5 5 pass -7.105 -8.105 $la $hl 0 5 5 fail -9.605 -8.105] {
+	lappend items [::clash::stepstudy::ConstraintItem [dict get $c spec] $a $dir $ds $cs $what $t $b]
+    }
+    ::clashtest::steps::halved $items [::clash::deck::accuracy constraint]
+} -result {1 1 {}}
+
+test steps-3.3 {min_pulse_width trials at the table's settings, step halved: every figure moves by less than a tenth of its bound} -body {
+    set ff [::clashtest::steps::cell DFFHQNx1_ASAP7_75t_R]
+    set la [::clashtest::steps::cell DHLx1_ASAP7_75t_R]
+    set items {}
+    foreach {c level s what w b} {ff 1 5 pass 37.25 36.25 ff 1 5 fail 34.75 36.25 la 1 5 fail 16.195 17.695} {
+	set c [set $c]
+	lappend items [::clash::stepstudy::PulseItem [dict get $c spec] \
+	    [::clashtest::steps::arc $c pulse CLK-CLK-D] $level $s $what $w $b]
+    }
+    ::clashtest::steps::halved $items [::clash::deck::accuracy pulse]
+} -result {1 1 {}}
+
+test steps-3.4 {a hidden-power deck (DFFHQNx1, 5 ps) at the table's settings, step halved: every figure moves by less than a tenth of its bound} -body {
+    set items [::clash::stepstudy::HiddenItems [::clashtest::steps::cell DFFHQNx1_ASAP7_75t_R]]
+    ::clashtest::steps::halved [::clashtest::steps::pick $items {{DFFHQNx1 hidden 5 ps}}] \
+	[::clash::deck::accuracy hidden]
+} -result {1 1 {}}
+
+test steps-3.5 {the proof deck (DFFHQNx1) at the table's settings, step halved: every sample moves by less than a tenth of its bound, no reading changes} -body {
+    ::clashtest::steps::halved [::clash::stepstudy::ProveItems [::clashtest::steps::cell DFFHQNx1_ASAP7_75t_R]] \
+	[::clash::deck::accuracy prove]
+} -result {1 1 {}}
+
+test steps-3.6 {pin-capacitance decks (DFFHQNx1 CLK, D) at the table's settings, step halved: every figure moves by less than a tenth of its bound} -body {
+    set items [::clash::stepstudy::PincapItems [::clashtest::steps::cell DFFHQNx1_ASAP7_75t_R]]
+    ::clashtest::steps::halved [::clashtest::steps::pick $items \
+	{{DFFHQNx1 pincap CLK others 0} {DFFHQNx1 pincap D others 0}}] [::clash::deck::accuracy pincap]
+} -result {1 1 {}}
+
+# Section 4: the settings the decks had before the table (gear, ngspice's
+# default tolerances: the truncation-error control never acts) at a
+# 4 ps step against 2 ps, given to the study, not to the product.  In the
+# study's run these settings at 1 ps against 0.5 ps moved this deck's Ps
+# by 29 times the limit.
+test steps-4.1 {planted coarse case: an edge deck at 5 ps at the settings before the table, 4 ps against 2 ps, fails on its Ps} -body {
+    lassign [::clashtest::steps::halved [list \
+	[::clashtest::steps::edgeItem DHLx1_ASAP7_75t_R CLK-Q 1 5 46.08]] {tmax 4 options method=gear}] pass any bad
+    set names [lmap r $bad {lindex [split [lindex $r 0] :] end}]
+    list $pass $any [expr {" Ps" in $names}] [expr {" run" in $names}]
+} -result {0 1 1 0}
+
+cleanupTests

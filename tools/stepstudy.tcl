@@ -74,6 +74,8 @@ namespace eval ::clash::stepstudy {
 	pincap {tmax 1 options method=gear}
     }
     variable classes {edge constraint pulse hidden prove pincap}
+    # Runs whose log (their CPU seconds) was not found, in this process.
+    variable noLog 0
 }
 
 # ::clash::stepstudy::Error --
@@ -263,6 +265,16 @@ proc ::clash::stepstudy::EdgeItems {c} {
     return $out
 }
 
+# ::clash::stepstudy::Get --
+#	A reading of a run's .meas dict; a missing one or one that is not a
+#	number is an error (CLASH STEPS MEAS).
+proc ::clash::stepstudy::Get {res key} {
+    if {![dict exists $res $key] || ![string is double -strict [dict get $res $key]]} {
+	Error [list MEAS $key] "the run has no number \"$key\""
+    }
+    return [dict get $res $key]
+}
+
 # ::clash::stepstudy::EdgeFigures --
 #	The figures of an edge run: delay and transition (ps), the output's
 #	readings (V), Pa, Ps and Ps/Pa with and without the leakage term and
@@ -271,10 +283,10 @@ proc ::clash::stepstudy::EdgeItems {c} {
 proc ::clash::stepstudy::EdgeFigures {res vdd info} {
     set out {}
     foreach k {delay transition} {
-	dict set out $k [list time [expr {[dict get $res $k] * 1e12}]]
+	dict set out $k [list time [expr {[Get $res $k] * 1e12}]]
     }
     foreach k {out_before out_after} {
-	dict set out $k [list volts [dict get $res $k]]
+	dict set out $k [list volts [Get $res $k]]
     }
     set out [dict merge $out [PowerFigures [::clash::power::results $res $vdd {} -prefix pw]]]
     set e [::clash::power::internalEnergy $res $vdd [expr {[dict get $info outRise] ? "rise" : "fall"}] \
@@ -314,20 +326,26 @@ proc ::clash::stepstudy::ConstraintItems {c} {
     foreach arc [TimingArcs $c constraint] {
 	set found [::clash::measure::constraint $spec $arc]
 	foreach {dir name} {1 rise_constraint 0 fall_constraint} {
-	    set plan [::clash::measure::ConstraintPlan $spec $arc $dir]
 	    foreach ds $slews row [dict get $found $name values] {
 		foreach cs $slews b $row {
 		    foreach {what t} [list far $hi pass [expr {$b + 1.0}] fail [expr {$b - 1.5}]] {
-			set label "[Short [dict get $spec cellName]] [dict get $arc pin] [dict get $arc timing_type] [expr {$dir ? "rise" : "fall"}] $ds/$cs $what ($t ps; boundary $b)"
-			lappend out [Item $label constraint \
-			    [::clash::measure::constraintDeck $spec $arc $dir $ds $cs $t] \
-			    [dict create plan $plan]]
+			lappend out [ConstraintItem $spec $arc $dir $ds $cs $what $t $b]
 		    }
 		}
 	    }
 	}
     }
     return $out
+}
+
+# ::clash::stepstudy::ConstraintItem --
+#	One constraint trial of the sample: spec (the cell's, its slews
+#	set), arc, dir (data rising 1), data and clock slews, what (far,
+#	pass, fail), offset t and the boundary b it was placed by (ps).
+proc ::clash::stepstudy::ConstraintItem {spec arc dir ds cs what t b} {
+    set label "[Short [dict get $spec cellName]] [dict get $arc pin] [dict get $arc timing_type] [expr {$dir ? "rise" : "fall"}] $ds/$cs $what ($t ps; boundary $b)"
+    return [Item $label constraint [::clash::measure::constraintDeck $spec $arc $dir $ds $cs $t] \
+	[dict create plan [::clash::measure::ConstraintPlan $spec $arc $dir]]]
 }
 
 # ::clash::stepstudy::ConstraintFigures --
@@ -339,13 +357,13 @@ proc ::clash::stepstudy::ConstraintFigures {res vdd info} {
     set plan [dict get $info plan]
     set out {}
     foreach k {out_before out_after} {
-	dict set out $k [list volts [dict get $res $k]]
+	dict set out $k [list volts [Get $res $k]]
     }
     if {[dict get $plan criterion] eq "pushout"} {
-	dict set out delay [list time [expr {[dict get $res delay] * 1e12}]]
+	dict set out delay [list time [expr {[Get $res delay] * 1e12}]]
     } else {
 	set k [expr {[dict get $plan final] ? "out_min" : "out_max"}]
-	dict set out $k [list volts [dict get $res $k]]
+	dict set out $k [list volts [Get $res $k]]
     }
     return $out
 }
@@ -366,8 +384,7 @@ proc ::clash::stepstudy::PulseItems {c} {
 	    foreach s $slews b [lindex [dict get $found $name values] 0] {
 		set widths [expr {$b <= $s ? [list floor $s] : [list pass [expr {$b + 1.0}] fail [expr {$b - 1.5}]]}]
 		foreach {what w} $widths {
-		    set label "[Short [dict get $spec cellName]] mpw [::clash::measure::ArcName $arc] [expr {$level ? "high" : "low"}] $s $what ($w ps; boundary $b)"
-		    lappend out [Item $label pulse [::clash::measure::pulseDeck $spec $arc $level $s $w] {}]
+		    lappend out [PulseItem $spec $arc $level $s $what $w $b]
 		}
 	    }
 	}
@@ -375,11 +392,20 @@ proc ::clash::stepstudy::PulseItems {c} {
     return $out
 }
 
+# ::clash::stepstudy::PulseItem --
+#	One min_pulse_width trial of the sample: spec, arc, level (1 high
+#	pulse), the clock's slew s, what (floor, pass, fail), width w and
+#	the boundary b it was placed by (ps).
+proc ::clash::stepstudy::PulseItem {spec arc level s what w b} {
+    set label "[Short [dict get $spec cellName]] mpw [::clash::measure::ArcName $arc] [expr {$level ? "high" : "low"}] $s $what ($w ps; boundary $b)"
+    return [Item $label pulse [::clash::measure::pulseDeck $spec $arc $level $s $w] {}]
+}
+
 # ::clash::stepstudy::VoltFigures --
 #	The named readings of a run as voltage figures.
 proc ::clash::stepstudy::VoltFigures {res keys} {
     set out {}
-    foreach k $keys {dict set out $k [list volts [dict get $res $k]]}
+    foreach k $keys {dict set out $k [list volts [Get $res $k]]}
     return $out
 }
 
@@ -434,7 +460,8 @@ proc ::clash::stepstudy::ProveItems {c} {
 #	the supply (1, 0 or mid) as a verdict.
 proc ::clash::stepstudy::ProveFigures {res vdd info} {
     set out {}
-    dict for {k v} $res {
+    foreach k [dict keys $res] {
+	set v [Get $res $k]
 	dict set out $k [list volts $v]
 	dict set out "$k verdict" [list verdict [expr {$v > 0.9 * $vdd ? 1 : ($v < 0.1 * $vdd ? 0 : 0.5)}]]
     }
@@ -463,8 +490,8 @@ proc ::clash::stepstudy::PincapItems {c} {
 #	The rise and fall capacitance of a pin-capacitance run (fF).
 proc ::clash::stepstudy::PincapFigures {res vdd info} {
     return [dict create \
-	rise [list pinCap [expr {-[dict get $res q_rise] / $vdd * 1e15}]] \
-	fall [list pinCap [expr {[dict get $res q_fall] / $vdd * 1e15}]]]
+	rise [list pinCap [expr {-[Get $res q_rise] / $vdd * 1e15}]] \
+	fall [list pinCap [expr {[Get $res q_fall] / $vdd * 1e15}]]]
 }
 
 # ::clash::stepstudy::figures --
@@ -563,6 +590,8 @@ proc ::clash::stepstudy::run {items settings vdd} {
 	set t [Cpu $d]
 	if {$t eq ""} {incr miss} else {set cpu [expr {$cpu + $t}]; incr n}
     }
+    variable noLog
+    incr noLog $miss
     return [dict create figures $figs verdicts [Verdicts $ok $okRes $vdd] \
 	cpu [list $cpu $n $miss] failed $failed]
 }
@@ -887,6 +916,8 @@ proc ::clash::stepstudy::main {argv} {
 	}
 	flush stdout
     }
+    variable noLog
+    puts "cpu: the log of $noLog run(s) was not found (left out of the CPU figures)"
     return 0
 }
 

@@ -309,7 +309,12 @@ proc ::clash::power::Nets {plan} {
 #	  <p>_qcc_<id>  the same per component
 #	  <p>_ivdd  <p>_ivss  <p>_icb  mean currents over the quiet window (A)
 #	  <p>_qn_<net>  channel charge into each channel net
-#	  <p>_qin_<src>  charge each input source delivers into the cell
+#	  <p>_qin_<src>  charge through each input source in ngspice's sign
+#	             (into its + node from the deck): minus the charge it
+#	             delivers into the cell.  i(src), not par('-i(src)'):
+#	             each par() expression adds a node to the circuit, which
+#	             moves the truncation-error control's steps, so these
+#	             lines would no longer leave the run as it is
 #	  <p>_t0 <p>_t1  the window itself (a .meas param, so results can read it)
 #	plan: plan result; window, quiet: {t0 t1} in seconds; vdd: supply
 #	voltage (unused in the lines, kept so callers state it with the
@@ -336,7 +341,7 @@ proc ::clash::power::measLines {plan window quiet vdd args} {
 	".meas tran ${p}_t0 param='${p}_qvdd*0+$t0'" \
 	".meas tran ${p}_t1 param='${p}_qvdd*0+$t1'"]
     foreach src [dict get $o inputs] {
-	lappend body ".meas tran ${p}_qin_[Key $src] integ par('-i($src)') from=$t0 to=$t1"
+	lappend body ".meas tran ${p}_qin_[Key $src] integ i($src) from=$t0 to=$t1"
     }
     set ctl [list "* CLASH crowbar measures ($p)" \
 	"meas tran ${p}_qcb integ cbsum from=$t0 to=$t1" \
@@ -415,8 +420,9 @@ proc ::clash::power::check2 {meas vdd args} {
 	if {[string match ${p}_qn_* $k]} {
 	    incr n
 	    if {$v > 0} {set qrise [expr {$qrise + $v}]}
-	} elseif {[string match ${p}_qin_* $k] && $v > 0} {
-	    set qin [expr {$qin + $v}]
+	} elseif {[string match ${p}_qin_* $k] && -$v > 0} {
+	    # measLines's charge through the source: minus what it delivers.
+	    set qin [expr {$qin - $v}]
 	}
     }
     if {!$n} {

@@ -50,7 +50,9 @@ Node and net names are lower case (SPICE is case-insensitive; the kit writes VSS
 - `func::prove cell func flat ?-corner TT ...?` -> `{checks N samples {...}}`; a mismatch is `CLASH FUNC PROOF`.
 - `arcs::discover func` -> list of arc dicts `{group pin related_pin timing_type timing_sense when measure ...}`;
   `arcs::fromLiberty cellNode` gives the same keys from a Liberty cell, `arcs::compare` the set difference.
-- `deck::fill template map` -> text; an unfilled `@NAME@` or an unused key is an error.
+- `deck::fill template map` -> text; an unfilled `@NAME@` or an unused key is an error. The templates edge, constraint,
+  pulse, hidden, prove and pincap take their step and `.option` line from `deck::accuracy` (one table; the callers give
+  neither; docs/step-study.md).
 - `sim::run deck ?-label L?` -> dict of `.meas` results (SI units). Failed run -> `CLASH SIM FAIL` error with deck and log paths (`CLASH SIM KILLED` with the signal where ngspice was killed); not cached.
 - `sim::runMany decks` -> list of result dicts, in parallel (`sim::configure -jobs N`).
 - `liberty::` tree node = `{name args attrs children}`; `attrs` is a list of `{key value}` pairs

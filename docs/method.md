@@ -91,6 +91,17 @@ From the kit's Liberty header: delay at 50% of Vdd in and out, slew 10%-90%,
 `slew_derate_from_library` 1. An input slew s ps is a linear ramp of
 s/0.8 ps from rail to rail.
 
+## Accuracy settings (deck.tcl)
+Every product deck runs gear integration with ngspice's truncation-error
+control made to act on this kit's femtocoulomb charges (CHGTOL 1e-19 C,
+TRTOL 1, or 0.1 for the edge and hidden decks), and a largest time step
+per deck class: edge 0.625 ps, constraint 2.5 ps, hidden, min_pulse_width,
+proof and pin capacitance 10 ps. One table (::clash::deck's accuracy)
+holds them and deck::fill writes them into the six templates; each is
+the largest step at which every figure of a fixed sample moves by less
+than a tenth of its bound when the step is halved (docs/step-study.md,
+tools/stepstudy.tcl, tests/steps.test).
+
 ## Edge tables (measure.tcl, templates/deck/edge.sp)
 One deck per (arc, slew, load, output edge): the walk stores the value the
 measured edge changes, the related pin's edge (the clock's, or a latch's
