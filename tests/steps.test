@@ -309,17 +309,17 @@ proc ::clashtest::steps::edgeItem {cell name dir slew load} {
 }
 
 # The decks of section 3 are of the study's sample (docs/step-study.md):
-# among them the class's worst figure at the table's settings where it is
-# in a deck of this size (edge: DHLx1 D -> Q, 20 ps, 2.88 fF; constraint:
-# DHLx1 setup_falling, data rising, 320/5 ps, 1.5 ps short of the
-# boundary), and the fast and slow ends of the grid.  The constraint
+# among them the decks of the edge and constraint classes' worst figures
+# at the table's settings (edge: DHLx1 D -> Q falling, 20 ps, 2.88 fF;
+# constraint: DHLx1 setup_falling, data rising, 320/5 ps, 1.5 ps short of
+# the boundary), and the fast and slow ends of the grid.  The constraint
 # and pulse offsets are the study's, placed 1 ps past and 1.5 ps short of
 # the boundary its searches found at the table's settings.
 test steps-3.1 {edge decks at the table's settings, step halved: every figure moves by less than a tenth of its bound} -body {
     ::clashtest::steps::halved [list \
 	[::clashtest::steps::edgeItem DFFHQNx1_ASAP7_75t_R CLK-QN 1 5 0.72] \
 	[::clashtest::steps::edgeItem DFFHQNx1_ASAP7_75t_R CLK-QN 0 320 46.08] \
-	[::clashtest::steps::edgeItem DHLx1_ASAP7_75t_R D-Q 1 20 2.88] \
+	[::clashtest::steps::edgeItem DHLx1_ASAP7_75t_R D-Q 0 20 2.88] \
 	[::clashtest::steps::edgeItem DHLx1_ASAP7_75t_R CLK-Q 0 5 0.72]] [::clash::deck::accuracy edge]
 } -result {1 1 {}}
 

@@ -92,6 +92,7 @@ an arc needs), so a flop and a latch use the same deck templates.
 | l | gates-lib.test | the flop's internal_power tables against the sample in samples/ (a change of stimulus or measurement that moves one shows there) |
 | m | gates-lib.test, unmet.test, faults.test, `make unmet` | the run against the committed lists: every measured miss on MISSES.tsv with its error, every written arc on tests/cases/written-arcs.tsv, nothing more, nothing less |
 | n | robust.test, package.test, runner.test | bad input refused before any ngspice run; a full or read-only disk, damaged cache entries, a stuck run folder, a killed ngspice and two runs at once survived with no result lost; a missing module or a crashing test file named as a failure |
+| o | steps.test | each deck class's accuracy settings (docs/step-study.md): a sample of its decks at the table's largest time step against that step halved, every figure moving by less than a tenth of its bound; a coarse case planted at the settings before the table fails |
 
 Figures of the run `make JOBS=3 test`, its libraries written at commit
 19e0a17 and its tests run on them at ef6313f (`CLASH_OUT`; no measurement
