@@ -23,6 +23,7 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
   slew_upper_threshold_pct_fall : 90;
   slew_upper_threshold_pct_rise : 90;
   default_operating_conditions : PVT_0P7V_25C;
+  default_max_transition : 160;
   operating_conditions (PVT_0P7V_25C) {
     process : 1;
     temperature : 25;
@@ -81,36 +82,36 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "42.1687, 60.9065, 131.216", \
-            "50.8911, 69.6276, 139.933", \
-            "71.124, 89.8708, 160.159" \
+            "42.1499, 60.9037, 131.218", \
+            "50.8213, 69.5742, 139.884", \
+            "71.0754, 89.8366, 160.129" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "18.9677, 56.09, 208.324", \
-            "18.9635, 56.0892, 208.323", \
-            "18.968, 56.0876, 208.321" \
+            "18.8987, 56.0808, 208.326", \
+            "18.8956, 56.081, 208.326", \
+            "18.8948, 56.0796, 208.323" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "39.6375, 56.3757, 115.676", \
-            "48.1982, 64.9427, 124.247", \
-            "69.5515, 86.3814, 145.738" \
+            "39.6567, 56.3962, 115.703", \
+            "48.175, 64.9197, 124.23", \
+            "69.5338, 86.3633, 145.725" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "16.9546, 45.4008, 162.628", \
-            "16.9766, 45.4032, 162.627", \
-            "17.325, 45.5745, 162.672" \
+            "16.8578, 45.3849, 162.629", \
+            "16.8716, 45.3868, 162.629", \
+            "17.2294, 45.5553, 162.673" \
           );
         }
       }
@@ -122,36 +123,36 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "27.3943, 46.1603, 116.429", \
-            "33.693, 52.4876, 122.785", \
-            "50.6514, 69.973, 140.483" \
+            "27.382, 46.1631, 116.439", \
+            "33.6695, 52.4775, 122.779", \
+            "50.6327, 69.9582, 140.474" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "18.9451, 56.0675, 208.32", \
-            "19.0585, 56.1037, 208.324", \
-            "21.2086, 57.2757, 208.651" \
+            "18.8723, 56.0608, 208.321", \
+            "19.0074, 56.0953, 208.325", \
+            "21.1161, 57.2566, 208.651" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "30.7947, 47.5336, 106.83", \
-            "37.3475, 54.107, 113.424", \
-            "56.1804, 73.7997, 133.414" \
+            "30.7947, 47.5378, 106.84", \
+            "37.3313, 54.0949, 113.419", \
+            "56.1727, 73.7871, 133.406" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "16.9402, 45.395, 162.591", \
-            "17.0264, 45.4104, 162.593", \
-            "19.6141, 47.1242, 163.132" \
+            "16.8691, 45.3781, 162.592", \
+            "16.9362, 45.3986, 162.594", \
+            "19.5177, 47.1023, 163.13" \
           );
         }
       }
@@ -162,18 +163,18 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.426968, 0.432908, 0.43701", \
-            "0.420931, 0.426842, 0.43085", \
-            "0.43435, 0.440479, 0.444115" \
+            "0.426639, 0.432761, 0.436905", \
+            "0.420822, 0.426888, 0.43092", \
+            "0.434017, 0.440307, 0.443975" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.469014, 0.476504, 0.479993", \
-            "0.458038, 0.465661, 0.46928", \
-            "0.461255, 0.469199, 0.473872" \
+            "0.468744, 0.476318, 0.479836", \
+            "0.458091, 0.465794, 0.46943", \
+            "0.460989, 0.468982, 0.473676" \
           );
         }
       }
@@ -184,18 +185,18 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.553833, 0.559863, 0.564469", \
-            "0.548279, 0.554347, 0.558824", \
-            "0.561701, 0.56792, 0.571886" \
+            "0.554043, 0.560182, 0.564784", \
+            "0.548236, 0.554323, 0.558793", \
+            "0.561487, 0.567798, 0.57176" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.568999, 0.576317, 0.57939", \
-            "0.558523, 0.566006, 0.56924", \
-            "0.561505, 0.569303, 0.573615" \
+            "0.568978, 0.576461, 0.5796", \
+            "0.55831, 0.565925, 0.569205", \
+            "0.561106, 0.569026, 0.573405" \
           );
         }
       }
@@ -206,18 +207,18 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.250068, 0.257187, 0.26005", \
-            "0.245511, 0.252983, 0.256655", \
-            "0.247842, 0.254565, 0.260435" \
+            "0.250285, 0.257551, 0.260435", \
+            "0.24564, 0.253242, 0.25697", \
+            "0.247593, 0.254426, 0.26033" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.356482, 0.36366, 0.367542", \
-            "0.351771, 0.359272, 0.363884", \
-            "0.358179, 0.364812, 0.37121" \
+            "0.356639, 0.363902, 0.367805", \
+            "0.351768, 0.359327, 0.363951", \
+            "0.358057, 0.364724, 0.371143" \
           );
         }
       }
@@ -228,18 +229,18 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.385966, 0.393172, 0.396466", \
-            "0.381528, 0.389109, 0.3932", \
-            "0.383614, 0.390429, 0.396627" \
+            "0.386095, 0.393379, 0.396697", \
+            "0.3815, 0.389112, 0.393215", \
+            "0.383474, 0.390317, 0.396529" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.222008, 0.229068, 0.23254", \
-            "0.217703, 0.225074, 0.229285", \
-            "0.223856, 0.230388, 0.23639" \
+            "0.22232, 0.229474, 0.232995", \
+            "0.217406, 0.224861, 0.22911", \
+            "0.223667, 0.230268, 0.23632" \
           );
         }
       }
@@ -250,9 +251,9 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 160;
-      capacitance : 0.468094;
-      rise_capacitance : 0.468094;
-      fall_capacitance : 0.46729;
+      capacitance : 0.46849;
+      rise_capacitance : 0.46845;
+      fall_capacitance : 0.46849;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -260,7 +261,7 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_constraint (mpw_constraint_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "23.672, 40, 160" \
+            "23.5, 40, 160" \
           );
         }
       }
@@ -271,7 +272,7 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_constraint (mpw_constraint_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "18.301, 40, 160" \
+            "18.5, 40, 160" \
           );
         }
       }
@@ -281,13 +282,13 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.182621, 0.174864, 0.18434" \
+            "0.182593, 0.174807, 0.184257" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.279826, 0.273594, 0.284968" \
+            "0.279968, 0.273531, 0.284873" \
           );
         }
       }
@@ -297,13 +298,13 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.298284, 0.290613, 0.300111" \
+            "0.298316, 0.290553, 0.300015" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.16394, 0.157471, 0.168811" \
+            "0.163863, 0.157413, 0.168735" \
           );
         }
       }
@@ -313,13 +314,13 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.167339, 0.159904, 0.169111" \
+            "0.167294, 0.159876, 0.169057" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.29186, 0.285376, 0.297115" \
+            "0.291986, 0.285335, 0.29702" \
           );
         }
       }
@@ -329,13 +330,13 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.289324, 0.281959, 0.291144" \
+            "0.289345, 0.281921, 0.291074" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.170107, 0.163634, 0.175351" \
+            "0.170202, 0.163556, 0.175272" \
           );
         }
       }
@@ -345,9 +346,9 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 160;
-      capacitance : 0.551584;
-      rise_capacitance : 0.551584;
-      fall_capacitance : 0.535131;
+      capacitance : 0.55124;
+      rise_capacitance : 0.55124;
+      fall_capacitance : 0.536023;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -355,18 +356,18 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("10, 40, 160");
           values ( \
-            "1.172, -7.129, -29.59", \
-            "8.008, -1.27, -24.219", \
-            "27.051, 17.285, -8.594" \
+            "1.305, -7.07, -29.633", \
+            "8.207, -1.13, -24.183", \
+            "27.192, 17.365, -8.47" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("10, 40, 160");
           values ( \
-            "14.355, 12.402, 16.309", \
-            "21.191, 17.773, 17.773", \
-            "37.793, 32.422, 24.609" \
+            "14.29, 12.153, 16.112", \
+            "20.728, 17.723, 17.723", \
+            "38.034, 32.049, 24.69" \
           );
         }
       }
@@ -376,13 +377,13 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "-0.0394194, -0.0397022, -0.0398083" \
+            "-0.0392483, -0.0396575, -0.0397988" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.0408678, 0.0405758, 0.0403939" \
+            "0.0410711, 0.040622, 0.0404043" \
           );
         }
       }
@@ -392,13 +393,13 @@ library (clash_DHLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.0654276, 0.0657247, 0.0661874" \
+            "0.0655889, 0.0657671, 0.066199" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "-0.063826, -0.0648903, -0.0656456" \
+            "-0.0638505, -0.0649012, -0.06564" \
           );
         }
       }

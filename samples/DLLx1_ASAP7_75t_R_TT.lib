@@ -23,6 +23,7 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
   slew_upper_threshold_pct_fall : 90;
   slew_upper_threshold_pct_rise : 90;
   default_operating_conditions : PVT_0P7V_25C;
+  default_max_transition : 160;
   operating_conditions (PVT_0P7V_25C) {
     process : 1;
     temperature : 25;
@@ -81,36 +82,36 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "34.6875, 53.5319, 123.791", \
-            "43.732, 62.585, 132.852", \
-            "65.9004, 84.9027, 155.225" \
+            "34.7065, 53.5592, 123.825", \
+            "43.7008, 62.5644, 132.836", \
+            "65.8754, 84.885, 155.213" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "19.017, 56.1961, 208.371", \
-            "19.0404, 56.2037, 208.37", \
-            "19.6071, 56.4733, 208.415" \
+            "18.9636, 56.1881, 208.372", \
+            "18.9802, 56.19, 208.372", \
+            "19.5293, 56.4577, 208.415" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "48.8885, 65.5744, 124.888", \
-            "57.8603, 74.5475, 133.86", \
-            "78.8842, 95.5794, 154.882" \
+            "48.9014, 65.5888, 124.909", \
+            "57.8208, 74.5094, 133.827", \
+            "78.8576, 95.5552, 154.862" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "16.8926, 45.3957, 162.626", \
-            "16.9079, 45.3914, 162.625", \
-            "16.9114, 45.3855, 162.624" \
+            "16.8234, 45.3779, 162.627", \
+            "16.8221, 45.377, 162.626", \
+            "16.8245, 45.373, 162.624" \
           );
         }
       }
@@ -122,36 +123,36 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "27.4968, 46.2728, 116.546", \
-            "33.792, 52.5949, 122.896", \
-            "50.7414, 70.0681, 140.586" \
+            "27.4895, 46.2797, 116.56", \
+            "33.7669, 52.5835, 122.89", \
+            "50.7218, 70.0536, 140.577" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "18.9796, 56.0972, 208.35", \
-            "19.0965, 56.1366, 208.352", \
-            "21.234, 57.3064, 208.684" \
+            "18.9131, 56.0921, 208.351", \
+            "19.0389, 56.126, 208.354", \
+            "21.1465, 57.2879, 208.684" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "30.8587, 47.5912, 106.884", \
-            "37.4149, 54.1686, 113.483", \
-            "56.276, 73.8908, 133.505" \
+            "30.8585, 47.5948, 106.894", \
+            "37.3986, 54.1564, 113.478", \
+            "56.2686, 73.8789, 133.498" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "16.9562, 45.4145, 162.598", \
-            "17.0469, 45.432, 162.6", \
-            "19.6569, 47.1549, 163.146" \
+            "16.8931, 45.3969, 162.6", \
+            "16.9626, 45.4168, 162.601", \
+            "19.5588, 47.133, 163.144" \
           );
         }
       }
@@ -162,18 +163,18 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.533648, 0.540743, 0.54285", \
-            "0.524226, 0.531629, 0.53403", \
-            "0.529631, 0.537656, 0.541695" \
+            "0.534208, 0.541457, 0.54362", \
+            "0.523908, 0.53145, 0.533855", \
+            "0.529224, 0.537397, 0.541485" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.602865, 0.609472, 0.613833", \
-            "0.59654, 0.603186, 0.60746", \
-            "0.607649, 0.614523, 0.618418" \
+            "0.603526, 0.610228, 0.614603", \
+            "0.596358, 0.603081, 0.607366", \
+            "0.607463, 0.614404, 0.6183" \
           );
         }
       }
@@ -184,18 +185,18 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.435438, 0.442666, 0.445263", \
-            "0.425782, 0.433244, 0.436061", \
-            "0.431256, 0.439372, 0.44374" \
+            "0.435862, 0.443132, 0.445739", \
+            "0.425582, 0.433139, 0.435974", \
+            "0.430969, 0.439152, 0.443534" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.476749, 0.483214, 0.487165", \
-            "0.470099, 0.476581, 0.480445", \
-            "0.481155, 0.487837, 0.4914" \
+            "0.47698, 0.483591, 0.487585", \
+            "0.469801, 0.47643, 0.48034", \
+            "0.480809, 0.487651, 0.491225" \
           );
         }
       }
@@ -206,18 +207,18 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.252903, 0.260179, 0.263095", \
-            "0.248325, 0.25593, 0.2597", \
-            "0.250614, 0.257446, 0.26341" \
+            "0.253088, 0.260505, 0.26348", \
+            "0.248448, 0.256172, 0.25998", \
+            "0.250369, 0.257306, 0.263305" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.355758, 0.362978, 0.366866", \
-            "0.350934, 0.358491, 0.363118", \
-            "0.357164, 0.36386, 0.370304" \
+            "0.355953, 0.363251, 0.36715", \
+            "0.350921, 0.358533, 0.363177", \
+            "0.357049, 0.363776, 0.370237" \
           );
         }
       }
@@ -228,18 +229,18 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.390264, 0.397617, 0.400984", \
-            "0.385819, 0.393533, 0.397701", \
-            "0.387881, 0.394803, 0.401104" \
+            "0.39039, 0.397831, 0.401212", \
+            "0.385787, 0.393533, 0.397708", \
+            "0.387733, 0.394681, 0.400998" \
           );
         }
         fall_power (power_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("1.44, 5.76, 23.04");
           values ( \
-            "0.219828, 0.22693, 0.23044", \
-            "0.215362, 0.222789, 0.227045", \
-            "0.221343, 0.227934, 0.233975" \
+            "0.220125, 0.227314, 0.23086", \
+            "0.215057, 0.222568, 0.226835", \
+            "0.221154, 0.227811, 0.233905" \
           );
         }
       }
@@ -250,9 +251,9 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 160;
-      capacitance : 0.469854;
-      rise_capacitance : 0.469854;
-      fall_capacitance : 0.469086;
+      capacitance : 0.470321;
+      rise_capacitance : 0.470321;
+      fall_capacitance : 0.470273;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -260,7 +261,7 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         fall_constraint (mpw_constraint_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "23.672, 40, 160" \
+            "24, 40, 160" \
           );
         }
       }
@@ -271,7 +272,7 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         fall_constraint (mpw_constraint_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "20.742, 40, 160" \
+            "20.5, 40, 160" \
           );
         }
       }
@@ -281,13 +282,13 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.173324, 0.164586, 0.173766" \
+            "0.173248, 0.164546, 0.17373" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.296141, 0.288621, 0.300117" \
+            "0.29625, 0.288543, 0.300032" \
           );
         }
       }
@@ -297,13 +298,13 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.283237, 0.274764, 0.28391" \
+            "0.283415, 0.274716, 0.283856" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.185617, 0.178059, 0.189589" \
+            "0.185683, 0.177994, 0.189526" \
           );
         }
       }
@@ -313,13 +314,13 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.181085, 0.173292, 0.182095" \
+            "0.181044, 0.173229, 0.182061" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.281961, 0.274835, 0.286937" \
+            "0.28208, 0.274767, 0.286861" \
           );
         }
       }
@@ -329,13 +330,13 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.285505, 0.277751, 0.28662" \
+            "0.285531, 0.277724, 0.286573" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.177768, 0.170598, 0.182681" \
+            "0.177855, 0.170536, 0.18261" \
           );
         }
       }
@@ -345,9 +346,9 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 160;
-      capacitance : 0.557663;
-      rise_capacitance : 0.557663;
-      fall_capacitance : 0.541254;
+      capacitance : 0.557351;
+      rise_capacitance : 0.557351;
+      fall_capacitance : 0.541999;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -355,18 +356,18 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
           index_1 ("10, 40, 160");
           index_2 ("10, 40, 160");
           values ( \
-            "12.402, 10.938, 14.355", \
-            "18.75, 16.309, 16.309", \
-            "34.863, 29.98, 24.121" \
+            "12.395, 10.925, 14.137", \
+            "18.873, 15.893, 16.383", \
+            "34.584, 29.893, 23.933" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("10, 40, 160");
           index_2 ("10, 40, 160");
           values ( \
-            "5.078, -3.223, -21.289", \
-            "11.426, 3.125, -15.43", \
-            "30.469, 21.68, 1.172" \
+            "4.852, -2.993, -21.36", \
+            "11.264, 3.419, -15.717", \
+            "30.77, 21.658, 1.274" \
           );
         }
       }
@@ -376,13 +377,13 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "-0.0413948, -0.0416612, -0.041763" \
+            "-0.0412244, -0.0416157, -0.0417546" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.0428046, 0.0425264, 0.0423472" \
+            "0.0430122, 0.0425768, 0.0423587" \
           );
         }
       }
@@ -392,13 +393,13 @@ library (clash_DLLx1_ASAP7_75t_R_TT) {
         rise_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "0.0644665, 0.0647752, 0.0652452" \
+            "0.0646348, 0.0648193, 0.0652575" \
           );
         }
         fall_power (passive_power_template_3x1) {
           index_1 ("10, 40, 160");
           values ( \
-            "-0.0629094, -0.063952, -0.0647038" \
+            "-0.0629265, -0.0639579, -0.0646947" \
           );
         }
       }

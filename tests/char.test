@@ -49,10 +49,12 @@ proc ::chartest::gridOf {tree cellNode} {
     return [list [lsort -real -unique $slews] [lsort -real -unique $loads]]
 }
 
-# The run's grid is bin/clash characterise's default (make passes no
-# -slews or -loads): slews 10, 40, 160 ps, loads 1.44, 5.76, 23.04 fF.
-# Each pin's row: name, attribute, the written value (%g), and whether it
-# equals the greatest of the cell's own cell_rise index values.
+# The run's grids are CI's sample's (Makefile): DFFHQNx1 on the kit's
+# 7x7 grid (bin/clash characterise's default: slews 5 to 320 ps, loads
+# 0.72 to 46.08 fF), the latches on the 3x3 sub-grid (slews 10, 40,
+# 160 ps, loads 1.44, 5.76, 23.04 fF).  Each pin's row: name, attribute,
+# the written value (%g), and whether it equals the greatest of the
+# cell's own cell_rise index values.
 test char-1.4 {the written max_capacitance (outputs) and max_transition (inputs) of every cell in CLASH_LIB are the greatest load and slew of the run's grid, as its cell_rise tables give it} -body {
     set tree [::clash::liberty::read $LIB]
     set out {}
@@ -70,7 +72,19 @@ test char-1.4 {the written max_capacitance (outputs) and max_transition (inputs)
 	lappend out $row
     }
     set out
-} -result {{DFFHQNx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {QN max_capacitance 23.04 1}} {DHLx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {Q max_capacitance 23.04 1}} {DLLx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {Q max_capacitance 23.04 1}}}
+} -result {{DFFHQNx1_ASAP7_75t_R {5 10 20 40 80 160 320} {0.72 1.44 2.88 5.76 11.52 23.04 46.08} {CLK max_transition 320 1} {D max_transition 320 1} {QN max_capacitance 46.08 1}} {DHLx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {Q max_capacitance 23.04 1}} {DLLx1_ASAP7_75t_R {10 40 160} {1.44 5.76 23.04} {CLK max_transition 160 1} {D max_transition 160 1} {Q max_capacitance 23.04 1}}}
+
+test char-1.5 {default_max_transition: each cell's own library writes its grid's greatest slew; the merged library the least of them} -body {
+    set out {}
+    set tree [::clash::liberty::read $LIB]
+    foreach name [::clash::liberty::cells $tree] {
+	set own [::clash::liberty::read [file join $OUT lib ${name}_TT.lib]]
+	lassign [::chartest::gridOf $own [::clash::liberty::cell $own $name]] slews
+	lappend out [expr {[::clash::liberty::get $own default_max_transition] == [lindex $slews end]}]
+	lappend tops [lindex $slews end]
+    }
+    lappend out [format %g [::clash::liberty::get $tree default_max_transition]] [format %g [::tcl::mathfunc::min {*}$tops]]
+} -result {1 1 1 160 160}
 
 # A two-table library of one cell for the leave-out test.
 proc minilib {} {

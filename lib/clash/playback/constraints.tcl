@@ -238,12 +238,14 @@ proc ::clash::playback::indistinct {w m others} {
 #	with a reference trial, a trial at the written value plus the margin
 #	(must pass) and one at it minus the margin (must fail).  Options: the
 #	cell options, -points, -margin ps (default the constraint class's
-#	abs), -load fF, -far ps (the reference trial's offset).
+#	abs), -load fF (default least: the library's grid's least load,
+#	FromGrid), -far ps (the reference trial's offset).
 # Returns the constraintVerdict dict plus margin, runs, and indistinct
 #	(item -> wrong values the margin cannot tell apart).
 proc ::clash::playback::constraints {lib args} {
     lassign [LibSetup $lib [dict create points {{10 10} {160 40}} \
-	margin [dict get [tol constraint] abs] load 1.44 far 400] $args {ff 1}] o tree cellNode
+	margin [dict get [tol constraint] abs] load least far 400] $args {ff 1}] o tree cellNode
+    set o [FromGrid $o $lib [dict get $o clock]]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]
     set cell [Cell $o]

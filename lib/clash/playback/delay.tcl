@@ -132,15 +132,14 @@ proc ::clash::playback::wrongPasses {item others} {
 #	swapped with its rise/fall partner fails wherever the wrong value is
 #	past the class's bound from the measured one; indistinct lists the
 #	items where it is not.  Options: the cell options, -points (default
-#	every pair of 10, 40, 160 ps and 1.44, 5.76, 23.04 fF), -tmax ps
-#	(the largest time step, 0.25).
+#	grid: every pair of the library's own slews and loads, FromGrid),
+#	-tmax ps (the largest time step, 0.25).
 # Returns the tableVerdict dict plus runs, causes (point -> {rise
 #	cause fall cause}: the data edge each output edge followed) and
 #	indistinct (item -> wrong values it would let through).
 proc ::clash::playback::latchDelays {lib args} {
-    set pts {}
-    foreach s {10 40 160} {foreach l {1.44 5.76 23.04} {lappend pts [list $s $l]}}
-    lassign [LibSetup $lib [dict create points $pts tmax 0.25] $args {latch {}}] o tree cellNode
+    lassign [LibSetup $lib [dict create points grid tmax 0.25] $args {latch {}}] o tree cellNode
+    set o [FromGrid $o $lib [dict get $o data]]
     set grp [ArcGroup $cellNode [dict get $o out] [dict get $o data] {combinational}]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set cell [Cell $o]

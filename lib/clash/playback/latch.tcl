@@ -86,6 +86,31 @@ proc ::clash::playback::LibSetup {lib defaults argl {want {}}} {
     return [list $o $tree $cellNode]
 }
 
+# ::clash::playback::FromGrid --
+#	Option values that follow the judged library's own grid, the one of
+#	the output's arc from pin (::clash::check::libGrid, read strictly):
+#	load "least" becomes the grid's least load (the load of CLASH's
+#	setup, hold and min_pulse_width searches, docs/method.md), points
+#	"grid" every pair {slew load} of its axes.
+# Returns o with those values resolved.
+proc ::clash::playback::FromGrid {o lib pin} {
+    set least [expr {[dict exists $o load] && [dict get $o load] eq "least"}]
+    set all [expr {[dict exists $o points] && [dict get $o points] eq "grid"}]
+    if {!$least && !$all} {return $o}
+    set g [::clash::check::libGrid $lib [dict get $o cell] [dict get $o out] $pin]
+    if {$least} {
+	dict set o load [lindex [dict get $g loads] 0]
+    }
+    if {$all} {
+	set pts {}
+	foreach s [dict get $g slews] {
+	    foreach l [dict get $g loads] {lappend pts [list $s $l]}
+	}
+	dict set o points $pts
+    }
+    return $o
+}
+
 # ::clash::playback::LatchSenseLevels --
 #	The data level each opening of the latch sense run takes: changes
 #	both ways and an equal neighbour, so the output moves both ways and

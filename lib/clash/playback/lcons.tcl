@@ -220,14 +220,16 @@ proc ::clash::playback::LatchTrials {res info vdd what} {
 #	point with the trial at the written value plus the margin (must
 #	pass) and at it minus the margin (must fail).  Options: the cell
 #	options, -points (default {10 10} {160 40} {40 160}), -margin ps
-#	(default the latchConstraint class's abs), -load fF (1.44, the
-#	grid's least), -tmax ps (largest time step, 1).
+#	(default the latchConstraint class's abs), -load fF (default least:
+#	the library's grid's least load, FromGrid), -tmax ps (largest time
+#	step, 1).
 # Returns the latchConstraintVerdict dict plus margin, runs, trials
 #	(item -> what each trial read) and indistinct (item -> wrong values
 #	nearer than twice the margin).
 proc ::clash::playback::latchConstraints {lib args} {
     lassign [LibSetup $lib [dict create points {{10 10} {160 40} {40 160}} \
-	margin [dict get [tol latchConstraint] abs] load 1.44 tmax 1.0] $args {latch {}}] o tree cellNode
+	margin [dict get [tol latchConstraint] abs] load least tmax 1.0] $args {latch {}}] o tree cellNode
+    set o [FromGrid $o $lib [dict get $o clock]]
     set close [expr {[dict get $o active] ? "falling" : "rising"}]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]

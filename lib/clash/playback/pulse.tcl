@@ -210,13 +210,15 @@ proc ::clash::playback::PulseTables {o cellNode} {
 #	Check 8: min_pulse_width (file header) at the clock transitions
 #	-points (ps; default 10 40 160): one pulseDeck run per when, table
 #	and point.  Options: the cell options, -points, -margin ps (default
-#	the pulse class's abs), -load fF (1.44), -tmax ps (1).
+#	the pulse class's abs), -load fF (default least: the library's
+#	grid's least load, FromGrid), -tmax ps (1).
 # Returns the pulseVerdict dict (plus an item "<when> <table>" failing
 #	for each table the cell should not have) plus margin, runs and
 #	indistinct (item -> wrong values nearer than twice the margin).
 proc ::clash::playback::minPulse {lib args} {
     lassign [LibSetup $lib [dict create points {10 40 160} \
-	margin [dict get [tol pulse] abs] load 1.44 tmax 1.0] $args] o tree cellNode
+	margin [dict get [tol pulse] abs] load least tmax 1.0] $args] o tree cellNode
+    set o [FromGrid $o $lib [dict get $o clock]]
     lassign [PulseTables $o $cellNode] tables extra
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]

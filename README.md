@@ -17,11 +17,19 @@ OpenSTA 3.1, Yosys 0.69, the asap7 kit in `$PDK_ROOT` and the flow's asap7
 platform in `$FLOW_HOME`):
 
 ```
-make          # the main job: DFFHQNx1, DHLx1 and DLLx1 (_ASAP7_75t_R), R flavour, TT, extracted netlist
-              # -> build/clash_R_TT.lib
-make test     # the same, then DFFHQNx1's plain netlist, its L and SL flavours' clock-to-output
-              # tables, the Ps/Pa study, and every test and gate; ends with "N passed, N failed"
+make          # the main job: DFFHQNx1, DHLx1 and DLLx1 (_ASAP7_75t_R), R flavour, TT, extracted
+              # netlist, on the kit's 7x7 grid -> build/clash_R_TT.lib
+make test     # CI's fixed sample into build/sample (below), then every test and gate;
+              # ends with "N passed, N failed"
 ```
+
+CI's fixed sample (`make test`; the same on every run, stated in the
+Makefile): DFFHQNx1 whole (timing, setup/hold, min_pulse_width, hidden
+power) on the kit's 7x7 grid, the 7x7 path end to end; DHLx1 and DLLx1
+whole on the 3x3 sub-grid of the kit's index (input slews 10, 40, 160 ps;
+loads 1.44, 5.76, 23.04 fF); DFFHQNx1's plain netlist and its L and SL
+flavours' clock-to-output tables on the 3x3 sub-grid; the Ps/Pa study.
+The latches' 7x7 tables are written by `make` and not run in CI.
 
 Both run `tools/setup.sh` first, which installs `tcl8.6 tcl-dev tcllib make`
 from Debian's packages where they are missing (as root) and stops with a
@@ -35,9 +43,11 @@ Other cells, flavours and netlists:
 ```
 bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -flavour R -corner TT -netlist plain -out build/plain
 bin/clash characterise -cell DFFHQNx1_ASAP7_75t_L -flavour L -tables edge -out build/L
-bin/clash characterise -cell DHLx1_ASAP7_75t_R -out build   # one cell
+bin/clash characterise -cell DHLx1_ASAP7_75t_R -out build   # one cell, on the kit's grid
+bin/clash characterise -cell DHLx1_ASAP7_75t_R -slews "10 40 160" -loads "1.44 5.76 23.04"   # another grid
 bin/clash arcs -cell DHLx1_ASAP7_75t_R           # function, arcs, and the set difference with the kit's Liberty
 bin/clash pspa -cell DFFHQNx1 -flavours "R L SL"  # Ps/Pa against input slew (make pspa)
+make bench                                        # the search's cost against 7f91a75's (tools/bench.sh)
 bin/clash help
 ```
 
@@ -48,21 +58,27 @@ bin/clash help
 `<cell>.arcs.txt` (function, proof, arcs against the kit's Liberty, every
 difference), `<cell>.power.tsv` (Pa, Ps, Ps/Pa with the leakage term
 included and removed, and the second Ps figure, per point of each timing
-arc (clock_to_output, and a latch's D_to_output) and per hidden edge), `<cell>.check2.tsv` (the second Ps check per table class:
-its bound, its worst difference, and whether it can tell a factor of 2),
-`<cell>.kit.tsv` (every table entry against the kit's),
+arc (clock_to_output, and a latch's D_to_output) and per hidden edge),
+`<cell>.check2.tsv` (the second Ps check per table class: its bound, its
+worst difference, and whether it can tell a factor of 2),
+`<cell>.search.tsv` (every setup, hold and min_pulse_width point: its
+value, its final bracket and its ngspice runs; the last line the runs a
+point), `<cell>.kit.tsv` (every table entry against the kit's),
 `<cell>_TT.measured.lib` (the library as measured, before arcs that miss
 are left out: a report, not for use) and `<cell>.misses.tsv` (the cell's
-measured misses; `misses.tsv` is the union of the folder's cells). `make test` adds
-`build/plain/` (the plain netlist's clock-to-output tables), `build/L/` and
-`build/SL/` (the other flavours' clock-to-output tables, through the kit
-gate), the Ps/Pa study in `build/reports/` (`pspa.tsv` every point,
-`pspa_crossings.tsv` the input slew where Ps/Pa reaches the paper's 10%
-per flavour and arc, `pspa.svg` the curves; a sample is in `samples/`)
-and the gates' misses. The ngspice cache and run folders are in
-`build/sim/`; every deck stays there and reruns with ngspice in its run
-folder. Progress goes to stderr; each `characterise` ends on stdout with
-the library and reports it wrote and the groups it left out.
+measured misses; `misses.tsv` is the union of the folder's cells). `make
+test` writes the same for its sample into `build/sample/` (lib/, reports/,
+clash_R_TT.lib), with `build/sample/plain/` (the plain netlist's
+clock-to-output tables), `build/sample/L/` and `build/sample/SL/` (the
+other flavours' clock-to-output tables, through the kit gate), the Ps/Pa
+study in `build/sample/reports/` (`pspa.tsv` every point,
+`pspa_crossings.tsv` the input slew where Ps/Pa reaches the paper's 10% per
+flavour and arc, `pspa.svg` the curves; a sample is in `samples/`) and the
+gates' misses. The ngspice cache and run folders are in `build/sim/`,
+shared by `make` and `make test`; every deck stays there and reruns with
+ngspice in its run folder. Progress goes to stderr; each `characterise`
+ends on stdout with the library and reports it wrote and the groups it
+left out.
 
 ## What it does
 
@@ -86,13 +102,14 @@ an arc needs), so a flop and a latch use the same deck templates.
 | e | gates-lib.test, gates-accuracy.test | a flop -> flop path, and a flop -> transparent latch -> flop path through the latch's D -> Q arc, in OpenSTA against ngspice, within 10% |
 | f | faults.test | nine planted faults (patches applied to a copy of the code; the specification's latch enable polarity among them) and a control; hidden_fall is also caught by the committed lists (m) |
 | g | spec.test | limits, corner conditions and SDC against the specification and the kit header |
-| h | char.test, liberty.test, playback.test, gates-accuracy.test | worst/least/greatest on unequal inputs in both orders; interpolation off the grid |
+| h | char.test, liberty.test, playback.test, gates-accuracy.test, search.test | worst/least/greatest on unequal inputs in both orders (the search's answer, the least passing offset, found from either side); interpolation off the grid |
 | i | gates-lib.test, playback.test | sense, constraints, internal and hidden power, pin capacitance, and Pa/Ps/Ps-ratio of clock-to-output and hidden edges (leakage term included and removed) of the flop; the latches' sense, D -> Q tables and setup/hold to the closing edge; min_pulse_width of every cell: played back in independent ngspice runs with their own decks, measurement and windows |
 | k | crowbar.test | Ps on known-answer circuits (the kit's INVx1 and NAND2xp33, a transmission gate fighting a feedback inverter) against the crowbar derived from first principles of each circuit |
 | l | gates-lib.test | the flop's internal_power tables against the sample in samples/ (a change of stimulus or measurement that moves one shows there) |
 | m | gates-lib.test, unmet.test, faults.test, `make unmet` | the run against the committed lists: every measured miss on MISSES.tsv with its error, every written arc on tests/cases/written-arcs.tsv, nothing more, nothing less |
 | n | robust.test, package.test, runner.test | bad input refused before any ngspice run; a full or read-only disk, damaged cache entries, a stuck run folder, a killed ngspice and two runs at once survived with no result lost; a missing module or a crashing test file named as a failure |
 | o | steps.test | each deck class's accuracy settings (docs/step-study.md): a sample of its decks at the table's largest time step against that step halved, every figure moving by less than a tenth of its bound; a coarse case planted at the settings before the table fails |
+| p | gates-lib.test | the searches' cost: at most 6 ngspice runs a point on average over every setup, hold and min_pulse_width table of the run (reports/<cell>.search.tsv, read strictly; a run count, never a time) |
 
 Figures of the run `make JOBS=3 test`, its libraries written at commit
 19e0a17 and its tests run on them at ef6313f (`CLASH_OUT`; no measurement
