@@ -111,41 +111,69 @@ an arc needs), so a flop and a latch use the same deck templates.
 | o | steps.test | each deck class's accuracy settings (docs/step-study.md): a sample of its decks at the table's largest time step against that step halved, every figure moving by less than a tenth of its bound; a coarse case planted at the settings before the table fails |
 | p | gates-lib.test | the searches' cost: at most 6 ngspice runs a point on average over every setup, hold and min_pulse_width table of the run (reports/<cell>.search.tsv, read strictly; a run count, never a time) |
 
-Figures of the run `make JOBS=3 test`, its libraries written at commit
-19e0a17 and its tests run on them at ef6313f (`CLASH_OUT`; no measurement
-changed between the two), DFFHQNx1 unless a latch is named, TT, extracted
-netlist, R unless named; printed by the tests and written to
-`build/reports/`. The kit medians are of each cell's library as measured:
+Figures of the run `make JOBS=8 test` (CI's sample), its libraries
+written at commit 48b8c43 and its tests run on them at 731de66
+(`CLASH_OUT`; no measurement changed between the two), DFFHQNx1 (on the
+kit's 7x7 grid) unless a latch (on the 3x3 sub-grid) is named, TT,
+extracted netlist, R unless named; printed by the tests and written to
+`build/sample/reports/`. The kit medians are of each cell's library as
+measured:
 
 | figure | measured | limit |
 |---|---|---|
-| kit median, delay (18 entries) | 4.7% | 10% |
-| kit median, transition (18) | 3.5% | 10% |
-| kit median, internal power (36) | 1.2% | 25% |
-| kit median, hidden power (60) | 2.1% | 25% |
-| kit median, setup/hold (36) | 1.5 ps | 10% or 2 ps |
-| kit median, min_pulse_width (12) | 0.9 ps | 10% or 2 ps |
-| kit median DHLx1: delay (36), transition (36), internal power (72), hidden power (36), setup/hold (36), min_pulse_width (6) | 4.0%, 2.7%, 1.2%, 2.1%, 1.7 ps (0.75 of the bound), 1.1 ps | 10%, 10%, 25%, 25%, 10% or 2 ps, 10% or 2 ps |
-| kit median DLLx1: the same classes | 3.5%, 2.6%, 1.2%, 1.8%, 2.0 ps (0.97 of the bound), 1.1 ps | the same |
-| hold to the closing edge (hold-still criterion) against the kit | DHLx1 hold_falling rise_constraint median 4.33 ps; DLLx1 hold_rising rise 4.51 ps, fall 2.58 ps: listed misses, left out of the written library | 10% or 2 ps |
-| kit median L: delay, transition, internal power | 4.4%, 2.6%, 2.3% | 10%, 10%, 25% |
-| kit median SL: delay, transition, internal power | 4.0%, 1.5%, 5.1% | 10%, 10%, 25% |
-| unseen points, worst of 16 values | 0.62 of the bound (cell_fall 60 ps / 2.2 fF, -3.1%) | 5% or 2 ps |
-| unseen points, latches' CLK -> Q and D -> Q, worst of 16 values each | 0.57 to 0.63 of the bound (DLLx1 CLK -> Q cell_rise 60 ps / 2.2 fF) | 5% or 2 ps |
-| timed path, arrival at the second flop | +5.8% rise, +6.9% fall | 10% |
-| timed path through a transparent DHLx1 (its D -> Q arc), arrival at the second flop | +7.1% rise, +8.1% fall | 10% |
-| plain netlist, delay medians | 36.7% (cell_rise), 35.1% (cell_fall): listed misses | 25% |
-| plain netlist, internal power medians | 65 to 69% low: listed misses | 50% |
-| Ps (channel currents), clock-to-output, 5.76 fF, 10 / 40 / 160 ps | QN rise 0.0183 / 0.0193 / 0.0450 fJ, QN fall 0.0014 / 0.0023 / 0.0225 fJ | (reported) |
-| Ps/Pa, clock-to-output, leakage term removed, 10 / 40 / 160 ps | R rise 0.48 / 0.51 / 1.17%, fall 0.14 / 0.23 / 2.3%; L rise 0.75 / 1.2 / 4.9%, fall 1.8 / 3.3 / 15.2%; SL rise 2.0 / 3.9 / 13.9%, fall 7.5 / 13.2 / 37.8% | (reported) |
-| input slew where Ps/Pa reaches 10%, clock-to-output (rise, fall) | R not reached up to 320 ps; L 315, 103 ps; SL 106, 24 ps | (reported) |
-| Ps against the playback (independent deck, ideff, own windows) | within 1.04% where above the floor | 5% or 0.00003 fJ |
-| Ps against first principles (INVx1, NAND2xp33, gate fight) | +0.2% to +5.2% | 10% |
-| second Ps check, worst difference (edges, hidden) | 0.127 fJ, 0.135 fJ: can't tell a factor of 2 in Ps (listed) | 0.25 fJ, 0.3 fJ |
+| kit median, delay (98 entries) | 4.8% | 10% |
+| kit median, transition (98) | 3.3% | 10% |
+| kit median, internal power (196) | 1.2% | 25% |
+| kit median, hidden power (140) | 2.1% | 25% |
+| kit median, setup/hold (196) | 1.75 ps (0.84 of the bound); over the 36 entries at the 3x3 sub-grid's points 1.64 ps (0.73) | 10% or 2 ps |
+| kit median, min_pulse_width (28) | 1.05 ps | 10% or 2 ps |
+| kit median DHLx1: delay (36), transition (36), internal power (72), hidden power (36), setup/hold (36), min_pulse_width (6) | 4.0%, 2.3%, 1.2%, 2.1%, 1.59 ps (0.78 of the bound), 1.13 ps | 10%, 10%, 25%, 25%, 10% or 2 ps, 10% or 2 ps |
+| kit median DLLx1: the same classes | 3.5%, 2.3%, 1.2%, 1.8%, 1.90 ps (0.88 of the bound), 1.13 ps | the same |
+| hold to the closing edge (hold-still criterion) against the kit | DHLx1 hold_falling rise_constraint median 4.15 ps; DLLx1 hold_rising rise 4.63 ps, fall 2.45 ps: listed misses, left out of the written library | 10% or 2 ps |
+| kit median L: delay, transition, internal power (3x3 sub-grid) | 4.4%, 2.5%, 2.4% | 10%, 10%, 25% |
+| kit median SL: delay, transition, internal power (3x3 sub-grid) | 3.9%, 1.5%, 5.3% | 10%, 10%, 25% |
+| unseen points, worst of 16 values | 0.13 of the bound (cell_rise 49.25 ps / 0.8864 fF, -0.65%); at the last interval of both axes (269.1 ps / 38.75 fF) 0.06 | 5% or 2 ps |
+| unseen points, latches' CLK -> Q and D -> Q, worst of 16 values each | 0.58 to 0.65 of the bound (DLLx1 CLK -> Q cell_rise 60.63 ps / 2.183 fF) | 5% or 2 ps |
+| timed path, arrival at the second flop | +2.6% rise, +2.4% fall | 10% |
+| timed path through a transparent DHLx1 (its D -> Q arc), arrival at the second flop | +4.5% rise, +4.6% fall | 10% |
+| plain netlist, delay medians (3x3 sub-grid) | 36.8% (cell_rise), 35.2% (cell_fall): listed misses | 25% |
+| plain netlist, internal power medians | 65.0 to 68.7% low: listed misses | 50% |
+| Ps (channel currents), clock-to-output, 5.76 fF, 10 / 40 / 160 ps | QN rise 0.0183 / 0.0191 / 0.0450 fJ, QN fall 0.0014 / 0.0023 / 0.0225 fJ | (reported) |
+| Ps/Pa, clock-to-output, leakage term removed, 10 / 40 / 160 ps | R rise 0.48 / 0.50 / 1.17%, fall 0.14 / 0.23 / 2.3%; L rise 0.74 / 1.2 / 4.9%, fall 1.8 / 3.3 / 15.2%; SL rise 2.0 / 3.9 / 13.9%, fall 7.5 / 13.2 / 37.8% | (reported) |
+| input slew where Ps/Pa reaches 10%, clock-to-output (rise, fall) | R not reached up to 320 ps; L 315, 104 ps; SL 106, 24 ps | (reported) |
+| Ps against the playback (independent deck, ideff, own windows) | within 2.2% where above the floor | 5% or 0.00003 fJ |
+| Ps against first principles (INVx1, NAND2xp33, gate fight) | +0.8% to +2.5% | 10% |
+| second Ps check, worst difference (edges, hidden) | 0.138 fJ, 0.141 fJ: can't tell a factor of 2 in Ps (listed) | 0.25 fJ, 0.3 fJ |
+| setup, hold and min_pulse_width searches, ngspice runs a point (a reference run included) | DFFHQNx1 4.01 (224 points, 7x7); DHLx1 5.48, DLLx1 5.81 (42 points each, 3x3); 4.46 over the sample | 6 (the issue's) |
 
 The timed path's load on the first flop is the second flop's D pin
-(0.56 fF), below the grid's smallest load (1.44 fF), so OpenSTA
-extrapolates; the issue fixes the 3x3 grid at the kit's index values.
+(0.56 fF), below the grid's smallest load (0.72 fF), so OpenSTA
+extrapolates a little.
+
+## Speed
+
+The ngspice decks run with the accuracy settings of docs/step-study.md
+(one table in lib/clash/deck.tcl), chosen by a convergence study (the
+largest step at which every figure moves by less than a tenth of its
+bound when the step is halved): next to the settings before, a
+constraint trial costs about half the CPU, a hidden deck a third, an edge
+deck twice (its Ps did not converge before).  The setup, hold and
+min_pulse_width points are found by a root search on the measured
+criterion (lib/clash/search.tcl) instead of a 12-run bisection.
+
+`make bench` (tools/bench.sh) runs the default job cold for DFFHQNx1 on
+the 3x3 grid with the tree at 7f91a75 (the search and settings before)
+and with this tree, in turns, on the same cores.  Run at 731de66 with
+`tools/bench.sh 7f91a75 DFFHQNx1_ASAP7_75t_R 8 DIR 2` on 8 cores, medians
+of 2 rounds:
+
+| | ngspice runs | core-seconds | wall (8 jobs) | share of core time in ngspice |
+|---|---|---|---|---|
+| 7f91a75 | 520 | 539 | 155 s | 0.97 |
+| 731de66 | 297 | 275 | 54 s | 0.97 |
+| ratio | 1.75 | 1.96 | 2.90 | |
+
+FULLMAKE
 
 ## The kit's netlists
 
@@ -187,8 +215,8 @@ print their progress on stderr (decks done of the batch, from the cache,
 failed), and `characterise` ends by saying what it wrote and each group it
 left out with its measured error.
 
-Figures of tests/robust.test in the `make JOBS=3 test` run named above (the
-tests at ef6313f): 70 tests, 70 passed.
+Figures of tests/robust.test in the `make JOBS=8 test` run named above
+(the tests at 731de66): 70 tests, 70 passed.
 
 | | count | outcome |
 |---|---|---|
@@ -200,7 +228,7 @@ tests at ef6313f): 70 tests, 70 passed.
 
 `UNMET.md` holds every row of the request that is not built or not met yet,
 with its reason; a characterisation run adds what it measured as a miss to
-`build/reports/<cell>.misses.tsv`, one file a cell, and the gates add theirs
+`<out>/reports/<cell>.misses.tsv`, one file a cell, and the gates add theirs
 (`gates-misses.tsv`, `faults-misses.tsv`). CI prints them as one list
 (`make unmet`).
 
@@ -215,5 +243,5 @@ listed miss with another error. The kit median and the playback judge each
 cell's library as measured (`reports/<cell>_TT.measured.lib`, before the
 arcs that miss are left out), so a bug that makes an arc miss can't pass
 by being left out. After a mend, or a new miss accepted with its reason,
-`make lists` writes both lists from the run in `build/`; read the
+`make lists` writes both lists from the sample run in `build/sample/`; read the
 difference (`git diff`) and commit it.

@@ -253,9 +253,11 @@ section 2:
   class, and the playback of the figures (an independent ngspice run with
   its own deck, current measurement and window) is the check that does.
 - Measured on DFFHQNx1_ASAP7_75t_R, TT, extracted netlist, 5.76 fF, by
-  `bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R -tables 'edge hidden'`
-  (Ps in fJ at clock slews 10 / 40 / 160 ps): QN rise 0.0183 / 0.0193 /
-  0.0450, QN fall 0.0014 / 0.0023 / 0.0225.  At the rising-QN edge about
+  `bin/clash characterise -cell DFFHQNx1_ASAP7_75t_R` in `make JOBS=8
+  test` at commit 48b8c43 (the decks' accuracy settings of
+  docs/step-study.md; Ps in fJ at clock slews 10 / 40 / 160 ps): QN rise
+  0.0183 / 0.0191 / 0.0450, QN fall 0.0014 / 0.0023 / 0.0225 (before those
+  settings, at 7f91a75: 0.0183 / 0.0193 / 0.0450 and the same fall).  At the rising-QN edge about
   0.018 fJ of it, nearly all of Ps at 10 to 40 ps, runs through the slave
   component that holds the transmission gate (tests/power.test power-2.4).
   The rail-terminal probes used before gave 0.0015 / 0.0012 / 0.0179 and
