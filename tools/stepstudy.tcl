@@ -472,18 +472,11 @@ proc ::clash::stepstudy::ProveFigures {res vdd info} {
 #	The pin-capacitance decks of a cell, as char::PinCaps makes them.
 proc ::clash::stepstudy::PincapItems {c} {
     set spec [dict get $c spec]
-    set inputs [list [dict get $spec clock] {*}[dict get $spec data]]
-    set out {}
-    foreach pin $inputs {
-	set others [lsearch -all -inline -not -exact $inputs $pin]
-	foreach v {0 1} {
-	    set held {}
-	    foreach o $others {dict set held $o $v}
-	    lappend out [Item "[Short [dict get $spec cellName]] pincap $pin others $v" pincap \
-		[::clash::char::PinCapDeck $spec $pin $held] {}]
-	}
-    }
-    return $out
+    return [lmap st [::clash::char::PinCapStates $spec] {
+	lassign $st pin held
+	Item "[Short [dict get $spec cellName]] pincap $pin others [lindex [dict values $held] 0]" pincap \
+	    [::clash::char::PinCapDeck $spec $pin $held] {}
+    }]
 }
 
 # ::clash::stepstudy::PincapFigures --

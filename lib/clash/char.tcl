@@ -1047,17 +1047,12 @@ proc ::clash::char::PinCapDeck {spec pin held} {
 #	library engineer reads the worst case).
 # Returns dict pin -> list of {rise fall} pairs, one per state.
 proc ::clash::char::PinCaps {spec} {
-    set inputs [list [dict get $spec clock] {*}[dict get $spec data]]
     set decks {}
     set keys {}
-    foreach pin $inputs {
-	set others [lsearch -all -inline -not -exact $inputs $pin]
-	foreach v {0 1} {
-	    set held {}
-	    foreach o $others {dict set held $o $v}
-	    lappend decks [PinCapDeck $spec $pin $held]
-	    lappend keys $pin
-	}
+    foreach st [PinCapStates $spec] {
+	lassign $st pin held
+	lappend decks [PinCapDeck $spec $pin $held]
+	lappend keys $pin
     }
     set res [::clash::sim::runMany $decks -label [dict get $spec cellName]-pincap]
     set vdd [dict get $spec corner vdd]
@@ -1065,6 +1060,24 @@ proc ::clash::char::PinCaps {spec} {
     foreach pin $keys r $res {
 	dict lappend out $pin [list [expr {-[dict get $r q_rise] / $vdd * 1e15}] \
 	    [expr {[dict get $r q_fall] / $vdd * 1e15}]]
+    }
+    return $out
+}
+
+# ::clash::char::PinCapStates --
+#	The states a pin capacitance is measured in: each input pin with
+#	every other input held at 0, then at 1.
+# Returns a list of {pin held}, held a dict pin -> 0|1.
+proc ::clash::char::PinCapStates {spec} {
+    set inputs [list [dict get $spec clock] {*}[dict get $spec data]]
+    set out {}
+    foreach pin $inputs {
+	set others [lsearch -all -inline -not -exact $inputs $pin]
+	foreach v {0 1} {
+	    set held {}
+	    foreach o $others {dict set held $o $v}
+	    lappend out [list $pin $held]
+	}
     }
     return $out
 }
