@@ -29,7 +29,10 @@ power) on the kit's 7x7 grid, the 7x7 path end to end; DHLx1 and DLLx1
 whole on the 3x3 sub-grid of the kit's index (input slews 10, 40, 160 ps;
 loads 1.44, 5.76, 23.04 fF); DFFHQNx1's plain netlist and its L and SL
 flavours' clock-to-output tables on the 3x3 sub-grid; the Ps/Pa study.
-The latches' 7x7 tables are written by `make` and not run in CI.
+The latches' 7x7 libraries are written by `make` and judged by no CI
+gate; on them DLLx1's setup/hold kit median, as measured, is past the
+kit gate's bound (unmet row ci-latches-7x7, and the Speed section's
+figures of the default job).
 
 Both run `tools/setup.sh` first, which installs `tcl8.6 tcl-dev tcllib make`
 from Debian's packages where they are missing (as root) and stops with a
@@ -173,7 +176,17 @@ of 2 rounds:
 | 731de66 | 297 | 275 | 54 s | 0.97 |
 | ratio | 1.75 | 1.96 | 2.90 | |
 
-FULLMAKE
+The default job, `make JOBS=8` on a clean clone at 731de66 with an empty
+cache (DFFHQNx1, DHLx1 and DLLx1, each on the kit's 7x7 grid, TT, on 8
+cores): 627 s wall, 1972 s user time, 3060 ngspice runs; the searches
+took 3.93 runs a point (644 points: DFFHQNx1 4.01, DHLx1 3.95, DLLx1
+3.83).  Its libraries as measured against the kit:
+
+| cell | delay | transition | internal power | hidden | setup/hold | min_pulse_width | unseen worst |
+|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | 4.8% | 3.3% | 1.2% | 2.1% | 1.75 ps (0.84) | 1.05 ps | 0.13 |
+| DHLx1 | 4.2% | 2.3% | 1.4% | 2.1% | 1.67 ps (0.78) | 1.05 ps | 0.17 |
+| DLLx1 | 3.7% | 2.3% | 1.3% | 2.0% | 2.20 ps (1.07: past the bound, unmet row ci-latches-7x7) | 0.89 ps | 0.19 |
 
 ## The kit's netlists
 

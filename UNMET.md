@@ -57,5 +57,6 @@ where one was measured.
 | finding-constraint-margin | setup/hold played back tightly enough to catch a factor of 2 at every point | the playback's 1.5 ps margin can't tell a factor of 2 apart for setup fall_constraint and hold rise_constraint at 10/10 ps, whose values are 2.1 and -4.2 ps | values within twice the margin of zero, measured by tests/playback.test |
 | finding-hidden-history | hidden power of a when-group independent of the sequence before it | the energy of one when-group depends on the edge before it (CLK fall with D=1, QN=0: 0.351 fJ on VDD after a hidden clock rise, 0.367 fJ after a capturing one; D fall under a low clock: 0.257 fJ on VDD right after a clock fall, 0.235 fJ right after a D rise); a when-condition can't say which, so the written value is the characterisation walk's, in which each measured edge follows the same pin's opposite edge where a walk can do so (docs/method.md) | 4.6% and 9% between histories, measured by tests/playback.test and the playback's power check on DFFHQNx1 |
 | finding-clk-cap-swap | rise and fall capacitance of CLK played back tightly enough to catch them swapped | the two are equal within 0.2% (0.469 and 0.468 fF), below the 1.5% agreement of the playback's step-through-a-resistor measurement with the characterisation's ramp; a swap there changes nothing a tool computes | 0.2% between the edges, measured by tests/gates-lib.test (gates-lib-6.6) |
+| ci-latches-7x7 | the latches DHLx1 and DLLx1 on the kit's 7x7 grid (make's default) judged by CI's gates | CI's fixed sample (Makefile) judges the latches on the 3x3 sub-grid and the flop on 7x7, to end within 60 minutes on 2 cores; the 7x7 latch libraries that `make` writes go through no CI gate.  Measured on them (make JOBS=8 at 731de66, libraries as measured): DHLx1 kit medians delay 4.2%, transition 2.3%, internal power 1.4%, hidden 2.1%, setup/hold 1.67 ps (0.78 of the bound), min_pulse_width 1.05 ps, unseen worst 0.17 of the bound; DLLx1 delay 3.7%, transition 2.3%, internal power 1.3%, hidden 2.0%, min_pulse_width 0.89 ps, unseen worst 0.19, and setup/hold 2.20 ps, 1.07 of the bound: past the kit gate's bound, which CI would fail on this library as measured.  Its setup tables alone lie at 0.70 of the bound; its two hold_rising tables (the hold-still criterion, rows of MISSES.tsv on the 3x3 grid, here 3.71 and 2.56 ps) are left out of the written library and carry the median past it (docs/method.md: the hold-still criterion gives hold times 1 to 9 ps below the kit's) | DLLx1 7x7 setup/hold median 2.20 ps (1.07 of the bound), measured by make JOBS=8 and the kit comparison of ::clash::char::ClassVerdicts |
 | finding-mpw-5ps | min_pulse_width of DFFHQNx1_ASAP7_75t_R (TT, extracted netlist) within 10% of the kit's or 2 ps at every value: the low pulse (fall_constraint) when D at a 5 ps clock slew | on the kit's 7x7 grid CLASH finds 18.5 ps at 5 ps and 20.0 ps at 10 ps (a faster clock stores a narrower pulse), the kit writes 21.9727 ps at both (its value at 5 ps equals its value at 10 ps, as its high pulse's 35.4004 ps does at 5, 10 and 20 ps); the table's median and the class's are within the bound, so the arc is written; tests/faults.test judges each min_pulse_width entry on its own, where this one stands outside (faults-2.7), and a fault is caught there by entries it moves past the bound | -3.47 ps (18.5 ps against the kit's 21.9727 ps; bound 2.20 ps), measured by bin/clash characterise (make test) |
 | finding-hidden-d-fall-320 | hidden power of DFFHQNx1_ASAP7_75t_R (TT, extracted netlist) within 10% of the kit's at every value: D when !CLK, VSS, fall_power at 320 ps | tests/power.test (power-4.1) compares each of 80 hidden values (CLK and D pins, VDD and VSS groups, input transitions 5, 20, 80 and 320 ps) with the kit's table at 10% of the kit's value or 0.1 fJ; at 320 ps the values lie below the kit's (CLK's by 0.6% to 5.8%, D's under a low clock by 6.1% to 10.8%, with the decks' accuracy settings of docs/step-study.md) and this one is past the bound; the written library, on the kit's 7x7 grid, holds the same value (0.1457 fJ at 320 ps), and the table's median (-3.9%, its values from -3.6% at 20 ps to -10.8% at 320 ps) is within the hidden class's 25%, so the kit comparison keeps it; the cause is not established | -10.8% (0.1457 fJ against the kit's 0.1632 fJ), measured by tests/power.test power-4.1 |
