@@ -108,7 +108,7 @@ test arcs-1.6 {rules, kit cells: the data pin's hidden group, a latch's only wit
     lmap c $::arcstest::cells {lindex [::arcstest::rules [::clash::arcs::discover [::arcstest::func $c]]] 5}
 } -result {{{CLK 1 1} {!CLK 1 1}} {{!CLK 1 1}} {{CLK 1 1}}}
 
-# --- the latch rules on hand-made functions --------------------------------
+# --- the latch rules on function dicts written into the test --------------
 
 namespace eval ::arcstest {
     variable high {kind latch clock CLK enable_level high next_state D state {IQ IQN} inputs D outputs {Q {function IQ}} clear {} preset {}}

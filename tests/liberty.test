@@ -1,7 +1,8 @@
 # liberty.test --
 #	The Liberty tree: writer and reader round trip, the expression
 #	printer and parser, the kit's SEQ RVT TT library and its header,
-#	table look-up (against hand-computed values), bad input, merging.
+#	table look-up (against values worked out apart from the code and written
+#	into the tests), bad input, merging (also of cells on two grids).
 source [file join [file dirname [info script]] helpers.tcl]
 
 namespace eval ::libtest {}

@@ -70,7 +70,7 @@ test stim-1.1 {model: the kit's DFFHQNx1, DHLx1 and DLLx1 as discovered (no ngsp
     }
 } -result {{kind ff clock CLK active 1 data D pins {CLK D} next D outputs {QN IQN}} {kind latch clock CLK active 1 data D pins {CLK D} next D outputs {Q IQ}} {kind latch clock CLK active 0 data D pins {CLK D} next D outputs {Q IQ}}}
 
-test stim-1.2 {model: the hand-written function dicts give the kit's kinds and active levels} -body {
+test stim-1.2 {model: the function dicts written into the test give the kit's kinds and active levels} -body {
     lmap n {ff high low} {list [dict get [::stimtest::m $n] kind] [dict get [::stimtest::m $n] active]}
 } -result {{ff 1} {latch 1} {latch 0}}
 
