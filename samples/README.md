@@ -28,4 +28,5 @@ DFFHQNx1 in R, L and SL at TT (the crossings of 10% and the points at 10,
 40 and 160 ps; the curves), written by the same run at commit 48b8c43
 (`bin/clash pspa -cell DFFHQNx1 -flavours "R L SL"`) as
 `build/sample/reports/pspa_sample.tsv` and `build/sample/reports/pspa.svg`;
-their first lines name the command.
+their first lines name the command and the commit (added to the first
+line when the files were copied here).
