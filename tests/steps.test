@@ -149,14 +149,15 @@ proc ::clashtest::steps::template {name text} {
     return $p
 }
 
-test steps-2.1 {the table: the six templates each have settings, gear among their options; another template has none} -body {
+test steps-2.1 {the table: the six templates each have settings, gear among their options; another template has none, nor a file of a class's name with an extension or a folder (a tool script)} -body {
     set out {}
     foreach n {edge constraint pulse hidden prove pincap} {
 	set a [::clash::deck::accuracy $n]
 	lappend out [expr {[dict get $a tmax] > 0 && "method=gear" in [dict get $a options]}]
     }
-    lappend out [::clash::deck::accuracy point] [::clash::deck::accuracy pb_power]
-} -result {1 1 1 1 1 1 {} {}}
+    lappend out [::clash::deck::accuracy point] [::clash::deck::accuracy pb_power] \
+	[::clash::deck::accuracy edge.tcl] [::clash::deck::accuracy [file join templates sta edge]]
+} -result {1 1 1 1 1 1 {} {} {} {}}
 
 test steps-2.2 {fill: a template named edge gets the table's .option line and step} -body {
     set p [::clashtest::steps::template edge.sp "* t\n@ACCURACY@\n.tran @T_STEP@ @T_STOP@\n"]

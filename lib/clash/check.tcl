@@ -24,7 +24,7 @@
 namespace eval ::clash::check {
     namespace export unseen path latchPath verdict pointError parseDcalc \
 	parseChecks parseLatchChecks readSdc pointDeck pathDeck latchPathDeck \
-	offGrid gridPoints libGrid libThresholds cellArcs libCells
+	offGrid gridPoints libGrid treeGrid libThresholds cellArcs libCells
     # The specification's bound over points the fit never saw: "the worst
     # error, not the median, is at most 5% or 2 ps, whichever is larger".
     variable unseenRel 0.05
@@ -240,8 +240,15 @@ proc ::clash::check::offGrid {points grid} {
 #	that differ between the tables are CLASH CHECK GRID errors; a file,
 #	cell or index the reader can't read is its CLASH LIBERTY error.
 proc ::clash::check::libGrid {lib cell out pin} {
+    return [treeGrid [::clash::liberty::read $lib] $lib $cell $out $pin]
+}
+
+# ::clash::check::treeGrid --
+#	libGrid on a Liberty tree already read from the file lib (named in
+#	the messages), so that a check that has read it does not read it
+#	again.
+proc ::clash::check::treeGrid {tree lib cell out pin} {
     variable quantities
-    set tree [::clash::liberty::read $lib]
     LibUnits $tree $lib
     set groups {}
     foreach t [::clash::liberty::find [::clash::liberty::cell $tree $cell] [list [list pin $out] timing]] {

@@ -57,11 +57,19 @@ proc ::clash::deck::template {name} {
 
 # ::clash::deck::accuracy --
 #	The accuracy settings of a template name (edge, constraint, pulse,
-#	hidden, prove, pincap: the name without folder or extension).
+#	hidden, prove, pincap: a templates/deck name, or a .sp file's path
+#	whose name without folder or extension is one of them).
 # Returns the dict {tmax ps options {name=value ..}}, or {} for a template
 #	that is not in the table (its own deck sets its step and options).
 proc ::clash::deck::accuracy {name} {
     variable accuracy
+    # Only a SPICE deck template: a templates/deck name, or the path of
+    # a .sp file; another file filled by fill (an OpenSTA or Yosys
+    # script) is never a deck class, whatever its name.
+    set ext [file extension $name]
+    if {($ext eq "" && [file tail $name] ne $name) || ($ext ne "" && $ext ne ".sp")} {
+	return {}
+    }
     set n [file rootname [file tail $name]]
     foreach {names settings} $accuracy {
 	if {$n in $names} {

@@ -472,7 +472,7 @@ proc ::clash::search::Closing {s x res} {
     variable cfg
     set close [expr {[dict get $cfg close] * $res}]
     set half [expr {[dict get $cfg pair] * $res}]
-    lassign [Ends $s] a b f p
+    lassign [Ends $s] - - f p
     if {$f eq ""} {
 	set out [list [expr {$x - $half}]]
     } elseif {$p eq ""} {

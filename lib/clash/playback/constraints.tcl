@@ -245,7 +245,7 @@ proc ::clash::playback::indistinct {w m others} {
 proc ::clash::playback::constraints {lib args} {
     lassign [LibSetup $lib [dict create points {{10 10} {160 40}} \
 	margin [dict get [tol constraint] abs] load least far 400] $args {ff 1}] o tree cellNode
-    set o [FromGrid $o $lib [dict get $o clock]]
+    set o [FromGrid $o $tree $lib [dict get $o clock]]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]
     set cell [Cell $o]

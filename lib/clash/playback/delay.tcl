@@ -139,7 +139,7 @@ proc ::clash::playback::wrongPasses {item others} {
 #	indistinct (item -> wrong values it would let through).
 proc ::clash::playback::latchDelays {lib args} {
     lassign [LibSetup $lib [dict create points grid tmax 0.25] $args {latch {}}] o tree cellNode
-    set o [FromGrid $o $lib [dict get $o data]]
+    set o [FromGrid $o $tree $lib [dict get $o data]]
     set grp [ArcGroup $cellNode [dict get $o out] [dict get $o data] {combinational}]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set cell [Cell $o]

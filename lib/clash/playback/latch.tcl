@@ -87,17 +87,18 @@ proc ::clash::playback::LibSetup {lib defaults argl {want {}}} {
 }
 
 # ::clash::playback::FromGrid --
-#	Option values that follow the judged library's own grid, the one of
-#	the output's arc from pin (::clash::check::libGrid, read strictly):
+#	Option values that follow the judged library's own grid (tree, read
+#	from the file lib), the one of the output's arc from pin
+#	(::clash::check::treeGrid, read strictly):
 #	load "least" becomes the grid's least load (the load of CLASH's
 #	setup, hold and min_pulse_width searches, docs/method.md), points
 #	"grid" every pair {slew load} of its axes.
 # Returns o with those values resolved.
-proc ::clash::playback::FromGrid {o lib pin} {
+proc ::clash::playback::FromGrid {o tree lib pin} {
     set least [expr {[dict exists $o load] && [dict get $o load] eq "least"}]
     set all [expr {[dict exists $o points] && [dict get $o points] eq "grid"}]
     if {!$least && !$all} {return $o}
-    set g [::clash::check::libGrid $lib [dict get $o cell] [dict get $o out] $pin]
+    set g [::clash::check::treeGrid $tree $lib [dict get $o cell] [dict get $o out] $pin]
     if {$least} {
 	dict set o load [lindex [dict get $g loads] 0]
     }

@@ -229,7 +229,7 @@ proc ::clash::playback::LatchTrials {res info vdd what} {
 proc ::clash::playback::latchConstraints {lib args} {
     lassign [LibSetup $lib [dict create points {{10 10} {160 40} {40 160}} \
 	margin [dict get [tol latchConstraint] abs] load least tmax 1.0] $args {latch {}}] o tree cellNode
-    set o [FromGrid $o $lib [dict get $o clock]]
+    set o [FromGrid $o $tree $lib [dict get $o clock]]
     set close [expr {[dict get $o active] ? "falling" : "rising"}]
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]

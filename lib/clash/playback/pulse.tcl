@@ -218,7 +218,7 @@ proc ::clash::playback::PulseTables {o cellNode} {
 proc ::clash::playback::minPulse {lib args} {
     lassign [LibSetup $lib [dict create points {10 40 160} \
 	margin [dict get [tol pulse] abs] load least tmax 1.0] $args] o tree cellNode
-    set o [FromGrid $o $lib [dict get $o clock]]
+    set o [FromGrid $o $tree $lib [dict get $o clock]]
     lassign [PulseTables $o $cellNode] tables extra
     set vdd [dict get [::clash::deck::corner [dict get $o corner]] vdd]
     set m [dict get $o margin]
